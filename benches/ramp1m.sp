@@ -1,0 +1,39 @@
+ramp1m: settling after a 1 ms supply ramp
+.include spice/welmir.spice
+.include spice/bias_core.spice
+.include spice/trim.spice
+.include spice/bank.spice
+.include benches/column.spice
+
+* SUPPLIES
+vsupply vdd_src 0 pwl(0 0 10u 0 1010u {vdd})
+rsupply vdd_src vdd 1
+vlogic vddd_src 0 pwl(0 0 10u 0 1010u {vddd})
+rlogic vddd_src vddd 10
+
+* TRIM PINS AT THE RESET CODE
+vcode code_low 0 0
+rtrim0 code_low trim0 1k
+rtrim1 code_low trim1 1k
+rtrim2 code_low trim2 1k
+rtrim3 code_low trim3 1k
+rtrim4 code_low trim4 1k
+
+xdut vdd vddd 0 trim0 trim1 trim2 trim3 trim4 col0 col1 col2 col3 col4 col5 col6 col7 welmir
+xcols col0 col1 col2 col3 col4 col5 col6 col7 0 columns
+
+* TIME ORIGIN
+* Where the programmed ramp reaches 3.0 V, so that it exists at slow_cold too. The source only
+* carries the number into the control block.
+vorigin origin 0 {10u + 1m*3.0/vdd}
+
+.control
+save v(origin) i(v.xcols.vm0) i(v.xcols.vm1) i(v.xcols.vm2) i(v.xcols.vm3) i(v.xcols.vm4) i(v.xcols.vm5) i(v.xcols.vm6) i(v.xcols.vm7)
+tran 100n 1110u 0 500n
+let origin = v(origin)[0]
+echo "$&origin" > origin.txt
+set wr_singlescale
+set wr_vecnames
+wrdata ramp1m.txt i(v.xcols.vm0) i(v.xcols.vm1) i(v.xcols.vm2) i(v.xcols.vm3) i(v.xcols.vm4) i(v.xcols.vm5) i(v.xcols.vm6) i(v.xcols.vm7)
+.endc
+.end

@@ -1,0 +1,47 @@
+ramp5u: settling after a 5 us supply ramp, and after a vddd that arrives 50 us late
+.include spice/welmir.spice
+.include spice/bias_core.spice
+.include spice/trim.spice
+.include spice/bank.spice
+.include benches/column.spice
+
+* SUPPLIES
+* Both circuits see the same vdd ramp from 1 us to 6 us. vddd ramps with it for the first
+* and 50 us later for the second.
+vsupply vdd_src 0 pwl(0 0 1u 0 6u {vdd})
+rsupply vdd_src vdd 1
+vlogic vddd_src 0 pwl(0 0 1u 0 6u {vddd})
+rlogic vddd_src vddd 10
+vlate late_src 0 pwl(0 0 51u 0 56u {vddd})
+rlate late_src vddd_late 10
+
+* TRIM PINS AT THE RESET CODE
+vcode code_low 0 0
+rtrim0 code_low trim0 1k
+rtrim1 code_low trim1 1k
+rtrim2 code_low trim2 1k
+rtrim3 code_low trim3 1k
+rtrim4 code_low trim4 1k
+
+xdut vdd vddd 0 trim0 trim1 trim2 trim3 trim4 col0 col1 col2 col3 col4 col5 col6 col7 welmir
+xcols col0 col1 col2 col3 col4 col5 col6 col7 0 columns
+xlate vdd vddd_late 0 trim0 trim1 trim2 trim3 trim4 lc0 lc1 lc2 lc3 lc4 lc5 lc6 lc7 welmir
+xcols_late lc0 lc1 lc2 lc3 lc4 lc5 lc6 lc7 0 columns
+
+* TIME ORIGIN
+* Where the programmed ramp reaches 3.0 V, so that it exists at slow_cold too. The source only
+* carries the number into the control block.
+vorigin origin 0 {1u + 5u*3.0/vdd}
+
+.control
+save v(origin) i(v.xcols.vm0) i(v.xcols.vm1) i(v.xcols.vm2) i(v.xcols.vm3) i(v.xcols.vm4) i(v.xcols.vm5) i(v.xcols.vm6) i(v.xcols.vm7)
++ i(v.xcols_late.vm0) i(v.xcols_late.vm1) i(v.xcols_late.vm2) i(v.xcols_late.vm3) i(v.xcols_late.vm4) i(v.xcols_late.vm5) i(v.xcols_late.vm6) i(v.xcols_late.vm7)
+tran 20n 100u 0 20n
+let origin = v(origin)[0]
+echo "$&origin" > origin.txt
+set wr_singlescale
+set wr_vecnames
+wrdata ramp5u.txt i(v.xcols.vm0) i(v.xcols.vm1) i(v.xcols.vm2) i(v.xcols.vm3) i(v.xcols.vm4) i(v.xcols.vm5) i(v.xcols.vm6) i(v.xcols.vm7)
+wrdata ramp5u_late.txt i(v.xcols_late.vm0) i(v.xcols_late.vm1) i(v.xcols_late.vm2) i(v.xcols_late.vm3) i(v.xcols_late.vm4) i(v.xcols_late.vm5) i(v.xcols_late.vm6) i(v.xcols_late.vm7)
+.endc
+.end

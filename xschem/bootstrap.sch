@@ -1,0 +1,62 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {BOOTSTRAP CORE} 0 -420 0 0 0.5 0.5 {}
+T {MP4, MP3: 1:1 mirror, L 4u for output resistance and matching,
+W 20u ng 2 puts 10 uA in moderate inversion (Vsg 1.03 V tt).
+AD = AS about 3.4 um2 each (kit pre-layout expressions).} 60 -390 0 0 0.2 0.2 {}
+T {MN1: threshold reference, W 20u L 2u, Vgs 0.72 V at 10 uA,
+TC about -940 ppm/K matched by the resistor blend. AD about 3.4 um2.} 460 -60 0 0 0.2 0.2 {}
+T {MN2: follower onto x, same unit as MN1 so that a tracks Vgs1.
+Its drain sits on pb. AD about 3.4 um2.} 60 80 0 0 0.2 0.2 {}
+T {CC: loop compensation on a, 2 pF (30 x 30 um cap_cmim)
+sets the dominant pole, see the loop bench.} 620 -230 0 0 0.2 0.2 {}
+T {Wire loads are estimates from a compact core placement.} 0 200 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -260 0 0 {name=MP4 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 -290 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} 180 -260 0 0 {name=l2 lab=pb}
+C {lab_pin.sym} 220 -230 0 0 {name=l3 lab=pb}
+C {lab_pin.sym} 220 -260 0 0 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 -260 0 0 {name=MP3 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 440 -290 0 0 {name=l5 lab=vdd}
+C {lab_pin.sym} 400 -260 0 0 {name=l6 lab=pb}
+C {lab_pin.sym} 440 -230 0 0 {name=l7 lab=a}
+C {lab_pin.sym} 440 -260 0 0 {name=l8 lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MN2 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 0 {name=l9 lab=pb}
+C {lab_pin.sym} 180 0 0 0 {name=l10 lab=ag}
+C {lab_pin.sym} 220 30 0 0 {name=l11 lab=x}
+C {lab_pin.sym} 220 0 0 0 {name=l12 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MN1 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 440 -30 0 0 {name=l13 lab=a}
+C {lab_pin.sym} 400 0 0 0 {name=l14 lab=tap}
+C {lab_pin.sym} 440 30 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 440 0 0 0 {name=l16 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 600 -130 0 0 {name=CC model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -160 0 0 {name=l17 lab=a}
+C {lab_pin.sym} 600 -100 0 0 {name=l18 lab=vss}
+C {capa.sym} 760 -130 0 0 {name=CWPB value=15f}
+C {lab_pin.sym} 760 -160 0 0 {name=l19 lab=pb}
+C {lab_pin.sym} 760 -100 0 0 {name=l20 lab=vss}
+C {capa.sym} 840 -130 0 0 {name=CWA value=10f}
+C {lab_pin.sym} 840 -160 0 0 {name=l21 lab=a}
+C {lab_pin.sym} 840 -100 0 0 {name=l22 lab=vss}
+C {capa.sym} 920 -130 0 0 {name=CWAG value=5f}
+C {lab_pin.sym} 920 -160 0 0 {name=l23 lab=ag}
+C {lab_pin.sym} 920 -100 0 0 {name=l24 lab=vss}
+C {capa.sym} 1000 -130 0 0 {name=CWX value=10f}
+C {lab_pin.sym} 1000 -160 0 0 {name=l25 lab=x}
+C {lab_pin.sym} 1000 -100 0 0 {name=l26 lab=vss}
+C {capa.sym} 1080 -130 0 0 {name=CWTAP value=10f}
+C {lab_pin.sym} 1080 -160 0 0 {name=l27 lab=tap}
+C {lab_pin.sym} 1080 -100 0 0 {name=l28 lab=vss}
+C {iopin.sym} 0 -300 0 0 {name=p1 lab=vdd}
+C {iopin.sym} 0 -270 0 0 {name=p2 lab=vss}
+C {iopin.sym} 0 -240 0 0 {name=p3 lab=pb}
+C {iopin.sym} 0 -210 0 0 {name=p4 lab=a}
+C {iopin.sym} 0 -180 0 0 {name=p5 lab=ag}
+C {iopin.sym} 0 -150 0 0 {name=p6 lab=x}
+C {iopin.sym} 0 -120 0 0 {name=p7 lab=tap}
