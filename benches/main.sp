@@ -30,7 +30,7 @@ while k < 8
   meas tran sink avg i(v.xcols.vm$&k) from=90u to=100u
   let err = (sink/10u - 1)*100
   let microamps = sink*1e6
-  echo "sink$&k""_ua = $&microamps"
+  echo "ua_sink$&k = $&microamps"
   echo "err_pct = $&err"
   let k = k + 1
 end

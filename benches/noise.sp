@@ -6,7 +6,7 @@ noise: output noise of one sink from 1 Hz to 100 kHz
 .include benches/column.spice
 
 * SUPPLIES
-vsupply vdd_src 0 {vdd}
+vsupply vdd_src 0 dc {vdd} ac 1
 rsupply vdd_src vdd 1
 vlogic vddd_src 0 {vddd}
 rlogic vddd_src vddd 10
@@ -39,7 +39,7 @@ xline7 col7 far 0 column
 
 * RESISTOR NOISE CHECK
 * A kit rppd carrying DC current must show its thermal noise, 4kT/R, in .noise.
-vres res_src 0 1
+vres res_src 0 dc 1 ac 1
 vres_sense res_src res_top 0
 xrcheck res_top 0 0 rppd w=1u l=37.5u
 hres res_out 0 vres_sense 1
