@@ -7,11 +7,11 @@ E {}
 T {BOOTSTRAP CORE} 0 -420 0 0 0.5 0.5 {}
 T {MP4, MP3: 1:1 mirror, L 4u for output resistance and matching,
 W 20u ng 2 puts 10 uA in moderate inversion (Vsg 1.03 V tt).
-AD = AS about 3.4 um2 each (kit pre-layout expressions).} 60 -390 0 0 0.2 0.2 {}
+AD 3.8 um2, AS 6.8 um2 each (kit pre-layout expressions).} 60 -390 0 0 0.2 0.2 {}
 T {MN1: threshold reference, W 20u L 2u, Vgs 0.72 V at 10 uA,
-TC about -940 ppm/K matched by the resistor blend. AD about 3.4 um2.} 460 -60 0 0 0.2 0.2 {}
+TC about -940 ppm/K matched by the resistor blend. AD 3.8 um2, AS 6.8 um2.} 460 -60 0 0 0.2 0.2 {}
 T {MN2: follower onto x, same unit as MN1 so that a tracks Vgs1.
-Its drain sits on pb. AD about 3.4 um2.} 60 80 0 0 0.2 0.2 {}
+Its drain sits on pb. AD 3.8 um2, AS 6.8 um2.} 60 80 0 0 0.2 0.2 {}
 T {CC: loop compensation on a, 2 pF (30 x 30 um cap_cmim)
 sets the dominant pole, see the loop bench.} 620 -230 0 0 0.2 0.2 {}
 T {Wire loads are estimates from a compact core placement.} 0 200 0 0 0.2 0.2 {}

@@ -8,15 +8,15 @@ T {SNACC ON PB} 0 -460 0 0 0.5 0.5 {}
 T {Partners are held off (gate to own source) and drawn interleaved
 with the device they guard, in its well, with the same W, L and ng
 so that they collect a comparable share of a strike.} 0 -420 0 0 0.2 0.2 {}
-T {MP12a: partner of MP4 (W 20u L 4u ng 2), AD about 3.4 um2} 60 -330 0 0 0.2 0.2 {}
-T {MP12b: partner of MP11 (W 20u L 1u ng 4), AD about 2.7 um2} 300 -330 0 0 0.2 0.2 {}
+T {MP12a: partner of MP4 (W 20u L 4u ng 2), AD 3.8 um2} 60 -330 0 0 0.2 0.2 {}
+T {MP12b: partner of MP11 (W 20u L 1u ng 4), AD 3.8 um2} 300 -330 0 0 0.2 0.2 {}
 T {MN9 diode at c into MN8 on pb, 1:1. A larger ratio over-cancels
 a strike centred on the partner. W 10u L 1u ng 2 keeps the
-mirror fast for the strike current, AD about 1.7 um2.} 560 -330 0 0 0.2 0.2 {}
-T {MN7a: partner of MN2 (W 20u L 2u ng 2), AD about 3.4 um2} 60 40 0 0 0.2 0.2 {}
-T {MN7b: partner of MN8 (W 10u L 1u ng 2), AD about 1.7 um2} 300 40 0 0 0.2 0.2 {}
+mirror fast for the strike current, AD 1.9 um2.} 560 -330 0 0 0.2 0.2 {}
+T {MN7a: partner of MN2 (W 20u L 2u ng 2), AD 3.8 um2} 60 40 0 0 0.2 0.2 {}
+T {MN7b: partner of MN8 (W 10u L 1u ng 2), AD 1.9 um2} 300 40 0 0 0.2 0.2 {}
 T {MP10 diode at d into MP11 on pb, 1:1. Twice the NMOS width
-for the lower hole mobility, AD about 2.7 um2.} 560 40 0 0 0.2 0.2 {}
+for the lower hole mobility, AD 3.8 um2.} 560 40 0 0 0.2 0.2 {}
 T {Wire loads are estimates from a compact core placement.} 0 200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -260 0 0 {name=MP12a l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -290 0 0 {name=l1 lab=vdd}

@@ -6,12 +6,12 @@ S {}
 E {}
 T {START-UP} 0 -460 0 0 0.5 0.5 {}
 T {MS1 injects into a while s is low. W 1u L 2u still sources tens of uA
-at full gate drive, AD about 0.34 um2 (a is a sensitive node).} 160 -330 0 0 0.2 0.2 {}
+at full gate drive, AD 0.34 um2 (a is a sensitive node).} 160 -330 0 0 0.2 0.2 {}
 T {MS3 copies pb: once the loop conducts it pulls s to vdd and turns MS1 off.
-W 2u L 1u carries four times the pull-down at the core's Vsg.} 400 -330 0 0 0.2 0.2 {}
+W 2u L 1u carries four times the pull-down at the core's Vsg. AD 0.68 um2.} 400 -330 0 0 0.2 0.2 {}
 T {MS2a..d: weak pull-down on s, four W 0.3u L 50u in series with the gate
 at vdd. About 0.68 uA worst at 3.6 V, which is the branch's only current
-once the core runs. AD about 0.1 um2 each.} 160 80 0 0 0.2 0.2 {}
+once the core runs. AD 0.1 um2 each.} 160 80 0 0 0.2 0.2 {}
 T {Wire loads are estimates from a compact core placement.} 0 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -260 0 0 {name=MS1 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -290 0 0 {name=l1 lab=vdd}
