@@ -17,6 +17,10 @@ all: netlist
 
 netlist: $(NETLISTS)
 
+# The ladder's schematic is generated: see its generator for the segment values.
+xschem/ladder.sch: xschem/gen_ladder.py
+	$(PYTHON) xschem/gen_ladder.py --output $@
+
 # xschem needs a ~/.xschem of its own, and undo in memory when several run at once
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem

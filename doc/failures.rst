@@ -11,3 +11,16 @@ No zero-current state without the start-up (zero_state)
 - Attempt 2. A second sweep falling from 3.6 V, after a reset and with every node of the arm without start-up hinted into its zero state (.nodeset pb at 3.6 V, a, x, tap and the bank lines at 0 V), converged to the conducting branch again (9.94 uA at tt).
 - Attempt 3 (transient, not a sign-off bench). The same circuit without the start-up, on a 5 us supply ramp, stays at 1.6 pA for 40 us at tt and at 16 fA at slow_cold, so the zero state exists and the start-up is needed for fast ramps. A DC sweep cannot land in it, because its continuation from 0 V follows the conducting branch and a fresh operating point at full supply finds the conducting branch too.
 - Next step: the start-up stays, because a leakage start is slow and poorly modelled. The row stays on the pending list with its figure.
+
+Level shifter output left floating on a slow ramp without vddd
+--------------------------------------------------------------
+
+- The first shifter set its power-up state by capacitor coupling and size asymmetry alone. On a 1 ms vdd ramp at tt with vddd at 0 V, outb rose but out settled at 0.91 V instead of 0 V.
+- Cause: with vddd absent both pull-downs are off, so out is set only by the balance of off-state leakage between MP2 and MN2, and a 1 ms ramp is too slow for the coupling capacitors to hold it.
+- Fix: a weak keeper MK2 (W 0.5u L 2u, gate on outb, drain on out) holds out low whenever outb is high. It turns off before MP2 conducts during a flip, so it neither fights MN1 nor draws static current. Both ramps now pass at every corner (toggle bench).
+
+PMOS cascode bias too low at slow_cold
+--------------------------------------
+
+- In the first mirror every PMOS body sat on vdd. At ss, -40 C and 3.0 V the body effect on the upper of the two stacked diodes pulled the cascode gate bias down to 0.32 V, and MNP sat at the edge of triode (4.82 uA instead of 5 uA).
+- Fix: the bodies of MPD2 and MPCA are tied to their own sources. The bias rose to 0.67 V with the real core, and MPA works at MP4's source-drain voltage by construction.

@@ -1,0 +1,10 @@
+* trim: five level shifters and the 32-tap ladder
+* Shifter 4 drives its complement pair crossed, so the reset code and the unpowered shifters are both code 16
+.subckt trim vdd vddd vss x tap trim0 trim1 trim2 trim3 trim4
+xshift0 vdd vddd vss trim0 g0 g0b level_shifter
+xshift1 vdd vddd vss trim1 g1 g1b level_shifter
+xshift2 vdd vddd vss trim2 g2 g2b level_shifter
+xshift3 vdd vddd vss trim3 g3 g3b level_shifter
+xshift4 vdd vddd vss trim4 g4b g4 level_shifter
+xladder x tap vss g0 g0b g1 g1b g2 g2b g3 g3b g4 g4b ladder
+.ends trim
