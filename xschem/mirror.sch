@@ -89,3 +89,8 @@ C {lab_pin.sym} 640 190 0 1 {name=l48 lab=vss}
 C {capa.sym} 760 160 0 0 {name=CWNCAS m=1 value=10f}
 C {lab_pin.sym} 760 130 0 1 {name=l49 lab=ncas}
 C {lab_pin.sym} 760 190 0 1 {name=l50 lab=vss}
+T {CNREF: 4 pF on nref. A strike on the nref diode's drain then stays small-signal,
+so its disturbance is about Q/gm instead of a diode cut off until 10 uA restores the charge.} -200 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -140 330 0 0 {name=CNREF model=cap_cmim w=51.6e-6 l=51.6e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -140 300 0 0 {name=lcn1 lab=nref}
+C {lab_pin.sym} -140 360 0 0 {name=lcn2 lab=vss}

@@ -1,0 +1,196 @@
+#!/usr/bin/env python3
+import concurrent.futures
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+import trim  # noqa: E402
+
+LENGTH_UM = 1.0  # stated collection length
+CHARGES = {"": 0.21, "041": 0.41}  # pC, figure suffix
+SHARE = 0.7
+PARTNERS = {"xmp4": "xmp12a", "xmp11": "xmp12b", "xmn2": "xmn7a", "xmn8": "xmn7b"}
+PARTNERS |= {partner: core for core, partner in PARTNERS.items()}
+SCOPE = ["xdut.xcore.", "xdut.xtrim.", "xdut.xmirror."]  # every drain ahead of the filter
+SUPPLIES = ["vdd", "vddd", "0"]
+TOP_NETS = "vdd vddd 0 trim0 trim1 trim2 trim3 trim4 col0 col1 col2 col3 col4 col5 col6 col7".split()
+ONSET = 1e-6  # after the operating point
+WINDOW = 20e-6
+SINK_BAND = 5.0  # percent
+PB_BAND = 10.0  # percent of the source-gate voltage of MP4
+LANDED = 1e-3  # least swing of the struck drain, in volts
+PULSE_POINTS = 30  # corners of the pulse, each a breakpoint of the transient
+PULSE_SCALE = 1e3  # volts per ampere of the pulse source
+MAX_STEP = 1e-6
+PROCESSES = 3
+JOBS = 12
+PROBES = [f"i(v.xcols.vm{k})" for k in range(trim.SINKS)] + ["v(vdd)", "v(xdut.pb)"]
+
+
+# CIRCUITS
+
+def bare_levels(folder):
+    """bias_core without its SNACC devices, and welmir around it, as one SPICE file."""
+    cells = measure.read_netlists([Path.cwd() / level for level in trim.LEVELS])
+    for name in ("bias_core", "welmir"):
+        if name not in cells:
+            raise trim.BenchError(f"no subcircuit {name} among the SPICE levels")
+    lines = []
+    for name, swap in (("bias_core", {"snacc": None}), ("welmir", {"bias_core": "bias_core_bare"})):
+        ports, body = cells[name]
+        lines.append(f".subckt {name}_bare {' '.join(ports)}")
+        for line in body:
+            cell = line.split()[-1] if line[0] == "x" else ""
+            if cell in swap:
+                if swap[cell] is None:
+                    continue
+                line = re.sub(rf"\s{cell}$", f" {swap[cell]}", line)
+            lines.append(line)
+        lines.append(f".ends {name}_bare")
+    if sum("snacc" in line for line in lines):
+        raise trim.BenchError("the bare core still holds a snacc instance")
+    path = folder / "bare.spice"
+    path.write_text("* unhardened core, written by the strike bench\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def devices(where, top, extra=()):
+    cells = measure.read_netlists([where["netlist"], *(Path.cwd() / level for level in trim.LEVELS), *extra])
+    return measure.flatten(cells, top, TOP_NETS)
+
+
+# DECK
+
+def pulse_source(charge_pc):
+    """The strike waveform as a voltage, PULSE_SCALE volts per ampere, for the strike transconductors."""
+    times, currents = measure.double_exponential(charge_pc * 1e-12, points=PULSE_POINTS)
+    corners = " ".join(f"{ONSET + time:.12e} {current * PULSE_SCALE:.9e}" for time, current in zip(times, currents))
+    return f"vpulse pulse 0 pwl(0 0 {corners})"
+
+
+def circuit_frame(title, where, bare, seeds=None):
+    text = trim.frame(title, where, seeds=seeds)
+    if bare:
+        text = text.replace(" welmir\n", " welmir_bare\n", 1) + f'.include "{bare}"\n'
+    return text
+
+
+def settled_nodes(where, circuit, bare, folder):
+    """Every node voltage of the operating point, to seed the operating point before each strike."""
+    return trim.settled_nodes(circuit_frame(f"strike: operating point of {circuit}", where, bare), folder, f"{circuit}_op")
+
+
+def job_deck(where, circuit, strikes, charge_pc, bare, seeds):
+    # Seeding every node cuts each strike's operating point from hundreds of iterations to a few.
+    text = circuit_frame(f"strike: {len(strikes)} strikes of {charge_pc} pC on {circuit}", where, bare, seeds)
+    # One pulse drives every strike through a transconductor per junction, all off but those of the strike
+    # under way, so that a strike needs an alter and no reset of the circuit.
+    lines = ["* STRIKES", pulse_source(charge_pc)]
+    for index, strike in strikes:
+        lines += [f"gstrike{index}_{part} {injection.source} {injection.sink} pulse 0 0"
+                  for part, injection in enumerate(strike.injections)]
+    drains = list(dict.fromkeys(f"v({strike.node})" for _, strike in strikes))
+    control = [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(PROBES + drains)]
+    for index, strike in strikes:
+        parts = list(enumerate(strike.injections))
+        control += [f"alter gstrike{index}_{part} gain = {injection.share / PULSE_SCALE:.9e}"
+                    for part, injection in parts]
+        control += [f"tran 1n {ONSET + WINDOW:.3e} 0 {MAX_STEP:.3e}",
+                    f"wrdata strike{index}.txt " + " ".join(PROBES + [f"v({strike.node})"])]
+        control += [f"alter gstrike{index}_{part} gain = 0" for part, _ in parts] + ["destroy all"]
+    return text + "\n".join(lines + control + [".endc", ".end"]) + "\n"
+
+
+# MEASURES
+
+def judge(path):
+    time, columns = measure.read_wrdata(path)
+    if columns.shape[1] != len(PROBES) + 1:
+        raise ValueError(f"{path} holds {columns.shape[1]} columns, not {len(PROBES) + 1}")
+    drain = columns[:, -1]
+    swing = np.max(np.abs(drain[time >= ONSET] - measure.value_at(time, drain, ONSET)[0]))
+    if swing < LANDED:
+        raise trim.BenchError(f"{path}: the struck drain moved {swing * 1e3:.3g} mV, so the strike missed it")
+    columns = columns[:, :-1]
+    if time[-1] < ONSET + WINDOW * 0.999:
+        raise ValueError(f"{path} ends at {time[-1]:.3g} s")
+    sinks = columns[:, :trim.SINKS]
+    gate = columns[:, -2] - columns[:, -1]
+    before = measure.value_at(time, sinks, ONSET)
+    if before.mean() < trim.LEAST_CORE:
+        raise trim.BenchError(f"{path}: the mean sink current is {before.mean() * 1e6:.3g} uA before the strike")
+    quiet = measure.value_at(time, gate, ONSET)
+    return {"peak_pct": measure.peak_deviation_pct(time, sinks, before, ONSET),
+            "outside_ns": measure.outside_time(time, sinks, before, SINK_BAND, ONSET) * 1e9,
+            "pb_peak_mv": float(np.max(np.abs(gate[time >= ONSET] - quiet[0]))) * 1e3,
+            "pb_outside_ns": measure.outside_time(time, gate, quiet, PB_BAND, ONSET) * 1e9}
+
+
+def campaign(where, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    bare = bare_levels(folder)
+    circuits = {"welmir": (devices(where, "welmir"), None), "bare": (devices(where, "welmir_bare", [bare]), bare)}
+    seeds = {name: settled_nodes(where, name, circuits[name][1], folder) for name in circuits}
+    plans = {name: measure.plan_strikes(found, PARTNERS, SUPPLIES, SCOPE, SHARE, "xdut.xcore.")
+             for name, (found, _) in circuits.items()}
+    jobs = []
+    for name, strikes in plans.items():
+        for suffix, charge in CHARGES.items():
+            numbered = list(enumerate(strikes))
+            size = -(-len(numbered) // (JOBS // (len(plans) * len(CHARGES))))
+            for start in range(0, len(numbered), size):
+                jobs.append((name, suffix, charge, numbered[start:start + size]))
+
+    def work(number):
+        name, suffix, charge, chunk = jobs[number]
+        place = folder / f"job{number:02d}"
+        trim.run(job_deck(where, name, chunk, charge, circuits[name][1], seeds[name]), place, "strikes")
+        return [(name, suffix, strike, judge(place / f"strike{index}.txt")) for index, strike in chunk]
+
+    # The first failure cancels the jobs that have not started.
+    pool = concurrent.futures.ThreadPoolExecutor(PROCESSES)
+    try:
+        results = [row for rows in pool.map(work, range(len(jobs))) for row in rows]
+    finally:
+        pool.shutdown(cancel_futures=True)
+    expected = sum(len(strikes) for strikes in plans.values()) * len(CHARGES)
+    if len(results) != expected:
+        raise trim.BenchError(f"{len(results)} strikes measured, not {expected}")
+    return results
+
+
+def main():
+    try:
+        where = trim.corner()
+        results = campaign(where, where["folder"] / "strike")
+    except (trim.BenchError, ValueError, OSError) as error:
+        print(f"strike: {error}", file=sys.stderr)
+        return 1
+    print(f"charge_pc = {CHARGES['']:g}")
+    print(f"share_pct = {SHARE * 100:g}")
+    print(f"let_mev_cm2_mg = {measure.let_for_charge(CHARGES[''], LENGTH_UM):.4g}")
+    print(f"length_um = {LENGTH_UM:g}")
+    for circuit, prefix in (("welmir", ""), ("bare", "bare_")):
+        for suffix in CHARGES:
+            rows = [(strike, figures) for name, mark, strike, figures in results if name == circuit and mark == suffix]
+            worst = max(rows, key=lambda row: row[1]["peak_pct"])
+            print(f"{prefix}peak{suffix}_pct = {worst[1]['peak_pct']:.4g}")
+            print(f"{prefix}outside{suffix}_ns = {max(figures['outside_ns'] for _, figures in rows):.4g}")
+            if not suffix:
+                print(f"{prefix}pb_peak_mv = {max(figures['pb_peak_mv'] for _, figures in rows):.4g}")
+                print(f"{prefix}pb_outside_ns = {max(figures['pb_outside_ns'] for _, figures in rows):.4g}")
+            print(f"{prefix}worst_drain{suffix} {worst[0].label}")
+            core = [figures for strike, figures in rows if strike.label.startswith("xdut.xcore.")]
+            print(f"{prefix}core_peak{suffix}_pct = {max(figures['peak_pct'] for figures in core):.4g}")
+    for name, mark, strike, figures in results:
+        summary = " ".join(f"{key} {value:.4g}" for key, value in figures.items())
+        print(f"struck {name} {CHARGES[mark]:g} pC {strike.label}: {summary}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
