@@ -181,7 +181,8 @@ def build(r16, ratio, rhigh_fraction, base_units):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--r16", type=float, default=72e3, help="resistance from tap 16 to vss, ohm")
-    parser.add_argument("--ratio", type=float, default=2.05 ** (1 / 31), help="resistance ratio between adjacent taps")
+    # MN1's Vgs rises with its current, so a resistance step of 2.02% gives a current step of about 2.3%.
+    parser.add_argument("--ratio", type=float, default=1.0202, help="resistance ratio between adjacent taps")
     parser.add_argument("--rhigh-fraction", type=float, default=0.45, help="share of every piece made in rhigh")
     parser.add_argument("--base-units", type=int, default=8, help="series units of the base resistor")
     parser.add_argument("--output", default=str(Path(__file__).with_name("ladder.sch")))
