@@ -8,6 +8,7 @@ CONFIG := signoff/welmir.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
+JOBS ?= $(shell nproc)
 B ?= main
 C ?= tt
 
@@ -38,7 +39,7 @@ test: netlist
 	$(PYTHON) -m pytest -q tests
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config; \
+	  signoff run -j $(JOBS) $$config; \
 	done
 
 clean:

@@ -43,6 +43,10 @@ xfilter_n 0 nref_n ncas_n ng_n nc_n filter
 xbank_n 0 ng_n nc_n cn0 cn1 cn2 cn3 cn4 cn5 cn6 cn7 bank
 xcols_n cn0 cn1 cn2 cn3 cn4 cn5 cn6 cn7 0 columns
 
+* At -40 C the nodes of the idle arm are nearly floating at low supply, and Newton wanders off.
+* A 1 TOhm shunt on every node keeps it on course and adds at most 3.6 pA.
+.option rshunt=1e12
+
 .control
 save v(vdd) i(vloop_s) i(vloop_n)
 dc vsupply 0 3.6 0.02

@@ -24,3 +24,23 @@ PMOS cascode bias too low at slow_cold
 
 - In the first mirror every PMOS body sat on vdd. At ss, -40 C and 3.0 V the body effect on the upper of the two stacked diodes pulled the cascode gate bias down to 0.32 V, and MNP sat at the edge of triode (4.82 uA instead of 5 uA).
 - Fix: the bodies of MPD2 and MPCA are tied to their own sources. The bias rose to 0.67 V with the real core, and MPA works at MP4's source-drain voltage by construction.
+
+Trim step above 2.5% with a 2.34% resistance step
+-------------------------------------------------
+
+- The first ladder used a resistance ratio of 2.05^(1/31) between taps. The trim bench then read steps of 2.66 to 2.70% at all three corners against 2.5%, and a current span of 2.25 instead of 2.05.
+- Cause: I = Vgs1(I)/R, and Vgs1 rises with the current, so the current moves by about 1.16 times the resistance step at MN1's inversion level.
+- Fix: the resistance ratio is 1.0202, and the nominal current steps are 2.29 to 2.33% (trim bench at tt, slow_cold and fast_hot).
+
+Trim search landing in the zero state
+-------------------------------------
+
+- With only pb seeded, the fresh operating point at each code fell into the zero state in 4 of 60 mismatch runs (2.6e-8 uA at code 13 of one tt sample), and the bench stopped, as it must.
+- Fix: the bench first solves the reset code and seeds every node of the sweep from that working point.
+
+Strike on the nref diode
+------------------------
+
+- At 0.41 pC the worst drain was the mirror's nref diode (MNR, MNCR). The sinks stayed outside 5% for 422 to 945 ns at the three corners.
+- Cause: with about 1.3 pF of gate on nref, the strike pulled nref far enough to cut the diode off, and the 10 uA branch needed about 40 ns to restore the charge, a disturbance far larger than the filter can absorb.
+- Fix: a 4 pF cap_cmim on nref keeps the strike small-signal. At tt the worst sink now moves 1.24% at 0.21 pC and 2.43% at 0.41 pC, with 0 ns outside 5% (strike bench).
