@@ -53,18 +53,20 @@ def pin_levels(code, vddd):
     return [vddd * bit for bit in bits]
 
 
-def frame(title, where, code=measure.RESET_CODE, seeds=None):
+def frame(title, where, code=measure.RESET_CODE, seeds=None, pins=None):
     """The whole circuit with its supplies, trim pins and column lines, up to the control block.
 
-    seeds ({node: volts}) replaces the seed of pb alone by one for every node.
+    seeds ({node: volts}) replaces the seed of pb alone by one for every node. pins (one source
+    line a pin, driving node pinK) replaces the fixed levels of code.
     """
     root = Path.cwd()
     lines = [title, f'.include "{where["header"]}"', f'.include "{where["netlist"]}"']
     lines += [f'.include "{root / level}"' for level in LEVELS + [COLUMNS]]
     lines += ["", "* SUPPLIES", "vsupply vdd_src 0 dc {vdd}", "rsupply vdd_src vdd 1",
               "vlogic vddd_src 0 dc {vddd}", "rlogic vddd_src vddd 10", "", "* TRIM PINS"]
-    for pin, level in enumerate(pin_levels(code, where["vddd"])):
-        lines += [f"vtrim{pin} pin{pin} 0 dc {level:g}", f"rtrim{pin} pin{pin} trim{pin} 1k"]
+    sources = pins or [f"vtrim{pin} pin{pin} 0 dc {level:g}" for pin, level in enumerate(pin_levels(code, where["vddd"]))]
+    for pin, source in enumerate(sources):
+        lines += [source, f"rtrim{pin} pin{pin} trim{pin} 1k"]
     lines += ["", "xdut vdd vddd 0 trim0 trim1 trim2 trim3 trim4 col0 col1 col2 col3 col4 col5 col6 col7 welmir",
               "xcols col0 col1 col2 col3 col4 col5 col6 col7 0 columns"]
     seeds = seeds or {"xdut.pb": f"{where['vdd'] - PB_SEED:.4f}"}
@@ -122,20 +124,51 @@ def means(records, keys):
 
 
 # SWEEP
+# The codes are stepped in one transient, as a host would load them, because a fresh operating
+# point at each code converged to different currents under different tolerances at some codes.
+# The transient follows the circuit from one code to the next. Each code is held for HOLD, about
+# nine filter time constants at the slowest corner, and read over its last AVERAGE.
 
-def control_codes(vddd):
-    lines = []
+HOLD = 20e-6
+AVERAGE = 2e-6
+EDGE = 2e-9
+
+
+def code_start(order):
+    """Start of the hold of the code in place order of the sweep; the reset code holds first."""
+    return HOLD * (order + 1)
+
+
+def pin_sources(vddd):
+    """PWL trim pins: the reset code first, then codes 0 to 31, each held for HOLD."""
+    sequence = [measure.RESET_CODE] + list(range(CODES))
+    sources = []
+    for pin in range(5):
+        points = [(0.0, pin_levels(sequence[0], vddd)[pin])]
+        for order, code in enumerate(sequence[1:]):
+            start = code_start(order)
+            level = pin_levels(code, vddd)[pin]
+            points += [(start, points[-1][1]), (start + EDGE, level)]
+        text = " ".join(f"{time:.9g} {level:g}" for time, level in points)
+        sources.append(f"vtrim{pin} pin{pin} 0 pwl({text})")
+    return sources
+
+
+def control_codes():
+    lines = [f"tran 50n {code_start(CODES):.9g} 0 200n"]
     for code in range(CODES):
-        lines += code_lines(code, vddd) + ["op"] + record_lines("code", code)
+        end = code_start(code) + HOLD
+        lines += [f"meas tran sink{k} avg i(v.xcols.vm{k}) from={end - AVERAGE:.9g} to={end:.9g}" for k in range(SINKS)]
+        lines.append(f'echo "code {code} ' + " ".join(f"$&sink{k}" for k in range(SINKS)) + '"')
     return lines
 
 
 def sweep(where, folder):
-    # A fresh operating point at each code can land in the zero state, so every node is seeded
-    # from the working point at the reset code.
+    # The start at the reset code is seeded from its own operating point, so that it can't sit in
+    # the zero state.
     seeds = settled_nodes(frame("trim: operating point at the reset code", where), folder, "reset_op")
-    text = frame("trim: mean sink current at every code", where, seeds=seeds)
-    text += ".control\n" + "\n".join(control_codes(where["vddd"])) + "\n.endc\n.end\n"
+    text = frame("trim: mean sink current at every code", where, seeds=seeds, pins=pin_sources(where["vddd"]))
+    text += ".control\n" + "\n".join(control_codes()) + "\n.endc\n.end\n"
     log = run(text, folder, "codes")
     records = measure.read_records(log, "code", SINKS)
     return means(records, range(CODES))

@@ -37,6 +37,8 @@ Trim search landing in the zero state
 
 - With only pb seeded, the fresh operating point at each code fell into the zero state in 4 of 60 mismatch runs (2.6e-8 uA at code 13 of one tt sample), and the bench stopped, as it must.
 - Fix: the bench first solves the reset code and seeds every node of the sweep from that working point.
+- That exposed a second fault. With every node seeded, the sign-off run read a step of 5.9% at fast_hot without mismatch and up to 9.2% in one tt sample, always a single code out of line. At that code the same deck gave 14.12, 13.10 and 14.12 uA under three sets of ngspice tolerances, and the voltage drops across a few rppd pieces of the ladder differed by up to 5% between adjacent codes while no switch carried current. A fresh operating point at a new code is not reliable with the kit's resistor model in this circuit.
+- Fix: the trim bench now steps the codes in one transient, as a host would load them, holding each for 20 us (about nine filter time constants at the slowest corner) and reading the last 2 us. Steps are 2.27 to 2.39% at tt, slow_cold and fast_hot over 20 mismatch samples each. The tempco bench still takes its temperature and supply points from operating points.
 
 Strike on the nref diode
 ------------------------
