@@ -25,6 +25,14 @@ The four SNACC partners (MP12a, MP12b, MN7a, MN7b) are held off and placed besid
 
 A cascoded copy of pb drives an NMOS diode of the sink's own unit (nref) and a cascode bias (ncas). Both pass through an rhigh and cap_cmim low-pass (about 1.5 us with the eight sink gates) to the bank.
 
+## Changes from the published circuit
+
+- The 90 nm bulk CMOS bootstrap at 26 uA becomes sg13_hv devices at 10 uA on 3.3 V, because the column bias runs from the analog supply.
+- The loop gets a compensating capacitor on a and its own break point (MN2's gate is the pin ag), so that its phase margin can be shown on the schematic and later on the extracted core.
+- The resistor is a blend of rhigh and rppd, to cancel the threshold's drift, and carries a 5-bit tap trim that adds no switch resistance to the current path.
+- A filtered, cascoded bank of eight sinks replaces the single mirrored output. The filter removes what SNACC leaves of a strike, and a 4 pF capacitor keeps a strike on the nref diode small-signal.
+- Charge sharing is simulated by splitting each strike 70/30 in a stated share, in place of the bias-dependent TCAD-calibrated model.
+
 ## Ports
 
 | Port | Direction | Description |
