@@ -46,3 +46,9 @@ Strike on the nref diode
 - At 0.41 pC the worst drain was the mirror's nref diode (MNR, MNCR). The sinks stayed outside 5% for 422 to 945 ns at the three corners.
 - Cause: with about 1.3 pF of gate on nref, the strike pulled nref far enough to cut the diode off, and the 10 uA branch needed about 40 ns to restore the charge, a disturbance far larger than the filter can absorb.
 - Fix: a 4 pF cap_cmim on nref keeps the strike small-signal. At tt the worst sink now moves 1.24% at 0.21 pC and 2.43% at 0.41 pC, with 0 ns outside 5% (strike bench).
+
+zerostate sweep stalling at -40 C
+---------------------------------
+
+- In the first sign-off run the zerostate DC sweep at slow_cold ran for over 9 minutes without finishing. At -40 C the nodes of the idle arm are nearly floating at low supply, and Newton wandered to resistor voltages beyond the kit model's limits.
+- Fix: a 1 TOhm shunt on every node of the deck (.option rshunt), which adds at most 3.6 pA. The sweep now takes 58 s at slow_cold.
