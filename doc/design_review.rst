@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before any circuit existed, and a second time later from the plan and the specification alone. Each finding below comes with the case that fails, how much it costs, the fix that the design now carries and the run or test that covers it. No limit was eased.
+The plan was reviewed once before any circuit existed, and a second time later from the plan and the specification alone. Each finding below comes with the case that fails, how much it costs, the fix that the design now carries and the run or test that covers it. No limit was eased. The figures in the failing cases are the reviewers' hand estimates from the plan and the kit's model cards, not simulations; the results of the runs are in the README.
 
 First review
 ------------

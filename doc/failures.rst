@@ -1,54 +1,54 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix or the next step. Figures are from the schematic.
+Each entry gives what failed, its cause and the fix or the next step. Every figure is from the schematic, and each names the run that made it. "Sign-off run" is `signoff run -j 8 signoff/welmir.toml`; "signoff sim" is `signoff sim signoff/welmir.toml BENCH --corner ...`. Runs marked as scratch decks were made while designing and are not in the project.
 
 No zero-current state without the start-up (zero_state)
 --------------------------------------------------------
 
-- Attempt 1 (zerostate bench at tt). Without the start-up the core current rises with the supply from 0.5 V (6.6 nA) and reaches 9.94 uA, so the row reads 9.94 uA against 0.1 uA. The DC sweep never sits in a zero state. At 0.5 V, pb is held near 0 V by MP4 and a follows vdd, so the sweep is on the conducting branch from its first points. Removing the SNACC devices and lowering gmin to 1e-18 gave the same currents to four digits, so neither the SNACC leakage into pb nor the simulator's conductances cause it.
+- Attempt 1 (signoff sim of zerostate at tt). Without the start-up the core current rises with the supply from 0.5 V (6.6 nA) and reaches 9.94 uA, so the row reads 9.94 uA against 0.1 uA. The DC sweep never sits in a zero state. At 0.5 V, pb is held near 0 V by MP4 and a follows vdd, so the sweep is on the conducting branch from its first points. Removing the SNACC devices and lowering gmin to 1e-18 gave the same currents to four digits, so neither the SNACC leakage into pb nor the simulator's conductances cause it.
 - Cause: at a supply of a few hundred millivolts every device conducts below threshold, MP4 holds pb near 0 V and a follows vdd, so the DC solution grows continuously into the working point. The zero state is a separate solution that the DC continuation never reaches.
-- Attempt 2. A second sweep falling from 3.6 V, after a reset and with every node of the arm without start-up hinted into its zero state (.nodeset pb at 3.6 V, a, x, tap and the bank lines at 0 V), converged to the conducting branch again (9.94 uA at tt).
-- Attempt 3 (transient, not a sign-off bench). The same circuit without the start-up, on a 5 us supply ramp, stays at 1.6 pA for 40 us at tt and at 16 fA at slow_cold, so the zero state exists and the start-up is needed for fast ramps. A DC sweep cannot land in it, because its continuation from 0 V follows the conducting branch and a fresh operating point at full supply finds the conducting branch too.
+- Attempt 2. A second sweep falling from 3.6 V, after a reset and with every node of the arm without start-up hinted into its zero state (.nodeset pb at 3.6 V, a, x, tap and the bank lines at 0 V), converged to the conducting branch again (9.94 uA, signoff sim of that version of zerostate at tt).
+- Attempt 3 (scratch transient deck, not a sign-off bench). The same circuit without the start-up, on a 5 us supply ramp, stays at 1.6 pA for 40 us at tt and at 16 fA at slow_cold, so the zero state exists and the start-up is needed for fast ramps. A DC sweep cannot land in it, because its continuation from 0 V follows the conducting branch and a fresh operating point at full supply finds the conducting branch too.
 - Next step: the start-up stays, because a leakage start is slow and poorly modelled. The row stays on the pending list with its figure.
 
 Level shifter output left floating on a slow ramp without vddd
 --------------------------------------------------------------
 
-- The first shifter set its power-up state by capacitor coupling and size asymmetry alone. On a 1 ms vdd ramp at tt with vddd at 0 V, outb rose but out settled at 0.91 V instead of 0 V.
+- The first shifter set its power-up state by capacitor coupling and size asymmetry alone. On a 1 ms vdd ramp at tt with vddd at 0 V, outb rose but out settled at 0.91 V instead of 0 V (scratch power-up deck of the shifter alone).
 - Cause: with vddd absent both pull-downs are off, so out is set only by the balance of off-state leakage between MP2 and MN2, and a 1 ms ramp is too slow for the coupling capacitors to hold it.
-- Fix: a weak keeper MK2 (W 0.5u L 2u, gate on outb, drain on out) holds out low whenever outb is high. It turns off before MP2 conducts during a flip, so it neither fights MN1 nor draws static current. Both ramps now pass at every corner (toggle bench).
+- Fix: a weak keeper MK2 (W 0.5u L 2u, gate on outb, drain on out) holds out low whenever outb is high. It turns off before MP2 conducts during a flip, so it neither fights MN1 nor draws static current. Both ramps now pass at every corner (toggle bench in the sign-off run, 0 failures at all four corners).
 
 PMOS cascode bias too low at slow_cold
 --------------------------------------
 
-- In the first mirror every PMOS body sat on vdd. At ss, -40 C and 3.0 V the body effect on the upper of the two stacked diodes pulled the cascode gate bias down to 0.32 V, and MNP sat at the edge of triode (4.82 uA instead of 5 uA).
-- Fix: the bodies of MPD2 and MPCA are tied to their own sources. The bias rose to 0.67 V with the real core, and MPA works at MP4's source-drain voltage by construction.
+- In the first mirror every PMOS body sat on vdd. At ss, -40 C and 3.0 V the body effect on the upper of the two stacked diodes pulled the cascode gate bias down to 0.32 V, and MNP sat at the edge of triode (4.82 uA instead of 5 uA), in a scratch deck of the mirror with a stand-in for the core.
+- Fix: the bodies of MPD2 and MPCA are tied to their own sources. The bias rose to 0.67 V with the real core (scratch deck at slow_cold), and MPA works at MP4's source-drain voltage by construction.
 
 Trim step above 2.5% with a 2.34% resistance step
 -------------------------------------------------
 
-- The first ladder used a resistance ratio of 2.05^(1/31) between taps. The trim bench then read steps of 2.66 to 2.70% at all three corners against 2.5%, and a current span of 2.25 instead of 2.05.
+- The first ladder used a resistance ratio of 2.05^(1/31) between taps. The trim bench then read steps of 2.66 to 2.70% at all three corners against 2.5%, and a current span of 2.25 instead of 2.05 (signoff sim of trim at tt, slow_cold and fast_hot).
 - Cause: I = Vgs1(I)/R, and Vgs1 rises with the current, so the current moves by about 1.16 times the resistance step at MN1's inversion level.
-- Fix: the resistance ratio is 1.0202, and the nominal current steps are 2.29 to 2.33% (trim bench at tt, slow_cold and fast_hot).
+- Fix: the resistance ratio is 1.0202, and the nominal current steps are 2.29 to 2.33% (signoff sim of trim at tt, slow_cold and fast_hot).
 
 Trim search landing in the zero state
 -------------------------------------
 
-- With only pb seeded, the fresh operating point at each code fell into the zero state in 4 of 60 mismatch runs (2.6e-8 uA at code 13 of one tt sample), and the bench stopped, as it must.
+- With only pb seeded, the fresh operating point at each code fell into the zero state in 4 of 60 mismatch runs (2.6e-8 uA at code 13 of one tt sample, signoff sim of trim with 20 samples), and the bench stopped, as it must.
 - Fix: the bench first solves the reset code and seeds every node of the sweep from that working point.
-- That exposed a second fault. With every node seeded, the sign-off run read a step of 5.9% at fast_hot without mismatch and up to 9.2% in one tt sample, always a single code out of line. At that code the same deck gave 14.12, 13.10 and 14.12 uA under three sets of ngspice tolerances, and the voltage drops across a few rppd pieces of the ladder differed by up to 5% between adjacent codes while no switch carried current. A fresh operating point at a new code is not reliable with the kit's resistor model in this circuit.
-- Fix: the trim bench now steps the codes in one transient, as a host would load them, holding each for 20 us (about nine filter time constants at the slowest corner) and reading the last 2 us. Steps are 2.27 to 2.39% at tt, slow_cold and fast_hot over 20 mismatch samples each. The tempco bench still takes its temperature and supply points from operating points.
+- That exposed a second fault. With every node seeded, the sign-off run read a step of 5.9% at fast_hot without mismatch and up to 9.2% in one tt sample, always a single code out of line. At that code the same deck, rerun from the sample's own folder, gave 14.12, 13.10 and 14.12 uA under three sets of ngspice tolerances, and the voltage drops across a few rppd pieces of the ladder differed by up to 5% between adjacent codes while no switch carried current. A fresh operating point at a new code is not reliable with the kit's resistor model in this circuit.
+- Fix: the trim bench now steps the codes in one transient, as a host would load them, holding each for 20 us (about nine filter time constants at the slowest corner) and reading the last 2 us. Steps are 2.27 to 2.39% at tt, slow_cold and fast_hot over 20 mismatch samples each (sign-off run). The tempco bench still takes its temperature and supply points from operating points.
 
 Strike on the nref diode
 ------------------------
 
-- At 0.41 pC the worst drain was the mirror's nref diode (MNR, MNCR). The sinks stayed outside 5% for 422 to 945 ns at the three corners.
+- At 0.41 pC the worst drain was the mirror's nref diode (MNR, MNCR). The sinks stayed outside 5% for 422 to 945 ns at the three corners (signoff sim of strike at tt, slow_cold and fast_hot).
 - Cause: with about 1.3 pF of gate on nref, the strike pulled nref far enough to cut the diode off, and the 10 uA branch needed about 40 ns to restore the charge, a disturbance far larger than the filter can absorb.
-- Fix: a 4 pF cap_cmim on nref keeps the strike small-signal. At tt the worst sink now moves 1.24% at 0.21 pC and 2.43% at 0.41 pC, with 0 ns outside 5% (strike bench).
+- Fix: a 4 pF cap_cmim on nref keeps the strike small-signal. At tt the worst sink now moves 1.24% at 0.21 pC and 2.43% at 0.41 pC, with 0 ns outside 5% (signoff sim of strike at tt; the sign-off run gives at most 2.78% at fast_hot).
 
 zerostate sweep stalling at -40 C
 ---------------------------------
 
 - In the first sign-off run the zerostate DC sweep at slow_cold ran for over 9 minutes without finishing. At -40 C the nodes of the idle arm are nearly floating at low supply, and Newton wandered to resistor voltages beyond the kit model's limits.
-- Fix: a 1 TOhm shunt on every node of the deck (.option rshunt), which adds at most 3.6 pA. The sweep now takes 58 s at slow_cold.
+- Fix: a 1 TOhm shunt on every node of the deck (.option rshunt), which adds at most 3.6 pA. The sweep now takes 58 s at slow_cold (signoff sim of zerostate).
