@@ -28,6 +28,13 @@ xcols col0 col1 col2 col3 col4 col5 col6 col7 0 columns
 .control
 * All columns swing together from the far end of their lines. Point 100 is the 1.5 V value.
 dc v.xcols.vcolumn 0.5 2.8 0.01
+* The filter's resistors carry no DC current, so a drop across them is an unsettled operating point.
+let drop_uv = vecmax(abs(v(xdut.nref) - v(xdut.ng)) + abs(v(xdut.ncas) - v(xdut.nc)))*1e6
+echo "filter_drop_uv = $&drop_uv"
+if drop_uv > 100
+  echo "the filter carries a DC drop: the operating point is not settled"
+  quit 1
+end
 let k = 0
 while k < 8
   let sink = i(v.xcols.vm$&k)

@@ -37,6 +37,13 @@ xcascode_injection cascode_coupling xdut.ncas cap_cmim w=10u l=10u
 
 .control
 op
+* The filter's resistors carry no DC current, so a drop across them is an unsettled operating point.
+let drop_uv = vecmax(abs(v(xdut.nref) - v(xdut.ng)) + abs(v(xdut.ncas) - v(xdut.nc)))*1e6
+echo "filter_drop_uv = $&drop_uv"
+if drop_uv > 100
+  echo "the filter carries a DC drop: the operating point is not settled"
+  quit 1
+end
 let mean_ua = (i(v.xcols.vm0) + i(v.xcols.vm1) + i(v.xcols.vm2) + i(v.xcols.vm3) + i(v.xcols.vm4) + i(v.xcols.vm5) + i(v.xcols.vm6) + i(v.xcols.vm7))/8*1e6
 echo "sink_ua = $&mean_ua"
 

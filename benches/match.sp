@@ -27,6 +27,13 @@ xcols col0 col1 col2 col3 col4 col5 col6 col7 0 columns
 
 .control
 op
+* The filter's resistors carry no DC current, so a drop across them is an unsettled operating point.
+let drop_uv = vecmax(abs(v(xdut.nref) - v(xdut.ng)) + abs(v(xdut.ncas) - v(xdut.nc)))*1e6
+echo "filter_drop_uv = $&drop_uv"
+if drop_uv > 100
+  echo "the filter carries a DC drop: the operating point is not settled"
+  quit 1
+end
 let sink0 = i(v.xcols.vm0)
 let others = (i(v.xcols.vm1) + i(v.xcols.vm2) + i(v.xcols.vm3) + i(v.xcols.vm4) + i(v.xcols.vm5) + i(v.xcols.vm6) + i(v.xcols.vm7))/7
 let mean_ua = (sink0 + 7*others)/8*1e6

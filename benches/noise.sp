@@ -52,6 +52,13 @@ if sink_ua < 1
   echo "sink current below 1 uA: the core sits in its zero state"
   quit 1
 end
+* The filter's resistors carry no DC current, so a drop across them is an unsettled operating point.
+let drop_uv = vecmax(abs(v(xdut.nref) - v(xdut.ng)) + abs(v(xdut.ncas) - v(xdut.nc)))*1e6
+echo "filter_drop_uv = $&drop_uv"
+if drop_uv > 100
+  echo "the filter carries a DC drop: the operating point is not settled"
+  quit 1
+end
 noise v(sensed) vsupply dec 20 1 100k
 setplot noise2
 let rms = onoise_total/abs(op1.i(vsense))*100

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
-import trim  # noqa: E402
+import deck  # noqa: E402
 
 LENGTH_UM = 1.0  # stated collection length
 CHARGES = {"": 0.21, "041": 0.41}  # pC, figure suffix
@@ -28,17 +28,17 @@ PULSE_SCALE = 1e3  # volts per ampere of the pulse source
 MAX_STEP = 1e-6
 PROCESSES = 3
 JOBS = 12
-PROBES = [f"i(v.xcols.vm{k})" for k in range(trim.SINKS)] + ["v(vdd)", "v(xdut.pb)"]
+PROBES = [f"i(v.xcols.vm{k})" for k in range(deck.SINKS)] + ["v(vdd)", "v(xdut.pb)"]
 
 
 # CIRCUITS
 
 def bare_levels(folder):
     """bias_core without its SNACC devices, and welmir around it, as one SPICE file."""
-    cells = measure.read_netlists([Path.cwd() / level for level in trim.LEVELS])
+    cells = measure.read_netlists([Path.cwd() / level for level in deck.LEVELS])
     for name in ("bias_core", "welmir"):
         if name not in cells:
-            raise trim.BenchError(f"no subcircuit {name} among the SPICE levels")
+            raise deck.BenchError(f"no subcircuit {name} among the SPICE levels")
     lines = []
     for name, swap in (("bias_core", {"snacc": None}), ("welmir", {"bias_core": "bias_core_bare"})):
         ports, body = cells[name]
@@ -52,14 +52,14 @@ def bare_levels(folder):
             lines.append(line)
         lines.append(f".ends {name}_bare")
     if sum("snacc" in line for line in lines):
-        raise trim.BenchError("the bare core still holds a snacc instance")
+        raise deck.BenchError("the bare core still holds a snacc instance")
     path = folder / "bare.spice"
     path.write_text("* unhardened core, written by the strike bench\n" + "\n".join(lines) + "\n")
     return path
 
 
 def devices(where, top, extra=()):
-    cells = measure.read_netlists([where["netlist"], *(Path.cwd() / level for level in trim.LEVELS), *extra])
+    cells = measure.read_netlists([where["netlist"], *(Path.cwd() / level for level in deck.LEVELS), *extra])
     return measure.flatten(cells, top, TOP_NETS)
 
 
@@ -73,7 +73,7 @@ def pulse_source(charge_pc):
 
 
 def circuit_frame(title, where, bare, seeds=None):
-    text = trim.frame(title, where, seeds=seeds)
+    text = deck.frame(title, where, seeds=seeds)
     if bare:
         text = text.replace(" welmir\n", " welmir_bare\n", 1) + f'.include "{bare}"\n'
     return text
@@ -81,7 +81,7 @@ def circuit_frame(title, where, bare, seeds=None):
 
 def settled_nodes(where, circuit, bare, folder):
     """Every node voltage of the operating point, to seed the operating point before each strike."""
-    return trim.settled_nodes(circuit_frame(f"strike: operating point of {circuit}", where, bare), folder, f"{circuit}_op")
+    return deck.settled_nodes(circuit_frame(f"strike: operating point of {circuit}", where, bare), folder, f"{circuit}_op")
 
 
 def job_deck(where, circuit, strikes, charge_pc, bare, seeds):
@@ -114,15 +114,15 @@ def judge(path):
     drain = columns[:, -1]
     swing = np.max(np.abs(drain[time >= ONSET] - measure.value_at(time, drain, ONSET)[0]))
     if swing < LANDED:
-        raise trim.BenchError(f"{path}: the struck drain moved {swing * 1e3:.3g} mV, so the strike missed it")
+        raise deck.BenchError(f"{path}: the struck drain moved {swing * 1e3:.3g} mV, so the strike missed it")
     columns = columns[:, :-1]
     if time[-1] < ONSET + WINDOW * 0.999:
         raise ValueError(f"{path} ends at {time[-1]:.3g} s")
-    sinks = columns[:, :trim.SINKS]
+    sinks = columns[:, :deck.SINKS]
     gate = columns[:, -2] - columns[:, -1]
     before = measure.value_at(time, sinks, ONSET)
-    if before.mean() < trim.LEAST_CORE:
-        raise trim.BenchError(f"{path}: the mean sink current is {before.mean() * 1e6:.3g} uA before the strike")
+    if before.mean() < deck.LEAST_CORE:
+        raise deck.BenchError(f"{path}: the mean sink current is {before.mean() * 1e6:.3g} uA before the strike")
     quiet = measure.value_at(time, gate, ONSET)
     return {"peak_pct": measure.peak_deviation_pct(time, sinks, before, ONSET),
             "outside_ns": measure.outside_time(time, sinks, before, SINK_BAND, ONSET) * 1e9,
@@ -148,7 +148,7 @@ def campaign(where, folder):
     def work(number):
         name, suffix, charge, chunk = jobs[number]
         place = folder / f"job{number:02d}"
-        trim.run(job_deck(where, name, chunk, charge, circuits[name][1], seeds[name]), place, "strikes")
+        deck.run(job_deck(where, name, chunk, charge, circuits[name][1], seeds[name]), place, "strikes")
         return [(name, suffix, strike, judge(place / f"strike{index}.txt")) for index, strike in chunk]
 
     # The first failure cancels the jobs that have not started.
@@ -159,15 +159,15 @@ def campaign(where, folder):
         pool.shutdown(cancel_futures=True)
     expected = sum(len(strikes) for strikes in plans.values()) * len(CHARGES)
     if len(results) != expected:
-        raise trim.BenchError(f"{len(results)} strikes measured, not {expected}")
+        raise deck.BenchError(f"{len(results)} strikes measured, not {expected}")
     return results
 
 
 def main():
     try:
-        where = trim.corner()
+        where = deck.corner()
         results = campaign(where, where["folder"] / "strike")
-    except (trim.BenchError, ValueError, OSError) as error:
+    except (deck.BenchError, ValueError, OSError) as error:
         print(f"strike: {error}", file=sys.stderr)
         return 1
     print(f"charge_pc = {CHARGES['']:g}")

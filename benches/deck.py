@@ -1,0 +1,145 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+LEVELS = ["spice/bias_core.spice", "spice/trim.spice", "spice/bank.spice", "spice/welmir.spice"]
+COLUMNS = "benches/column.spice"
+CODES = 32
+SINKS = 8
+LEAST_CORE = 1e-6  # below this the loop sits in its zero state
+PB_SEED = 0.92  # source-gate voltage of MP4 at typical
+FALLBACK = "Transient op finished"  # ngspice's word for an operating point that Newton never found
+
+
+class BenchError(Exception):
+    pass
+
+
+# CORNER
+
+def setting(name):
+    value = os.environ.get(f"SIGNOFF_{name}", "")
+    if not value:
+        raise BenchError(f"SIGNOFF_{name} is not set")
+    return value
+
+
+def corner():
+    found = {"header": Path(setting("HEADER")), "netlist": Path(setting("NETLIST")), "folder": Path(setting("DIR"))}
+    for name in ("vdd", "vddd", "temp"):
+        try:
+            found[name] = float(setting(name.upper()))
+        except ValueError:
+            raise BenchError(f"SIGNOFF_{name.upper()} is not a number") from None
+    for name in ("header", "netlist"):
+        if not found[name].is_file():
+            raise BenchError(f"{found[name]} is missing")
+    return found
+
+
+# DECK
+
+def pin_levels(code, vddd):
+    """Voltages of trim0..trim4 for a code; trim4 is active low, so code 16 has every pin low."""
+    if not 0 <= code < CODES:
+        raise BenchError(f"code {code} is out of range")
+    bits = [(code >> bit) & 1 for bit in range(5)]
+    bits[4] = 1 - bits[4]
+    return [vddd * bit for bit in bits]
+
+
+def frame(title, where, code=measure.RESET_CODE, seeds=None, pins=None, supplies=None):
+    """The whole circuit with its supplies, trim pins and column lines, up to the control block.
+
+    seeds ({node: volts}) replaces the seed of pb alone by one for every node, and an empty dict
+    leaves every node unseeded. pins (one source line a pin, driving node pinK) replaces the fixed
+    levels of code. supplies (the values of vsupply and vlogic) replaces the corner's DC levels.
+    """
+    root = Path.cwd()
+    lines = [title, f'.include "{where["header"]}"', f'.include "{where["netlist"]}"']
+    lines += [f'.include "{root / level}"' for level in LEVELS + [COLUMNS]]
+    analog, logic = supplies or ("dc {vdd}", "dc {vddd}")
+    lines += ["", "* SUPPLIES", f"vsupply vdd_src 0 {analog}", "rsupply vdd_src vdd 1",
+              f"vlogic vddd_src 0 {logic}", "rlogic vddd_src vddd 10", "", "* TRIM PINS"]
+    sources = pins or [f"vtrim{pin} pin{pin} 0 dc {level:g}" for pin, level in enumerate(pin_levels(code, where["vddd"]))]
+    for pin, source in enumerate(sources):
+        lines += [source, f"rtrim{pin} pin{pin} trim{pin} 1k"]
+    lines += ["", "xdut vdd vddd 0 trim0 trim1 trim2 trim3 trim4 col0 col1 col2 col3 col4 col5 col6 col7 welmir",
+              "xcols col0 col1 col2 col3 col4 col5 col6 col7 0 columns"]
+    if seeds is None:
+        seeds = {"xdut.pb": f"{where['vdd'] - PB_SEED:.4f}"}
+    lines += [f".nodeset v({node})={value}" for node, value in seeds.items()] + [""]
+    return "\n".join(lines) + "\n"
+
+
+def code_lines(code, vddd):
+    return [f"alter vtrim{pin} dc = {level:g}" for pin, level in enumerate(pin_levels(code, vddd))]
+
+
+def record_lines(tag, key):
+    """Control lines that echo 'TAG KEY i0 .. i7' of the operating point just solved."""
+    lines = [f"let sink{k} = i(v.xcols.vm{k})" for k in range(SINKS)]
+    values = " ".join(f"$&sink{k}" for k in range(SINKS))
+    return lines + [f'echo "{tag} {key} {values}"']
+
+
+def run(text, folder, name):
+    """Run one deck in folder; the log, or BenchError on any ngspice error."""
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = measure.simulation_errors(log)
+    if done.returncode != 0 or errors:
+        raise BenchError(f"ngspice failed in {deck}: {errors[0] if errors else f'exit code {done.returncode}'}")
+    if FALLBACK in log:
+        raise BenchError(f"an operating point in {deck} converged only by the transient fallback, so a node may be unsettled")
+    return log
+
+
+# POWER-UP
+# Benches that need no operating point start from every node at 0 V and ramp both supplies
+# together, as a part powers up, so that no figure rests on ngspice's transient fallback.
+
+RAMP_START = 1e-6
+RAMP = 5e-6
+
+
+def ramp_points(level):
+    """PWL corners of a supply ramped from 0 V to level."""
+    return [(0.0, 0.0), (RAMP_START, 0.0), (RAMP_START + RAMP, level)]
+
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{time:.9g} {level:.6g}" for time, level in points) + ")"
+
+
+def settled_nodes(text, folder, name):
+    """Every node voltage of the operating point of a circuit frame, to seed later operating points."""
+    log = run(text + ".control\nop\nprint all\n.endc\n.end\n", folder, name)
+    found = dict(re.findall(r"(?m)^([a-z_][\w.]*) = ([-+0-9.e]+)\s*$", log))
+    sinks = [float(value) for value in re.findall(r"(?m)^v\.xcols\.vm\d#branch = (\S+)\s*$", log)]
+    if "xdut.pb" not in found or len(sinks) != SINKS:
+        raise BenchError(f"the operating point of {name} printed no xdut.pb or not every sink")
+    means({"the operating point": sinks}, ["the operating point"])
+    return found
+
+
+def means(records, keys):
+    """Mean sink current of every key; BenchError where the core current is below 1 uA."""
+    found = []
+    for key in keys:
+        if str(key) not in records:
+            raise BenchError(f"no sink currents for {key}")
+        mean = sum(records[str(key)]) / SINKS
+        if mean < LEAST_CORE:
+            raise BenchError(f"at {key} the mean sink current is {mean * 1e6:.3g} uA, so the core is off")
+        found.append(mean)
+    return found
