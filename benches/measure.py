@@ -114,14 +114,29 @@ class Strike:
         return "+".join(self.devices)
 
 
-def plan_strikes(devices, partners, supplies, scope=None, share=0.7, pairs_within=None):
+def source_injection(device):
+    """The photocurrent of a source diffusion, the same junction as a drain."""
+    return junction_injection(dataclasses.replace(device, drain=device.source), 1.0)
+
+
+def well_injection(device, substrate):
+    """The photocurrent of a PMOS n-well into the p substrate: it leaves the well and pulls it down."""
+    if device.kind != "p":
+        raise ValueError(f"{device.name} has no well of its own")
+    return Injection(device.bulk, substrate, 1.0)
+
+
+def plan_strikes(devices, partners, supplies, scope=None, share=0.7, pairs_within=None, sources=False,
+                 substrate=None):
     """Every distinct strike on the drains of devices, merged where they inject exactly the same way.
 
     partners maps a device's own name (lower case, e.g. xmp4) to its partner's, both ways. A drain on
     a supply net is not struck. A device whose partner is named but absent from devices (the unhardened
     core) takes the share alone. scope keeps only devices whose hierarchical name starts with one of
     its prefixes. pairs_within limits the partner table to devices below that prefix, so that a
-    device elsewhere of the same name (a shifter's xmn2) has no partner.
+    device elsewhere of the same name (a shifter's xmn2) has no partner. sources strikes every source
+    diffusion off the supplies as well, whole, and substrate (the substrate's net) strikes every PMOS
+    well off the supplies, well to substrate. Labels of those strikes end in :source and :well.
     """
     supplies = {net.lower() for net in supplies}
     def paired(device):
@@ -131,9 +146,18 @@ def plan_strikes(devices, partners, supplies, scope=None, share=0.7, pairs_withi
     for device in filter(paired, devices):
         by_base.setdefault(device.base, []).append(device)
     merged = {}
+
+    def add(label, injections, node):
+        key = tuple(sorted(injections))
+        merged.setdefault(key, Strike([], list(injections), node)).devices.append(label)
+
     for device in devices:
         if scope is not None and not device.name.startswith(tuple(scope)):
             continue
+        if sources and device.source not in supplies:
+            add(f"{device.name}:source", [source_injection(device)], device.source)
+        if substrate is not None and device.kind == "p" and device.bulk not in supplies:
+            add(f"{device.name}:well", [well_injection(device, substrate)], device.bulk)
         if device.drain in supplies:
             continue
         partner_name = partners.get(device.base) if paired(device) else None
@@ -147,8 +171,7 @@ def plan_strikes(devices, partners, supplies, scope=None, share=0.7, pairs_withi
                 injections = split_strike(device, found[0], share)
             else:
                 injections = [junction_injection(device, share)]
-        key = tuple(sorted(injections))
-        merged.setdefault(key, Strike([], list(injections), device.drain)).devices.append(device.name)
+        add(device.name, injections, device.drain)
     if not merged:
         raise ValueError("no drain to strike")
     return list(merged.values())

@@ -15,7 +15,8 @@ CHARGES = {"": 0.21, "041": 0.41}  # pC, figure suffix
 SHARE = 0.7
 PARTNERS = {"xmp4": "xmp12a", "xmp11": "xmp12b", "xmn2": "xmn7a", "xmn8": "xmn7b"}
 PARTNERS |= {partner: core for core, partner in PARTNERS.items()}
-SCOPE = ["xdut.xcore.", "xdut.xtrim.", "xdut.xmirror."]  # every drain ahead of the filter
+SCOPE = ["xdut.xcore.", "xdut.xtrim.", "xdut.xmirror."]  # every diffusion ahead of the filter
+SUBSTRATE = "0"
 SUPPLIES = ["vdd", "vddd", "0"]
 TOP_NETS = "vdd vddd 0 trim0 trim1 trim2 trim3 trim4 col0 col1 col2 col3 col4 col5 col6 col7".split()
 ONSET = 1e-6  # after the operating point
@@ -135,7 +136,8 @@ def campaign(where, folder):
     bare = bare_levels(folder)
     circuits = {"welmir": (devices(where, "welmir"), None), "bare": (devices(where, "welmir_bare", [bare]), bare)}
     seeds = {name: settled_nodes(where, name, circuits[name][1], folder) for name in circuits}
-    plans = {name: measure.plan_strikes(found, PARTNERS, SUPPLIES, SCOPE, SHARE, "xdut.xcore.")
+    plans = {name: measure.plan_strikes(found, PARTNERS, SUPPLIES, SCOPE, SHARE, "xdut.xcore.", sources=True,
+                                        substrate=SUBSTRATE)
              for name, (found, _) in circuits.items()}
     jobs = []
     for name, strikes in plans.items():
@@ -183,12 +185,16 @@ def main():
             if not suffix:
                 print(f"{prefix}pb_peak_mv = {max(figures['pb_peak_mv'] for _, figures in rows):.4g}")
                 print(f"{prefix}pb_outside_ns = {max(figures['pb_outside_ns'] for _, figures in rows):.4g}")
-            print(f"{prefix}worst_drain{suffix} {worst[0].label}")
+            print(f"{prefix}worst_node{suffix} {worst[0].label} on {worst[0].node}")
             core = [figures for strike, figures in rows if strike.label.startswith("xdut.xcore.")]
             print(f"{prefix}core_peak{suffix}_pct = {max(figures['peak_pct'] for figures in core):.4g}")
+    for circuit in ("welmir", "bare"):
+        nodes = sorted({strike.node for name, _, strike, _ in results if name == circuit})
+        print(f"{circuit}_struck_nodes = {len(nodes)}")
+        print(f"{circuit} struck nodes: {' '.join(nodes)}")
     for name, mark, strike, figures in results:
         summary = " ".join(f"{key} {value:.4g}" for key, value in figures.items())
-        print(f"struck {name} {CHARGES[mark]:g} pC {strike.label}: {summary}")
+        print(f"struck {name} {CHARGES[mark]:g} pC {strike.label} on {strike.node}: {summary}")
     return 0
 
 

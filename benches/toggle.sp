@@ -1,4 +1,5 @@
 trim level shifters toggled both ways after power-up without vddd
+.include spice/bias_core.spice
 .include spice/trim.spice
 .param ramp=5u
 
@@ -9,12 +10,6 @@ rsupply supply vdd 10
 vlogic logic 0 pwl(0 0 {ramp+4u} 0 {ramp+5u} {vddd})
 rlogic logic vddd 10
 vground vss 0 0
-
-* LADDER CURRENT
-* pb stand-in: diode PMOS of the core fed through a resistor, copied into x
-xmp4 pb pb vdd vdd sg13_hv_pmos w=20u l=4u ng=2
-rbias pb vss {(vdd-0.92)/10u}
-xmp5 x pb vdd vdd sg13_hv_pmos w=20u l=4u ng=2
 
 * TRIM INPUTS
 * code 16, then code 3, then every bit inverted (code 28), then code 16 again
@@ -32,8 +27,9 @@ rtrim4 s4 trim4 1k
 * DEVICE UNDER TEST
 xtrim vdd vddd vss x tap trim0 trim1 trim2 trim3 trim4 trim
 
-* MN1 STAND-IN
-xmn1 vdd tap vss vss sg13_hv_nmos w=20u l=2u ng=2
+* CORE
+* The real core runs the ladder, so the tree's nodes sit where they do in the product.
+xcore vdd vss pb a a x tap bias_core
 
 .control
 set outs = ( xtrim.g0 xtrim.g1 xtrim.g2 xtrim.g3 xtrim.g4b )

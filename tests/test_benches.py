@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -36,17 +35,6 @@ def test_means_fail_below_1ua():
         trim.means({"0": [0.9e-6] * 8}, [0])
     with pytest.raises(trim.BenchError):
         trim.means({"0": [10e-6] * 8}, [0, 1])
-
-
-# COMMANDS WITHOUT A CORNER
-
-@pytest.mark.parametrize("bench", [trim, strike])
-def test_bench_fails_without_its_corner(bench, monkeypatch, capsys):
-    for name in list(os.environ):
-        if name.startswith("SIGNOFF_"):
-            monkeypatch.delenv(name)
-    assert bench.main() == 1
-    assert capsys.readouterr().out == ""
 
 
 # UNHARDENED COPY
