@@ -44,6 +44,29 @@ def corner():
 
 # DECK
 
+def defined_cells(path):
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(path).read_text())}
+
+
+def levels(where):
+    """The SPICE levels to include beside the cells' netlist, less those that it already holds.
+
+    A drawn cell (bias_core) comes extracted in the netlist, and a second definition must not follow it.
+    """
+    netlist = defined_cells(where["netlist"])
+    return [Path.cwd() / level for level in LEVELS if not defined_cells(Path.cwd() / level) <= netlist]
+
+
+def inner_net(nets, instance, net):
+    """The name of net inside instance as ngspice flattens it: instance.net on the schematic, and
+    instance_net inside a cell that comes extracted (xdut.xcore.xsnacc.c or xdut.xcore.xsnacc_c)."""
+    parent, child = instance.rsplit(".", 1)
+    for name in (f"{instance}.{net}", f"{parent}.{child}_{net}"):
+        if name in nets:
+            return name
+    raise BenchError(f"no net {net} inside {instance}")
+
+
 def pin_levels(code, vddd):
     """Voltages of trim0..trim4 for a code; trim4 is active low, so code 16 has every pin low."""
     if not 0 <= code < CODES:
@@ -62,7 +85,7 @@ def frame(title, where, code=measure.RESET_CODE, seeds=None, pins=None, supplies
     """
     root = Path.cwd()
     lines = [title, f'.include "{where["header"]}"', f'.include "{where["netlist"]}"']
-    lines += [f'.include "{root / level}"' for level in LEVELS + [COLUMNS]]
+    lines += [f'.include "{level}"' for level in levels(where) + [root / COLUMNS]]
     analog, logic = supplies or ("dc {vdd}", "dc {vddd}")
     lines += ["", "* SUPPLIES", f"vsupply vdd_src 0 {analog}", "rsupply vdd_src vdd 1",
               f"vlogic vddd_src 0 {logic}", "rlogic vddd_src vddd 10", "", "* TRIM PINS"]

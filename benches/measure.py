@@ -126,52 +126,69 @@ def well_injection(device, substrate):
     return Injection(device.bulk, substrate, 1.0)
 
 
-def plan_strikes(devices, partners, supplies, scope=None, share=0.7, pairs_within=None, sources=False,
-                 substrate=None):
-    """Every distinct strike on the drains of devices, merged where they inject exactly the same way.
+def _junction(kind, node, bulk, share):
+    return junction_injection(Mos("", kind, node, "", "", bulk), share)
 
-    partners maps a device's own name (lower case, e.g. xmp4) to its partner's, both ways. A drain on
-    a supply net is not struck. A device whose partner is named but absent from devices (the unhardened
-    core) takes the share alone. scope keeps only devices whose hierarchical name starts with one of
-    its prefixes. pairs_within limits the partner table to devices below that prefix, so that a
-    device elsewhere of the same name (a shifter's xmn2) has no partner. sources strikes every source
-    diffusion off the supplies as well, whole, and substrate (the substrate's net) strikes every PMOS
-    well off the supplies, well to substrate. Labels of those strikes end in :source and :well.
+
+def plan_strikes(devices, guarded, supplies, scope=None, share=0.7, pairs_within=None, sources=False,
+                 substrate=None):
+    """Every distinct strike on the diffusions of devices, merged where they inject exactly the same way.
+
+    guarded maps (kind, net) of a sensitive net to the net of its partners: a diffusion of that kind
+    on the net shares the strike with the partners, the off devices of the same kind (gate on a
+    supply, tied to one of its own diffusions) whose other diffusion is on the partner net, and a
+    strike on such a partner shares it back. Pairing goes by net, not by device name, so that it holds
+    for an extracted netlist with renumbered devices whose drain and source may be swapped. Where no
+    partner exists (the unhardened core) the guarded diffusion takes the share alone. A diffusion on
+    a supply, or tied to its own body, is not struck. scope keeps only devices whose name starts with
+    one of its prefixes, and pairs_within limits pairing to devices below that prefix. sources strikes
+    the source side as well (labels end in :source), and substrate (the substrate's net) strikes every
+    PMOS well off the supplies, well to substrate (labels end in :well).
     """
     supplies = {net.lower() for net in supplies}
     def paired(device):
         return pairs_within is None or device.name.startswith(pairs_within)
 
-    by_base = {}
+    partner_nets = {(kind, partner): net for (kind, net), partner in guarded.items()}
+    partners = {}
     for device in filter(paired, devices):
-        by_base.setdefault(device.base, []).append(device)
+        if device.gate not in supplies:
+            continue
+        for tied, other in ((device.source, device.drain), (device.drain, device.source)):
+            if tied == device.gate and (device.kind, other) in partner_nets:
+                partners.setdefault((device.kind, other), []).append(device)
+
+    def injections(device, node):
+        key = (device.kind, node)
+        if paired(device) and key in guarded:
+            found = partners.get((device.kind, guarded[key]), [])
+            if not found:
+                return [_junction(device.kind, node, device.bulk, share)]
+            bulks = {partner.bulk for partner in found}
+            if len(bulks) > 1:
+                raise ValueError(f"the partners on {guarded[key]} sit in different wells {sorted(bulks)}")
+            return [_junction(device.kind, node, device.bulk, share),
+                    _junction(device.kind, guarded[key], bulks.pop(), round(1 - share, 12))]
+        if paired(device) and device in partners.get(key, []):
+            return [_junction(device.kind, node, device.bulk, share),
+                    _junction(device.kind, partner_nets[key], device.bulk, round(1 - share, 12))]
+        return [_junction(device.kind, node, device.bulk, 1.0)]
+
     merged = {}
 
-    def add(label, injections, node):
-        key = tuple(sorted(injections))
-        merged.setdefault(key, Strike([], list(injections), node)).devices.append(label)
+    def add(label, found, node):
+        key = tuple(sorted(found))
+        merged.setdefault(key, Strike([], list(found), node)).devices.append(label)
 
     for device in devices:
         if scope is not None and not device.name.startswith(tuple(scope)):
             continue
-        if sources and device.source not in supplies:
-            add(f"{device.name}:source", [source_injection(device)], device.source)
+        sides = [(device.name, device.drain)] + ([(f"{device.name}:source", device.source)] if sources else [])
+        for label, node in sides:
+            if node not in supplies and node != device.bulk:
+                add(label, injections(device, node), node)
         if substrate is not None and device.kind == "p" and device.bulk not in supplies:
             add(f"{device.name}:well", [well_injection(device, substrate)], device.bulk)
-        if device.drain in supplies:
-            continue
-        partner_name = partners.get(device.base) if paired(device) else None
-        if partner_name is None:
-            injections = split_strike(device)
-        else:
-            found = by_base.get(partner_name, [])
-            if len(found) > 1:
-                raise ValueError(f"partner {partner_name} of {device.name} is not unique")
-            if found:
-                injections = split_strike(device, found[0], share)
-            else:
-                injections = [junction_injection(device, share)]
-        add(device.name, injections, device.drain)
     if not merged:
         raise ValueError("no drain to strike")
     return list(merged.values())

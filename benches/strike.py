@@ -13,8 +13,7 @@ import deck  # noqa: E402
 LENGTH_UM = 1.0  # stated collection length
 CHARGES = {"": 0.21, "041": 0.41}  # pC, figure suffix
 SHARE = 0.7
-PARTNERS = {"xmp4": "xmp12a", "xmp11": "xmp12b", "xmn2": "xmn7a", "xmn8": "xmn7b"}
-PARTNERS |= {partner: core for core, partner in PARTNERS.items()}
+CANCELLATION = "xdut.xcore.xsnacc"  # SNACC, whose partners sit on c (PMOS) and d (NMOS)
 SCOPE = ["xdut.xcore.", "xdut.xtrim.", "xdut.xmirror."]  # every diffusion ahead of the filter
 SUBSTRATE = "0"
 SUPPLIES = ["vdd", "vddd", "0"]
@@ -33,35 +32,23 @@ PROBES = [f"i(v.xcols.vm{k})" for k in range(deck.SINKS)] + ["v(vdd)", "v(xdut.p
 
 
 # CIRCUITS
+# The unhardened copy is the same netlist with its cancellation disabled (c held to vss, d to vdd),
+# so that both share one set of parasitics once the core is extracted.
 
-def bare_levels(folder):
-    """bias_core without its SNACC devices, and welmir around it, as one SPICE file."""
-    cells = measure.read_netlists([Path.cwd() / level for level in deck.LEVELS])
-    for name in ("bias_core", "welmir"):
-        if name not in cells:
-            raise deck.BenchError(f"no subcircuit {name} among the SPICE levels")
-    lines = []
-    for name, swap in (("bias_core", {"snacc": None}), ("welmir", {"bias_core": "bias_core_bare"})):
-        ports, body = cells[name]
-        lines.append(f".subckt {name}_bare {' '.join(ports)}")
-        for line in body:
-            cell = line.split()[-1] if line[0] == "x" else ""
-            if cell in swap:
-                if swap[cell] is None:
-                    continue
-                line = re.sub(rf"\s{cell}$", f" {swap[cell]}", line)
-            lines.append(line)
-        lines.append(f".ends {name}_bare")
-    if sum("snacc" in line for line in lines):
-        raise deck.BenchError("the bare core still holds a snacc instance")
-    path = folder / "bare.spice"
-    path.write_text("* unhardened core, written by the strike bench\n" + "\n".join(lines) + "\n")
-    return path
+def devices(where):
+    cells = measure.read_netlists([where["netlist"], *deck.levels(where)])
+    return measure.flatten(cells, "welmir", TOP_NETS)
 
 
-def devices(where, top, extra=()):
-    cells = measure.read_netlists([where["netlist"], *(Path.cwd() / level for level in deck.LEVELS), *extra])
-    return measure.flatten(cells, top, TOP_NETS)
+def cancellation_nets(found):
+    nets = {net for device in found for net in (device.drain, device.source, device.gate)}
+    return deck.inner_net(nets, CANCELLATION, "c"), deck.inner_net(nets, CANCELLATION, "d")
+
+
+def guarded_nets(found):
+    """The partner net of each kind of diffusion on pb."""
+    c, d = cancellation_nets(found)
+    return {("p", "xdut.pb"): c, ("n", "xdut.pb"): d}
 
 
 # DECK
@@ -74,9 +61,11 @@ def pulse_source(charge_pc):
 
 
 def circuit_frame(title, where, bare, seeds=None):
+    """The circuit, hardened, or with its cancellation disabled where bare gives the nets c and d."""
     text = deck.frame(title, where, seeds=seeds)
     if bare:
-        text = text.replace(" welmir\n", " welmir_bare\n", 1) + f'.include "{bare}"\n'
+        c, d = bare
+        text += f"* CANCELLATION DISABLED\nvdisable_c {c} 0 0\nvdisable_d {d} vdd 0\n"
     return text
 
 
@@ -133,12 +122,13 @@ def judge(path):
 
 def campaign(where, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    bare = bare_levels(folder)
-    circuits = {"welmir": (devices(where, "welmir"), None), "bare": (devices(where, "welmir_bare", [bare]), bare)}
+    found = devices(where)
+    circuits = {"welmir": (found, None), "bare": (found, cancellation_nets(found))}
     seeds = {name: settled_nodes(where, name, circuits[name][1], folder) for name in circuits}
-    plans = {name: measure.plan_strikes(found, PARTNERS, SUPPLIES, SCOPE, SHARE, "xdut.xcore.", sources=True,
-                                        substrate=SUBSTRATE)
-             for name, (found, _) in circuits.items()}
+    plan = measure.plan_strikes(found, guarded_nets(found), SUPPLIES, SCOPE, SHARE, "xdut.xcore.", sources=True,
+                                substrate=SUBSTRATE)
+    # The held nets c and d take no strike of their own in the disabled copy.
+    plans = {"welmir": plan, "bare": [strike for strike in plan if strike.node not in circuits["bare"][1]]}
     jobs = []
     for name, strikes in plans.items():
         for suffix, charge in CHARGES.items():

@@ -5,6 +5,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+import deck  # noqa: E402
 import measure  # noqa: E402
 import strike  # noqa: E402
 import trim  # noqa: E402
@@ -39,15 +40,28 @@ def test_means_fail_below_1ua():
 
 # UNHARDENED COPY
 
-def test_bare_core_has_no_snacc(tmp_path, monkeypatch):
+WHERE = {"header": Path("header.spice"), "netlist": Path(__file__).parent / "cases" / "core.spice",
+         "vdd": 3.3, "vddd": 1.2, "temp": 27.0}
+
+
+@pytest.fixture(autouse=True)
+def project_root(monkeypatch):
     monkeypatch.chdir(ROOT)
-    cells = measure.read_netlists([strike.bare_levels(tmp_path)])
-    ports, body = cells["bias_core_bare"]
-    assert ports == ["vdd", "vss", "pb", "a", "ag", "x", "tap"]
-    assert [line.split()[-1] for line in body] == ["bootstrap", "startup"]
-    assert any(line.split()[-1] == "bias_core_bare" for line in cells["welmir_bare"][1])
 
 
-def test_partner_table_is_symmetric():
-    assert all(strike.PARTNERS[partner] == core for core, partner in strike.PARTNERS.items())
-    assert strike.PARTNERS["xmp4"] == "xmp12a" and strike.PARTNERS["xmn8"] == "xmn7b"
+def test_disabled_copy_holds_c_to_vss_and_d_to_vdd():
+    text = strike.circuit_frame("title", WHERE, ("xdut.xcore.xsnacc.c", "xdut.xcore.xsnacc.d"))
+    assert "vdisable_c xdut.xcore.xsnacc.c 0 0" in text.split("\n")
+    assert "vdisable_d xdut.xcore.xsnacc.d vdd 0" in text.split("\n")
+    assert "vdisable" not in strike.circuit_frame("title", WHERE, None)
+
+
+@pytest.mark.parametrize("nets, expected", [({"xdut.xcore.xsnacc.c", "xdut.xcore.xsnacc.d"}, "xdut.xcore.xsnacc.c"),
+                                            ({"xdut.xcore.xsnacc_c", "xdut.xcore.xsnacc_d"}, "xdut.xcore.xsnacc_c")])
+def test_inner_net_on_the_schematic_and_extracted(nets, expected):
+    assert deck.inner_net(nets, "xdut.xcore.xsnacc", "c") == expected
+
+
+def test_inner_net_missing_fails():
+    with pytest.raises(deck.BenchError):
+        deck.inner_net({"xdut.pb"}, "xdut.xcore.xsnacc", "c")

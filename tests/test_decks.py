@@ -15,7 +15,13 @@ import tempco  # noqa: E402
 import trim  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
-WHERE = {"header": Path("header.spice"), "netlist": Path("cells.spice"), "vdd": 3.3, "vddd": 1.2, "temp": 27.0}
+WHERE = {"header": Path("header.spice"), "netlist": Path(__file__).parent / "cases" / "core.spice",
+         "vdd": 3.3, "vddd": 1.2, "temp": 27.0}
+
+
+@pytest.fixture(autouse=True)
+def project_root(monkeypatch):
+    monkeypatch.chdir(ROOT)
 NMOS = measure.Mos("xdut.xcore.xboot.xmn2", "n", "xdut.pb", "xdut.a", "xdut.x", "0")
 PMOS = measure.Mos("xdut.xcore.xboot.xmp4", "p", "xdut.pb", "xdut.pb", "vdd", "vdd")
 
@@ -71,8 +77,8 @@ def test_well_off_the_supply_is_struck_into_the_substrate():
     strikes = measure.plan_strikes([floating], {}, ["vdd", "0"], sources=True, substrate="0")
     by_label = {label: found for found in strikes for label in found.devices}
     assert by_label["xdut.xmirror.xmpca:well"].injections == [measure.Injection("xdut.xmirror.s", "0", 1.0)]
-    # the source shares the well's net, and a p+ source in that well pulls it up
-    assert by_label["xdut.xmirror.xmpca:source"].injections == [measure.Injection("xdut.xmirror.s", "xdut.xmirror.s", 1.0)]
+    # the source is tied to its own well, a shorted junction
+    assert "xdut.xmirror.xmpca:source" not in by_label
 
 
 def test_nmos_has_no_well():
@@ -144,3 +150,11 @@ def test_tempco_refuses_a_corner_off_27c(monkeypatch, tmp_path, capsys):
         monkeypatch.setenv(f"SIGNOFF_{name}", value)
     assert tempco.main() == 1
     assert capsys.readouterr().out == ""
+
+
+# LEVELS BESIDE A DRAWN CELL
+
+def test_levels_drop_the_core_that_comes_extracted():
+    found = [path.name for path in deck.levels(dict(WHERE, netlist=CASES / "extracted_core.spice"))]
+    assert found == ["trim.spice", "bank.spice", "welmir.spice"]
+    assert [path.name for path in deck.levels(WHERE)] == ["bias_core.spice", "trim.spice", "bank.spice", "welmir.spice"]

@@ -8,8 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
-PARTNERS = {"xmp4": "xmp12a", "xmp12a": "xmp4", "xmp11": "xmp12b", "xmp12b": "xmp11",
-            "xmn2": "xmn7a", "xmn7a": "xmn2", "xmn8": "xmn7b", "xmn7b": "xmn8"}
+GUARDED = {("p", "xdut.pb"): "xdut.xcore.xguard.c", ("n", "xdut.pb"): "xdut.xcore.xguard.d"}
 SUPPLIES = ["vdd", "0"]
 
 
@@ -116,7 +115,7 @@ def test_flatten_names_nets_as_ngspice():
 
 def test_plan_pairs_partners_and_merges():
     strikes = {strike.label: strike.injections
-               for strike in measure.plan_strikes(hardened(), PARTNERS, SUPPLIES, pairs_within="xdut.xcore.")}
+               for strike in measure.plan_strikes(hardened(), GUARDED, SUPPLIES, pairs_within="xdut.xcore.")}
     # MP4 and MP11 put the same charge on pb and c, so they are one strike
     assert strikes["xdut.xcore.xboot.xmp4+xdut.xcore.xguard.xmp11"] == [
         measure.Injection("vdd", "xdut.pb", 0.7), measure.Injection("vdd", "xdut.xcore.xguard.c", 0.3)]
@@ -131,14 +130,34 @@ def test_plan_pairs_partners_and_merges():
     assert len(strikes) == 11
 
 
-def test_plan_partner_names_must_be_unique():
+def test_plan_refuses_partners_in_two_wells():
+    devices = hardened()
+    devices.append(measure.Mos("xdut.xcore.xguard.xmp12c", "p", "xdut.xcore.xguard.c", "vdd", "vdd", "xdut.well"))
     with pytest.raises(ValueError):
-        measure.plan_strikes(hardened(), PARTNERS, SUPPLIES)
+        measure.plan_strikes(devices, GUARDED, SUPPLIES, pairs_within="xdut.xcore.")
+
+
+def test_plan_pairs_by_net_with_drain_and_source_swapped():
+    swapped = [measure.Mos(device.name, device.kind, device.source, device.gate, device.drain, device.bulk)
+               if ".xguard.xmp12" in device.name or device.name.endswith("xmp4") else device for device in hardened()]
+    strikes = {strike.label: strike.injections for strike in measure.plan_strikes(
+        swapped, GUARDED, SUPPLIES, pairs_within="xdut.xcore.", sources=True)}
+    assert strikes["xdut.xcore.xboot.xmp4:source+xdut.xcore.xguard.xmp11"] == [
+        measure.Injection("vdd", "xdut.pb", 0.7), measure.Injection("vdd", "xdut.xcore.xguard.c", 0.3)]
+    assert strikes["xdut.xcore.xguard.xmp12a:source+xdut.xcore.xguard.xmp12b:source"] == [
+        measure.Injection("vdd", "xdut.xcore.xguard.c", 0.7), measure.Injection("vdd", "xdut.pb", 0.3)]
+
+
+def test_plan_gives_a_device_on_the_partner_net_that_is_on_no_partner_its_whole_strike():
+    devices = hardened() + [measure.Mos("xdut.xcore.xguard.xmps", "p", "xdut.xcore.xguard.c", "xdut.pb", "vdd", "vdd")]
+    strikes = {strike.label: strike.injections
+               for strike in measure.plan_strikes(devices, GUARDED, SUPPLIES, pairs_within="xdut.xcore.")}
+    assert strikes["xdut.xcore.xguard.xmps"] == [measure.Injection("vdd", "xdut.xcore.xguard.c", 1.0)]
 
 
 def test_plan_names_the_struck_drain():
     strikes = {strike.label: strike.node
-               for strike in measure.plan_strikes(hardened(), PARTNERS, SUPPLIES, pairs_within="xdut.xcore.")}
+               for strike in measure.plan_strikes(hardened(), GUARDED, SUPPLIES, pairs_within="xdut.xcore.")}
     assert strikes["xdut.xcore.xguard.xmp12a+xdut.xcore.xguard.xmp12b"] == "xdut.xcore.xguard.c"
     assert strikes["xdut.xcore.xboot.xmn2+xdut.xcore.xguard.xmn8"] == "xdut.pb"
 
@@ -146,7 +165,7 @@ def test_plan_names_the_struck_drain():
 def test_plan_without_partners_keeps_the_share():
     bare = [device for device in hardened() if ".xguard." not in device.name]
     strikes = {strike.label: strike.injections
-               for strike in measure.plan_strikes(bare, PARTNERS, SUPPLIES, pairs_within="xdut.xcore.")}
+               for strike in measure.plan_strikes(bare, GUARDED, SUPPLIES, pairs_within="xdut.xcore.")}
     assert strikes["xdut.xcore.xboot.xmp4"] == [measure.Injection("vdd", "xdut.pb", 0.7)]
     assert strikes["xdut.xcore.xboot.xmn2"] == [measure.Injection("xdut.pb", "0", 0.7)]
     assert strikes["xdut.xcore.xboot.xmn1"] == [measure.Injection("xdut.xcore.a", "0", 1.0)]
@@ -154,11 +173,11 @@ def test_plan_without_partners_keeps_the_share():
 
 
 def test_plan_scope():
-    strikes = measure.plan_strikes(hardened(), PARTNERS, SUPPLIES, scope=["xdut.xtail."], pairs_within="xdut.xcore.")
+    strikes = measure.plan_strikes(hardened(), GUARDED, SUPPLIES, scope=["xdut.xtail."], pairs_within="xdut.xcore.")
     assert sorted(strike.label for strike in strikes) == ["xdut.xtail.xma", "xdut.xtail.xmb+xdut.xtail.xmc",
                                                            "xdut.xtail.xmn2"]
     with pytest.raises(ValueError):
-        measure.plan_strikes(hardened(), PARTNERS, SUPPLIES, scope=["xdut.xnothing."])
+        measure.plan_strikes(hardened(), GUARDED, SUPPLIES, scope=["xdut.xnothing."])
 
 
 @pytest.mark.parametrize("case", ["unknown_cell.spice", "no_ends.spice", "port_count.spice", "short_mos.spice",
