@@ -12,7 +12,7 @@ JOBS ?= $(shell nproc)
 B ?= main
 C ?= tt
 
-.PHONY: all netlist sim bench test clean
+.PHONY: all netlist layout sim bench test clean
 
 all: netlist
 
@@ -29,18 +29,45 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' -o $(abspath $(@D)) $(notdir $<)
 	@test -s $@
 
+# DRAWN CORE
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_LEAVES := build/netlist/bootstrap.spice build/netlist/snacc.spice build/netlist/startup.spice
+
+layout: build/gds/bias_core.gds build/lvs/bias_core.spice
+
+# Magic writes the GDS into the folder that it runs in
+build/gds/bias_core.gds: layout/bias_core.tcl
+	@mkdir -p $(@D)
+	rm -f $@
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >bias_core.log 2>&1
+	@! grep -i error $(@D)/bias_core.log
+	@test -s $@
+
+# Plain capacitors, the leaves' estimated wire loads, fail LVS
+build/lvs/bias_core.spice: spice/bias_core.spice $(CORE_LEAVES)
+	@mkdir -p $(@D)
+	sed '/^[Cc]/d' $(CORE_LEAVES) spice/bias_core.spice >$@
+
+doc/bias_core_layout.png: build/gds/bias_core.gds layout/picture.py
+	$(PYTHON) layout/picture.py $< $@
+
 sim: netlist
 	signoff sim $(CONFIG) main --corner tt
 
 bench: netlist
 	signoff sim $(CONFIG) $(B) --corner $(C)
 
-test: netlist
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
 	@set -e; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  signoff run -j $(JOBS) $$config; \
 	done
+
+# Not run in CI: every result, misses too, goes into doc/crossings.rst
+.PHONY: crossings
+crossings: netlist layout
+	$(PYTHON) crossings/run.py
 
 clean:
 	rm -rf build

@@ -131,9 +131,11 @@ set faststate = "$&count"
 
 * POWER-UP, 1 MS RAMP
 * results of the first run are kept in a variable because its plot is left behind
+* The step is held to 0.2 us, because with the real core at -40 C the default step stalled
+* ('timestep too small') near 0.8 V of the ramp.
 alterparam ramp=1m
 reset
-tran 1u 1.003m
+tran 1u 1.003m 0 0.2u
 meas tran rail find v(vdd) at=1.002m
 let slowfail = 0
 let bit = 1

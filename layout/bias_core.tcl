@@ -1,0 +1,411 @@
+# DEVICES
+# name, type, total W and L (um), fingers, drain gate source. The bulk is the ring of the group.
+set devices {
+    MP3   p 20  4   2 a   pb  vdd
+    MP4   p 20  4   2 pb  pb  vdd
+    MP12a p 20  4   2 c   vdd vdd
+    MP10  p 2   0.5 1 d   d   vdd
+    MP11  p 2   0.5 1 pb  d   vdd
+    MP12b p 2   0.5 1 c   vdd vdd
+    MP13  p 1.4 8   1 c   pb  vdd
+    MP14  p 1.4 8   1 pull pb vdd
+    MS1   p 1   2   1 a   s   vdd
+    MS3   p 2   1   1 s   pb  vdd
+    MP5   p 0.3 50  1 hold vss vdd
+    MN1   n 20  2   2 a   tap vss
+    MN2   n 20  2   2 pb  ag  x
+    MN7a  n 20  2   2 d   vss vss
+    MN9   n 2   0.6 1 c   c   vss
+    MN8   n 2   0.6 1 pb  c   vss
+    MN7b  n 2   0.6 1 d   vss vss
+    MN15  n 2   0.6 1 pull pull vss
+    MN16  n 2   0.6 1 d   pull vss
+    MN5   n 6   2   1 hold hold vss
+    MN6   n 0.3 2   1 a   hold vss
+    MS2a  n 0.3 50  1 s   vdd m1
+    MS2b  n 0.3 50  1 m1  vdd m2
+    MS2c  n 0.3 50  1 m2  vdd m3
+    MS2d  n 0.3 50  1 m3  vdd vss
+}
+
+# GROUPS
+# Each group is one ring, and each list one row of fingers from left to right. A device is
+# named once for every finger, and - is a shorted dummy as large as its neighbour.
+set groups {
+    core_p  p {{- MP3 MP3 MP4 MP12a MP4 MP12a -}}
+    aux_p   p {{MS1 MS3} {MP5}}
+    snacc_p p {{- MP10 MP11 MP12b -} {MP13 MP14}}
+    snacc_n n {{- MN9 MN8 MN7b -} {MN15 MN16}}
+    core_n  n {{- MN1 MN1 MN2 MN7a MN2 MN7a -}}
+    aux_n   n {{MN5 MN6} {MS2a} {MS2b} {MS2c} {MS2d}}
+}
+
+set ports {vdd vss pb a ag x tap}
+set cap {name CC top a bottom vss w 30 l 30 beside {snacc_p snacc_n}}
+
+# RULES OF THIS DRAWING (um)
+set finger_gap 0.8
+set track_pitch 0.8
+set track_width 0.3
+set channel_margin 0.7
+set ring_margin 1.0
+set outer_ring_gap 2.0
+set group_gap 2.5
+set trunk_pitch 1.4
+set trunk_width 0.6
+
+proc um {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# A via of one cut with square pads on both metals
+proc via {level x y} {
+    set below [list m1 m2 m3 m4 m5]
+    set above [list m2 m3 m4 m5 m6]
+    set index [expr {$level - 1}]
+    rect [lindex $below $index] [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    rect [lindex $above $index] [expr {$x - 0.22}] [expr {$y - 0.22}] [expr {$x + 0.22}] [expr {$y + 0.22}]
+    rect via$level [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc selected_box {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    select clear
+    select area $layer
+    set found [select bbox]
+    select clear
+    return $found
+}
+
+# FINGER CELLS
+# One cell for each size of finger, drawn by the kit's generator with its gate contact on top.
+# The places of its strips and gate pad are read back from the drawing.
+proc finger {type w l} {
+    global finger_cells
+    set name [string map {. p} "finger_${type}_${w}_${l}"]
+    if {[info exists finger_cells($name)]} {
+        return $name
+    }
+    load $name -silent
+    box values 0 0 0 0
+    set generator [expr {$type eq "p" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
+    set parameters [dict merge [sg13g2::${generator}_defaults] \
+        [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 doports 0]]
+    sg13g2::${generator}_draw $parameters
+    select top cell
+    set bbox [box values]
+    set strip [expr {$l / 2.0 + 0.19}]
+    set gate [selected_box m2 -0.05 0 0.05 [lindex $bbox 3]]
+    set drain [selected_box m2 [expr {-$strip - 0.05}] [lindex $bbox 1] [expr {-$strip + 0.05}] [lindex $bbox 3]]
+    set active [expr {$type eq "p" ? "hvpdiff" : "hvndiff"}]
+    set diffusion [selected_box $active [lindex $bbox 0] [lindex $bbox 1] [lindex $bbox 2] [lindex $bbox 3]]
+    set finger_cells($name) [dict create \
+        half [expr {([lindex $diffusion 2] - [lindex $diffusion 0]) / 2.0}] \
+        strip $strip bottom [lindex $bbox 1] top [lindex $bbox 3] \
+        strip_bottom [lindex $drain 1] gate_y [expr {([lindex $gate 1] + [lindex $gate 3]) / 2.0}]]
+    return $name
+}
+
+# DEVICE TABLE
+foreach {name type w l fingers drain gate source} $devices {
+    set device($name) [dict create type $type w [expr {double($w) / $fingers}] l $l \
+        fingers $fingers drain $drain gate $gate source $source]
+    set placed($name) 0
+}
+
+# FINGERS OF EACH ROW
+# A dummy takes its size from the nearest real finger of its row.
+proc neighbour {list i} {
+    for {set step 1} {$step < [llength $list]} {incr step} {
+        foreach j [list [expr {$i - $step}] [expr {$i + $step}]] {
+            if {$j >= 0 && [lindex $list $j] ni {"" -}} {
+                return [lindex $list $j]
+            }
+        }
+    }
+    error "the row {$list} has no device"
+}
+
+set rows {}
+foreach {group type lists} $groups {
+    set tie [expr {$type eq "p" ? "vdd" : "vss"}]
+    foreach list $lists {
+        set row {}
+        for {set i 0} {$i < [llength $list]} {incr i} {
+            set token [lindex $list $i]
+            if {$token eq "-"} {
+                set size $device([neighbour $list $i])
+                lappend row [dict create name dummy type $type w [dict get $size w] \
+                    l [dict get $size l] drain $tie gate $tie source $tie]
+            } else {
+                if {[dict get $device($token) type] ne $type} {
+                    error "$token is not of type $type as its group $group"
+                }
+                incr placed($token)
+                lappend row [dict merge $device($token) [dict create name $token]]
+            }
+        }
+        lappend rows [dict create group $group type $type fingers $row]
+    }
+}
+foreach name [array names device] {
+    if {$placed($name) != [dict get $device($name) fingers]} {
+        error "$name has [dict get $device($name) fingers] fingers and $placed($name) places"
+    }
+}
+
+# Every finger cell is drawn before the top cell is opened
+foreach row $rows {
+    foreach f [dict get $row fingers] {
+        finger [dict get $f type] [dict get $f w] [dict get $f l]
+    }
+}
+load cc_cell -silent
+box values 0 0 0 0
+sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] \
+    [list w [dict get $cap w] l [dict get $cap l] doports 0]]
+
+load bias_core_build -silent
+
+# PLACEMENT
+# Rows are stacked downwards. Each has a channel above for the gates and one below for drains
+# and sources, in which every net has one Metal3 track.
+set y 0.0
+set previous_group ""
+set pins {}
+set rings {}
+set group_top 0.0
+set row_count [llength $rows]
+for {set r 0} {$r < $row_count} {incr r} {
+    set row [lindex $rows $r]
+    set group [dict get $row group]
+    set type [dict get $row type]
+    if {$group ne $previous_group} {
+        if {$type eq "p"} {
+            set y [expr {$y - $outer_ring_gap}]
+        }
+        set group_top $y
+        set group_right 0.0
+        set y [expr {$y - $ring_margin}]
+    }
+
+    set gate_nets {}
+    set side_nets {}
+    set top 0.0
+    set bottom 0.0
+    foreach f [dict get $row fingers] {
+        set cell $finger_cells([finger [dict get $f type] [dict get $f w] [dict get $f l]])
+        if {[lsearch $gate_nets [dict get $f gate]] < 0} {lappend gate_nets [dict get $f gate]}
+        foreach net [list [dict get $f drain] [dict get $f source]] {
+            if {[lsearch $side_nets $net] < 0} {lappend side_nets $net}
+        }
+        set top [expr {max($top, [dict get $cell top])}]
+        set bottom [expr {min($bottom, [dict get $cell bottom])}]
+    }
+
+    set gate_track_y [expr {$y - $channel_margin}]
+    set origin_y [expr {$y - $channel_margin - ([llength $gate_nets] - 1) * $track_pitch - $channel_margin - $top}]
+    set side_track_y [expr {$origin_y + $bottom - $channel_margin}]
+    set y [expr {$side_track_y - ([llength $side_nets] - 1) * $track_pitch - $channel_margin}]
+
+    set x 0.0
+    foreach f [dict get $row fingers] {
+        set name [finger [dict get $f type] [dict get $f w] [dict get $f l]]
+        set cell $finger_cells($name)
+        set half [dict get $cell half]
+        set center [expr {$x + $half}]
+        getcell $name child 0 0 parent [um $center] [um $origin_y]
+
+        # gate up, drain and source down
+        set track [expr {$gate_track_y - [lsearch $gate_nets [dict get $f gate]] * $track_pitch}]
+        set pad [expr {$origin_y + [dict get $cell gate_y]}]
+        rect m2 [expr {$center - 0.15}] $pad [expr {$center + 0.15}] $track
+        via 2 $center $track
+        lappend pins [list [dict get $f gate] $center $track]
+        foreach side {drain source} sign {-1 1} {
+            set net [dict get $f $side]
+            set strip_x [expr {$center + $sign * [dict get $cell strip]}]
+            set track [expr {$side_track_y - [lsearch $side_nets $net] * $track_pitch}]
+            set strip_end [expr {$origin_y + [dict get $cell strip_bottom]}]
+            rect m1 [expr {$strip_x - 0.1}] [expr {$strip_end - 0.3}] [expr {$strip_x + 0.1}] [expr {$strip_end + 0.2}]
+            rect m2 [expr {$strip_x - 0.1}] [expr {$strip_end + 0.1}] [expr {$strip_x + 0.1}] $track
+            via 2 $strip_x $track
+            lappend pins [list $net $strip_x $track]
+        }
+        set group_right [expr {max($group_right, $center + $half)}]
+        set x [expr {$x + 2 * $half + $finger_gap}]
+    }
+    set next_group [expr {$r + 1 < $row_count ? [dict get [lindex $rows [expr {$r + 1}]] group] : ""}]
+    if {$next_group ne $group} {
+        set y [expr {$y - $ring_margin}]
+        lappend rings [dict create group $group type $type top $group_top bottom $y right $group_right]
+        if {$type eq "p"} {
+            set y [expr {$y - $outer_ring_gap}]
+        }
+        set y [expr {$y - $group_gap}]
+    }
+    set previous_group $group
+}
+
+# RINGS
+# Well ties around every PMOS group, with a substrate ring outside it, and substrate ties around
+# every NMOS group, so that a double ring stands between any PMOS and NMOS groups.
+# The kit's ring is 0.3 um of diffusion, whose thick-oxide marker is narrower than TGO.f allows
+# where no neighbour widens it, so each ring is widened inwards.
+proc ring {net x1 y1 x2 y2} {
+    global drawn_rings
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    if {$net eq "vdd"} {
+        sg13g2::hvnwell_draw
+        set diffusion hvnsd
+    } else {
+        sg13g2::hvsubconn_guard_draw
+        set diffusion hvpsd
+    }
+    rect $diffusion [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y1 + 0.25}]
+    rect $diffusion [expr {$x1 - 0.15}] [expr {$y2 - 0.25}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
+    rect $diffusion [expr {$x1 - 0.15}] [expr {$y1 - 0.15}] [expr {$x1 + 0.25}] [expr {$y2 + 0.15}]
+    rect $diffusion [expr {$x2 - 0.25}] [expr {$y1 - 0.15}] [expr {$x2 + 0.15}] [expr {$y2 + 0.15}]
+    lappend drawn_rings [list $net $x1 $y1]
+}
+
+set ring_x1 [expr {-$ring_margin}]
+set drawn_rings {}
+foreach group $rings {
+    set top [dict get $group top]
+    set bottom [dict get $group bottom]
+    set ring_x2 [expr {[dict get $group right] + $ring_margin}]
+    if {[dict get $group type] eq "p"} {
+        ring vdd $ring_x1 $bottom $ring_x2 $top
+        set outer $outer_ring_gap
+        ring vss [expr {$ring_x1 - $outer}] [expr {$bottom - $outer}] [expr {$ring_x2 + $outer}] [expr {$top + $outer}]
+    } else {
+        ring vss $ring_x1 $bottom $ring_x2 $top
+    }
+}
+
+# TRUNKS
+# A net that reaches more than one track, a port and a supply get a vertical Metal4 trunk left
+# of the rings.
+set tracks {}
+foreach pin $pins {
+    lassign $pin net x y
+    set key "$net [um $y]"
+    if {![dict exists $tracks $key]} {
+        dict set tracks $key [list $x $x]
+    }
+    lassign [dict get $tracks $key] low high
+    dict set tracks $key [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+}
+set cap_top [dict get $cap top]
+set cap_bottom [dict get $cap bottom]
+set trunk_nets [list $cap_top $cap_bottom]
+foreach key [dict keys $tracks] {
+    set net [lindex $key 0]
+    set count [llength [lsearch -all -index 0 [dict keys $tracks] $net]]
+    if {($count > 1 || $net in $ports || $net in {vdd vss}) && $net ni $trunk_nets} {
+        lappend trunk_nets $net
+    }
+}
+set trunk_x [dict create]
+set next [expr {$ring_x1 - $outer_ring_gap - 2.0}]
+foreach net $trunk_nets {
+    dict set trunk_x $net $next
+    set next [expr {$next - $trunk_pitch}]
+}
+set trunk_span [dict create]
+proc reach {net y} {
+    global trunk_span
+    if {![dict exists $trunk_span $net]} {
+        dict set trunk_span $net [list $y $y]
+    }
+    lassign [dict get $trunk_span $net] low high
+    dict set trunk_span $net [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+}
+
+dict for {key span} $tracks {
+    lassign $key net y
+    lassign $span low high
+    if {[dict exists $trunk_x $net]} {
+        set low [dict get $trunk_x $net]
+        via 3 $low $y
+        reach $net $y
+    }
+    rect m3 [expr {$low - 0.22}] [expr {$y - $track_width / 2}] [expr {$high + 0.22}] [expr {$y + $track_width / 2}]
+}
+
+# Ring ties at the lower left corners
+foreach ring $drawn_rings {
+    lassign $ring net x y
+    via 1 $x $y
+    via 2 $x $y
+    set to [dict get $trunk_x $net]
+    rect m3 [expr {$to - 0.22}] [expr {$y - $track_width / 2}] $x [expr {$y + $track_width / 2}]
+    via 3 $to $y
+    reach $net $y
+}
+
+# CAPACITOR
+# It sits right of the groups named beside it. Its bottom plate is reached on Metal5 and its top
+# plate on TopMetal1, both running over those groups from the trunks.
+set cap_right 0.0
+set cap_high -1e9
+set cap_low 1e9
+foreach group $rings {
+    if {[dict get $group group] in [dict get $cap beside]} {
+        set cap_right [expr {max($cap_right, [dict get $group right])}]
+        set cap_high [expr {max($cap_high, [dict get $group top])}]
+        set cap_low [expr {min($cap_low, [dict get $group bottom])}]
+    }
+}
+set half_plate [expr {[dict get $cap w] / 2.0 + 0.6}]
+if {$cap_high - $cap_low < 2 * $half_plate} {
+    error "the groups [dict get $cap beside] are lower than the capacitor"
+}
+set cap_x [expr {$cap_right + $ring_margin + $outer_ring_gap + 1.5 + $half_plate}]
+set cap_y [expr {($cap_high + $cap_low) / 2.0}]
+getcell cc_cell child 0 0 parent [um $cap_x] [um $cap_y]
+set half_top [expr {[dict get $cap w] / 2.0 - 0.2}]
+rect m6 [expr {$cap_x - $half_top}] [expr {$cap_y - $half_top}] [expr {$cap_x + $half_top}] [expr {$cap_y + $half_top}]
+
+set strap_y [expr {$cap_y + $half_plate / 2}]
+set x [dict get $trunk_x $cap_bottom]
+rect m5 [expr {$x - 0.3}] [expr {$strap_y - 1.0}] $cap_x [expr {$strap_y + 1.0}]
+via 4 $x $strap_y
+reach $cap_bottom $strap_y
+
+set strap_y [expr {$cap_y - $half_plate / 2}]
+set x [dict get $trunk_x $cap_top]
+rect m6 [expr {$x - 1.0}] [expr {$strap_y - 1.0}] $cap_x [expr {$strap_y + 1.0}]
+rect m5 [expr {$x - 0.6}] [expr {$strap_y - 0.6}] [expr {$x + 0.6}] [expr {$strap_y + 0.6}]
+rect via5 [expr {$x - 0.31}] [expr {$strap_y - 0.31}] [expr {$x + 0.31}] [expr {$strap_y + 0.31}]
+via 4 $x $strap_y
+reach $cap_top $strap_y
+
+dict for {net x} $trunk_x {
+    lassign [dict get $trunk_span $net] low high
+    if {$net in $ports} {
+        set high [expr {$high + 1.5}]
+        dict set trunk_span $net [list $low $high]
+    }
+    rect m4 [expr {$x - $trunk_width / 2}] [expr {$low - 0.22}] [expr {$x + $trunk_width / 2}] [expr {$high + 0.22}]
+}
+
+# ONE CELL
+select top cell
+flatten bias_core
+load bias_core
+foreach net $ports {
+    set x [dict get $trunk_x $net]
+    set y [expr {[lindex [dict get $trunk_span $net] 1] - 0.3}]
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $net c m4
+}
+gds write bias_core
+quit -noprompt
