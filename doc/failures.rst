@@ -38,7 +38,7 @@ Trim search landing in the zero state
 - With only pb seeded, the fresh operating point at each code fell into the zero state in 4 of 60 mismatch runs (2.6e-8 uA at code 13 of one tt sample, signoff sim of trim with 20 samples), and the bench stopped, as it must.
 - Fix: the bench first solves the reset code and seeds every node of the sweep from that working point.
 - That exposed a second fault. With every node seeded, the sign-off run read a step of 5.9% at fast_hot without mismatch and up to 9.2% in one tt sample, always a single code out of line. At that code the same deck, rerun from the sample's own folder, gave 14.12, 13.10 and 14.12 uA under three sets of ngspice tolerances, and the voltage drops across a few rppd pieces of the ladder differed by up to 5% between adjacent codes while no switch carried current. A fresh operating point at a new code is not reliable with the kit's resistor model in this circuit.
-- Fix: the trim bench now steps the codes in one transient, as a host would load them, holding each for 20 us (about nine filter time constants at the slowest corner) and reading the last 2 us. Steps are 2.27 to 2.39% at tt, slow_cold and fast_hot over 20 mismatch samples each (sign-off run). The tempco bench still takes its temperature and supply points from operating points.
+- Fix: the trim bench now steps the codes in one transient, as a host would load them, holding each for 20 us (about nine filter time constants at the slowest corner) and reading the last 2 us. Steps are 2.27 to 2.39% at tt, slow_cold and fast_hot over 20 mismatch samples each (sign-off run). The tempco bench has since done the same (see the drift entry below).
 
 Strike on the nref diode
 ------------------------
@@ -52,3 +52,32 @@ zerostate sweep stalling at -40 C
 
 - In the first sign-off run the zerostate DC sweep at slow_cold ran for over 9 minutes without finishing. At -40 C the nodes of the idle arm are nearly floating at low supply, and Newton wandered to resistor voltages beyond the kit model's limits.
 - Fix: a 1 TOhm shunt on every node of the deck (.option rshunt), which adds at most 3.6 pA. The sweep now takes 58 s at slow_cold (signoff sim of zerostate).
+
+Drift at cold_high taken from a false operating point
+-----------------------------------------------------
+
+- The first tempco bench solved one operating point for every temperature and supply. At cold_high, best code 21, the point at -10 C and 3.0 V read 9.480 uA where a transient reads 9.977 uA, and the row read 5.80% (sign-off run of the first cut).
+- Cause: gmin and source stepping failed (the log names a singular matrix at ladder nodes mid13 and mid14, between rhigh and rppd pieces, with the kit resistor model beyond its vmax), and ngspice fell back to a short transient that left the filter unsettled. ng sat 6.1 mV below nref although the filter resistor carries no DC current.
+- Fix: trim and tempco no longer take any operating point. Each run powers the part up from 0 V at the reset code (5 us ramp, 30 us settled) and steps the codes, or the codes and then the supply, in one transient, 20 us a step. The command benches fail on any log that shows the transient fallback. cold_high now reads 1.92% (signoff sim of tempco at cold_high, schematic core). The DC decks (match, filter, noise, compliance, loop) print the drop across the filter resistors and fail above 100 uV. It reads 0.002 to 0.004 uV at tt.
+
+Trim toggle stalling on the 1 ms ramp at -40 C
+----------------------------------------------
+
+- Once the toggle bench ran the ladder from the real core in place of a resistor-fed stand-in, its 1 ms power-up at slow_cold, and at the crossing with low passives, stopped with 'timestep too small' at 226 us, near 0.8 V of the ramp (signoff sim of toggle at slow_cold).
+- Cause: at -40 C and under 1 V the core's nodes are nearly floating and the default step grew past what Newton could follow. A 1 TOhm shunt on every node did not help.
+- Fix: the 1 ms run holds its step to 0.2 us. It passes at slow_cold with 0 failures in 55 s (signoff sim of toggle at slow_cold).
+
+Strike on a shorted well junction
+---------------------------------
+
+- Once the strike bench took source diffusions too, the first run stopped because the strike on the source of the mirror's MPA, whose source and well are one net, moved that node by 1e-7 mV (signoff sim of strike at tt).
+- Cause: a source tied to its own body is a shorted junction, which collects nothing.
+- Fix: such a diffusion is not struck, and the well strike of that device covers the node.
+
+Drawing the core
+----------------
+
+- The 0.3 um wide start-up NMOS left Metal1 areas under 0.09 um2 on their contacts (M1.d), because the generator's contact strip is small at that width. Every strip now gets a Metal1 extension.
+- Each ring sized to its own group left a thick-oxide marker of 0.84 um along a lone ring side (TGO.f, 0.86 um), since the kit's ring is 0.3 um of diffusion. Each ring is widened inwards to 0.4 um.
+- The widening brought the n-well that Magic grows 0.62 um around the n+ ring within 0.58 um of the outer substrate ring placed 1.6 um out (NW.f1). The outer ring now sits 2.0 um out.
+- Each was found by `signoff run signoff/bias_core.toml --only drc,lvs`, and the full run of that configuration now ends in SIGNOFF PASS.

@@ -15,6 +15,17 @@ Its drain sits on pb. AD 3.8 um2, AS 6.8 um2.} 60 80 0 0 0.2 0.2 {}
 T {CC: loop compensation on a, 2 pF (30 x 30 um cap_cmim)
 sets the dominant pole, see the loop bench.} 620 -230 0 0 0.2 0.2 {}
 T {Wire loads are estimates from a compact core placement.} 0 200 0 0 0.2 0.2 {}
+T {ZERO-STATE SINK} 1200 -420 0 0 0.5 0.5 {}
+T {RS: rhigh of about 2.2 MOhm (W 0.5u, 17 legs of 40u) feeding the MN5 diode,
+about 1.2 uA at 3.3 V. A resistor, because hold must follow vdd at a few hundred
+millivolts of supply, where a MOS source is still off and the core would find
+its only equilibrium in conduction.} 1260 -390 0 0 0.2 0.2 {}
+T {MN5 diode and MN6 sink on a, 34:1, so MN6 draws about 40 nA and sits in weak
+inversion, saturated down to about 0.1 V on a. It out-pulls MP3's leakage
+(under 1 nA at fast_hot) while a is low. A linear pull-down would need under
+19 MOhm and cost 1% of the output. This sink costs under 0.1%. A W/L of 0.5
+is the least that holds a at fast_hot with hold at vdd.
+AD 6.5 and 0.34 um2.} 1260 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -260 0 0 {name=MP4 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -290 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 180 -260 0 0 {name=l2 lab=pb}
@@ -53,6 +64,22 @@ C {lab_pin.sym} 1000 -100 0 0 {name=l26 lab=vss}
 C {capa.sym} 1080 -130 0 0 {name=CWTAP value=10f}
 C {lab_pin.sym} 1080 -160 0 0 {name=l27 lab=tap}
 C {lab_pin.sym} 1080 -100 0 0 {name=l28 lab=vss}
+C {sg13g2_pr/rhigh.sym} 1300 -260 0 0 {name=RS w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=16 m=1}
+C {lab_pin.sym} 1300 -290 0 0 {name=l29 lab=vdd}
+C {lab_pin.sym} 1300 -230 0 0 {name=l31 lab=hold}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=MN5 l=2u w=34u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 0 {name=l33 lab=hold}
+C {lab_pin.sym} 1280 0 0 0 {name=l34 lab=hold}
+C {lab_pin.sym} 1320 30 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 1320 0 0 0 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MN6 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=l37 lab=a}
+C {lab_pin.sym} 1480 0 0 0 {name=l38 lab=hold}
+C {lab_pin.sym} 1520 30 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 1520 0 0 0 {name=l40 lab=vss}
+C {capa.sym} 1160 -130 0 0 {name=CWHOLD value=3f}
+C {lab_pin.sym} 1160 -160 0 0 {name=l41 lab=hold}
+C {lab_pin.sym} 1160 -100 0 0 {name=l42 lab=vss}
 C {iopin.sym} 0 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 0 -270 0 0 {name=p2 lab=vss}
 C {iopin.sym} 0 -240 0 0 {name=p3 lab=pb}

@@ -1,0 +1,133 @@
+snacc: pb after a strike on each of its drains, with the cancellation working and disabled
+.include spice/welmir.spice
+.include spice/bias_core.spice
+.include spice/trim.spice
+.include spice/bank.spice
+.include benches/column.spice
+
+* STRIKE PULSE
+* Double exponential (rise 10 ps, fall 200 ps) in mA for a charge of 1 pC. The corners are scaled so
+* that their trapezoidal integral, which ngspice follows between PWL corners, is exactly 1 pC.
+.subckt pulse out params: onset=0
+vshape out 0 pwl(0 0 1p 0.464475 1.434p 0.651398 2.057p 0.904927 2.95p 1.24048 4.231p 1.66915
++ 6.068p 2.18926 8.703p 2.77418 12.48p 3.36077 17.9p 3.84996 25.67p 4.13505 36.82p 4.15504
++ 52.81p 3.92927 75.74p 3.52435 108.6p 2.9921 155.8p 2.36356 223.4p 1.68528 320.5p 1.03752
++ 459.6p 0.517415 659.2p 0.19076 945.4p 0.0456005 1356p 0.00585581 1945p 0.000308434
++ 2789p 4.52519e-06 4000p 0) td={onset}
+.ends pulse
+
+* SUPPLIES
+* Each copy has its own supply, so that a strike on one does not reach the other through the
+* source resistance.
+vsupply vdd_src 0 pwl(0 0 1u 0 6u {vdd})
+rsupply vdd_src vdd 1
+vsupply_off off_src 0 pwl(0 0 1u 0 6u {vdd})
+rsupply_off off_src vdd_off 1
+vlogic vddd_src 0 pwl(0 0 1u 0 6u {vddd})
+rlogic vddd_src vddd 10
+
+* TRIM PINS AT THE RESET CODE
+vcode code_low 0 0
+rtrim0 code_low trim0 1k
+rtrim1 code_low trim1 1k
+rtrim2 code_low trim2 1k
+rtrim3 code_low trim3 1k
+rtrim4 code_low trim4 1k
+
+* HARDENED COPY
+xdut vdd vddd 0 trim0 trim1 trim2 trim3 trim4 col0 col1 col2 col3 col4 col5 col6 col7 welmir
+xcols col0 col1 col2 col3 col4 col5 col6 col7 0 columns
+
+* SAME NETLIST WITH THE CANCELLATION DISABLED
+* c is held at vss and d at vdd, so that both return mirrors stay off and the partners' charge
+* goes to the supplies.
+xoff vdd_off vddd 0 trim0 trim1 trim2 trim3 trim4 off0 off1 off2 off3 off4 off5 off6 off7 welmir
+xcols_off off0 off1 off2 off3 off4 off5 off6 off7 0 columns
+vdisable_c xoff.xcore.xsnacc.c 0 0
+vdisable_d xoff.xcore.xsnacc.d vdd_off 0
+
+* STRIKES
+* One strike every 4 us from 30 us, each on both copies at once. The struck drain takes share
+* of the charge and its partner the rest, in the junction's own sense: an NMOS drain loses it
+* to vss, a PMOS drain gains it from its well. MP4 and MP11 share pb and partner node c, and MN2
+* and MN8 share pb and d, so their strikes differ only once the layout is extracted.
+.param first=30u spacing=4u share=0.7 small=0.21 large=0.41
+.csparam first = {first}
+.csparam spacing = {spacing}
+.csparam small = {small}
+.csparam large = {large}
+
+xstrike0 strike0 pulse onset={first}
+gmp4_small vdd xdut.pb strike0 0 {share*small*1m}
+gmp12a_small vdd xdut.xcore.xsnacc.c strike0 0 {(1-share)*small*1m}
+gmp4_small_off vdd_off xoff.pb strike0 0 {share*small*1m}
+gmp12a_small_off vdd_off xoff.xcore.xsnacc.c strike0 0 {(1-share)*small*1m}
+
+xstrike1 strike1 pulse onset={first+spacing}
+gmp11_small vdd xdut.pb strike1 0 {share*small*1m}
+gmp12b_small vdd xdut.xcore.xsnacc.c strike1 0 {(1-share)*small*1m}
+gmp11_small_off vdd_off xoff.pb strike1 0 {share*small*1m}
+gmp12b_small_off vdd_off xoff.xcore.xsnacc.c strike1 0 {(1-share)*small*1m}
+
+xstrike2 strike2 pulse onset={first+2*spacing}
+gmn2_small xdut.pb 0 strike2 0 {share*small*1m}
+gmn7a_small xdut.xcore.xsnacc.d 0 strike2 0 {(1-share)*small*1m}
+gmn2_small_off xoff.pb 0 strike2 0 {share*small*1m}
+gmn7a_small_off xoff.xcore.xsnacc.d 0 strike2 0 {(1-share)*small*1m}
+
+xstrike3 strike3 pulse onset={first+3*spacing}
+gmn8_small xdut.pb 0 strike3 0 {share*small*1m}
+gmn7b_small xdut.xcore.xsnacc.d 0 strike3 0 {(1-share)*small*1m}
+gmn8_small_off xoff.pb 0 strike3 0 {share*small*1m}
+gmn7b_small_off xoff.xcore.xsnacc.d 0 strike3 0 {(1-share)*small*1m}
+
+xstrike4 strike4 pulse onset={first+4*spacing}
+gmp4_large vdd xdut.pb strike4 0 {share*large*1m}
+gmp12a_large vdd xdut.xcore.xsnacc.c strike4 0 {(1-share)*large*1m}
+gmp4_large_off vdd_off xoff.pb strike4 0 {share*large*1m}
+gmp12a_large_off vdd_off xoff.xcore.xsnacc.c strike4 0 {(1-share)*large*1m}
+
+xstrike5 strike5 pulse onset={first+5*spacing}
+gmp11_large vdd xdut.pb strike5 0 {share*large*1m}
+gmp12b_large vdd xdut.xcore.xsnacc.c strike5 0 {(1-share)*large*1m}
+gmp11_large_off vdd_off xoff.pb strike5 0 {share*large*1m}
+gmp12b_large_off vdd_off xoff.xcore.xsnacc.c strike5 0 {(1-share)*large*1m}
+
+xstrike6 strike6 pulse onset={first+6*spacing}
+gmn2_large xdut.pb 0 strike6 0 {share*large*1m}
+gmn7a_large xdut.xcore.xsnacc.d 0 strike6 0 {(1-share)*large*1m}
+gmn2_large_off xoff.pb 0 strike6 0 {share*large*1m}
+gmn7a_large_off xoff.xcore.xsnacc.d 0 strike6 0 {(1-share)*large*1m}
+
+xstrike7 strike7 pulse onset={first+7*spacing}
+gmn8_large xdut.pb 0 strike7 0 {share*large*1m}
+gmn7b_large xdut.xcore.xsnacc.d 0 strike7 0 {(1-share)*large*1m}
+gmn8_large_off xoff.pb 0 strike7 0 {share*large*1m}
+gmn7b_large_off xoff.xcore.xsnacc.d 0 strike7 0 {(1-share)*large*1m}
+
+* The table of strikes goes to strikes.txt for the measures: drain, charge in pC, onset in s.
+.control
+save v(vdd) v(xdut.pb) v(vdd_off) v(xoff.pb)
+let stop = first + 8*spacing
+tran 10n $&stop 0 10n
+set wr_singlescale
+set wr_vecnames
+wrdata snacc.txt v(vdd) v(xdut.pb) v(vdd_off) v(xoff.pb)
+let onset = first
+echo "mp4 $&small $&onset" > strikes.txt
+let onset = first + spacing
+echo "mp11 $&small $&onset" >> strikes.txt
+let onset = first + 2*spacing
+echo "mn2 $&small $&onset" >> strikes.txt
+let onset = first + 3*spacing
+echo "mn8 $&small $&onset" >> strikes.txt
+let onset = first + 4*spacing
+echo "mp4 $&large $&onset" >> strikes.txt
+let onset = first + 5*spacing
+echo "mp11 $&large $&onset" >> strikes.txt
+let onset = first + 6*spacing
+echo "mn2 $&large $&onset" >> strikes.txt
+let onset = first + 7*spacing
+echo "mn8 $&large $&onset" >> strikes.txt
+.endc
+.end

@@ -1,0 +1,262 @@
+import re
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+import snacc_post  # noqa: E402
+
+CASES = Path(__file__).parent / "cases"
+DECK = Path(__file__).resolve().parents[1] / "benches" / "snacc.sp"
+WAVES = CASES / "snacc.wrdata"
+STRIKES = CASES / "snacc_strikes.txt"
+
+
+def figures():
+    time, gates = snacc_post.source_gate(WAVES)
+    rows, notes = snacc_post.figures(time, gates, snacc_post.read_strikes(STRIKES))
+    return dict(rows), notes
+
+
+# KNOWN ANSWERS
+# The case holds triangles of source-gate deviation (1 ns up, 9 ns down) on a 1.0 V quiet value, so
+# the time outside 10% is 10 ns * (1 - 0.1 V / peak).
+
+def test_peaks_of_each_copy():
+    found, _ = figures()
+    assert found["mp4_hardened_peak_mv"] == pytest.approx(80, rel=1e-6)
+    assert found["mp4_disabled_peak_mv"] == pytest.approx(160, rel=1e-6)
+    assert found["mn2_hardened_peak_mv"] == pytest.approx(120, rel=1e-6)
+    assert found["mn2_disabled_peak041_mv"] == pytest.approx(90, rel=1e-6)
+
+
+def test_time_outside_the_band():
+    found, _ = figures()
+    assert found["mp4_hardened_outside_ns"] == 0
+    assert found["mp4_disabled_outside_ns"] == pytest.approx(3.75, rel=1e-6)
+    assert found["mn2_hardened_outside_ns"] == pytest.approx(10 / 6, rel=1e-6)
+    assert found["mp4_disabled_outside041_ns"] == pytest.approx(6, rel=1e-6)
+
+
+def test_ratios_are_hardened_over_disabled():
+    found, _ = figures()
+    assert found["mp4_peak_ratio"] == pytest.approx(0.5, rel=1e-6)
+    assert found["mn2_peak_ratio"] == pytest.approx(0.8, rel=1e-6)
+    assert found["mn2_time_ratio"] == pytest.approx(0.5, rel=1e-6)
+    assert found["mp4_time_ratio041"] == pytest.approx(5 / 6, rel=1e-6)
+
+
+def test_worst_is_the_largest_ratio_in_either_order():
+    found, notes = figures()
+    assert found["peak_ratio"] == pytest.approx(0.8, rel=1e-6)
+    assert found["time_ratio"] == pytest.approx(0.5, rel=1e-6)
+    assert found["peak_ratio041"] == pytest.approx(1.0, rel=1e-6)
+    assert found["time_ratio041"] == pytest.approx(5 / 6, rel=1e-6)
+    assert "worst time_ratio: mn2" in notes and "worst time_ratio041: mp4" in notes
+
+
+def test_worst_does_not_depend_on_the_order_of_strikes(tmp_path):
+    lines = STRIKES.read_text().split("\n")
+    time, gates = snacc_post.source_gate(WAVES)
+    reordered = tmp_path / "strikes.txt"
+    # the same onsets under swapped names keep the figures and move the worst drain
+    reordered.write_text("\n".join(line.replace("mp4", "tmp").replace("mn2", "mp4").replace("tmp", "mn2")
+                                   for line in lines))
+    rows, notes = snacc_post.figures(time, gates, snacc_post.read_strikes(reordered))
+    found = dict(rows)
+    assert found["peak_ratio"] == pytest.approx(0.8, rel=1e-6)
+    assert found["time_ratio041"] == pytest.approx(5 / 6, rel=1e-6)
+    assert "worst time_ratio: mp4" in notes
+
+
+# ZERO TIMES
+
+def test_both_inside_the_band_is_a_ratio_of_0_with_a_note():
+    found, notes = figures()
+    assert found["mn2_time_ratio041"] == 0
+    assert any("mn2 at 0.41 pC: both copies stay inside the band" in note for note in notes)
+
+
+def test_only_the_hardened_copy_outside_fails():
+    ratio, note = snacc_post.time_ratio(2.0, 0.0)
+    assert ratio == snacc_post.WORSE and ratio > 0.35
+    assert "only the hardened copy" in note
+    assert snacc_post.time_ratio(0.0, 0.0)[0] == 0
+    assert snacc_post.time_ratio(1.0, 4.0) == (0.25, None)
+
+
+# BAD INPUT
+
+def run_main(folder, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    code = snacc_post.main()
+    return code, capsys.readouterr()
+
+
+def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
+    shutil.copy(WAVES, tmp_path / "snacc.txt")
+    shutil.copy(STRIKES, tmp_path / "strikes.txt")
+    code, printed = run_main(tmp_path, monkeypatch, capsys)
+    assert code == 0
+    assert re.search(r"(?m)^peak_ratio = 0\.8$", printed.out)
+    assert re.search(r"(?m)^time_ratio041 = 0\.8333$", printed.out)
+
+
+@pytest.mark.parametrize("missing", ["snacc.txt", "strikes.txt"])
+def test_missing_file_fails(tmp_path, monkeypatch, capsys, missing):
+    shutil.copy(WAVES, tmp_path / "snacc.txt")
+    shutil.copy(STRIKES, tmp_path / "strikes.txt")
+    (tmp_path / missing).unlink()
+    code, printed = run_main(tmp_path, monkeypatch, capsys)
+    assert code == 1 and "peak_ratio" not in printed.out
+
+
+@pytest.mark.parametrize("text", ["", "mp4 0.21\n", "mp4 0.3 2E-06\n", "mp4 0.21 soon\n",
+                                  "mp4 0.21 4E-06\nmn2 0.21 2E-06\n", "mp4 0.21 2E-06\nmp4 0.21 4E-06\n"])
+def test_garbled_strikes_fail(tmp_path, text):
+    path = tmp_path / "strikes.txt"
+    path.write_text(text)
+    with pytest.raises(snacc_post.BenchError):
+        snacc_post.read_strikes(path)
+
+
+def test_a_charge_missing_from_the_list_fails(tmp_path):
+    path = tmp_path / "strikes.txt"
+    path.write_text("mp4 0.21 2E-06\nmn2 0.21 4E-06\n")
+    time, gates = snacc_post.source_gate(WAVES)
+    with pytest.raises(snacc_post.BenchError):
+        snacc_post.figures(time, gates, snacc_post.read_strikes(path))
+
+
+def test_wrong_number_of_vectors_fails(tmp_path):
+    path = tmp_path / "snacc.txt"
+    path.write_text("\n".join(" ".join(line.split()[:4]) for line in WAVES.read_text().split("\n") if line))
+    with pytest.raises(snacc_post.BenchError):
+        snacc_post.source_gate(path)
+
+
+def test_ragged_waveform_fails():
+    with pytest.raises(ValueError):
+        snacc_post.source_gate(CASES / "ragged.wrdata")
+
+
+def test_a_strike_that_missed_fails(tmp_path):
+    path = tmp_path / "strikes.txt"
+    path.write_text("mp4 0.21 1E-06\nmn2 0.21 4E-06\nmp4 0.41 6E-06\nmn2 0.41 8E-06\n")
+    time, gates = snacc_post.source_gate(WAVES)
+    flat = {copy: np.where(time < 2e-6 - 1e-12, gate, 1.0) for copy, gate in gates.items()}
+    # pb moves nowhere between 1 us and 2 us once the first triangle is flattened
+    with pytest.raises(snacc_post.BenchError, match="missed"):
+        snacc_post.figures(time, flat, snacc_post.read_strikes(path))
+
+
+def test_pb_not_recovered_fails():
+    time, gates = snacc_post.source_gate(WAVES)
+    gates["hardened"] = gates["hardened"] + np.where(time > 2e-6, 0.05, 0.0)
+    with pytest.raises(snacc_post.BenchError, match="not recovered"):
+        snacc_post.figures(time, gates, snacc_post.read_strikes(STRIKES))
+
+
+def test_drifting_pb_before_a_strike_fails():
+    time, gates = snacc_post.source_gate(WAVES)
+    gates["disabled"] = gates["disabled"] + np.where((time > 1.5e-6) & (time < 2e-6), 0.01, 0.0)
+    with pytest.raises(snacc_post.BenchError, match="drifts"):
+        snacc_post.figures(time, gates, snacc_post.read_strikes(STRIKES))
+
+
+def test_core_off_fails():
+    time, gates = snacc_post.source_gate(WAVES)
+    gates["hardened"] = np.zeros_like(time)
+    with pytest.raises(snacc_post.BenchError, match="core is off"):
+        snacc_post.figures(time, gates, snacc_post.read_strikes(STRIKES))
+
+
+# DECK
+
+def deck_lines():
+    return [line for line in DECK.read_text().split("\n") if line and not line.startswith("*")]
+
+
+def parameters():
+    found = {}
+    for line in deck_lines():
+        if line.startswith(".param"):
+            found.update(dict(re.findall(r"(\w+)=(\S+)", line)))
+    return found
+
+
+def pulse_corners():
+    text = DECK.read_text()
+    body = re.search(r"pwl\((.*?)\)", text.replace("\n+", " "), re.S).group(1)
+    values = [float(word.replace("p", "e-12")) if word.endswith("p") else float(word) for word in body.split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_pulse_carries_1_pc_in_ma():
+    times, currents = pulse_corners()
+    assert measure.integral(times, currents * 1e-3) == pytest.approx(1e-12, rel=1e-4)
+    reference, shape = measure.double_exponential(1e-12, points=24)
+    assert np.allclose(times, reference, rtol=1e-3)
+    assert np.allclose(currents, shape * 1e3, rtol=1e-4, atol=1e-9)
+
+
+def strike_sources():
+    """{name: (from, to, control, gain expression)} of every strike transconductor."""
+    found = {}
+    for line in deck_lines():
+        words = line.split()
+        if words[0].startswith("g"):
+            found[words[0]] = (words[1], words[2], words[3], words[5])
+    return found
+
+
+def test_every_drain_is_struck_in_its_own_sense_on_both_copies():
+    sources = strike_sources()
+    assert len(sources) == 32
+    for size in ("small", "large"):
+        for drain, partner, kind in (("mp4", "mp12a", "p"), ("mp11", "mp12b", "p"), ("mn2", "mn7a", "n"),
+                                     ("mn8", "mn7b", "n")):
+            for copy, supply, suffix in (("xdut", "vdd", ""), ("xoff", "vdd_off", "_off")):
+                struck = sources[f"g{drain}_{size}{suffix}"]
+                shared = sources[f"g{partner}_{size}{suffix}"]
+                guarded = f"{copy}.xcore.xsnacc.{'c' if kind == 'p' else 'd'}"
+                if kind == "p":
+                    # holes from the well into the drain
+                    assert struck[:2] == (supply, f"{copy}.pb") and shared[:2] == (supply, guarded)
+                else:
+                    # electrons' charge from the drain to the substrate
+                    assert struck[:2] == (f"{copy}.pb", "0") and shared[:2] == (guarded, "0")
+                assert struck[3] == f"{{share*{size}*1m}}" and shared[3] == f"{{(1-share)*{size}*1m}}"
+                assert struck[2] == shared[2]
+
+
+def test_share_and_charges():
+    found = parameters()
+    assert float(found["share"]) == 0.7
+    assert float(found["small"]) == 0.21 and float(found["large"]) == 0.41
+
+
+def test_cancellation_is_disabled_on_the_second_copy_only():
+    lines = deck_lines()
+    assert "vdisable_c xoff.xcore.xsnacc.c 0 0" in lines
+    assert "vdisable_d xoff.xcore.xsnacc.d vdd_off 0" in lines
+    assert not any(line.startswith("v") and "xdut.xcore.xsnacc" in line for line in lines)
+
+
+def test_table_of_strikes_follows_the_onsets():
+    text = DECK.read_text()
+    onsets = {int(index): expression for index, expression in
+              re.findall(r"(?m)^xstrike(\d) strike\d pulse onset=\{(.*?)\}$", text)}
+    assert sorted(onsets) == list(range(8))
+    for index, expression in onsets.items():
+        expected = "first" if index == 0 else "first+spacing" if index == 1 else f"first+{index}*spacing"
+        assert expression == expected
+    table = re.findall(r'(?m)^let onset = (.*)\necho "(\w+) \$&(small|large) \$&onset"', text)
+    order = [(drain, size) for _, drain, size in table]
+    struck = [re.search(rf"(?m)^g(\w+?)_(small|large) \S+ \S+ strike{index} ", text).groups()
+              for index in range(8)]
+    assert order == struck
