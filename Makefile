@@ -35,13 +35,14 @@ CORE_LEAVES := build/netlist/bootstrap.spice build/netlist/snacc.spice build/net
 
 layout: build/gds/bias_core.gds build/lvs/bias_core.spice
 
-# Magic writes the GDS into the folder that it runs in
-build/gds/bias_core.gds: layout/bias_core.tcl
+# Magic writes the GDS into the folder that it runs in, and leaves out two layers of rhigh
+build/gds/bias_core.gds: layout/bias_core.tcl layout/rhigh_layers.py
 	@mkdir -p $(@D)
 	rm -f $@
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >bias_core.log 2>&1
 	@! grep -i error $(@D)/bias_core.log
 	@test -s $@
+	$(PYTHON) layout/rhigh_layers.py $@ || { rm -f $@; false; }
 
 # Plain capacitors, the leaves' estimated wire loads, fail LVS
 build/lvs/bias_core.spice: spice/bias_core.spice $(CORE_LEAVES)

@@ -4,24 +4,23 @@ set devices {
     MP3   p 20  4   2 a   pb  vdd
     MP4   p 20  4   2 pb  pb  vdd
     MP12a p 20  4   2 c   vdd vdd
-    MP10  p 2   0.5 1 d   d   vdd
-    MP11  p 2   0.5 1 pb  d   vdd
-    MP12b p 2   0.5 1 c   vdd vdd
-    MP13  p 1.4 8   1 c   pb  vdd
-    MP14  p 1.4 8   1 pull pb vdd
+    MP10  p 2   0.6 1 d   d   vdd
+    MP11  p 2   0.6 1 pb  d   vdd
+    MP12b p 2   0.6 1 c   vdd vdd
+    MP13  p 0.3 20  1 c   pb  vdd
+    MP14  p 0.3 20  1 pull pb vdd
     MS1   p 1   2   1 a   s   vdd
     MS3   p 2   1   1 s   pb  vdd
-    MP5   p 0.3 50  1 hold vss vdd
     MN1   n 20  2   2 a   tap vss
     MN2   n 20  2   2 pb  ag  x
     MN7a  n 20  2   2 d   vss vss
-    MN9   n 2   0.6 1 c   c   vss
-    MN8   n 2   0.6 1 pb  c   vss
-    MN7b  n 2   0.6 1 d   vss vss
-    MN15  n 2   0.6 1 pull pull vss
-    MN16  n 2   0.6 1 d   pull vss
-    MN5   n 6   2   1 hold hold vss
-    MN6   n 0.3 2   1 a   hold vss
+    MN9   n 2   1   1 c   c   vss
+    MN8   n 2   1   1 pb  c   vss
+    MN7b  n 2   1   1 d   vss vss
+    MN15  n 2   1   1 pull pull vss
+    MN16  n 2   1   1 d   pull vss
+    MN5   n 34  2   2 hold hold vss
+    MN6   n 1   2   1 a   hold vss
     MS2a  n 0.3 50  1 s   vdd m1
     MS2b  n 0.3 50  1 m1  vdd m2
     MS2c  n 0.3 50  1 m2  vdd m3
@@ -30,18 +29,20 @@ set devices {
 
 # GROUPS
 # Each group is one ring, and each list one row of fingers from left to right. A device is
-# named once for every finger, and - is a shorted dummy as large as its neighbour.
+# named once for every finger, and - is a shorted dummy as large as its neighbour. The resistor
+# stands in a row as one element.
 set groups {
     core_p  p {{- MP3 MP3 MP4 MP12a MP4 MP12a -}}
-    aux_p   p {{MS1 MS3} {MP5}}
-    snacc_p p {{- MP10 MP11 MP12b -} {MP13 MP14}}
+    aux_p   p {{MS1 MS3}}
+    snacc_p p {{- MP10 MP11 MP12b -} {MP13} {MP14}}
     snacc_n n {{- MN9 MN8 MN7b -} {MN15 MN16}}
     core_n  n {{- MN1 MN1 MN2 MN7a MN2 MN7a -}}
-    aux_n   n {{MN5 MN6} {MS2a} {MS2b} {MS2c} {MS2d}}
+    aux_n   n {{MN5 MN5 MN6 RS} {MS2a} {MS2b} {MS2c} {MS2d}}
 }
 
 set ports {vdd vss pb a ag x tap}
 set cap {name CC top a bottom vss w 30 l 30 beside {snacc_p snacc_n}}
+set resistor {name RS ends {vdd hold} w 0.5 l 40 bends 16}
 
 # RULES OF THIS DRAWING (um)
 set finger_gap 0.8
@@ -53,6 +54,7 @@ set outer_ring_gap 2.0
 set group_gap 2.5
 set trunk_pitch 1.4
 set trunk_width 0.6
+set resistor_margin 1.0
 
 proc um {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
@@ -133,6 +135,7 @@ proc neighbour {list i} {
 }
 
 set rows {}
+set resistor_places 0
 foreach {group type lists} $groups {
     set tie [expr {$type eq "p" ? "vdd" : "vss"}]
     foreach list $lists {
@@ -143,6 +146,9 @@ foreach {group type lists} $groups {
                 set size $device([neighbour $list $i])
                 lappend row [dict create name dummy type $type w [dict get $size w] \
                     l [dict get $size l] drain $tie gate $tie source $tie]
+            } elseif {$token eq [dict get $resistor name]} {
+                incr resistor_places
+                lappend row [dict create name $token type r]
             } else {
                 if {[dict get $device($token) type] ne $type} {
                     error "$token is not of type $type as its group $group"
@@ -159,17 +165,48 @@ foreach name [array names device] {
         error "$name has [dict get $device($name) fingers] fingers and $placed($name) places"
     }
 }
+if {$resistor_places != 1} {
+    error "[dict get $resistor name] has $resistor_places places"
+}
 
 # Every finger cell is drawn before the top cell is opened
 foreach row $rows {
     foreach f [dict get $row fingers] {
-        finger [dict get $f type] [dict get $f w] [dict get $f l]
+        if {[dict get $f type] ne "r"} {
+            finger [dict get $f type] [dict get $f w] [dict get $f l]
+        }
     }
 }
 load cc_cell -silent
 box values 0 0 0 0
 sg13g2::cap_cmim_draw [dict merge [sg13g2::cap_cmim_defaults] \
     [list w [dict get $cap w] l [dict get $cap l] doports 0]]
+
+# RESISTOR CELL
+# The kit's snake generator draws each bend inside its legs, so a leg is drawn 2 w longer than the
+# PCell's l to give the PCell's shape. The generator pops two boxes more than it pushes and leaves
+# out the poly between its last leg and that leg's contact, so two boxes are pushed for it and the
+# poly of both ends is painted here. The cell is placed turned clockwise, legs lying down.
+load rs_cell -silent
+box values 0 0 0 0
+pushbox
+pushbox
+set w [dict get $resistor w]
+sg13g2::rhigh_draw [dict merge [sg13g2::rhigh_defaults] [list w $w l [expr {[dict get $resistor l] + 2 * $w}] \
+    nx [expr {[dict get $resistor bends] + 1}] snake 1 res_spacing 0.18 guard 0 bar 0 doports 0]]
+select top cell
+lassign [box values] x1 y1 x2 y2
+set heads {}
+foreach net [dict get $resistor ends] x [list [expr {$x1 + $w / 2}] [expr {$x2 - $w / 2}]] {
+    set pad [selected_box m2 [expr {$x - 0.05}] $y1 [expr {$x + 0.05}] $y2]
+    set body [selected_box xres [expr {$x - 0.05}] $y1 [expr {$x + 0.05}] $y2]
+    set y [expr {([lindex $pad 1] + [lindex $pad 3]) / 2.0}]
+    set end [expr {$y > 0 ? [lindex $body 3] : [lindex $body 1]}]
+    rect poly [expr {$x - $w / 2}] $y [expr {$x + $w / 2}] $end
+    lappend heads [list $net $y [expr {-$x}]]
+}
+set resistor_cell [dict create half [expr {($y2 - $y1) / 2.0 + $resistor_margin}] \
+    top [expr {-$x1}] bottom [expr {-$x2}] heads $heads]
 
 load bias_core_build -silent
 
@@ -200,9 +237,15 @@ for {set r 0} {$r < $row_count} {incr r} {
     set top 0.0
     set bottom 0.0
     foreach f [dict get $row fingers] {
-        set cell $finger_cells([finger [dict get $f type] [dict get $f w] [dict get $f l]])
-        if {[lsearch $gate_nets [dict get $f gate]] < 0} {lappend gate_nets [dict get $f gate]}
-        foreach net [list [dict get $f drain] [dict get $f source]] {
+        if {[dict get $f type] eq "r"} {
+            set cell $resistor_cell
+            set nets [dict get $resistor ends]
+        } else {
+            set cell $finger_cells([finger [dict get $f type] [dict get $f w] [dict get $f l]])
+            if {[lsearch $gate_nets [dict get $f gate]] < 0} {lappend gate_nets [dict get $f gate]}
+            set nets [list [dict get $f drain] [dict get $f source]]
+        }
+        foreach net $nets {
             if {[lsearch $side_nets $net] < 0} {lappend side_nets $net}
         }
         set top [expr {max($top, [dict get $cell top])}]
@@ -216,6 +259,24 @@ for {set r 0} {$r < $row_count} {incr r} {
 
     set x 0.0
     foreach f [dict get $row fingers] {
+        if {[dict get $f type] eq "r"} {
+            set half [dict get $resistor_cell half]
+            set center [expr {$x + $half}]
+            getcell rs_cell 90 child 0 0 parent [um $center] [um $origin_y]
+
+            # both ends down
+            foreach head [dict get $resistor_cell heads] {
+                lassign $head net head_x head_y
+                set head_x [expr {$center + $head_x}]
+                set track [expr {$side_track_y - [lsearch $side_nets $net] * $track_pitch}]
+                rect m2 [expr {$head_x - 0.15}] [expr {$origin_y + $head_y}] [expr {$head_x + 0.15}] $track
+                via 2 $head_x $track
+                lappend pins [list $net $head_x $track]
+            }
+            set group_right [expr {max($group_right, $center + $half)}]
+            set x [expr {$x + 2 * $half + $finger_gap}]
+            continue
+        }
         set name [finger [dict get $f type] [dict get $f w] [dict get $f l]]
         set cell $finger_cells($name)
         set half [dict get $cell half]

@@ -9,6 +9,7 @@ LAYERS = [
     ((1, 0), 0x40b040),  # Activ
     ((14, 0), 0xe0a000),  # pSD
     ((5, 0), 0xd03030),  # GatPoly
+    ((128, 0), 0x30a030),  # PolyRes
     ((8, 0), 0x3050d0),  # Metal1
     ((10, 0), 0xa040c0),  # Metal2
     ((30, 0), 0x20a0a0),  # Metal3
