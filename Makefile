@@ -16,7 +16,7 @@ C ?= tt
 
 all: netlist
 
-netlist: $(NETLISTS)
+netlist: $(NETLISTS) build/netlist/bias_core.spice
 
 # The ladder's schematic is generated: see its generator for the segment values.
 xschem/ladder.sch: xschem/gen_ladder.py
@@ -43,6 +43,10 @@ build/gds/bias_core.gds: layout/bias_core.tcl layout/rhigh_layers.py
 	@! grep -i error $(@D)/bias_core.log
 	@test -s $@
 	$(PYTHON) layout/rhigh_layers.py $@ || { rm -f $@; false; }
+
+# The drawn core's schematic for simulation keeps the leaves' wire-load estimates
+build/netlist/bias_core.spice: spice/bias_core.spice $(CORE_LEAVES)
+	cat $(CORE_LEAVES) spice/bias_core.spice >$@
 
 # Plain capacitors, the leaves' estimated wire loads, fail LVS
 build/lvs/bias_core.spice: spice/bias_core.spice $(CORE_LEAVES)
