@@ -1,9 +1,9 @@
 import sys
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-db = pytest.importorskip("klayout.db")
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 import rhigh_layers  # noqa: E402
 
