@@ -1,5 +1,4 @@
 snacc: pb after a strike on each of its drains, with the cancellation working and disabled
-.include spice/welmir.spice
 .include spice/bias_core.spice
 .include spice/trim.spice
 .include spice/bank.spice
@@ -35,16 +34,26 @@ rtrim3 code_low trim3 1k
 rtrim4 code_low trim4 1k
 
 * HARDENED COPY
-xdut vdd vddd 0 trim0 trim1 trim2 trim3 trim4 col0 col1 col2 col3 col4 col5 col6 col7 welmir
+* welmir's blocks stand in the deck itself, so that the core is an instance at the top and its
+* inner nets keep their names once it is extracted.
+xcore vdd 0 pb a a x tap bias_core
+xtrim vdd vddd 0 x tap trim0 trim1 trim2 trim3 trim4 trim
+xmirror vdd 0 pb nref ncas mirror
+xfilter 0 nref ncas ng nc filter
+xbank 0 ng nc col0 col1 col2 col3 col4 col5 col6 col7 bank
 xcols col0 col1 col2 col3 col4 col5 col6 col7 0 columns
 
 * SAME NETLIST WITH THE CANCELLATION DISABLED
 * c is held at vss and d at vdd, so that both return mirrors stay off and the partners' charge
 * goes to the supplies.
-xoff vdd_off vddd 0 trim0 trim1 trim2 trim3 trim4 off0 off1 off2 off3 off4 off5 off6 off7 welmir
+xcore_off vdd_off 0 pb_off a_off a_off x_off tap_off bias_core
+xtrim_off vdd_off vddd 0 x_off tap_off trim0 trim1 trim2 trim3 trim4 trim
+xmirror_off vdd_off 0 pb_off nref_off ncas_off mirror
+xfilter_off 0 nref_off ncas_off ng_off nc_off filter
+xbank_off 0 ng_off nc_off off0 off1 off2 off3 off4 off5 off6 off7 bank
 xcols_off off0 off1 off2 off3 off4 off5 off6 off7 0 columns
-vdisable_c xoff.xcore.xsnacc.c 0 0
-vdisable_d xoff.xcore.xsnacc.d vdd_off 0
+vdisable_c xcore_off.xsnacc.c 0 0
+vdisable_d xcore_off.xsnacc.d vdd_off 0
 
 * STRIKES
 * One strike every 4 us from 30 us, each on both copies at once. The struck drain takes share
@@ -58,61 +67,61 @@ vdisable_d xoff.xcore.xsnacc.d vdd_off 0
 .csparam large = {large}
 
 xstrike0 strike0 pulse onset={first}
-gmp4_small vdd xdut.pb strike0 0 {share*small*1m}
-gmp12a_small vdd xdut.xcore.xsnacc.c strike0 0 {(1-share)*small*1m}
-gmp4_small_off vdd_off xoff.pb strike0 0 {share*small*1m}
-gmp12a_small_off vdd_off xoff.xcore.xsnacc.c strike0 0 {(1-share)*small*1m}
+gmp4_small vdd pb strike0 0 {share*small*1m}
+gmp12a_small vdd xcore.xsnacc.c strike0 0 {(1-share)*small*1m}
+gmp4_small_off vdd_off pb_off strike0 0 {share*small*1m}
+gmp12a_small_off vdd_off xcore_off.xsnacc.c strike0 0 {(1-share)*small*1m}
 
 xstrike1 strike1 pulse onset={first+spacing}
-gmp11_small vdd xdut.pb strike1 0 {share*small*1m}
-gmp12b_small vdd xdut.xcore.xsnacc.c strike1 0 {(1-share)*small*1m}
-gmp11_small_off vdd_off xoff.pb strike1 0 {share*small*1m}
-gmp12b_small_off vdd_off xoff.xcore.xsnacc.c strike1 0 {(1-share)*small*1m}
+gmp11_small vdd pb strike1 0 {share*small*1m}
+gmp12b_small vdd xcore.xsnacc.c strike1 0 {(1-share)*small*1m}
+gmp11_small_off vdd_off pb_off strike1 0 {share*small*1m}
+gmp12b_small_off vdd_off xcore_off.xsnacc.c strike1 0 {(1-share)*small*1m}
 
 xstrike2 strike2 pulse onset={first+2*spacing}
-gmn2_small xdut.pb 0 strike2 0 {share*small*1m}
-gmn7a_small xdut.xcore.xsnacc.d 0 strike2 0 {(1-share)*small*1m}
-gmn2_small_off xoff.pb 0 strike2 0 {share*small*1m}
-gmn7a_small_off xoff.xcore.xsnacc.d 0 strike2 0 {(1-share)*small*1m}
+gmn2_small pb 0 strike2 0 {share*small*1m}
+gmn7a_small xcore.xsnacc.d 0 strike2 0 {(1-share)*small*1m}
+gmn2_small_off pb_off 0 strike2 0 {share*small*1m}
+gmn7a_small_off xcore_off.xsnacc.d 0 strike2 0 {(1-share)*small*1m}
 
 xstrike3 strike3 pulse onset={first+3*spacing}
-gmn8_small xdut.pb 0 strike3 0 {share*small*1m}
-gmn7b_small xdut.xcore.xsnacc.d 0 strike3 0 {(1-share)*small*1m}
-gmn8_small_off xoff.pb 0 strike3 0 {share*small*1m}
-gmn7b_small_off xoff.xcore.xsnacc.d 0 strike3 0 {(1-share)*small*1m}
+gmn8_small pb 0 strike3 0 {share*small*1m}
+gmn7b_small xcore.xsnacc.d 0 strike3 0 {(1-share)*small*1m}
+gmn8_small_off pb_off 0 strike3 0 {share*small*1m}
+gmn7b_small_off xcore_off.xsnacc.d 0 strike3 0 {(1-share)*small*1m}
 
 xstrike4 strike4 pulse onset={first+4*spacing}
-gmp4_large vdd xdut.pb strike4 0 {share*large*1m}
-gmp12a_large vdd xdut.xcore.xsnacc.c strike4 0 {(1-share)*large*1m}
-gmp4_large_off vdd_off xoff.pb strike4 0 {share*large*1m}
-gmp12a_large_off vdd_off xoff.xcore.xsnacc.c strike4 0 {(1-share)*large*1m}
+gmp4_large vdd pb strike4 0 {share*large*1m}
+gmp12a_large vdd xcore.xsnacc.c strike4 0 {(1-share)*large*1m}
+gmp4_large_off vdd_off pb_off strike4 0 {share*large*1m}
+gmp12a_large_off vdd_off xcore_off.xsnacc.c strike4 0 {(1-share)*large*1m}
 
 xstrike5 strike5 pulse onset={first+5*spacing}
-gmp11_large vdd xdut.pb strike5 0 {share*large*1m}
-gmp12b_large vdd xdut.xcore.xsnacc.c strike5 0 {(1-share)*large*1m}
-gmp11_large_off vdd_off xoff.pb strike5 0 {share*large*1m}
-gmp12b_large_off vdd_off xoff.xcore.xsnacc.c strike5 0 {(1-share)*large*1m}
+gmp11_large vdd pb strike5 0 {share*large*1m}
+gmp12b_large vdd xcore.xsnacc.c strike5 0 {(1-share)*large*1m}
+gmp11_large_off vdd_off pb_off strike5 0 {share*large*1m}
+gmp12b_large_off vdd_off xcore_off.xsnacc.c strike5 0 {(1-share)*large*1m}
 
 xstrike6 strike6 pulse onset={first+6*spacing}
-gmn2_large xdut.pb 0 strike6 0 {share*large*1m}
-gmn7a_large xdut.xcore.xsnacc.d 0 strike6 0 {(1-share)*large*1m}
-gmn2_large_off xoff.pb 0 strike6 0 {share*large*1m}
-gmn7a_large_off xoff.xcore.xsnacc.d 0 strike6 0 {(1-share)*large*1m}
+gmn2_large pb 0 strike6 0 {share*large*1m}
+gmn7a_large xcore.xsnacc.d 0 strike6 0 {(1-share)*large*1m}
+gmn2_large_off pb_off 0 strike6 0 {share*large*1m}
+gmn7a_large_off xcore_off.xsnacc.d 0 strike6 0 {(1-share)*large*1m}
 
 xstrike7 strike7 pulse onset={first+7*spacing}
-gmn8_large xdut.pb 0 strike7 0 {share*large*1m}
-gmn7b_large xdut.xcore.xsnacc.d 0 strike7 0 {(1-share)*large*1m}
-gmn8_large_off xoff.pb 0 strike7 0 {share*large*1m}
-gmn7b_large_off xoff.xcore.xsnacc.d 0 strike7 0 {(1-share)*large*1m}
+gmn8_large pb 0 strike7 0 {share*large*1m}
+gmn7b_large xcore.xsnacc.d 0 strike7 0 {(1-share)*large*1m}
+gmn8_large_off pb_off 0 strike7 0 {share*large*1m}
+gmn7b_large_off xcore_off.xsnacc.d 0 strike7 0 {(1-share)*large*1m}
 
 * The table of strikes goes to strikes.txt for the measures: drain, charge in pC, onset in s.
 .control
-save v(vdd) v(xdut.pb) v(vdd_off) v(xoff.pb)
+save v(vdd) v(pb) v(vdd_off) v(pb_off)
 let stop = first + 8*spacing
 tran 10n $&stop 0 10n
 set wr_singlescale
 set wr_vecnames
-wrdata snacc.txt v(vdd) v(xdut.pb) v(vdd_off) v(xoff.pb)
+wrdata snacc.txt v(vdd) v(pb) v(vdd_off) v(pb_off)
 let onset = first
 echo "mp4 $&small $&onset" > strikes.txt
 let onset = first + spacing

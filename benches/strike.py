@@ -69,9 +69,10 @@ def circuit_frame(title, where, bare, seeds=None):
     return text
 
 
-def settled_nodes(where, circuit, bare, folder):
+def settled_nodes(where, circuit, bare, folder, seeds=None):
     """Every node voltage of the operating point, to seed the operating point before each strike."""
-    return deck.settled_nodes(circuit_frame(f"strike: operating point of {circuit}", where, bare), folder, f"{circuit}_op")
+    text = circuit_frame(f"strike: operating point of {circuit}", where, bare, seeds)
+    return deck.settled_nodes(text, folder, f"{circuit}_op")
 
 
 def job_deck(where, circuit, strikes, charge_pc, bare, seeds):
@@ -124,7 +125,9 @@ def campaign(where, folder):
     folder.mkdir(parents=True, exist_ok=True)
     found = devices(where)
     circuits = {"welmir": (found, None), "bare": (found, cancellation_nets(found))}
-    seeds = {name: settled_nodes(where, name, circuits[name][1], folder) for name in circuits}
+    # The disabled copy differs only in c and d, so it starts from the hardened copy's solution.
+    seeds = {"welmir": settled_nodes(where, "welmir", None, folder)}
+    seeds["bare"] = settled_nodes(where, "bare", circuits["bare"][1], folder, seeds["welmir"])
     plan = measure.plan_strikes(found, guarded_nets(found), SUPPLIES, SCOPE, SHARE, "xdut.xcore.", sources=True,
                                 substrate=SUBSTRATE)
     # The held nets c and d take no strike of their own in the disabled copy.

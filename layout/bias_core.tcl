@@ -4,9 +4,9 @@ set devices {
     MP3   p 20  4   2 a   pb  vdd
     MP4   p 20  4   2 pb  pb  vdd
     MP12a p 20  4   2 c   vdd vdd
-    MP10  p 2   0.6 1 d   d   vdd
-    MP11  p 2   0.6 1 pb  d   vdd
-    MP12b p 2   0.6 1 c   vdd vdd
+    MP10  p 6   0.4 1 d   d   vdd
+    MP11  p 6   0.4 1 pb  d   vdd
+    MP12b p 6   0.4 1 c   vdd vdd
     MP13  p 0.3 20  1 c   pb  vdd
     MP14  p 0.3 20  1 pull pb vdd
     MS1   p 1   2   1 a   s   vdd
@@ -14,11 +14,11 @@ set devices {
     MN1   n 20  2   2 a   tap vss
     MN2   n 20  2   2 pb  ag  x
     MN7a  n 20  2   2 d   vss vss
-    MN9   n 2   1   1 c   c   vss
-    MN8   n 2   1   1 pb  c   vss
-    MN7b  n 2   1   1 d   vss vss
-    MN15  n 2   1   1 pull pull vss
-    MN16  n 2   1   1 d   pull vss
+    MN9   n 4   0.5 1 c   c   vss
+    MN8   n 4   0.5 1 pb  c   vss
+    MN7b  n 4   0.5 1 d   vss vss
+    MN15  n 4   0.5 1 pull pull vss
+    MN16  n 4   0.5 1 d   pull vss
     MN5   n 34  2   2 hold hold vss
     MN6   n 1   2   1 a   hold vss
     MS2a  n 0.3 50  1 s   vdd m1

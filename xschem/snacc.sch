@@ -9,14 +9,15 @@ T {Partners are held off (gate to own source) and drawn interleaved with the dev
 they guard, in its well, with its W, L and ng, so that they collect a comparable
 share of a strike.} 0 -480 0 0 0.2 0.2 {}
 T {MP12a: partner of MP4 (W 20u L 4u ng 2), AD 3.8 um2} 60 -390 0 0 0.2 0.2 {}
-T {MP12b: partner of MP11, AD 0.68 um2} 300 -390 0 0 0.2 0.2 {}
-T {MN9 diode at c into MN8 on pb, 1:1, W 2u L 1u. A larger ratio over-cancels a
-strike centred on the partner, and a wider pair loads c so that the partner's
-charge barely lifts it past threshold. AD 0.68 um2.} 560 -390 0 0 0.2 0.2 {}
+T {MP12b: partner of MP11, AD 2.04 um2} 300 -390 0 0 0.2 0.2 {}
+T {MN9 diode at c into MN8 on pb, 1:1, W 4u L 0.5u. A larger ratio over-cancels a
+strike centred on the partner. The pair conducts its standing current before a strike,
+so its width buys speed against the 35 fF of wiring that the drawn core puts on c and d.
+AD 1.36 um2.} 560 -390 0 0 0.2 0.2 {}
 T {MN7a: partner of MN2 (W 20u L 2u ng 2), AD 3.8 um2} 60 20 0 0 0.2 0.2 {}
-T {MN7b: partner of MN8, AD 0.68 um2} 300 20 0 0 0.2 0.2 {}
-T {MP10 diode at d into MP11 on pb, 1:1. W 2u L 0.6u, shorter than the NMOS pair
-so that the hole mirror answers about as fast. AD 0.68 um2.} 560 20 0 0 0.2 0.2 {}
+T {MN7b: partner of MN8, AD 1.36 um2} 300 20 0 0 0.2 0.2 {}
+T {MP10 diode at d into MP11 on pb, 1:1. W 6u L 0.4u, the shortest hv PMOS and wider
+than the NMOS pair, so that the hole mirror answers about as fast. AD 2.04 um2.} 560 20 0 0 0.2 0.2 {}
 T {STANDING CURRENT} 1300 -520 0 0 0.5 0.5 {}
 T {MP13 and MP14 copy pb at 1/330 (W 0.3u L 20u), about 30 nA. MP13 feeds MN9, so
 that MN8 takes 30 nA from pb. MP14 feeds the MN15 diode, whose copy MN16 draws the
@@ -24,24 +25,24 @@ same from d, so that MP11 returns 30 nA to pb. Both mirrors then sit near thresh
 when a strike arrives. The currents follow pb, so they vanish in the zero state.
 MN15 and MN16 match MN9 and MN8, so that the drain-voltage errors of the two paths
 cancel. 0.35 uA cancels no better and leaves 1% of output error over mismatch.
-AD 0.1 um2 (MP13, MP14) and 0.68 um2 (MN15, MN16).} 1300 -480 0 0 0.2 0.2 {}
-T {Wire loads are estimates from a compact core placement.} 0 260 0 0 0.2 0.2 {}
+AD 0.1 um2 (MP13, MP14) and 1.36 um2 (MN15, MN16).} 1300 -480 0 0 0.2 0.2 {}
+T {Wire loads are estimates, c and d from the drawn core's extraction.} 0 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 0 {name=MP12a l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 120 -270 0 0 {name=l3 lab=c}
 C {lab_pin.sym} 120 -300 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 340 -300 0 0 {name=MP12b l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 340 -300 0 0 {name=MP12b l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 360 -330 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 320 -300 0 0 {name=l6 lab=vdd}
 C {lab_pin.sym} 360 -270 0 0 {name=l7 lab=c}
 C {lab_pin.sym} 360 -300 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -240 0 0 {name=MN9 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -240 0 0 {name=MN9 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -270 0 0 {name=l9 lab=c}
 C {lab_pin.sym} 580 -240 0 0 {name=l10 lab=c}
 C {lab_pin.sym} 620 -210 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 620 -240 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 -240 0 0 {name=MN8 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 -240 0 0 {name=MN8 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -270 0 0 {name=l13 lab=pb}
 C {lab_pin.sym} 780 -240 0 0 {name=l14 lab=c}
 C {lab_pin.sym} 820 -210 0 0 {name=l15 lab=vss}
@@ -51,17 +52,17 @@ C {lab_pin.sym} 120 70 0 0 {name=l17 lab=d}
 C {lab_pin.sym} 80 100 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 120 130 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 120 100 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 340 100 0 0 {name=MN7b l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 340 100 0 0 {name=MN7b l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 360 70 0 0 {name=l21 lab=d}
 C {lab_pin.sym} 320 100 0 0 {name=l22 lab=vss}
 C {lab_pin.sym} 360 130 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 360 100 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 100 0 0 {name=MP10 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 100 0 0 {name=MP10 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 70 0 0 {name=l25 lab=vdd}
 C {lab_pin.sym} 580 100 0 0 {name=l26 lab=d}
 C {lab_pin.sym} 620 130 0 0 {name=l27 lab=d}
 C {lab_pin.sym} 620 100 0 0 {name=l28 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 100 0 0 {name=MP11 l=0.6u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 100 0 0 {name=MP11 l=0.4u w=6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 70 0 0 {name=l29 lab=vdd}
 C {lab_pin.sym} 780 100 0 0 {name=l30 lab=d}
 C {lab_pin.sym} 820 130 0 0 {name=l31 lab=pb}
@@ -76,20 +77,20 @@ C {lab_pin.sym} 1580 -330 0 0 {name=l37 lab=vdd}
 C {lab_pin.sym} 1540 -300 0 0 {name=l38 lab=pb}
 C {lab_pin.sym} 1580 -270 0 0 {name=l39 lab=pull}
 C {lab_pin.sym} 1580 -300 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 -140 0 0 {name=MN15 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1560 -140 0 0 {name=MN15 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 -170 0 0 {name=l41 lab=pull}
 C {lab_pin.sym} 1540 -140 0 0 {name=l42 lab=pull}
 C {lab_pin.sym} 1580 -110 0 0 {name=l43 lab=vss}
 C {lab_pin.sym} 1580 -140 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 100 0 0 {name=MN16 l=1u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 100 0 0 {name=MN16 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 70 0 0 {name=l45 lab=d}
 C {lab_pin.sym} 1320 100 0 0 {name=l46 lab=pull}
 C {lab_pin.sym} 1360 130 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1360 100 0 0 {name=l48 lab=vss}
-C {capa.sym} 1000 -130 0 0 {name=CWC value=8f}
+C {capa.sym} 1000 -130 0 0 {name=CWC value=35f}
 C {lab_pin.sym} 1000 -160 0 0 {name=l49 lab=c}
 C {lab_pin.sym} 1000 -100 0 0 {name=l50 lab=vss}
-C {capa.sym} 1080 -130 0 0 {name=CWD value=8f}
+C {capa.sym} 1080 -130 0 0 {name=CWD value=35f}
 C {lab_pin.sym} 1080 -160 0 0 {name=l51 lab=d}
 C {lab_pin.sym} 1080 -100 0 0 {name=l52 lab=vss}
 C {capa.sym} 1160 -130 0 0 {name=CWPB value=8f}
