@@ -92,235 +92,213 @@ Results
 
 .. crossings results start
 
-Every figure below comes from the schematic.
-These files changed while the runs went on, so the results mix two versions: build/netlist/snacc.spice.
+Written by crossings/run.py from its last run.
 
-loop (core)
-~~~~~~~~~~~
+::
 
-``signoff sim crossings/welmir.toml loop --corner CORNER --samples 0 -j 1 --out build/crossings/loop.CORNER``
+   $ signoff sim crossings/welmir.toml trim --corner cold_high --samples 0 -j 1 --out build/crossings/trim.cold_high
+   row untrimmed, measured on the schematic: -10.4152 % (no limit) at cold_high temp=27 vdd=3.3
+   row trim_error, met on the schematic: 0.195 % (at least -2, at most 2) at cold_high temp=27 vdd=3.3
+   row trim_step, met on the schematic: 2.2699 % (at most 2.5) at cold_high temp=27 vdd=3.3
+   exit 0
 
-.. list-table::
-   :header-rows: 1
+   $ signoff sim crossings/welmir.toml trim --corner cold_low --samples 0 -j 1 --out build/crossings/trim.cold_low
+   row untrimmed, measured on the schematic: 30.531 % (no limit) at cold_low temp=27 vdd=3.3
+   row trim_error, met on the schematic: -0.6071 % (at least -2, at most 2) at cold_low temp=27 vdd=3.3
+   row trim_step, met on the schematic: 2.3314 % (at most 2.5) at cold_low temp=27 vdd=3.3
+   exit 0
 
-   * - Row
-     - Limit
-     - cold_high
-     - cold_low
-     - hot_high
-     - hot_low
-     - typical_high
-     - typical_low
-   * - loop_pm
-     - at least 45
-     - 61.5625 deg
-     - 58.2806 deg
-     - 66.8384 deg
-     - 63.2155 deg
-     - 62.5736 deg
-     - 59.0736 deg
+   $ signoff sim crossings/welmir.toml trim --corner hot_high --samples 0 -j 1 --out build/crossings/trim.hot_high
+   row untrimmed, measured on the schematic: -23.2595 % (no limit) at hot_high temp=27 vdd=3.3
+   row trim_error, met on the schematic: 0.639 % (at least -2, at most 2) at hot_high temp=27 vdd=3.3
+   row trim_step, met on the schematic: 2.2915 % (at most 2.5) at hot_high temp=27 vdd=3.3
+   exit 0
 
-zerostate (core)
-~~~~~~~~~~~~~~~~
+   $ signoff sim crossings/welmir.toml trim --corner hot_low --samples 0 -j 1 --out build/crossings/trim.hot_low
+   row untrimmed, measured on the schematic: 12.134 % (no limit) at hot_low temp=27 vdd=3.3
+   row trim_error, met on the schematic: -0.0262 % (at least -2, at most 2) at hot_low temp=27 vdd=3.3
+   row trim_step, met on the schematic: 2.3607 % (at most 2.5) at hot_low temp=27 vdd=3.3
+   exit 0
 
-``signoff sim crossings/welmir.toml zerostate --corner CORNER --samples 0 -j 1 --out build/crossings/zerostate.CORNER``
+   $ signoff sim crossings/welmir.toml trim --corner typical_high --samples 0 -j 1 --out build/crossings/trim.typical_high
+   row untrimmed, measured on the schematic: -16.6827 % (no limit) at typical_high temp=27 vdd=3.3
+   row trim_error, met on the schematic: -0.2697 % (at least -2, at most 2) at typical_high temp=27 vdd=3.3
+   row trim_step, met on the schematic: 2.2801 % (at most 2.5) at typical_high temp=27 vdd=3.3
+   exit 0
 
-.. list-table::
-   :header-rows: 1
+   $ signoff sim crossings/welmir.toml trim --corner typical_low --samples 0 -j 1 --out build/crossings/trim.typical_low
+   row untrimmed, measured on the schematic: 21.55 % (no limit) at typical_low temp=27 vdd=3.3
+   row trim_error, met on the schematic: -1.0147 % (at least -2, at most 2) at typical_low temp=27 vdd=3.3
+   row trim_step, met on the schematic: 2.3474 % (at most 2.5) at typical_low temp=27 vdd=3.3
+   exit 0
 
-   * - Row
-     - Limit
-     - cold_high
-     - cold_low
-     - hot_high
-     - hot_low
-     - typical_high
-     - typical_low
-   * - zero_state
-     - at most 0.1
-     - 7.35992 uA, missed
-     - 9.8531 uA, missed
-     - 7.5645 uA, missed
-     - 11.0426 uA, missed
-     - 8.35208 uA, missed
-     - 12.191 uA, missed
-   * - startup_dc
-     - at least 5
-     - 8.82643 uA
-     - 12.9393 uA
-     - 7.56185 uA
-     - 11.0405 uA
-     - 8.35005 uA
-     - 12.1896 uA
+   $ signoff sim crossings/welmir.toml ramp5u --corner cold_high --samples 0 -j 1 --out build/crossings/ramp5u.cold_high
+   row ramp_5us, met on the schematic: 12.96 us (at most 20) at cold_high
+   row ramp_5us_cold_high, met on the schematic: 12.96 us (at most 20) at cold_high
+   exit 0
 
-trim (trim ladder and level shifters)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+   $ signoff sim crossings/welmir.toml ramp5u --corner cold_low --samples 0 -j 1 --out build/crossings/ramp5u.cold_low
+   row ramp_5us, met on the schematic: 7.325 us (at most 20) at cold_low
+   row ramp_5us_cold_high, met on the schematic: 7.325 us (at most 20) at cold_low
+   exit 0
 
-``signoff sim crossings/welmir.toml trim --corner CORNER --samples 0 -j 1 --out build/crossings/trim.CORNER``
+   $ signoff sim crossings/welmir.toml ramp5u --corner hot_high --samples 0 -j 1 --out build/crossings/ramp5u.hot_high
+   row ramp_5us, met on the schematic: 9.428 us (at most 20) at hot_high
+   row ramp_5us_cold_high, met on the schematic: 9.428 us (at most 20) at hot_high
+   exit 0
 
-.. list-table::
-   :header-rows: 1
+   $ signoff sim crossings/welmir.toml ramp5u --corner hot_low --samples 0 -j 1 --out build/crossings/ramp5u.hot_low
+   row ramp_5us, met on the schematic: 5.264 us (at most 20) at hot_low
+   row ramp_5us_cold_high, met on the schematic: 5.264 us (at most 20) at hot_low
+   exit 0
 
-   * - Row
-     - Limit
-     - cold_high
-     - cold_low
-     - hot_high
-     - hot_low
-     - typical_high
-     - typical_low
-   * - untrimmed
-     - no limit
-     - -10.3007 %
-     - 30.749 %
-     - -23.1318 %
-     - 12.376 %
-     - -16.5603 %
-     - 21.781 %
-   * - trim_error
-     - at least -2, at most 2
-     - 0.326 %
-     - -0.4465 %
-     - 0.817 %
-     - 0.186 %
-     - -0.1167 %
-     - -0.8306 %
-   * - trim_step
-     - at most 2.5
-     - 2.2705 %
-     - 2.332 %
-     - 2.2931 %
-     - 2.3618 %
-     - 2.2817 %
-     - 2.3486 %
+   $ signoff sim crossings/welmir.toml ramp5u --corner typical_high --samples 0 -j 1 --out build/crossings/ramp5u.typical_high
+   row ramp_5us, met on the schematic: 11.13 us (at most 20) at typical_high
+   row ramp_5us_cold_high, met on the schematic: 11.13 us (at most 20) at typical_high
+   exit 0
 
-toggle (trim ladder and level shifters)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+   $ signoff sim crossings/welmir.toml ramp5u --corner typical_low --samples 0 -j 1 --out build/crossings/ramp5u.typical_low
+   row ramp_5us, met on the schematic: 6.347 us (at most 20) at typical_low
+   row ramp_5us_cold_high, met on the schematic: 6.347 us (at most 20) at typical_low
+   exit 0
 
-``signoff sim crossings/welmir.toml toggle --corner CORNER --samples 0 -j 1 --out build/crossings/toggle.CORNER``
+   $ signoff sim crossings/welmir.toml toggle --corner cold_high --samples 0 -j 1 --out build/crossings/toggle.cold_high
+   row trim_toggle, met on the schematic: 0 (at most 0) at cold_high vdd=3.6
+   exit 0
 
-.. list-table::
-   :header-rows: 1
+   $ signoff sim crossings/welmir.toml toggle --corner cold_low --samples 0 -j 1 --out build/crossings/toggle.cold_low
+   row trim_toggle, met on the schematic: 0 (at most 0) at cold_low vdd=3.6
+   exit 0
 
-   * - Row
-     - Limit
-     - cold_high
-     - cold_low
-     - hot_high
-     - hot_low
-     - typical_high
-     - typical_low
-   * - trim_toggle
-     - at most 0
-     - 0
-     - not measured
-     - 0
-     - 0
-     - 0
-     - 0
+   $ signoff sim crossings/welmir.toml toggle --corner hot_high --samples 0 -j 1 --out build/crossings/toggle.hot_high
+   row trim_toggle, met on the schematic: 0 (at most 0) at hot_high vdd=3.6
+   exit 0
 
-- trim_toggle at cold_low: 1 of 1 runs gave no value: at cold_low vdd=3.6, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000226344, timestep = 1.25e-18: trouble with node "vdd", tran simulation(s) aborted and 1 more; see build/crossings/toggle.cold_low/spec/toggle/cold_low_vdd_3.6/run.log
+   $ signoff sim crossings/welmir.toml toggle --corner hot_low --samples 0 -j 1 --out build/crossings/toggle.hot_low
+   row trim_toggle, met on the schematic: 0 (at most 0) at hot_low vdd=3.6
+   exit 0
 
-filter (mirror and filter)
-~~~~~~~~~~~~~~~~~~~~~~~~~~
+   $ signoff sim crossings/welmir.toml toggle --corner typical_high --samples 0 -j 1 --out build/crossings/toggle.typical_high
+   row trim_toggle, met on the schematic: 0 (at most 0) at typical_high vdd=3.6
+   exit 0
 
-``signoff sim crossings/welmir.toml filter --corner CORNER --samples 0 -j 1 --out build/crossings/filter.CORNER``
+   $ signoff sim crossings/welmir.toml toggle --corner typical_low --samples 0 -j 1 --out build/crossings/toggle.typical_low
+   row trim_toggle, met on the schematic: 0 (at most 0) at typical_low vdd=3.6
+   exit 0
 
-.. list-table::
-   :header-rows: 1
+   $ signoff sim crossings/welmir.toml zerostate --corner cold_high --samples 0 -j 1 --out build/crossings/zerostate.cold_high
+   row zero_state, missed on the schematic: 8.83466 uA (at most 0.1) at cold_high
+   row startup_dc, met on the schematic: 8.83453 uA (at least 5) at cold_high
+   row zero_state_corners, missed on the schematic: 8.83466 uA (at most 0.1) at cold_high
+   exit 1
 
-   * - Row
-     - Limit
-     - cold_high
-     - cold_low
-     - hot_high
-     - hot_low
-     - typical_high
-     - typical_low
-   * - filter_tau
-     - at most 3
-     - 2.19417 us
-     - 1.31538 us
-     - 1.66068 us
-     - 1.00589 us
-     - 1.88974 us
-     - 1.13889 us
-   * - filter_tau_cold_high
-     - at most 3
-     - 2.19417 us
-     - 1.31538 us
-     - 1.66068 us
-     - 1.00589 us
-     - 1.88974 us
-     - 1.13889 us
+   $ signoff sim crossings/welmir.toml zerostate --corner cold_low --samples 0 -j 1 --out build/crossings/zerostate.cold_low
+   row zero_state, missed on the schematic: 12.9484 uA (at most 0.1) at cold_low
+   row startup_dc, met on the schematic: 12.9479 uA (at least 5) at cold_low
+   row zero_state_corners, missed on the schematic: 12.9484 uA (at most 0.1) at cold_low
+   exit 1
 
-compliance (bank)
-~~~~~~~~~~~~~~~~~
+   $ signoff sim crossings/welmir.toml zerostate --corner hot_high --samples 0 -j 1 --out build/crossings/zerostate.hot_high
+   row zero_state, met on the schematic: 3.49743e-05 uA (at most 0.1) at hot_high
+   row startup_dc, met on the schematic: 7.56908 uA (at least 5) at hot_high
+   row zero_state_corners, met on the schematic: 3.49743e-05 uA (at most 0.1) at hot_high
+   exit 0
 
-``signoff sim crossings/welmir.toml compliance --corner CORNER --samples 0 -j 1 --out build/crossings/compliance.CORNER``
+   $ signoff sim crossings/welmir.toml zerostate --corner hot_low --samples 0 -j 1 --out build/crossings/zerostate.hot_low
+   row zero_state, met on the schematic: 3.47866e-05 uA (at most 0.1) at hot_low
+   row startup_dc, met on the schematic: 11.0468 uA (at least 5) at hot_low
+   row zero_state_corners, met on the schematic: 3.47866e-05 uA (at most 0.1) at hot_low
+   exit 0
 
-.. list-table::
-   :header-rows: 1
+   $ signoff sim crossings/welmir.toml zerostate --corner typical_high --samples 0 -j 1 --out build/crossings/zerostate.typical_high
+   row zero_state, met on the schematic: 1.94191e-07 uA (at most 0.1) at typical_high
+   row startup_dc, met on the schematic: 8.35749 uA (at least 5) at typical_high
+   row zero_state_corners, met on the schematic: 1.94191e-07 uA (at most 0.1) at typical_high
+   exit 0
 
-   * - Row
-     - Limit
-     - cold_high
-     - cold_low
-     - hot_high
-     - hot_low
-     - typical_high
-     - typical_low
-   * - compliance
-     - at most 1
-     - 0.214153 %
-     - 0.160469 %
-     - 0.202262 %
-     - 0.146733 %
-     - 0.204691 %
-     - 0.150948 %
+   $ signoff sim crossings/welmir.toml zerostate --corner typical_low --samples 0 -j 1 --out build/crossings/zerostate.typical_low
+   row zero_state, met on the schematic: 1.94149e-07 uA (at most 0.1) at typical_low
+   row startup_dc, met on the schematic: 12.1971 uA (at least 5) at typical_low
+   row zero_state_corners, met on the schematic: 1.94149e-07 uA (at most 0.1) at typical_low
+   exit 0
 
-ramp5u (whole circuit from power-up)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+   $ signoff sim crossings/welmir.toml loop --corner cold_high --samples 0 -j 1 --out build/crossings/loop.cold_high
+   row loop_pm, met on the schematic: 62.7661 deg (at least 45) at cold_high; 3 values from 62.766 to 77.328
+   exit 0
 
-``signoff sim crossings/welmir.toml ramp5u --corner CORNER --samples 0 -j 1 --out build/crossings/ramp5u.CORNER``
+   $ signoff sim crossings/welmir.toml loop --corner cold_low --samples 0 -j 1 --out build/crossings/loop.cold_low
+   row loop_pm, met on the schematic: 59.5635 deg (at least 45) at cold_low; 3 values from 59.563 to 121.52
+   exit 0
 
-.. list-table::
-   :header-rows: 1
+   $ signoff sim crossings/welmir.toml loop --corner hot_high --samples 0 -j 1 --out build/crossings/loop.hot_high
+   row loop_pm, met on the schematic: 67.8366 deg (at least 45) at hot_high; 3 values from 67.837 to 80.657
+   exit 0
 
-   * - Row
-     - Limit
-     - cold_high
-     - cold_low
-     - hot_high
-     - hot_low
-     - typical_high
-     - typical_low
-   * - ramp_5us
-     - at most 20
-     - 12.82 us
-     - 7.182 us
-     - 9.271 us
-     - 5.081 us
-     - 10.99 us
-     - 6.19 us
-   * - ramp_5us_cold_high
-     - at most 20
-     - 12.82 us
-     - 7.182 us
-     - 9.271 us
-     - 5.081 us
-     - 10.99 us
-     - 6.19 us
+   $ signoff sim crossings/welmir.toml loop --corner hot_low --samples 0 -j 1 --out build/crossings/loop.hot_low
+   row loop_pm, met on the schematic: 64.5408 deg (at least 45) at hot_low; 3 values from 64.541 to 77.968
+   exit 0
 
-Misses
-~~~~~~
+   $ signoff sim crossings/welmir.toml loop --corner typical_high --samples 0 -j 1 --out build/crossings/loop.typical_high
+   row loop_pm, not measured: 1 of 1 runs gave no value: at typical_high, ngspice: exit code 1; see build/crossings/loop.typical_high/spec/loop/typical_high/run.log
+   exit 1
 
-- zero_state at cold_high, missed on the schematic: 7.35992 uA (at most 0.1) at cold_high (``signoff sim crossings/welmir.toml zerostate --corner cold_high --samples 0 -j 1 --out build/crossings/zerostate.cold_high``)
-- zero_state at cold_low, missed on the schematic: 9.8531 uA (at most 0.1) at cold_low (``signoff sim crossings/welmir.toml zerostate --corner cold_low --samples 0 -j 1 --out build/crossings/zerostate.cold_low``)
-- zero_state at hot_high, missed on the schematic: 7.5645 uA (at most 0.1) at hot_high (``signoff sim crossings/welmir.toml zerostate --corner hot_high --samples 0 -j 1 --out build/crossings/zerostate.hot_high``)
-- zero_state at hot_low, missed on the schematic: 11.0426 uA (at most 0.1) at hot_low (``signoff sim crossings/welmir.toml zerostate --corner hot_low --samples 0 -j 1 --out build/crossings/zerostate.hot_low``)
-- zero_state at typical_high, missed on the schematic: 8.35208 uA (at most 0.1) at typical_high (``signoff sim crossings/welmir.toml zerostate --corner typical_high --samples 0 -j 1 --out build/crossings/zerostate.typical_high``)
-- zero_state at typical_low, missed on the schematic: 12.191 uA (at most 0.1) at typical_low (``signoff sim crossings/welmir.toml zerostate --corner typical_low --samples 0 -j 1 --out build/crossings/zerostate.typical_low``)
-- trim_toggle at cold_low, not measured: 1 of 1 runs gave no value: at cold_low vdd=3.6, ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.000226344, timestep = 1.25e-18: trouble with node "vdd", tran simulation(s) aborted and 1 more; see build/crossings/toggle.cold_low/spec/toggle/cold_low_vdd_3.6/run.log (``signoff sim crossings/welmir.toml toggle --corner cold_low --samples 0 -j 1 --out build/crossings/toggle.cold_low``)
+   $ signoff sim crossings/welmir.toml loop --corner typical_low --samples 0 -j 1 --out build/crossings/loop.typical_low
+   row loop_pm, met on the schematic: 60.4535 deg (at least 45) at typical_low; 3 values from 60.453 to 76.43
+   exit 0
+
+   $ signoff sim crossings/welmir.toml compliance --corner cold_high --samples 0 -j 1 --out build/crossings/compliance.cold_high
+   row compliance, met on the schematic: 0.213229 % (at most 1) at cold_high
+   exit 0
+
+   $ signoff sim crossings/welmir.toml compliance --corner cold_low --samples 0 -j 1 --out build/crossings/compliance.cold_low
+   row compliance, met on the schematic: 0.159668 % (at most 1) at cold_low
+   exit 0
+
+   $ signoff sim crossings/welmir.toml compliance --corner hot_high --samples 0 -j 1 --out build/crossings/compliance.hot_high
+   row compliance, met on the schematic: 0.201313 % (at most 1) at hot_high
+   exit 0
+
+   $ signoff sim crossings/welmir.toml compliance --corner hot_low --samples 0 -j 1 --out build/crossings/compliance.hot_low
+   row compliance, met on the schematic: 0.14597 % (at most 1) at hot_low
+   exit 0
+
+   $ signoff sim crossings/welmir.toml compliance --corner typical_high --samples 0 -j 1 --out build/crossings/compliance.typical_high
+   row compliance, met on the schematic: 0.203745 % (at most 1) at typical_high
+   exit 0
+
+   $ signoff sim crossings/welmir.toml compliance --corner typical_low --samples 0 -j 1 --out build/crossings/compliance.typical_low
+   row compliance, met on the schematic: 0.150169 % (at most 1) at typical_low
+   exit 0
+
+   $ signoff sim crossings/welmir.toml filter --corner cold_high --samples 0 -j 1 --out build/crossings/filter.cold_high
+   row filter_tau, met on the schematic: 2.19473 us (at most 3) at cold_high
+   row filter_tau_cold_high, met on the schematic: 2.19473 us (at most 3) at cold_high
+   exit 0
+
+   $ signoff sim crossings/welmir.toml filter --corner cold_low --samples 0 -j 1 --out build/crossings/filter.cold_low
+   row filter_tau, met on the schematic: 1.31566 us (at most 3) at cold_low
+   row filter_tau_cold_high, met on the schematic: 1.31566 us (at most 3) at cold_low
+   exit 0
+
+   $ signoff sim crossings/welmir.toml filter --corner hot_high --samples 0 -j 1 --out build/crossings/filter.hot_high
+   row filter_tau, met on the schematic: 1.66138 us (at most 3) at hot_high
+   row filter_tau_cold_high, met on the schematic: 1.66138 us (at most 3) at hot_high
+   exit 0
+
+   $ signoff sim crossings/welmir.toml filter --corner hot_low --samples 0 -j 1 --out build/crossings/filter.hot_low
+   row filter_tau, met on the schematic: 1.00623 us (at most 3) at hot_low
+   row filter_tau_cold_high, met on the schematic: 1.00623 us (at most 3) at hot_low
+   exit 0
+
+   $ signoff sim crossings/welmir.toml filter --corner typical_high --samples 0 -j 1 --out build/crossings/filter.typical_high
+   row filter_tau, met on the schematic: 1.89041 us (at most 3) at typical_high
+   row filter_tau_cold_high, met on the schematic: 1.89041 us (at most 3) at typical_high
+   exit 0
+
+   $ signoff sim crossings/welmir.toml filter --corner typical_low --samples 0 -j 1 --out build/crossings/filter.typical_low
+   row filter_tau, met on the schematic: 1.13921 us (at most 3) at typical_low
+   row filter_tau_cold_high, met on the schematic: 1.13921 us (at most 3) at typical_low
+   exit 0
+
 
 .. crossings results end

@@ -83,3 +83,63 @@ Second review
      - can hide a miss of filter_tau and ramp_5us
      - A project corner cold_high (ss, -40 C, 3.0 V, high R and C) runs the filter and ramp benches.
      - project rows filter_tau_cold_high, ramp_5us_cold_high and ramp_1ms_cold_high
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read again, one subject at a time, with scratch decks built from the benches' own run folders. The cases below are the ones it found. The figures in "Covered by" come from ``signoff run -j 8 signoff/welmir.toml`` with bias_core extracted, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - SNACC hardly cancels. A 0.21 pC strike on MP4's drain peaked pb at 85% of the bare copy's, one on MN2's at 100%. The 20u mirrors loaded c and d so that the partner's charge barely reached threshold, and both mirrors were off when a strike arrived.
+     - the technique shows no benefit
+     - Small, short mirrors (MP10, MP11 6u/0.4u, MN9, MN8 4u/0.5u, partners alike) with a standing current of 30 nA copied from pb, equal and opposite on pb. 0.35 uA cancelled no better and cost 1 to 2% of output error over mismatch. The mirrors were widened from 2u once the drawn core showed 35 fF of wiring on c and d.
+     - snacc bench, same netlist with c held to vss and d to vdd: pb peak 98 against 145 mV (MP4) and 109 against 140 mV (MN2) at tt. Rows snacc_peak_ratio 0.65 to 0.79 and snacc_time_ratio 0 to 0.15 at the four corners. At 0.41 pC the peak ratio is 0.70 to 0.72 and the time ratio 0.36 to 0.48, over the 0.35 of the 0.21 pC row
+   * - F2
+     - The ladder's top switch on x and the nref diode have no partner and set the worst strikes.
+     - hardening plan incomplete
+     - Not hardened further. x is the string's top, driven by MN2's source, and a capacitor there would add a pole near the loop's crossover (about 5 MHz). nref already carries 4 pF. Both leave the sinks far inside the limits, since the filter takes what reaches pb.
+     - strike bench, unhardened copy: x gives 1.24% and 167 mV on pb at tt at 0.21 pC, nref 2.43% at 0.41 pC, 0 ns outside 5% at every corner. The limits are 20% and 10 ns
+   * - F3
+     - The drift at cold_high came from an operating point that ngspice reached by its transient fallback (5.80% against 1.92% by transient), and match and zerostate showed the same fallback.
+     - figures untrustworthy
+     - trim and tempco power up from 0 V and step codes and supplies in one transient, with no operating point. Command benches fail on a fallback. match powers up in a transient too, after two mismatch samples at slow_cold fell back. The DC decks fail when the filter resistors carry more than 100 uV. The fallback came from singular matrices at the ladder's resistor nodes during gmin stepping, not from the switch tree, whose nodes always have one switch on.
+     - drift 1.23 to 2.14% (cold_high), no fallback note in the sign-off run
+   * - F4
+     - With the loop opened at ag and the start-up removed, the only crossing was the working point, since MP3's leakage (9.6 pA at tt, 0.77 nA at fast_hot) had nothing to pull it out of a.
+     - zero_state missed by the design
+     - A saturating sink of about 40 nA on a (MN6), biased from an rhigh-fed diode so that it is there from 0.2 V of supply. It moves the output by under 0.1%.
+     - zero_state 2e-7 uA at tt. zero_state_corners holds at tt and fast_hot but misses at slow_cold and cold_high with the core extracted, where the DC sweep jumps to the working point at 3.07 V although the open-loop sweep finds a stable zero state. It stands on the pending list. startup_dc 7.57 uA and more, ramp_5us 7.3 to 13.0 us
+   * - F5
+     - The strike plan missed nodes that are not drains: tap, the ladder tree's outputs and the floating n-well of MPCA.
+     - coverage gap
+     - Every source diffusion off the supplies and off its own body, and every PMOS well off vdd, well to substrate, is struck too. Partners are found by net, so that the plan holds on the extracted core.
+     - strike bench, 94 struck nodes listed by name in its output
+   * - F6
+     - The loop was judged at the reset code only, and code 31 at slow_cold left 2.6 dB of loop gain.
+     - regulation lost at the top of the range
+     - The loop bench runs codes 0, 16 and 31, and loop_pm takes the worst. At code 31 a sits high on the string (x is 1.86 times the tap voltage), so MP3 is left 0.19 V at slow_cold and leaves saturation. Not mended: a slow part trims to a low code (about code 4), and every part's trimmed code is held over -40 to 85 C and 3.0 to 3.6 V by the drift row.
+     - loop_pm 59.6 deg at worst; at slow_cold code 31 the loop gain is 2.7 dB and MP3's source-drain voltage 0.19 V
+   * - F7
+     - The deck generators had no short tests, so a swapped strike source, a doubled gain or a late trim window passed.
+     - measurements unguarded
+     - Tests on the generated text.
+     - pytest: strike source drain to bulk for an NMOS and well to drain for a PMOS, gain equal to the share, pulse integral 0.21 and 0.41 pC, each code's window inside its own hold, tempco failing without its corner and off 27 C
+   * - F8
+     - The README's end-code drift did not reproduce, the ladder bench used an old ratio, and the toggle bench biased the shifters from a resistor.
+     - documentation and bench hygiene
+     - The drift figures name their run. The ladder bench is retired, since the trim bench runs the ladder at all 32 codes in the whole circuit. The toggle bench runs the real core.
+     - README, toggle bench
+   * - F9
+     - The standing-current sources MP13 and MP14 put unpartnered p+ drains on c and on the pull node, so a strike wholly on one of them is mirrored onto pb with nothing to cancel it.
+     - the worst strike in the core is now one that SNACC creates
+     - Not mended. They are the worst nodes at 0.21 pC: 1.40% on the sinks and 191 mV on pb at tt, against 1.24% and 167 mV for the worst node of the copy with its cancellation disabled (x), with 0 ns outside 5%. A drawing that puts each beside a finger of MP4, so that it shares its charge with pb, is the next step.
+     - strike bench, per-node list

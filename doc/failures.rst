@@ -6,11 +6,31 @@ Each entry gives what failed, its cause and the fix or the next step. Every figu
 No zero-current state without the start-up (zero_state)
 --------------------------------------------------------
 
-- Attempt 1 (signoff sim of zerostate at tt). Without the start-up the core current rises with the supply from 0.5 V (6.6 nA) and reaches 9.94 uA, so the row reads 9.94 uA against 0.1 uA. The DC sweep never sits in a zero state. At 0.5 V, pb is held near 0 V by MP4 and a follows vdd, so the sweep is on the conducting branch from its first points. Removing the SNACC devices and lowering gmin to 1e-18 gave the same currents to four digits, so neither the SNACC leakage into pb nor the simulator's conductances cause it.
-- Cause: at a supply of a few hundred millivolts every device conducts below threshold, MP4 holds pb near 0 V and a follows vdd, so the DC solution grows continuously into the working point. The zero state is a separate solution that the DC continuation never reaches.
-- Attempt 2. A second sweep falling from 3.6 V, after a reset and with every node of the arm without start-up hinted into its zero state (.nodeset pb at 3.6 V, a, x, tap and the bank lines at 0 V), converged to the conducting branch again (9.94 uA, signoff sim of that version of zerostate at tt).
-- Attempt 3 (scratch transient deck, not a sign-off bench). The same circuit without the start-up, on a 5 us supply ramp, stays at 1.6 pA for 40 us at tt and at 16 fA at slow_cold, so the zero state exists and the start-up is needed for fast ramps. A DC sweep cannot land in it, because its continuation from 0 V follows the conducting branch and a fresh operating point at full supply finds the conducting branch too.
-- Next step: the start-up stays, because a leakage start is slow and poorly modelled. The row stays on the pending list with its figure.
+- First cut, attempt 1 (signoff sim of zerostate at tt). Without the start-up the core current rose with the supply from 0.5 V (6.6 nA) and reached 9.94 uA against 0.1 uA. Removing the SNACC devices and lowering gmin to 1e-18 gave the same currents to four digits.
+- First cut, attempt 2. A second sweep falling from 3.6 V with every node of the arm hinted into its zero state converged to the conducting branch again (9.94 uA).
+- First cut, attempt 3 (scratch transient deck). On a 5 us ramp the same circuit stayed at 1.6 pA for 40 us at tt, and the first cut concluded that the DC sweep could not land in a zero state that existed.
+- Cause, found by opening the loop at ag and forcing a through a 0 V source (scratch decks at tt and fast_hot): the only crossing was the working point. With V(ag) at 0 the circuit pushed 9.6 pA (tt) and 0.77 nA (fast_hot) into a, from MP3's leakage, and nothing pulled it out, because MN1 sits at V(tap) = 0. The core had no zero state, and the sweep was right.
+- Fix: MN6 sinks about 40 nA from a in weak inversion, biased by the MN5 diode. The open-loop sweep now finds a stable crossing at 0 V, an unstable one at 0.45 V (tt) and 0.32 V (fast_hot) and the working point. The output moves by 0.03 to 0.10% (scratch decks at the four corners).
+- The first sink fed MN5 from a long PMOS with its gate on vss. The zero state was stable at full supply, yet zerostate still read 9.94 uA at tt, because at 0.15 to 0.5 V of supply the MOS-fed hold node lagged vdd by about 0.22 V and the core's only equilibrium conducted (scratch open-loop decks at those supplies). MN5 is now fed from a 2.2 MOhm rhigh, and the zero state exists from 0.2 V of supply.
+- With both arms in one sweep the tt sweep jumped from fA to 6.4 uA between 1.60 and 1.62 V, where a step hit Newton's iteration limit and restarted from gmin stepping. Each arm now has its own supply and is swept alone with 200 iterations a step, and the start-up of the second arm is held off through its own gate node, so that both arms are the same netlist. zero_state then read 2e-7 uA at tt, and zero_state_corners held at the four corners on the schematic (signoff sim of zerostate with --schematic).
+
+zero_state_corners at the cold corners with the core extracted
+---------------------------------------------------------------
+
+- The sign-off run with the drawn core reads 12.95 uA at slow_cold and 8.84 uA at cold_high, against 0.1 uA, while tt (2e-7 uA) and fast_hot (3.5e-5 uA) hold (`signoff run -j 8 signoff/welmir.toml`). At slow_cold the sweep without the start-up sits at 5 fA up to 3.06 V, with pb 0.48 V below vdd, and lands on the working point at 3.08 V, with no rise before the jump.
+- The zero state is there at that corner. With the loop opened at ag on the extracted core at slow_cold and 3.3 V, the crossings are a stable one at 5 mV (38 nA of net pull at 0.1 V), an unstable one at 0.585 V and the working point at 2.26 V. A 200 us supply ramp of the same arm stays at zero current up to 3.55 V (scratch decks from the run folder of the sign-off).
+- Attempt 1: a sweep step of 10 mV in place of 20 mV. The jump stays at the same supply and the same current.
+- Attempt 2: the iteration limit at 20 and at 1000, gmin 1e-15, abstol 1e-15, vntol 1e-9 and a 100 GOhm shunt, one at a time. Every variant lands on 12.9484 uA.
+- Attempt 3: the narrower NMOS mirror of the first repair (MN9, MN8, MN7b, MN15, MN16 at 2u/1u), drawn and extracted. slow_cold then holds (6e-9 uA) but cold_high still misses (8.84 uA), and snacc_peak_ratio misses at fast_hot (0.87). The wider mirror was kept.
+- The row stays on the pending list with its figure. The sweep's jump with no precursor, where the open-loop sweep finds a stable zero state with a 0.585 V barrier, points at the DC continuation, not at the circuit, but this was not proven.
+
+SNACC that did not cancel
+-------------------------
+
+- In the first cut a 0.21 pC strike on MP4's drain moved pb by 85% of the disabled copy's peak, and one on MN2's drain by 100%. MP10 and MP11 (20u/1u) loaded d so heavily that the partner's charge moved it only to about threshold, and the mirrors were off when the strike arrived.
+- The mirrors were made small (about 2u) and given a standing current copied from pb. A standing current of 0.35 uA gave 1 to 2% sigma of output error over mismatch and up to 0.9% systematic error, from the two paths' different drain voltages, and cancelled no better than 15 to 30 nA (scratch snacc and mismatch runs). It is 30 nA.
+- With a 2u/1u PMOS mirror the MN2 side still read 0.83 at tt against 0.85 (scratch snacc run). The PMOS length went to 0.6u, and the schematic read 0.76 with its wire-load estimates.
+- On the extracted core the same circuit read 0.879 at tt (signoff sim of snacc at tt). c and d carry about 35 fF of wiring in the drawing against 8 fF estimated. A schematic with 35 fF on c and d reproduced 0.879. The mirrors are now wider and as short as the kit allows (MP10, MP11 6u/0.4u, MN9, MN8 4u/0.5u, partners alike), and the estimates of c and d are 35 fF. The extracted core reads 0.76 to 0.79 (sign-off run).
 
 Level shifter output left floating on a slow ramp without vddd
 --------------------------------------------------------------
@@ -81,3 +101,10 @@ Drawing the core
 - Each ring sized to its own group left a thick-oxide marker of 0.84 um along a lone ring side (TGO.f, 0.86 um), since the kit's ring is 0.3 um of diffusion. Each ring is widened inwards to 0.4 um.
 - The widening brought the n-well that Magic grows 0.62 um around the n+ ring within 0.58 um of the outer substrate ring placed 1.6 um out (NW.f1). The outer ring now sits 2.0 um out.
 - Each was found by `signoff run signoff/bias_core.toml --only drc,lvs`, and the full run of that configuration now ends in SIGNOFF PASS.
+
+Loop operating point falling back at a crossing
+-----------------------------------------------
+
+- At the crossing of typical MOS with high passives the loop bench stopped on its own check: the filter resistors carried 4.1 mV, because the operating point of the three copies had failed gmin and source stepping and fallen back to a transient (make crossings, loop at typical_high). The code 31 current read 11.72 uA there, against 11.61 uA from a converged operating point.
+- Cause: Newton needed more than ngspice's default 100 iterations for the operating point of the whole circuit from its seeds, and each stepping method gave up on the same limit.
+- Fix: every simulation of the sign-off runs with 500 operating-point iterations (itl1). The same deck then converges by gmin stepping, and loop_pm reads 63.8 deg there (signoff sim of loop at typical_high in the crossings configuration).
