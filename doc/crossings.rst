@@ -3,7 +3,7 @@ Crossings of MOS and passive corners
 
 The locked corners pair each MOS extreme with one passive extreme. Slow MOS goes with low R and C and fast MOS with high R and C, so that the two corners bound the untrimmed current. The specification's ranges allow the other pairings as well, and a block can fail at one of them while both locked corners pass. Before the corners are closed, each block's shortest bench therefore runs once at every crossing. The crossings are kept out of CI in their own configuration, which includes the sign-off configuration and adds the corners below.
 
-``make crossings`` runs them, two simulations at a time, writes ``build/crossings/results.csv`` and rewrites the results section of this document. Every result is kept, misses and runs that gave no value included.
+``make crossings`` runs them, two simulations at a time, keeps each run's output under ``build/crossings/`` and writes the lines that signoff printed for each row, word for word, into the results section of this document. Every result is kept, misses and runs that gave no value included, and the command exits non-zero when any run does.
 
 Corners
 -------
@@ -89,6 +89,17 @@ Each bench is judged by the rows of the sign-off configuration that read it. Not
 
 Results
 -------
+
+Every run simulates bias_core extracted from its drawing and the other blocks from their schematics (signoff prints "on the schematic" because not every cell is drawn).
+
+A first pass, before the repairs of the zero state and of SNACC were complete, found two faults, and both were mended:
+
+- zero_state missed at all six crossings (7.4 to 12.2 uA) with an intermediate SNACC. The saturating sink on a and the separate sweep of each arm followed.
+- trim_toggle gave no value at cold_low, and at the locked slow_cold, because the 1 ms power-up stopped with 'timestep too small' at 226 us once the toggle bench ran the real core. Its step is now held to 0.2 us.
+
+A second pass found the loop's operating point at typical_high falling back to a transient, caught by the bench's own check on the filter resistors. Operating points now get 500 Newton iterations.
+
+The last run, below, misses zero_state at cold_high and cold_low, as the sign-off run misses zero_state_corners at cold_high and at slow_cold (the same MOS, temperature, supply and passives as cold_low). That row is on the pending list with its analysis. Every other row is met at every crossing.
 
 .. crossings results start
 
@@ -239,8 +250,8 @@ Written by crossings/run.py from its last run.
    exit 0
 
    $ signoff sim crossings/welmir.toml loop --corner typical_high --samples 0 -j 1 --out build/crossings/loop.typical_high
-   row loop_pm, not measured: 1 of 1 runs gave no value: at typical_high, ngspice: exit code 1; see build/crossings/loop.typical_high/spec/loop/typical_high/run.log
-   exit 1
+   row loop_pm, met on the schematic: 63.7811 deg (at least 45) at typical_high; 3 values from 63.781 to 79.123
+   exit 0
 
    $ signoff sim crossings/welmir.toml loop --corner typical_low --samples 0 -j 1 --out build/crossings/loop.typical_low
    row loop_pm, met on the schematic: 60.4535 deg (at least 45) at typical_low; 3 values from 60.453 to 76.43
