@@ -220,16 +220,16 @@ def test_every_drain_is_struck_in_its_own_sense_on_both_copies():
     for size in ("small", "large"):
         for drain, partner, kind in (("mp4", "mp12a", "p"), ("mp11", "mp12b", "p"), ("mn2", "mn7a", "n"),
                                      ("mn8", "mn7b", "n")):
-            for copy, supply, suffix in (("xdut", "vdd", ""), ("xoff", "vdd_off", "_off")):
+            for core, pb, supply, suffix in (("xcore", "pb", "vdd", ""), ("xcore_off", "pb_off", "vdd_off", "_off")):
                 struck = sources[f"g{drain}_{size}{suffix}"]
                 shared = sources[f"g{partner}_{size}{suffix}"]
-                guarded = f"{copy}.xcore.xsnacc.{'c' if kind == 'p' else 'd'}"
+                guarded = f"{core}.xsnacc.{'c' if kind == 'p' else 'd'}"
                 if kind == "p":
                     # holes from the well into the drain
-                    assert struck[:2] == (supply, f"{copy}.pb") and shared[:2] == (supply, guarded)
+                    assert struck[:2] == (supply, pb) and shared[:2] == (supply, guarded)
                 else:
                     # electrons' charge from the drain to the substrate
-                    assert struck[:2] == (f"{copy}.pb", "0") and shared[:2] == (guarded, "0")
+                    assert struck[:2] == (pb, "0") and shared[:2] == (guarded, "0")
                 assert struck[3] == f"{{share*{size}*1m}}" and shared[3] == f"{{(1-share)*{size}*1m}}"
                 assert struck[2] == shared[2]
 
@@ -242,9 +242,9 @@ def test_share_and_charges():
 
 def test_cancellation_is_disabled_on_the_second_copy_only():
     lines = deck_lines()
-    assert "vdisable_c xoff.xcore.xsnacc.c 0 0" in lines
-    assert "vdisable_d xoff.xcore.xsnacc.d vdd_off 0" in lines
-    assert not any(line.startswith("v") and "xdut.xcore.xsnacc" in line for line in lines)
+    assert "vdisable_c xcore_off.xsnacc.c 0 0" in lines
+    assert "vdisable_d xcore_off.xsnacc.d vdd_off 0" in lines
+    assert not any(line.startswith("v") and "xcore.xsnacc" in line for line in lines)
 
 
 def test_table_of_strikes_follows_the_onsets():
