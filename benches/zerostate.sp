@@ -57,7 +57,9 @@ dc vsupply_n 0 3.6 0.02
 let stuck = abs(i(vloop_n))*1e6
 meas dc nostart_most max stuck
 echo "nostart_ua = $&nostart_most"
-dc vsupply_s 0 3.6 0.02
+* Steps of 10 mV: at cold_high a 20 mV step of this arm failed every stepping method and fell
+* back to a transient.
+dc vsupply_s 0 3.6 0.01
 let started = i(vloop_s)*1e6
 meas dc start_least min started from=3.0 to=3.6
 echo "start_ua = $&start_least"

@@ -109,3 +109,9 @@ Loop operating point falling back at a crossing
 - Cause: Newton needed more than ngspice's default 100 iterations for the operating point of the whole circuit from its seeds, and each stepping method gave up on the same limit.
 - Fix: every simulation of the sign-off runs with 500 operating-point iterations (itl1). The same deck then converges by gmin stepping, and loop_pm reads 63.8 deg there (signoff sim of loop at typical_high in the crossings configuration).
 - In the next sign-off run the same fallback struck the loop bench at tt (`signoff run -j 8 signoff/welmir.toml`), with 500 iterations, 1000 or 200 alike. The extracted core holds a node joined only by capacitors, the body of the rhigh RS, which Magic extracts as a net of its own. A 1 TOhm shunt from every node to ground (rshunt), which adds at most 3.6 pA, gives it a DC path, and the loop bench's operating point then converges at the four corners (signoff sim of loop, 59.6 to 68.4 deg).
+
+Start-up sweep falling back at cold_high
+----------------------------------------
+
+- In the clean-clone CI run the sweep with the start-up at cold_high met startup_dc (8.83 uA), but one of its 20 mV steps had failed gmin and source stepping and fallen back to a transient, and signoff noted it (`bash .ci/run`).
+- Fix: that arm is swept in 10 mV steps. At the four corners it then converges at every step with no fallback and reads the same least current (scratch reruns of the CI run's decks).
