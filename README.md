@@ -67,59 +67,72 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 ## Results
 
-Every figure below comes from the schematic: each leaf is simulated from its xschem netlist with the kit's pre-layout junction areas and estimated wire loads. Nothing is drawn or extracted yet. The figures are those of the sign-off run `signoff run -j 8 signoff/welmir.toml`, which CI repeats. Mismatch rows give the range over their samples. cold_high is the project's own corner (slow MOS, high R and C, -40 C, 3.0 V).
+The sign-off simulates bias_core extracted from its drawing (Magic's capacitance extraction of `layout/bias_core.tcl`) and every other block from its xschem netlist with the kit's pre-layout junction areas and estimated wire loads. The extracted columns below are the figures of `signoff run -j 8 signoff/welmir.toml` in a CI run (`bash .ci/run`) on a clean clone. The schematic column is the range over the four corners of `signoff sim signoff/welmir.toml BENCH --schematic --samples 0`, with the core's leaves and their wire-load estimates in place of the extraction. Mismatch was not run on the schematic. Mismatch rows give the range over their samples. cold_high is the project's own corner (slow MOS, high R and C, -40 C, 3.0 V).
 
-| Row | Specification | tt | slow_cold | fast_hot | cold_high |
-|---|---|---|---|---|---|
-| main_typical, error of each sink at the reset code (%) | ±3 at tt | -0.50 | | | |
-| untrimmed, mean at the reset code (%) | reported | -0.50 | +31.2 | -22.9 | -10.0 |
-| untrimmed_mc, 20 samples (%) | reported | -1.9 … +0.4 | +29.5 … +32.1 | -24.0 … -22.1 | |
-| trim_error, best code (%) | ±2 | -0.50 | -0.15 | -1.11 | +0.63 |
-| trim_error_mc, 20 samples (%) | ±2 | -1.13 … +1.02 | -1.10 … +1.06 | -1.13 … +1.07 | |
-| trim_step, largest step (%) | < 2.5 | 2.31 | 2.33 | 2.29 | 2.27 |
-| trim_step_mc, 20 samples (%) | < 2.5 | 2.37 | 2.39 | 2.35 | |
-| drift, -40 to 85 C and 3.0 to 3.6 V (%) | < 8 | 1.05 | 1.25 | 1.18 | 5.80 |
-| sink_match, sigma of 30 samples (%) | < 1 | 0.31 | 0.30 | 0.31 | |
-| compliance, 0.5 to 2.8 V (%) | < 1 | 0.18 | 0.16 | 0.20 | 0.21 |
-| ramp_5us, settling (us) | < 20 | 8.6 | 7.2 | 9.7 | 12.8 |
-| ramp_1ms, settling (us) | < 20 | 0 | 0 | 0 | 0 |
-| zero_state, no start-up (uA) | < 0.1 at tt | **9.95** (missed) | | | |
-| startup_dc, least from 3.0 to 3.6 V (uA) | > 5 | 9.94 | 12.96 | 7.58 | 8.84 |
-| loop_pm (deg) | > 45 | 64.0 | 57.7 | 70.2 | 61.2 |
-| filter_tau (us) | < 3 | 1.52 | 1.32 | 1.66 | 2.20 |
-| strike_peak, 0.21 pC (%) | < 20 | 1.24 | 1.10 | 1.47 | 0.97 |
-| strike_time, outside 5% (ns) | < 10 | 0 | 0 | 0 | 0 |
-| strike_peak_041, 0.41 pC (%) | < 20, stretch | 2.43 | 2.22 | 2.78 | 1.98 |
-| strike_time_041 (ns) | < 10, stretch | 0 | 0 | 0 | 0 |
-| iq, both supplies (uA) | < 80 at tt | 40.3 | | | |
-| noise, 1 Hz to 100 kHz (% rms) | < 0.05, stretch | 0.017 | | | |
-| trim_toggle, wrong shifter outputs at vdd 3.6 V | 0 (project) | 0 | 0 | 0 | 0 |
+| Row | Specification | Schematic, four corners | Extracted tt | slow_cold | fast_hot | cold_high |
+|---|---|---|---|---|---|---|
+| main_typical, error of each sink at the reset code (%) | ±3 at tt | -0.98 (tt) | -0.98 | | | |
+| untrimmed, mean at the reset code (%) | reported | -23.3 … +30.5 | -0.98 | +30.5 | -23.3 | -10.4 |
+| untrimmed_mc, 20 samples (%) | reported | not run | -2.2 … -0.4 | +29.0 … +31.1 | -24.3 … -22.8 | |
+| trim_error, best code (%) | ±2 | -0.98 … +0.64 | -0.98 | -0.61 | +0.64 | +0.20 |
+| trim_error_mc, 20 samples (%) | ±2 | not run | -1.12 … +1.07 | -1.03 … +1.12 | -1.06 … +1.08 | |
+| trim_step, largest step (%) | < 2.5 | 2.33 | 2.31 | 2.33 | 2.29 | 2.27 |
+| trim_step_mc, 20 samples (%) | < 2.5 | not run | 2.36 | 2.38 | 2.34 | |
+| drift, -40 to 85 C and 3.0 to 3.6 V (%) | < 8 | 2.14 | 1.32 | 1.23 | 1.54 | 2.14 |
+| sink_match, sigma of 30 samples (%) | < 1 | not run | 0.37 | 0.36 | 0.37 | |
+| compliance, 0.5 to 2.8 V (%) | < 1 | 0.21 | 0.18 | 0.16 | 0.20 | 0.21 |
+| ramp_5us, settling (us) | < 20 | 7.2 … 12.8 | 8.7 | 7.3 | 9.8 | 12.9 |
+| ramp_1ms, settling (us) | < 20 | 0 | 0 | 0 | 0 | 0 |
+| zero_state, no start-up (uA) | < 0.1 at tt | 1.9e-7 (tt) | 1.9e-7 | | | |
+| zero_state_corners, no start-up (uA) | < 0.1 (project) | 3.2e-9 … 3.5e-5 | 1.9e-7 | **12.95** (missed) | 3.5e-5 | **8.84** (missed) |
+| startup_dc, least from 3.0 to 3.6 V (uA) | > 5 | 7.57 … 12.95 | 9.93 | 12.95 | 7.57 | 8.84 |
+| loop_pm, worst of codes 0, 16, 31 (deg) | > 45 | 58.0 | 62.1 | 59.6 | 68.4 | 62.8 |
+| filter_tau (us) | < 3 | 1.32 … 2.19 | 1.52 | 1.32 | 1.66 | 2.19 |
+| strike_peak, 0.21 pC (%) | < 20 | 1.04 … 1.72 | 1.40 | 1.22 | 1.73 | 1.06 |
+| strike_time, outside 5% (ns) | < 10 | 0 | 0 | 0 | 0 | 0 |
+| strike_peak_041, 0.41 pC (%) | < 20, stretch | 1.99 … 2.88 | 2.44 | 2.23 | 2.88 | 1.99 |
+| strike_time_041 (ns) | < 10, stretch | 0 | 0 | 0 | 0 | 0 |
+| snacc_peak_ratio, hardened over disabled (project) | ≤ 0.85 | 0.78 … 0.81 | 0.78 | 0.76 | 0.79 | 0.76 |
+| snacc_time_ratio (project) | ≤ 0.35 | 0 … 0.18 | 0.09 | 0 | 0.15 | 0 |
+| snacc_peak_ratio_041 (project, stretch) | ≤ 0.85 | 0.72 … 0.74 | 0.71 | 0.70 | 0.72 | 0.70 |
+| snacc_time_ratio_041 (project, stretch) | ≤ 0.35 | **0.38 … 0.50** | **0.42** | **0.36** | **0.48** | **0.41** |
+| iq, both supplies (uA) | < 80 at tt | 41.7 (tt) | 41.7 | | | |
+| noise, 1 Hz to 100 kHz (% rms) | < 0.05, stretch | 0.017 (tt) | 0.017 | | | |
+| trim_toggle, wrong shifter outputs at vdd 3.6 V | 0 (project) | 0 | 0 | 0 | 0 | 0 |
 
-Not yet measured: main_corners (the product bench), model, and the logic and flow rows of trim_ctrl. They are listed in `signoff/pending` with zero_state.
+The drawn core has its own configuration, `signoff/bias_core.toml`, which ends in SIGNOFF PASS in the same CI run: DRC clean, LVS matched, 13,390 um², and core_loop_pm (the loop of the extracted core at the reset code with the mirror as its load) of 65.6, 59.5 and 71.5 deg at tt, slow_cold and fast_hot. Our own count of LU.b and of the wide-metal spaces on its GDS reads 0 and 0. Two planted faults are caught there: the compensation capacitor entered a decade small (core_loop_pm 18 deg at slow_cold) and the substrate ring around the start-up's long NMOS left out (latchup_lub 6).
+
+Not yet measured: main_corners (the product bench), model, and the logic and flow rows of trim_ctrl. They are listed in `signoff/pending` with zero_state_corners, whose DC sweep leaves the zero state at the cold corners with the core extracted, although an open-loop sweep at ag finds a stable zero state there (see the failure log).
 
 Notes on the figures:
-- The strike bench strikes 114 drains ahead of the filter. At 0.21 pC the worst is the ladder's top switch (on x, which has no partner), and at 0.41 pC the mirror's nref diode. Within bias_core alone the worst sink peak at tt is 0.78% hardened against 0.96% for the unhardened copy at 0.21 pC, and 1.24% against 1.89% at 0.41 pC. pb moves by up to 179 mV (182 mV unhardened) and leaves 10% of its source-gate voltage for 14 ns at tt.
-- The tempco bench also prints the drift at the end codes. At codes 0 and 31 it reads 1.1% and 2.5% at tt, and 2.6% and 6.0% at slow_cold.
+- The strike bench strikes 94 nodes ahead of the filter in the whole circuit: every drain, every source off the supplies and every PMOS well off vdd. Its unhardened copy is the same netlist with its cancellation disabled (c held to vss, d to vdd). At 0.21 pC the worst node is the drain of a standing-current source on SNACC's own nodes (MP13 on c, MP14 on pull), with 1.40% on the sinks and 191 mV on pb at tt. The disabled copy's worst is the ladder's top switch on x, with 1.24% and 167 mV. At 0.41 pC the worst is the mirror's nref diode (2.44% at tt). These come from the extracted run. On the schematic the strike rows read 1.04 to 1.72% at 0.21 pC and 1.99 to 2.88% at 0.41 pC over the four corners, 0 ns outside 5%.
+- On pb itself SNACC cuts a 0.21 pC strike on MP4's drain from 145 to 98 mV and one on MN2's from 140 to 109 mV at tt (extracted), and the time outside 10% of MP4's source-gate voltage from 9.0 to 0 ns and from 6.1 to 0.5 ns.
+- The tempco bench also prints the drift at the end codes. At codes 0 and 31 it reads 1.85% and 2.01% at tt, 1.44% and 4.00% at slow_cold, 2.59% and 1.69% at fast_hot and 1.24% and 2.57% at cold_high (the same CI run, extracted). The trimmed codes are 16, 4, 28 and 21.
+- At slow_cold, code 31 leaves the loop 2.7 dB of gain, because MP3 is left 0.19 V of source-drain voltage there. A slow part trims to a low code, and each corner's trimmed code is held by the drift row.
 - The noise bench checks that the kit's rppd makes thermal noise in .noise: its density is 1.01 times 4kT/R.
-- The zerostate DC sweep follows the conducting branch even without the start-up. The zero state does exist: the same circuit without the start-up on a 5 us ramp stays at 1.6 pA. The design failures note ("No zero-current state without the start-up") records the three attempts.
+
+The crossings of MOS and passive corners are recorded in `doc/crossings.rst`, the design review with its cases in `doc/design_review.rst`, and every design failure met on the way in `doc/failures.rst`.
 
 ## Bench run times
 
-Wall time of one run at tt, measured with `signoff sim signoff/welmir.toml BENCH --corner tt` on this 8-core machine. Each run is one ngspice thread, except strike, which runs three ngspice processes at a time. The whole `signoff run -j 8` took 8 min 13 s.
+Wall time of each bench in the same CI run on this 8-core machine, read from the times of the files in its run folders (`.ci/run` prints this table). Each run is one ngspice thread, except strike, which runs three ngspice processes at a time, and tempco, which runs its temperatures three at a time. The whole CI run took 704 s, 677 s of it in the sign-off of welmir.
 
-| Bench | Form | Time (s) | Runs in a sign-off |
-|---|---|---|---|
-| main | deck | 9.9 | 1 |
-| trim | command, one transient over 32 codes | 18.2 | 4, and 60 with mismatch |
-| tempco | command | 43.2 | 4 |
-| match | deck | 1.4 | 90 with mismatch |
-| compliance | deck | 2.1 | 4 |
-| ramp5u | deck | 27.1 | 4 |
-| ramp1m | deck | 5.6 | 4 |
-| zerostate | deck | 5.1 (58 at slow_cold) | 4 |
-| loop | deck | 3.3 | 4 |
-| filter | deck | 2.4 | 4 |
-| strike | command | 107.1 | 4 |
-| iq | deck | 11.4 | 1 |
-| noise | deck | 6.6 | 1 |
-| toggle | deck | 25.8 | 4 |
+| Bench | Form | Runs | Longest run (s) | Sum of runs (s) |
+|---|---|---|---|---|
+| main | deck | 1 | 12.2 | 12.2 |
+| trim | command, one transient over 32 codes | 64 | 29.0 | 1500 |
+| tempco | command, one transient for each temperature | 4 | 53.8 | 205 |
+| match | deck, power-up transient | 90 | 20.2 | 733 |
+| compliance | deck | 4 | 2.1 | 7.5 |
+| ramp5u | deck | 4 | 44.1 | 148 |
+| ramp1m | deck | 4 | 8.0 | 29.8 |
+| zerostate | deck | 4 | 88.5 | 108 |
+| loop | deck | 4 | 24.1 | 75.2 |
+| filter | deck | 4 | 2.6 | 8.9 |
+| strike | command | 4 | 332 | 1318 |
+| snacc | deck | 4 | 125 | 475 |
+| iq | deck | 1 | 30.3 | 30.3 |
+| noise | deck | 1 | 5.2 | 5.2 |
+| toggle | deck | 4 | 128 | 465 |
+| coreloop (bias_core) | deck | 3 | 3.1 | 8.8 |
+| rules (bias_core) | command | 1 | 0.3 | 0.3 |
