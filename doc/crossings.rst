@@ -97,7 +97,7 @@ A first pass, before the repairs of the zero state and of SNACC were complete, f
 - zero_state missed at all six crossings (7.4 to 12.2 uA) with an intermediate SNACC. The saturating sink on a and the separate sweep of each arm followed.
 - trim_toggle gave no value at cold_low, and at the locked slow_cold, because the 1 ms power-up stopped with 'timestep too small' at 226 us once the toggle bench ran the real core. Its step is now held to 0.2 us.
 
-A second pass found the loop's operating point at typical_high falling back to a transient, caught by the bench's own check on the filter resistors. Operating points now get 500 Newton iterations.
+A second pass found the loop's operating point at typical_high falling back to a transient, caught by the bench's own check on the filter resistors. Operating points now get 500 Newton iterations and a 1 TOhm shunt on every node.
 
 The last run, below, misses zero_state at cold_high and cold_low, as the sign-off run misses zero_state_corners at cold_high and at slow_cold (the same MOS, temperature, supply and passives as cold_low). That row is on the pending list with its analysis. Every other row is met at every crossing.
 
@@ -110,7 +110,7 @@ Written by crossings/run.py from its last run.
    $ signoff sim crossings/welmir.toml trim --corner cold_high --samples 0 -j 1 --out build/crossings/trim.cold_high
    row untrimmed, measured on the schematic: -10.4152 % (no limit) at cold_high temp=27 vdd=3.3
    row trim_error, met on the schematic: 0.195 % (at least -2, at most 2) at cold_high temp=27 vdd=3.3
-   row trim_step, met on the schematic: 2.2699 % (at most 2.5) at cold_high temp=27 vdd=3.3
+   row trim_step, met on the schematic: 2.2694 % (at most 2.5) at cold_high temp=27 vdd=3.3
    exit 0
 
    $ signoff sim crossings/welmir.toml trim --corner cold_low --samples 0 -j 1 --out build/crossings/trim.cold_low
@@ -120,37 +120,37 @@ Written by crossings/run.py from its last run.
    exit 0
 
    $ signoff sim crossings/welmir.toml trim --corner hot_high --samples 0 -j 1 --out build/crossings/trim.hot_high
-   row untrimmed, measured on the schematic: -23.2595 % (no limit) at hot_high temp=27 vdd=3.3
+   row untrimmed, measured on the schematic: -23.2594 % (no limit) at hot_high temp=27 vdd=3.3
    row trim_error, met on the schematic: 0.639 % (at least -2, at most 2) at hot_high temp=27 vdd=3.3
    row trim_step, met on the schematic: 2.2915 % (at most 2.5) at hot_high temp=27 vdd=3.3
    exit 0
 
    $ signoff sim crossings/welmir.toml trim --corner hot_low --samples 0 -j 1 --out build/crossings/trim.hot_low
-   row untrimmed, measured on the schematic: 12.134 % (no limit) at hot_low temp=27 vdd=3.3
-   row trim_error, met on the schematic: -0.0262 % (at least -2, at most 2) at hot_low temp=27 vdd=3.3
-   row trim_step, met on the schematic: 2.3607 % (at most 2.5) at hot_low temp=27 vdd=3.3
+   row untrimmed, measured on the schematic: 12.135 % (no limit) at hot_low temp=27 vdd=3.3
+   row trim_error, met on the schematic: -0.0259 % (at least -2, at most 2) at hot_low temp=27 vdd=3.3
+   row trim_step, met on the schematic: 2.3613 % (at most 2.5) at hot_low temp=27 vdd=3.3
    exit 0
 
    $ signoff sim crossings/welmir.toml trim --corner typical_high --samples 0 -j 1 --out build/crossings/trim.typical_high
    row untrimmed, measured on the schematic: -16.6827 % (no limit) at typical_high temp=27 vdd=3.3
-   row trim_error, met on the schematic: -0.2697 % (at least -2, at most 2) at typical_high temp=27 vdd=3.3
+   row trim_error, met on the schematic: -0.2695 % (at least -2, at most 2) at typical_high temp=27 vdd=3.3
    row trim_step, met on the schematic: 2.2801 % (at most 2.5) at typical_high temp=27 vdd=3.3
    exit 0
 
    $ signoff sim crossings/welmir.toml trim --corner typical_low --samples 0 -j 1 --out build/crossings/trim.typical_low
    row untrimmed, measured on the schematic: 21.55 % (no limit) at typical_low temp=27 vdd=3.3
-   row trim_error, met on the schematic: -1.0147 % (at least -2, at most 2) at typical_low temp=27 vdd=3.3
+   row trim_error, met on the schematic: -1.0146 % (at least -2, at most 2) at typical_low temp=27 vdd=3.3
    row trim_step, met on the schematic: 2.3474 % (at most 2.5) at typical_low temp=27 vdd=3.3
    exit 0
 
    $ signoff sim crossings/welmir.toml ramp5u --corner cold_high --samples 0 -j 1 --out build/crossings/ramp5u.cold_high
-   row ramp_5us, met on the schematic: 12.96 us (at most 20) at cold_high
-   row ramp_5us_cold_high, met on the schematic: 12.96 us (at most 20) at cold_high
+   row ramp_5us, met on the schematic: 12.93 us (at most 20) at cold_high
+   row ramp_5us_cold_high, met on the schematic: 12.93 us (at most 20) at cold_high
    exit 0
 
    $ signoff sim crossings/welmir.toml ramp5u --corner cold_low --samples 0 -j 1 --out build/crossings/ramp5u.cold_low
-   row ramp_5us, met on the schematic: 7.325 us (at most 20) at cold_low
-   row ramp_5us_cold_high, met on the schematic: 7.325 us (at most 20) at cold_low
+   row ramp_5us, met on the schematic: 7.309 us (at most 20) at cold_low
+   row ramp_5us_cold_high, met on the schematic: 7.309 us (at most 20) at cold_low
    exit 0
 
    $ signoff sim crossings/welmir.toml ramp5u --corner hot_high --samples 0 -j 1 --out build/crossings/ramp5u.hot_high
@@ -159,8 +159,8 @@ Written by crossings/run.py from its last run.
    exit 0
 
    $ signoff sim crossings/welmir.toml ramp5u --corner hot_low --samples 0 -j 1 --out build/crossings/ramp5u.hot_low
-   row ramp_5us, met on the schematic: 5.264 us (at most 20) at hot_low
-   row ramp_5us_cold_high, met on the schematic: 5.264 us (at most 20) at hot_low
+   row ramp_5us, met on the schematic: 5.263 us (at most 20) at hot_low
+   row ramp_5us_cold_high, met on the schematic: 5.263 us (at most 20) at hot_low
    exit 0
 
    $ signoff sim crossings/welmir.toml ramp5u --corner typical_high --samples 0 -j 1 --out build/crossings/ramp5u.typical_high
@@ -199,7 +199,7 @@ Written by crossings/run.py from its last run.
 
    $ signoff sim crossings/welmir.toml zerostate --corner cold_high --samples 0 -j 1 --out build/crossings/zerostate.cold_high
    row zero_state, missed on the schematic: 8.83466 uA (at most 0.1) at cold_high
-   row startup_dc, met on the schematic: 8.83453 uA (at least 5) at cold_high
+   row startup_dc, met on the schematic: 8.83429 uA (at least 5) at cold_high
    row zero_state_corners, missed on the schematic: 8.83466 uA (at most 0.1) at cold_high
    exit 1
 
@@ -211,19 +211,19 @@ Written by crossings/run.py from its last run.
 
    $ signoff sim crossings/welmir.toml zerostate --corner hot_high --samples 0 -j 1 --out build/crossings/zerostate.hot_high
    row zero_state, met on the schematic: 3.49743e-05 uA (at most 0.1) at hot_high
-   row startup_dc, met on the schematic: 7.56908 uA (at least 5) at hot_high
+   row startup_dc, met on the schematic: 7.56905 uA (at least 5) at hot_high
    row zero_state_corners, met on the schematic: 3.49743e-05 uA (at most 0.1) at hot_high
    exit 0
 
    $ signoff sim crossings/welmir.toml zerostate --corner hot_low --samples 0 -j 1 --out build/crossings/zerostate.hot_low
    row zero_state, met on the schematic: 3.47866e-05 uA (at most 0.1) at hot_low
-   row startup_dc, met on the schematic: 11.0468 uA (at least 5) at hot_low
+   row startup_dc, met on the schematic: 11.0467 uA (at least 5) at hot_low
    row zero_state_corners, met on the schematic: 3.47866e-05 uA (at most 0.1) at hot_low
    exit 0
 
    $ signoff sim crossings/welmir.toml zerostate --corner typical_high --samples 0 -j 1 --out build/crossings/zerostate.typical_high
    row zero_state, met on the schematic: 1.94191e-07 uA (at most 0.1) at typical_high
-   row startup_dc, met on the schematic: 8.35749 uA (at least 5) at typical_high
+   row startup_dc, met on the schematic: 8.35746 uA (at least 5) at typical_high
    row zero_state_corners, met on the schematic: 1.94191e-07 uA (at most 0.1) at typical_high
    exit 0
 
@@ -234,56 +234,56 @@ Written by crossings/run.py from its last run.
    exit 0
 
    $ signoff sim crossings/welmir.toml loop --corner cold_high --samples 0 -j 1 --out build/crossings/loop.cold_high
-   row loop_pm, met on the schematic: 62.7661 deg (at least 45) at cold_high; 3 values from 62.766 to 77.328
+   row loop_pm, met on the schematic: 62.766 deg (at least 45) at cold_high; 3 values from 62.766 to 77.328
    exit 0
 
    $ signoff sim crossings/welmir.toml loop --corner cold_low --samples 0 -j 1 --out build/crossings/loop.cold_low
-   row loop_pm, met on the schematic: 59.5635 deg (at least 45) at cold_low; 3 values from 59.563 to 121.52
+   row loop_pm, met on the schematic: 59.5634 deg (at least 45) at cold_low; 3 values from 59.563 to 121.53
    exit 0
 
    $ signoff sim crossings/welmir.toml loop --corner hot_high --samples 0 -j 1 --out build/crossings/loop.hot_high
-   row loop_pm, met on the schematic: 67.8366 deg (at least 45) at hot_high; 3 values from 67.837 to 80.657
+   row loop_pm, met on the schematic: 67.8365 deg (at least 45) at hot_high; 3 values from 67.837 to 80.657
    exit 0
 
    $ signoff sim crossings/welmir.toml loop --corner hot_low --samples 0 -j 1 --out build/crossings/loop.hot_low
-   row loop_pm, met on the schematic: 64.5408 deg (at least 45) at hot_low; 3 values from 64.541 to 77.968
+   row loop_pm, met on the schematic: 64.5407 deg (at least 45) at hot_low; 3 values from 64.541 to 77.968
    exit 0
 
    $ signoff sim crossings/welmir.toml loop --corner typical_high --samples 0 -j 1 --out build/crossings/loop.typical_high
-   row loop_pm, met on the schematic: 63.7811 deg (at least 45) at typical_high; 3 values from 63.781 to 79.123
+   row loop_pm, met on the schematic: 63.6287 deg (at least 45) at typical_high; 3 values from 63.629 to 79.123
    exit 0
 
    $ signoff sim crossings/welmir.toml loop --corner typical_low --samples 0 -j 1 --out build/crossings/loop.typical_low
-   row loop_pm, met on the schematic: 60.4535 deg (at least 45) at typical_low; 3 values from 60.453 to 76.43
+   row loop_pm, met on the schematic: 60.4554 deg (at least 45) at typical_low; 3 values from 60.455 to 76.431
    exit 0
 
    $ signoff sim crossings/welmir.toml compliance --corner cold_high --samples 0 -j 1 --out build/crossings/compliance.cold_high
-   row compliance, met on the schematic: 0.213229 % (at most 1) at cold_high
+   row compliance, met on the schematic: 0.213244 % (at most 1) at cold_high
    exit 0
 
    $ signoff sim crossings/welmir.toml compliance --corner cold_low --samples 0 -j 1 --out build/crossings/compliance.cold_low
-   row compliance, met on the schematic: 0.159668 % (at most 1) at cold_low
+   row compliance, met on the schematic: 0.159677 % (at most 1) at cold_low
    exit 0
 
    $ signoff sim crossings/welmir.toml compliance --corner hot_high --samples 0 -j 1 --out build/crossings/compliance.hot_high
-   row compliance, met on the schematic: 0.201313 % (at most 1) at hot_high
+   row compliance, met on the schematic: 0.201329 % (at most 1) at hot_high
    exit 0
 
    $ signoff sim crossings/welmir.toml compliance --corner hot_low --samples 0 -j 1 --out build/crossings/compliance.hot_low
-   row compliance, met on the schematic: 0.14597 % (at most 1) at hot_low
+   row compliance, met on the schematic: 0.145981 % (at most 1) at hot_low
    exit 0
 
    $ signoff sim crossings/welmir.toml compliance --corner typical_high --samples 0 -j 1 --out build/crossings/compliance.typical_high
-   row compliance, met on the schematic: 0.203745 % (at most 1) at typical_high
+   row compliance, met on the schematic: 0.20376 % (at most 1) at typical_high
    exit 0
 
    $ signoff sim crossings/welmir.toml compliance --corner typical_low --samples 0 -j 1 --out build/crossings/compliance.typical_low
-   row compliance, met on the schematic: 0.150169 % (at most 1) at typical_low
+   row compliance, met on the schematic: 0.150179 % (at most 1) at typical_low
    exit 0
 
    $ signoff sim crossings/welmir.toml filter --corner cold_high --samples 0 -j 1 --out build/crossings/filter.cold_high
-   row filter_tau, met on the schematic: 2.19473 us (at most 3) at cold_high
-   row filter_tau_cold_high, met on the schematic: 2.19473 us (at most 3) at cold_high
+   row filter_tau, met on the schematic: 2.19474 us (at most 3) at cold_high
+   row filter_tau_cold_high, met on the schematic: 2.19474 us (at most 3) at cold_high
    exit 0
 
    $ signoff sim crossings/welmir.toml filter --corner cold_low --samples 0 -j 1 --out build/crossings/filter.cold_low
@@ -307,8 +307,8 @@ Written by crossings/run.py from its last run.
    exit 0
 
    $ signoff sim crossings/welmir.toml filter --corner typical_low --samples 0 -j 1 --out build/crossings/filter.typical_low
-   row filter_tau, met on the schematic: 1.13921 us (at most 3) at typical_low
-   row filter_tau_cold_high, met on the schematic: 1.13921 us (at most 3) at typical_low
+   row filter_tau, met on the schematic: 1.13922 us (at most 3) at typical_low
+   row filter_tau_cold_high, met on the schematic: 1.13922 us (at most 3) at typical_low
    exit 0
 
 

@@ -29,7 +29,7 @@ First review
      - MN1's drain, MP3's drain, MN2's gate and the compensation capacitor share net a, so the drawn core has no place to open the loop.
      - blocks loop_pm once drawn
      - MN2's gate is its own pin ag through bootstrap and bias_core, joined to a in welmir.
-     - loop bench with Tian's probe between a and ag (schematic); the extracted core is not drawn yet
+     - loop bench with Tian's probe between a and ag on the whole circuit, and coreloop on the drawn bias_core, both with the core extracted
    * - R4
      - A filter of 2.4 us nominal reaches 3.84 us with high passives at -40 C, and settling to 1% needs about 7 time constants.
      - blocks filter_tau and ramp_5us at the crossing
