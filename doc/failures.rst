@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix or the next step. Every figure is from the schematic, and each names the run that made it. "Sign-off run" is `signoff run -j 8 signoff/welmir.toml`; "signoff sim" is `signoff sim signoff/welmir.toml BENCH --corner ...`. Runs marked as scratch decks were made while designing and are not in the project.
+Each entry gives what failed, its cause and the fix or the next step. Each figure names the run that made it. Up to the entries on the drawn core every figure is from the schematic. From there on the sign-off runs simulate bias_core extracted from its drawing, and each entry says which it used. "Sign-off run" is `signoff run -j 8 signoff/welmir.toml`; "signoff sim" is `signoff sim signoff/welmir.toml BENCH --corner ...`. Runs marked as scratch decks were made while designing and are not in the project.
 
 No zero-current state without the start-up (zero_state)
 --------------------------------------------------------
@@ -31,6 +31,7 @@ SNACC that did not cancel
 - The mirrors were made small (about 2u) and given a standing current copied from pb. A standing current of 0.35 uA gave 1 to 2% sigma of output error over mismatch and up to 0.9% systematic error, from the two paths' different drain voltages, and cancelled no better than 15 to 30 nA (scratch snacc and mismatch runs). It is 30 nA.
 - With a 2u/1u PMOS mirror the MN2 side still read 0.83 at tt against 0.85 (scratch snacc run). The PMOS length went to 0.6u, and the schematic read 0.76 with its wire-load estimates.
 - On the extracted core the same circuit read 0.879 at tt (signoff sim of snacc at tt). c and d carry about 35 fF of wiring in the drawing against 8 fF estimated. A schematic with 35 fF on c and d reproduced 0.879. The mirrors are now wider and as short as the kit allows (MP10, MP11 6u/0.4u, MN9, MN8 4u/0.5u, partners alike), and the estimates of c and d are 35 fF. The extracted core reads 0.76 to 0.79 (sign-off run).
+- At 0.41 pC the time ratio (a stretch row) reads 0.36 to 0.48 against 0.35 with the core extracted (sign-off run), while the peak ratio holds at 0.70 to 0.72. The mirrors shorten pb's excursion less once the strike is twice as large. The cause was not traced further, and the row is printed as missed.
 
 Level shifter output left floating on a slow ramp without vddd
 --------------------------------------------------------------
@@ -85,14 +86,14 @@ Trim toggle stalling on the 1 ms ramp at -40 C
 
 - Once the toggle bench ran the ladder from the real core in place of a resistor-fed stand-in, its 1 ms power-up at slow_cold, and at the crossing with low passives, stopped with 'timestep too small' at 226 us, near 0.8 V of the ramp (signoff sim of toggle at slow_cold).
 - Cause: at -40 C and under 1 V the core's nodes are nearly floating and the default step grew past what Newton could follow. A 1 TOhm shunt on every node did not help.
-- Fix: the 1 ms run holds its step to 0.2 us. It passes at slow_cold with 0 failures in 55 s (signoff sim of toggle at slow_cold).
+- Fix: the 1 ms run holds its step to 0.2 us. It passes at slow_cold with 0 failures in 55 s (signoff sim of toggle at slow_cold, schematic core).
 
 Strike on a shorted well junction
 ---------------------------------
 
 - Once the strike bench took source diffusions too, the first run stopped because the strike on the source of the mirror's MPA, whose source and well are one net, moved that node by 1e-7 mV (signoff sim of strike at tt).
 - Cause: a source tied to its own body is a shorted junction, which collects nothing.
-- Fix: such a diffusion is not struck, and the well strike of that device covers the node.
+- Fix: such a diffusion is not struck, and the well strike of that device covers the node (schematic core).
 
 Drawing the core
 ----------------
@@ -100,7 +101,11 @@ Drawing the core
 - The 0.3 um wide start-up NMOS left Metal1 areas under 0.09 um2 on their contacts (M1.d), because the generator's contact strip is small at that width. Every strip now gets a Metal1 extension.
 - Each ring sized to its own group left a thick-oxide marker of 0.84 um along a lone ring side (TGO.f, 0.86 um), since the kit's ring is 0.3 um of diffusion. Each ring is widened inwards to 0.4 um.
 - The widening brought the n-well that Magic grows 0.62 um around the n+ ring within 0.58 um of the outer substrate ring placed 1.6 um out (NW.f1). The outer ring now sits 2.0 um out.
-- Each was found by `signoff run signoff/bias_core.toml --only drc,lvs`, and the full run of that configuration now ends in SIGNOFF PASS.
+- The kit's rhigh generator, asked for a 17-leg snake, stopped with 'Empty stack', because its snake routine pops one box more than it pushes. The script pushes two boxes before the call.
+- The same routine leaves out the 0.28 um of poly between the last leg and its contact, so the far contact was open and its pSD did not cover the head. The script paints that poly at both ends.
+- Magic wrote the resistor without nSD (7/0) and EXTBlock (111/0), and neither the kit's deck nor Magic's own GDS reader then saw an rhigh. `layout/rhigh_layers.py`, run after Magic by the same make rule, copies the resistor's pSD outline onto both layers.
+- With MP13 and MP14 in one row the cell grew to 15,661 um2. They are now stacked, and the cell is 13,390 um2.
+- Each was found by `signoff run signoff/bias_core.toml --only drc,lvs` or in a scratch Magic run of the generator, and the full run of that configuration now ends in SIGNOFF PASS.
 
 Loop operating point falling back at a crossing
 -----------------------------------------------

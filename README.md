@@ -67,7 +67,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 ## Results
 
-The sign-off simulates bias_core extracted from its drawing (Magic's capacitance extraction of `layout/bias_core.tcl`) and every other block from its xschem netlist with the kit's pre-layout junction areas and estimated wire loads. The extracted columns below are the figures of `signoff run -j 8 signoff/welmir.toml` in a CI run (`bash .ci/run`) on a clean clone. The schematic column is the range over the four corners of `signoff sim signoff/welmir.toml BENCH --schematic --samples 0`, with the core's leaves and their wire-load estimates in place of the extraction. Mismatch was not run on the schematic. Mismatch rows give the range over their samples. cold_high is the project's own corner (slow MOS, high R and C, -40 C, 3.0 V).
+The sign-off simulates bias_core extracted from its drawing (Magic's capacitance extraction of `layout/bias_core.tcl`) and every other block from its xschem netlist with the kit's pre-layout junction areas and estimated wire loads. The extracted columns below are the figures of `signoff run -j 8 signoff/welmir.toml` in the CI run (`bash .ci/run`) on a clean clone of main after the last circuit and bench change, which took 772 s. The schematic column is the range over the four corners of `signoff sim signoff/welmir.toml BENCH --schematic --samples 0`, with the core's leaves and their wire-load estimates in place of the extraction. Mismatch was not run on the schematic. Mismatch rows give the range over their samples. cold_high is the project's own corner (slow MOS, high R and C, -40 C, 3.0 V).
 
 | Row | Specification | Schematic, four corners | Extracted tt | slow_cold | fast_hot | cold_high |
 |---|---|---|---|---|---|---|
@@ -85,7 +85,7 @@ The sign-off simulates bias_core extracted from its drawing (Magic's capacitance
 | ramp_1ms, settling (us) | < 20 | 0 | 0 | 0 | 0 | 0 |
 | zero_state, no start-up (uA) | < 0.1 at tt | 1.9e-7 (tt) | 1.9e-7 | | | |
 | zero_state_corners, no start-up (uA) | < 0.1 (project) | 3.2e-9 … 3.5e-5 | 1.9e-7 | **12.95** (missed) | 3.5e-5 | **8.84** (missed) |
-| startup_dc, least from 3.0 to 3.6 V (uA) | > 5 | 7.57 … 12.95 | 9.93 | 12.95 | 7.57 | 8.84 |
+| startup_dc, least from 3.0 to 3.6 V (uA) | > 5 | 7.57 … 12.95 | 9.93 | 12.95 | 7.57 | 8.83 |
 | loop_pm, worst of codes 0, 16, 31 (deg) | > 45 | 58.0 | 62.1 | 59.6 | 68.4 | 62.8 |
 | filter_tau (us) | < 3 | 1.32 … 2.19 | 1.52 | 1.32 | 1.66 | 2.19 |
 | strike_peak, 0.21 pC (%) | < 20 | 1.04 … 1.72 | 1.40 | 1.22 | 1.73 | 1.06 |
@@ -100,7 +100,7 @@ The sign-off simulates bias_core extracted from its drawing (Magic's capacitance
 | noise, 1 Hz to 100 kHz (% rms) | < 0.05, stretch | 0.017 (tt) | 0.017 | | | |
 | trim_toggle, wrong shifter outputs at vdd 3.6 V | 0 (project) | 0 | 0 | 0 | 0 | 0 |
 
-The drawn core has its own configuration, `signoff/bias_core.toml`, which ends in SIGNOFF PASS in the same CI run: DRC clean, LVS matched, 13,390 um², and core_loop_pm (the loop of the extracted core at the reset code with the mirror as its load) of 65.6, 59.5 and 71.5 deg at tt, slow_cold and fast_hot. Our own count of LU.b and of the wide-metal spaces on its GDS reads 0 and 0. Two planted faults are caught there: the compensation capacitor entered a decade small (core_loop_pm 18 deg at slow_cold) and the substrate ring around the start-up's long NMOS left out (latchup_lub 6).
+The drawn core has its own configuration, `signoff/bias_core.toml`, which ends in SIGNOFF PASS in the same CI run: DRC clean, LVS matched, 13,390 um², and core_loop_pm (the loop of the extracted core at the reset code with the mirror as its load) of 65.6, 59.6 and 71.5 deg at tt, slow_cold and fast_hot. Our own count of LU.b and of the wide-metal spaces on its GDS reads 0 and 0. Two planted faults are caught there, in the same run on patched copies: the compensation capacitor entered a decade small (core_loop_pm 18.4 deg at slow_cold) and the substrate ring around the start-up's long NMOS left out (latchup_lub 6).
 
 Not yet measured: main_corners (the product bench), model, and the logic and flow rows of trim_ctrl. They are listed in `signoff/pending` with zero_state_corners, whose DC sweep leaves the zero state at the cold corners with the core extracted, although an open-loop sweep at ag finds a stable zero state there (see the failure log).
 
@@ -115,24 +115,24 @@ The crossings of MOS and passive corners are recorded in `doc/crossings.rst`, th
 
 ## Bench run times
 
-Wall time of each bench in the same CI run on this 8-core machine, read from the times of the files in its run folders (`.ci/run` prints this table). Each run is one ngspice thread, except strike, which runs three ngspice processes at a time, and tempco, which runs its temperatures three at a time. The whole CI run took 704 s, 677 s of it in the sign-off of welmir.
+Wall time of each bench in the same CI run on this 8-core machine, read from the times of the files in its run folders (`.ci/run` prints this table). Each run is one ngspice thread, except strike, which runs three ngspice processes at a time, and tempco, which runs its temperatures three at a time. The whole CI run took 772 s.
 
 | Bench | Form | Runs | Longest run (s) | Sum of runs (s) |
 |---|---|---|---|---|
-| main | deck | 1 | 12.2 | 12.2 |
-| trim | command, one transient over 32 codes | 64 | 29.0 | 1500 |
-| tempco | command, one transient for each temperature | 4 | 53.8 | 205 |
-| match | deck, power-up transient | 90 | 20.2 | 733 |
-| compliance | deck | 4 | 2.1 | 7.5 |
-| ramp5u | deck | 4 | 44.1 | 148 |
-| ramp1m | deck | 4 | 8.0 | 29.8 |
-| zerostate | deck | 4 | 88.5 | 108 |
-| loop | deck | 4 | 24.1 | 75.2 |
-| filter | deck | 4 | 2.6 | 8.9 |
-| strike | command | 4 | 332 | 1318 |
-| snacc | deck | 4 | 125 | 475 |
-| iq | deck | 1 | 30.3 | 30.3 |
-| noise | deck | 1 | 5.2 | 5.2 |
-| toggle | deck | 4 | 128 | 465 |
-| coreloop (bias_core) | deck | 3 | 3.1 | 8.8 |
-| rules (bias_core) | command | 1 | 0.3 | 0.3 |
+| main | deck | 1 | 17.4 | 17.4 |
+| trim | command, one transient over 32 codes | 64 | 31.3 | 1591 |
+| tempco | command, one transient for each temperature | 4 | 61.0 | 212 |
+| match | deck, power-up transient | 90 | 18.8 | 837 |
+| compliance | deck | 4 | 2.2 | 8.2 |
+| ramp5u | deck | 4 | 37.3 | 147 |
+| ramp1m | deck | 4 | 11.0 | 39.4 |
+| zerostate | deck | 4 | 9.6 | 31.1 |
+| loop | deck | 4 | 21.5 | 73.4 |
+| filter | deck | 4 | 3.3 | 10.8 |
+| strike | command | 4 | 365 | 1450 |
+| snacc | deck | 4 | 149 | 581 |
+| iq | deck | 1 | 28.7 | 28.7 |
+| noise | deck | 1 | 5.1 | 5.1 |
+| toggle | deck | 4 | 139 | 506 |
+| coreloop (bias_core) | deck | 3 | 4.8 | 12.7 |
+| rules (bias_core) | command | 1 | 0.2 | 0.2 |
