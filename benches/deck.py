@@ -100,17 +100,6 @@ def frame(title, where, code=measure.RESET_CODE, seeds=None, pins=None, supplies
     return "\n".join(lines) + "\n"
 
 
-def code_lines(code, vddd):
-    return [f"alter vtrim{pin} dc = {level:g}" for pin, level in enumerate(pin_levels(code, vddd))]
-
-
-def record_lines(tag, key):
-    """Control lines that echo 'TAG KEY i0 .. i7' of the operating point just solved."""
-    lines = [f"let sink{k} = i(v.xcols.vm{k})" for k in range(SINKS)]
-    values = " ".join(f"$&sink{k}" for k in range(SINKS))
-    return lines + [f'echo "{tag} {key} {values}"']
-
-
 def run(text, folder, name):
     """Run one deck in folder; the log, or BenchError on any ngspice error."""
     folder.mkdir(parents=True, exist_ok=True)

@@ -114,11 +114,6 @@ class Strike:
         return "+".join(self.devices)
 
 
-def source_injection(device):
-    """The photocurrent of a source diffusion, the same junction as a drain."""
-    return junction_injection(dataclasses.replace(device, drain=device.source), 1.0)
-
-
 def well_injection(device, substrate):
     """The photocurrent of a PMOS n-well into the p substrate: it leaves the well and pulls it down."""
     if device.kind != "p":

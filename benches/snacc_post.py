@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""SNACC figures of the snacc deck, read from the files that it leaves in $SIGNOFF_DIR."""
 import os
 import sys
 from pathlib import Path
@@ -8,6 +7,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+from deck import BenchError  # noqa: E402
 
 BAND_PCT = 10.0  # of MP4's source-gate voltage
 LANDED_MV = 1.0  # least pb swing of a strike that reached its drain
@@ -18,9 +18,6 @@ WORSE = 999.0  # time ratio where only the hardened copy leaves the band
 SUFFIX = {0.21: "", 0.41: "041"}
 COPIES = ("hardened", "disabled")
 
-
-class BenchError(Exception):
-    pass
 
 
 # FILES

@@ -21,7 +21,7 @@ Welmir is a radiation-hardened bias-current generator for the pixel columns of a
 
 MN2 follows node a onto x, the top of a 32-tap resistor string, and the selected tap drives MN1's gate, so the loop settles where the tap voltage equals MN1's gate-source voltage. MP4 is the diode at pb and MP3 returns the current to a, where a 2 pF cap_cmim sets the dominant pole. Every segment of the string is the same series blend of 45% rhigh and 55% rppd, so that the resistor's drift cancels the threshold's. The start-up injects into a while pb sits near vdd and leaves a weak pull-down of about 0.7 uA once the loop runs.
 
-The core has a zero state of its own. MN6 sinks about 40 nA from a, biased by the MN5 diode fed from a 2.2 MOhm rhigh, so it is biased from a few hundred millivolts of supply on. It out-pulls MP3's leakage (0.8 nA at fast_hot) by a wide margin, so the core without its start-up stays at zero current at every corner, and starting belongs to the start-up alone. It shifts the output by under 0.1%.
+The core has a zero state of its own. MN6 sinks about 40 nA from a, biased by the MN5 diode fed from a 2.2 MOhm rhigh, so it is biased from a few hundred millivolts of supply on. It out-pulls MP3's leakage (0.8 nA at fast_hot) by a wide margin, so the core without its start-up stays at zero current at every corner, and starting belongs to the start-up alone. It shifts the output by under 0.1% (scratch decks at the four corners on the schematic, recorded in the failure log).
 
 The four SNACC partners (MP12a, MP12b, MN7a, MN7b) are held off and drawn beside the core devices whose drains sit on pb, MP12a and MN7a finger by finger with MP4 and MN2. The charge that a partner collects is mirrored 1:1 back onto pb in the opposite sense, by MN9 and MN8 for the PMOS drains and by MP10 and MP11 for the NMOS drains. Each mirror carries a standing current of about 30 nA, copied from pb by MP13 and MP14, so that it already conducts when a strike arrives and vanishes in the zero state.
 
