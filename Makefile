@@ -69,6 +69,15 @@ test: netlist layout
 	  signoff run -j $(JOBS) $$config; \
 	done
 
+# DATASHEET PLOTS
+# From the last sign-off run. PLOT_RUNS may put folders of signoff sim runs
+# (build/signoff/welmir.sim.BENCH/spec) ahead of it.
+PLOT_RUNS ?= build/signoff/welmir/spec
+PLOT_PYTHON ?= build/venv/bin/python
+.PHONY: plots
+plots: doc/bias_core_layout.png
+	$(PLOT_PYTHON) doc/plots.py --output doc $(PLOT_RUNS)
+
 # Not run in CI: every result, misses too, goes into doc/crossings.rst
 .PHONY: crossings
 crossings: netlist layout

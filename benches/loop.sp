@@ -115,6 +115,9 @@ let db31 = db(gain31)
 let ph0 = cph(gain0)*180/pi
 let ph16 = cph(gain16)*180/pi
 let ph31 = cph(gain31)*180/pi
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt db0 ph0 db16 ph16 db31 ph31
 meas ac dc_gain0 find db0 at=1
 meas ac dc_gain16 find db16 at=1
 meas ac dc_gain31 find db31 at=1

@@ -120,3 +120,22 @@ Start-up sweep falling back at cold_high
 
 - In the clean-clone CI run the sweep with the start-up at cold_high met startup_dc (8.83 uA), but one of its 20 mV steps had failed gmin and source stepping and fallen back to a transient, and signoff noted it (`bash .ci/run`).
 - Fix: that arm is swept in 10 mV steps. At the four corners it then converges at every step with no fallback and reads the same least current (scratch reruns of the CI run's decks).
+
+Trim register voting merged away by synthesis
+---------------------------------------------
+
+- With the voter as a plain module and only the copy registers marked keep, `synth -flatten` merged the three copies and all four voters into one 5-bit register with no vote at all (11 cells, yosys on a scratch copy of the register without its attributes).
+- Fix: the voter module keeps its hierarchy and each of its four instances is marked keep. The netlist then holds 15 flip-flops, four voters and 110 cells, and the flow script fails if the synthesised netlist has fewer than 20 voted bits or 15 registers.
+
+Trim register bench and the kit's cell models
+---------------------------------------------
+
+- Icarus evaluates the expression of a `force` once, so the first testbench held the output voter at a stale value while a load changed the code during a glitch, and reported 102 false failures (vvp of the RTL bench). The bench now forces a net that follows the copies.
+- Icarus refuses the kit's cell models ("ifnone with an edge-sensitive path is not supported"). The logic bench strips those specify paths from a copy of the models in its run folder, so the netlist is simulated without delays. Timing is judged by the flow.
+- The kit's DRC deck, run by the flow on the routed register, flags 13 density rules of Activ, GatPoly and Metal1 to Metal5 (global and 800 um windows) with the platform's metal fill. A 109 um block cannot meet a chip's density alone, so the flow script prints them as density_rules_open and leaves them out of flow.violations, which counts routing, antenna and every other DRC marker (python3 flow/run.py). The chip's fill must meet them.
+
+Product bench and its co-simulated register
+-------------------------------------------
+
+- The first product deck stopped with "Unable to find definition of model sg13g2_hv_pmos_psp" because a .spiceinit written into its run folder replaced the sign-off's own, which loads the kit's compiled models (signoff sim of product at tt). The bench writes none.
+- A d_cosim instance whose compiled register is missing left ngspice waiting for a simulator that never starts, when run from a script. The bench now checks that iverilog wrote the register, closes ngspice's input, treats the co-simulation's own error messages as failures and stops the run after 480 s.

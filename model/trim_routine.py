@@ -1,0 +1,40 @@
+import collections
+import math
+
+TARGET = 10e-6  # A, mean sink current
+RESET_CODE = 16
+CODES = 32
+# Current ratio of one code step, the model's step at the typical corner (model bench, model_step_pct).
+STEP = 1.0229
+
+Pick = collections.namedtuple("Pick", ["code", "clamped"])
+
+
+def measurement(measured):
+    """The measured mean sink current in amperes, from a float or from a tester's string."""
+    if measured is None or (isinstance(measured, str) and not measured.strip()):
+        raise ValueError("the measurement is missing")
+    if isinstance(measured, bool):
+        raise ValueError(f"the measurement {measured!r} is not a current")
+    try:
+        current = float(measured.strip() if isinstance(measured, str) else measured)
+    except (TypeError, ValueError):
+        raise ValueError(f"the measurement {measured!r} is not a number") from None
+    if not math.isfinite(current):
+        raise ValueError(f"the measurement {measured!r} is not finite")
+    if current <= 0:
+        raise ValueError(f"the measurement {measured!r} is not a positive current")
+    return current
+
+
+def pick_code(measured):
+    """The trim code for one measurement of the mean sink current at the reset code, 27 C and 3.3 V."""
+    current = measurement(measured)
+    code = RESET_CODE + round(math.log(TARGET / current) / math.log(STEP))
+    if code < 0:
+        return Pick(0, f"The current of {current * 1e6:.4g} uA lies beyond the high end of the trim range, "
+                       "so the code was clamped to 0.")
+    if code > CODES - 1:
+        return Pick(CODES - 1, f"The current of {current * 1e6:.4g} uA lies beyond the low end of the trim range, "
+                               f"so the code was clamped to {CODES - 1}.")
+    return Pick(code, "")

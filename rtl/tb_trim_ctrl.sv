@@ -1,0 +1,247 @@
+`timescale 1ns/1ps
+
+// Random loads, resets and single upsets on trim_ctrl, checked against a model of the register.
+module tb_trim_ctrl;
+
+  localparam int CYCLES = 3000;
+  localparam int SEED = 731;
+  localparam int MAX_REPORTS = 20;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic load = 1'b0;
+  logic [4:0] code_in = 5'd0;
+  logic [4:0] trim;
+
+  trim_ctrl dut (.clk, .rst_n, .load, .code_in, .trim);
+
+  always #10 clk = ~clk;  // 50 MHz
+
+  // MODEL
+  // code is the register seen at the pins. The expected copies follow an ideal vote, and
+  // voter_flip marks a copy whose voter is held wrong across the coming edge.
+  logic [4:0] code;
+  logic [4:0] expected [3];
+  logic [4:0] voter_flip [3];
+
+  function automatic logic [4:0] pins(input logic [4:0] value);
+    return {~value[4], value[3:0]};
+  endfunction
+
+  function automatic logic [4:0] majority(input logic [4:0] a, b, c);
+    return (a & b) | (b & c) | (a & c);
+  endfunction
+
+  always @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      code <= 5'd16;
+      for (int k = 0; k < 3; k++) expected[k] <= pins(5'd16);
+    end else if (load) begin
+      code <= code_in;
+      for (int k = 0; k < 3; k++) expected[k] <= pins(code_in);
+    end else begin
+      for (int k = 0; k < 3; k++)
+        expected[k] <= majority(expected[0], expected[1], expected[2]) ^ voter_flip[k];
+    end
+
+  // CHECKS
+  int checks = 0;
+  int failures = 0;
+
+  task automatic fail(input string what, input logic [4:0] seen, input logic [4:0] wanted);
+    failures++;
+    if (failures <= MAX_REPORTS)
+      $display("FAIL at %0t ns: %s is %b, expected %b", $time, what, seen, wanted);
+  endtask
+
+  task automatic check_pins(input string when, input logic [4:0] glitch = 5'd0);
+    checks++;
+    if (trim !== (pins(code) ^ glitch)) fail({"trim ", when}, trim, pins(code) ^ glitch);
+  endtask
+
+  task automatic check_copies(input string when);
+    logic [4:0] stored [3];
+    stored[0] = dut.copy0;
+    stored[1] = dut.copy1;
+    stored[2] = dut.copy2;
+    for (int k = 0; k < 3; k++) begin
+      checks++;
+      if (stored[k] !== expected[k]) fail($sformatf("copy%0d %s", k, when), stored[k], expected[k]);
+    end
+  endtask
+
+  // UPSETS
+  // The RTL copies are variables, so a force released at once stays until the next edge, as a
+  // flipped cell would. In the netlist a copy is the flip-flop's output net, and the force is
+  // held across the edge and released after it.
+  logic [4:0] upset_value;
+  logic [4:0] glitch_mask;
+  wire [4:0] forced_vote;
+
+  // Icarus evaluates a force's expression once, so the force names a net that follows the copies
+  assign forced_vote = majority(dut.copy0, dut.copy1, dut.copy2) ^ glitch_mask;
+
+  task automatic upset_copy(input int k, input logic [4:0] mask);
+    case (k)
+      0: begin upset_value = dut.copy0 ^ mask; force dut.copy0 = upset_value; end
+      1: begin upset_value = dut.copy1 ^ mask; force dut.copy1 = upset_value; end
+      default: begin upset_value = dut.copy2 ^ mask; force dut.copy2 = upset_value; end
+    endcase
+`ifndef NETLIST
+    release_copy(k);
+`endif
+    expected[k] = expected[k] ^ mask;
+  endtask
+
+  task automatic release_copy(input int k);
+    case (k)
+      0: release dut.copy0;
+      1: release dut.copy1;
+      default: release dut.copy2;
+    endcase
+  endtask
+
+  // The forced vote follows the copies, so only the chosen bit is wrong while it is held.
+  task automatic force_voter(input int k);
+    case (k)
+      0: force dut.voter0.y = forced_vote;
+      1: force dut.voter1.y = forced_vote;
+      2: force dut.voter2.y = forced_vote;
+      default: force dut.pin_voter.y = forced_vote;
+    endcase
+  endtask
+
+  task automatic release_voter(input int k);
+    case (k)
+      0: release dut.voter0.y;
+      1: release dut.voter1.y;
+      2: release dut.voter2.y;
+      default: release dut.pin_voter.y;
+    endcase
+  endtask
+
+  // COVERAGE
+  int copy_hits [3][5];
+  int voter_hits [4][5];
+  int resets = 0;
+  int loads = 0;
+
+  // STIMULUS
+  int seed = SEED;
+  int pick, k, bit_index;
+  logic [4:0] mask;
+  logic quiet = 1'b0;
+
+  function automatic int draw(input int range);
+    return $unsigned($random(seed)) % range;
+  endfunction
+
+  initial begin
+    for (int j = 0; j < 3; j++) voter_flip[j] = 5'd0;
+    glitch_mask = 5'd0;
+
+    // reset with every register unknown
+    #3 rst_n = 1'b0;
+    #4 check_pins("in reset");
+    check_copies("in reset");
+    @(negedge clk) rst_n = 1'b1;
+
+    repeat (CYCLES) begin
+      @(negedge clk);
+      check_pins("at mid-cycle");
+      check_copies("at mid-cycle");
+
+      load = (draw(100) < 25);
+      code_in = draw(32);
+      loads += load;
+      pick = draw(100);
+      if (quiet) pick = 99;
+      quiet = 1'b0;
+      k = draw(3);
+      bit_index = draw(5);
+      mask = 5'd1 << bit_index;
+
+      if (pick < 4) begin
+        // asynchronous reset between edges
+        #2 rst_n = 1'b0;
+        #1 check_pins("after reset");
+        check_copies("after reset");
+        #2 rst_n = 1'b1;
+        resets++;
+
+      end else if (pick < 30) begin
+        // one copy flipped between edges
+        #(1 + draw(8));
+        upset_copy(k, mask);
+        #0.5 check_pins("with a copy upset");
+        check_copies("with a copy upset");
+        @(posedge clk);
+        #1 release_copy(k);
+        #1 check_pins("after a copy upset");
+        check_copies("after a copy upset");
+        copy_hits[k][bit_index]++;
+
+      end else if (pick < 60) begin
+        // one copy voter held wrong across the edge
+        #7 glitch_mask = mask;
+        voter_flip[k] = mask;
+        force_voter(k);
+        #1 check_pins("with a copy voter upset");
+        @(posedge clk);
+        #1 check_pins("after the edge with a copy voter upset");
+        #2 release_voter(k);
+        glitch_mask = 5'd0;
+        voter_flip[k] = 5'd0;
+        #1 check_pins("after a copy voter upset");
+        check_copies("after a copy voter upset");
+        voter_hits[k][bit_index]++;
+
+        // The wrong copy stays until the next edge, and an upset before then would be a double fault.
+        quiet = 1'b1;
+
+      end else if (pick < 80) begin
+        // output voter glitch across the edge, seen at the pins while it lasts
+        #7 glitch_mask = mask;
+        force_voter(3);
+        #1 check_pins("during an output voter glitch", mask);
+        @(posedge clk);
+        #1 check_pins("after the edge in an output voter glitch", mask);
+        #2 release_voter(3);
+        glitch_mask = 5'd0;
+        #1 check_pins("after an output voter glitch");
+        check_copies("after an output voter glitch");
+        voter_hits[3][bit_index]++;
+      end
+    end
+
+    @(negedge clk);
+    check_pins("at the end");
+    check_copies("at the end");
+
+    // every bit of every copy and voter must have been hit
+    for (int j = 0; j < 3; j++)
+      for (int b = 0; b < 5; b++) begin
+        checks++;
+        if (copy_hits[j][b] == 0) begin
+          failures++;
+          $display("FAIL: copy%0d bit %0d was never upset", j, b);
+        end
+      end
+    for (int j = 0; j < 4; j++)
+      for (int b = 0; b < 5; b++) begin
+        checks++;
+        if (voter_hits[j][b] == 0) begin
+          failures++;
+          $display("FAIL: voter %0d bit %0d was never upset", j, b);
+        end
+      end
+
+    $display("cycles = %0d", CYCLES);
+    $display("loads = %0d", loads);
+    $display("resets = %0d", resets);
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

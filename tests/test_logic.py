@@ -1,0 +1,87 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+# Loaded under a name of its own, since model/ has a bench.py too
+SPEC = importlib.util.spec_from_file_location("logic_bench", Path(__file__).resolve().parents[1] / "rtl" / "bench.py")
+bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(bench)
+
+
+# FIGURES FROM THE SIMULATIONS
+
+def test_read_figures_known_answer():
+    log = "FAIL at 40 ns: trim is 00001, expected 00000\ncycles = 3000\nchecks = 24037\nfailures = 2\n"
+    assert bench.read_figures(log, ("checks", "failures")) == {"checks": 24037, "failures": 2}
+
+
+@pytest.mark.parametrize("log", [
+    "checks = 10\n",                       # failures missing
+    "checks = 10\nfailures = 0\nfailures = 3\n",
+    "checks = 10\nfailures = x\n",
+    "checks = 10\nfailures = -1\n",
+    "checks = 10\nfailures = 1.5\n",
+    "",
+])
+def test_read_figures_rejects_garbled(log):
+    with pytest.raises(ValueError):
+        bench.read_figures(log, ("checks", "failures"))
+
+
+def test_bench_counts_in_both_orders():
+    assert bench.bench_counts("failures = 7\nchecks = 90\n", "bench") == (90, 7)
+    assert bench.bench_counts("checks = 7\nfailures = 90\n", "bench") == (7, 90)
+
+
+@pytest.mark.parametrize("log", ["checks = 0\nfailures = 0\n", "failures = 0\n", "garbled"])
+def test_bench_without_checks_fails(log):
+    with pytest.raises(bench.BenchError):
+        bench.bench_counts(log, "bench")
+
+
+def test_reset_unknowns_known_answer():
+    assert bench.reset_unknowns("samples = 100\nunknowns = 3\nsetup_errors = 0\n", "reset") == 3
+
+
+@pytest.mark.parametrize("log", [
+    "samples = 0\nunknowns = 0\nsetup_errors = 0\n",
+    "samples = 100\nunknowns = 0\nsetup_errors = 1\n",
+    "samples = 100\nsetup_errors = 0\n",
+])
+def test_reset_test_that_proves_nothing_fails(log):
+    with pytest.raises(bench.BenchError):
+        bench.reset_unknowns(log, "reset")
+
+
+# CELL MODELS
+
+MODEL = """\
+	specify
+		if (B1 == 1'b0)
+			(posedge A1 => (X : A1)) = (0.0,0.0);
+		ifnone
+			(posedge A1 => (X : A1)) = (0.0,0.0);
+		ifnone (negedge A2 => (X : A2)) = (0.0,0.0);
+		ifnone (A1 => X) = (0.0,0.0);
+		(posedge CLK => (Q : D)) = (0.0,0.0);
+	endspecify
+"""
+
+
+def test_strip_edge_ifnone_keeps_the_rest():
+    stripped = bench.strip_edge_ifnone(MODEL)
+    assert "ifnone\n" not in stripped and "(negedge A2" not in stripped
+    assert "ifnone (A1 => X)" in stripped
+    assert "if (B1 == 1'b0)\n\t\t\t(posedge A1 => (X : A1))" in stripped
+    assert "(posedge CLK => (Q : D))" in stripped
+    assert stripped.count(";") == MODEL.count(";") - 2
+
+
+# TOOLS
+
+def test_missing_tool_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench.shutil, "which", lambda tool: None if tool == "yosys" else "/usr/bin/true")
+    with pytest.raises(bench.BenchError, match="yosys"):
+        bench.main()
