@@ -69,6 +69,13 @@ test: netlist layout
 	  signoff run -j $(JOBS) $$config; \
 	done
 
+# MODEL RECORDS
+# Not run in CI: the model's currents at every code, temperature and supply, and its noise
+# spectrum, at the three corners, committed under doc/records
+.PHONY: model-records
+model-records: netlist layout
+	$(PYTHON) model/records.py
+
 # DATASHEET PLOTS
 # From the last sign-off run. PLOT_RUNS may put folders of signoff sim runs
 # (build/signoff/welmir.sim.BENCH/spec) ahead of it.

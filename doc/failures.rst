@@ -139,3 +139,12 @@ Product bench and its co-simulated register
 
 - The first product deck stopped with "Unable to find definition of model sg13g2_hv_pmos_psp" because a .spiceinit written into its run folder replaced the sign-off's own, which loads the kit's compiled models (signoff sim of product at tt). The bench writes none.
 - A d_cosim instance whose compiled register is missing left ngspice waiting for a simulator that never starts, when run from a script. The bench now checks that iverilog wrote the register, closes ngspice's input, treats the co-simulation's own error messages as failures and stops the run after 480 s.
+
+Model parameters from the block runs
+------------------------------------
+
+- Holding MN1's gate with a source to read its gate voltage in place made the MN2, MP4 and MP3 loop positive feedback. The operating point pinned a at 3.2 V (19.7 uA, MP3 in triode) and each temperature's sweep fell back to a transient (scratch deck from the model bench's run folder at tt). The block run now servos MN1's gate to hold a at a target voltage, with the real string on x, and sweeps the target.
+- The first fit of MN1's gate voltage was 4.0 mV off, because points with only 0.3 V across MP3 were in it and the gate voltage falls 2 to 3 mV at 18 uA as MP3 leaves saturation. Points with less than 0.5 V of headroom are left out, and the fit is within 0.7 to 1 mV (signoff sim of model at tt).
+- A replica MP4 diode fed from an ideal current gave a mirror ratio of 1.0004, and the model then read 9.921 uA at code 16 where the circuit gives 9.902 uA, because MP4 in place also carries the imbalance of the SNACC standing currents. The ratio is now taken with the mirror chain hanging on the core's own pb.
+- The first .noise deck aborted, because its input source had no AC value, and its spectrum could not be written, because the current plot after .noise holds only the totals. The source has `ac 1` and the deck returns to the spectrum's plot before writing it.
+- A slip in the ladder's rhigh share was tried first as the planted circuit fault. A share of 0.045 in place of 0.45 moved the model's fitted share to 0.040 and its drift from 1.35% to 7.25%, but the drift row read 7.33% at tt and 6.85% at cold_high, inside its 8% (scratch copy, signoff sim of tempco). The model predicts the row fails only above a share of about 0.9. The planted fault is the tap ratio entered as the current step (1.023 in place of 1.0202), which moves the model's step from 2.29% to 2.61% and fails trim_step at every corner (2.59 to 2.65%, scratch copy, signoff sim of trim with --samples 0).

@@ -1,0 +1,239 @@
+#!/usr/bin/env python3
+import concurrent.futures
+import json
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
+import welmir_model as wm  # noqa: E402
+from blocks import deck, measure  # noqa: E402
+import tempco  # noqa: E402
+import trim  # noqa: E402
+
+PROCESSES = 3
+REFERENCE = (wm.REFERENCE_TEMP, wm.REFERENCE_SUPPLY)
+PARAMETERS = "model.json"
+LEAST_CURRENT = 3e-6  # A: the gate fit starts here
+MOST_CURRENT = 25e-6
+LEAST_HEADROOM = 0.5  # V across MP3, below which the point is left out of the fits
+
+
+# TRANSISTORS
+# The whole circuit, as the tempco bench runs it: all codes at 27 C and 3.3 V for the best code,
+# then one power-up transient per temperature that steps the supply at that code.
+
+def reference_corner(where):
+    return dict(where, vdd=REFERENCE[1])
+
+
+def code_sweep(where, folder):
+    steps = [(code, REFERENCE[1]) for code in range(deck.CODES)]
+    records = trim.run_schedule(reference_corner(where), folder, "codes", steps, list(range(deck.CODES)),
+                                "model: mean sink current at every code at 27 C and 3.3 V", temp=REFERENCE[0])
+    return deck.means(records, range(deck.CODES))
+
+
+def temperature_run(where, folder, code, temp):
+    steps = [(code, supply) for supply in tempco.SUPPLIES]
+    keys = [tempco.point_key(code, temp, supply) for supply in tempco.SUPPLIES]
+    records = trim.run_schedule(reference_corner(where), folder, f"temp{temp:g}", steps, keys,
+                                f"model: every sink at {temp:g} C over the supply at code {code}", temp=temp)
+    return dict(zip(keys, deck.means(records, keys)))
+
+
+def noise_run(where, folder, code):
+    """rms noise of sink 0 from 1 Hz to 100 kHz by .noise on the whole circuit, in percent of its current."""
+    text = deck.frame("model: output noise of sink 0 at the best code", reference_corner(where), code=code,
+                      supplies=(f"dc {REFERENCE[1]:g} ac 1", "dc {vddd}"))
+    text += ".option sparse\nhsense sensed 0 v.xcols.vm0 1\n"
+    steps = [f"option temp = {REFERENCE[0]:g}", "op", "wrdata whole_sink.txt i(v.xcols.vm0)",
+             "noise v(sensed) vsupply dec 20 1 100k", "let total = onoise_total", 'echo "noise_total sink0 $&total"']
+    log = deck.run(text + blocks.control(steps), folder, "whole_noise")
+    current = blocks.read_point(folder / "whole_sink.txt")[0]
+    if current < deck.LEAST_CORE:
+        raise deck.BenchError(f"sink 0 carries {current * 1e6:.3g} uA in the noise run, so the core is off")
+    total = measure.read_records(log, "noise_total", 1).get("sink0", [0.0])[0]
+    if not total > 0:
+        raise deck.BenchError("the noise run printed no positive total")
+    return total / current * 100
+
+
+# BLOCKS
+
+def core_runs(where, folder, temps, column_sweep):
+    deck.run(blocks.core_deck(where, temps, column_sweep), folder, f"core_{temps[0]:g}".replace("-", "m"))
+    found = blocks.read_core(folder, temps)
+    return found, blocks.read_column(folder) if column_sweep else None
+
+
+def ladder_run(where, folder):
+    deck.run(blocks.ladder_deck(where), folder, "ladder")
+    return blocks.read_ladder(folder)
+
+
+def noise_runs(where, folder):
+    deck.run(blocks.core_noise_deck(where), folder, "core_noise")
+    voltages, spectra = blocks.read_core_noise(folder)
+    deck.run(blocks.chain_noise_deck(where, voltages), folder, "chain_noise")
+    return spectra, blocks.read_chain_noise(folder)
+
+
+# FITS
+
+def usable(table, supply):
+    """Rows of one core sweep that the fits take: rising current inside the gate fit's span, MP3 saturated."""
+    current, headroom = table[:, 0], supply - table[:, 2]
+    rising = np.concatenate([[True], np.diff(current) > 0])
+    keep = rising & (current >= LEAST_CURRENT) & (current <= MOST_CURRENT) & (headroom >= LEAST_HEADROOM)
+    if keep.sum() < 5:
+        raise deck.BenchError(f"only {keep.sum()} points of a core sweep at {supply:g} V are usable")
+    return table[keep]
+
+
+def fit_core(core):
+    temps = sorted({temp for temp, _ in core})
+    rows = {(temp, supply): usable(core[(temp, supply)], supply) for temp, supply in core}
+
+    reference = [(temp, rows[(temp, REFERENCE[1])]) for temp in temps]
+    currents = np.concatenate([table[:, 0] for _, table in reference])
+    gate, worst = wm.fit_gate(currents, np.concatenate([[temp] * len(table) for temp, table in reference]),
+                              np.concatenate([table[:, 1] for _, table in reference]))
+
+    shift_rows = []
+    for temp in temps:
+        base = rows[(temp, REFERENCE[1])]
+        for supply in blocks.SUPPLIES:
+            if supply == REFERENCE[1]:
+                continue
+            other = rows[(temp, supply)]
+            inside = (base[:, 0] >= other[0, 0]) & (base[:, 0] <= other[-1, 0])
+            moved = np.interp(np.log(base[inside, 0]), np.log(other[:, 0]), other[:, 1])
+            shift_rows += [(current, temp, shift, supply)
+                           for current, shift in zip(base[inside, 0], moved - base[inside, 1])]
+    line = wm.fit_line(*map(list, zip(*shift_rows)))
+
+    ratio = []
+    for supply in blocks.SUPPLIES:
+        tables = [(temp, rows[(temp, supply)]) for temp in temps]
+        ratio.append(wm.fit_ratio(np.concatenate([table[:, 0] for _, table in tables]),
+                                  np.concatenate([[temp] * len(table) for temp, table in tables]),
+                                  np.concatenate([table[:, 4] / table[:, 0] for _, table in tables])))
+    return {"gate": gate, "line": line, "range": [float(currents.min()), float(currents.max())],
+            "gate_residual_mv": worst * 1e3}, ratio
+
+
+def fit_column(column):
+    voltage, current = column
+    near = (voltage >= 1.0) & (voltage <= 2.0)
+    if near.sum() < 3:
+        raise deck.BenchError("the column sweep has too few points near 1.5 V")
+    slope, intercept = np.polyfit(voltage[near], current[near], 1)
+    return float(slope / (slope * wm.COLUMN + intercept))
+
+
+def fit_ladder(ladder):
+    at27, temps, taps, rhigh, rppd = ladder
+    high = wm.fit_drift(temps, rhigh)
+    low = wm.fit_drift(temps, rppd)
+    relative = taps / at27[None, :]
+    share = wm.fit_share(temps, relative, high, low)
+    blend = wm.blend_drift(share, high, low, temps)
+    residual = float(np.max(np.abs(relative / blend[:, None] - 1)) * 100)
+    return {"resistance": [float(value) for value in at27], "share": share, "rhigh": high, "rppd": low,
+            "fit_residual_pct": residual}
+
+
+def fit_noise(core_spectra, chain):
+    grids = {part: {key: [] for key in ("white", "flicker", "exponent")} for part in ("core", "chain")}
+    grids["transfer"] = {"gain": [], "corner": []}
+    for temp in blocks.NOISE_TEMPERATURES:
+        rows = {part: {key: [] for key in grids[part]} for part in grids}
+        for code in blocks.NOISE_CODES:
+            for part, (frequency, density) in (("core", core_spectra[(temp, code)]), ("chain", chain[(temp, code)][2])):
+                for key, value in wm.fit_spectrum(frequency, density).items():
+                    rows[part][key].append(value)
+            for key, value in wm.fit_pole(*chain[(temp, code)][1]).items():
+                rows["transfer"][key].append(value)
+        for part in grids:
+            for key in grids[part]:
+                grids[part][key].append(rows[part][key])
+    return dict(grids, temps=blocks.NOISE_TEMPERATURES, codes=blocks.NOISE_CODES)
+
+
+# MAIN
+
+def main():
+    try:
+        where = deck.corner()
+        folder = where["folder"] / "model"
+        with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
+            codes = pool.submit(code_sweep, where, folder)
+            cold = pool.submit(core_runs, where, folder, blocks.TEMPERATURES[:4], False)
+            warm = pool.submit(core_runs, where, folder, blocks.TEMPERATURES[4:], True)
+            ladder = pool.submit(ladder_run, where, folder)
+            noise = pool.submit(noise_runs, where, folder)
+            currents = codes.result()
+            best = measure.trim_figures(currents)["best_code"]
+            runs = [pool.submit(temperature_run, where, folder, best, temp) for temp in tempco.TEMPERATURES]
+            whole_noise = pool.submit(noise_run, where, folder, best)
+            points = {}
+            for run in runs:
+                points |= run.result()
+            transistor_noise = whole_noise.result()
+            core = cold.result()[0] | warm.result()[0]
+            column = warm.result()[1]
+            ladder_data = ladder.result()
+            core_spectra, chain = noise.result()
+
+        core_parameters, ratio = fit_core(core)
+        parameters = {
+            "corner": {name: os.environ.get(f"SIGNOFF_{name.upper()}", "") for name in
+                       ("corner", "process", "res", "cap")},
+            "ladder": fit_ladder(ladder_data),
+            "core": core_parameters,
+            "chain": {"supplies": blocks.SUPPLIES, "ratio": ratio, "column": fit_column(column)},
+            "noise": fit_noise(core_spectra, chain),
+        }
+        (where["folder"] / PARAMETERS).write_text(json.dumps(parameters, indent=1) + "\n")
+        model = wm.Model(parameters)
+
+        rows = []
+        for temp in tempco.TEMPERATURES:
+            for supply in tempco.SUPPLIES:
+                if not model.in_range(best, temp, supply):
+                    raise deck.BenchError(f"at {temp:g} C and {supply:g} V the model's core current lies outside "
+                                          "the currents that its gate fit saw")
+                measured = points[tempco.point_key(best, temp, supply)]
+                rows.append((temp, supply, model.current(best, temp, supply), measured))
+        reference_model = model.current(best, *REFERENCE)
+        reference_measured = points[tempco.point_key(best, *REFERENCE)]
+        error = max(abs(predicted / measured - 1) for _, _, predicted, measured in rows) * 100
+        figures = {
+            "err_pct": error,
+            "model_drift_pct": max(abs(predicted / reference_model - 1) for *_, predicted, _ in rows) * 100,
+            "transistor_drift_pct": max(abs(measured / reference_measured - 1) for *_, measured in rows) * 100,
+            "model_untrimmed_pct": (model.current(wm.RESET_CODE, *REFERENCE) / measure.TARGET - 1) * 100,
+            "transistor_untrimmed_pct": (currents[wm.RESET_CODE] / measure.TARGET - 1) * 100,
+            "model_noise_pct": model.noise_pct(best, REFERENCE[0]),
+            "transistor_noise_pct": transistor_noise,
+            "model_step_pct": (model.step() - 1) * 100,
+            "transistor_step_pct": ((currents[-1] / currents[0]) ** (1 / (deck.CODES - 1)) - 1) * 100,
+            "model_rhigh_share": parameters["ladder"]["share"],
+        }
+    except (deck.BenchError, ValueError, OSError, KeyError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    print(f"best_code = {best}")
+    for temp, supply, predicted, measured in rows:
+        print(f"point {temp:g} {supply:g} model {predicted * 1e6:.5f} uA transistors {measured * 1e6:.5f} uA")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
