@@ -72,7 +72,7 @@ Second review
      - A transient on a voter shared by all three copies, across a rising clock, rewrites every copy, so code 8 becomes code 24 and stays there.
      - defeats the hardening
      - Each copy gets its own voter and load multiplexer, kept apart through synthesis, with a further voter for the output. The rule is written into the pending trim_ctrl item.
-     - not yet covered: the logic is not built
+     - logic bench on the RTL and on the synthesised netlist, which upsets each copy voter's output across a clock edge and glitches the output voter; the flow script counts 20 voted bits and 15 registers in the synthesised netlist; planted fault copy_reload_from_output
    * - S2
      - No bench changes the code with the supplies up, so a level shifter that cannot overpower its PMOS (slow MOS, -40 C, vdd 3.6 V, vddd 1.08 V) passes.
      - blocks trimming at cold
@@ -143,3 +143,38 @@ The landed first cut was read again, one subject at a time, with scratch decks b
      - the worst strike in the core is now one that SNACC creates
      - Not mended. They are the worst nodes at 0.21 pC: 1.40% on the sinks and 191 mV on pb at tt, against 1.24% and 167 mV for the worst node of the copy with its cancellation disabled (x), with 0 ns outside 5%. A drawing that puts each beside a finger of MP4, so that it shares its charge with pb, is the next step.
      - strike bench, per-node list
+
+Review of the trim logic, the model and the product bench
+---------------------------------------------------------
+
+The register, the model and the product bench were read again once they ran, against the plan's rules for the logic and the product bench. The figures come from the sign-off run of the CI run that the README names, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - rst_n and load are single nets into all three copies. A transient of a few hundred picoseconds on rst_n clears every copy at once, so a part trimmed to code 4 at slow_cold returns to code 16, 30.5% high, until the host loads the code again. A transient on load across a clock edge loads whatever code_in holds.
+     - loses the trim until the next load
+     - Not mended in the register, whose interface has one reset and one load. The datasheet asks the host to hold code_in at the trimmed code and to load it once a frame, which bounds either event to one frame.
+     - not simulated; written in the datasheet's trim section
+   * - L2
+     - The logic bench simulates the synthesised netlist without delays, because Icarus refuses the kit's cell models with their specify paths, so a hold race between a copy and its voter would pass it.
+     - hides a timing fault
+     - Timing is judged by the flow on the routed register at the slow and fast corners, each loaded alone, with a 5% derate.
+     - rows flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast
+   * - L3
+     - The kit's DRC deck, run by the flow on the routed 109 um block, flags 13 density rules (global and 800 um windows of Activ, GatPoly and Metal1 to Metal5) even with the platform's metal fill.
+     - chip-level rules that no block can meet alone
+     - The flow script prints them as density_rules_open and leaves them out of flow.violations, which counts every routing, antenna and other DRC marker. The chip's fill must meet them.
+     - flow bench, figure density_rules_open (printed, not judged)
+   * - P1
+     - At tt the production routine picks code 16, the reset code, so the product bench's load through trim_ctrl changes no pin there.
+     - would hide a broken load at the typical corner
+     - The other corners load codes 4, 28 and 21, and the bench reads every pin back against the picked code. A short test loads codes 21 and 10 through the co-simulated register.
+     - row main_corners at slow_cold, fast_hot and cold_high; the product bench's short tests

@@ -12,7 +12,7 @@ T {MN1: threshold reference, W 20u L 2u, Vgs 0.72 V at 10 uA,
 TC about -940 ppm/K matched by the resistor blend. AD 3.8 um2, AS 6.8 um2.} 460 -60 0 0 0.2 0.2 {}
 T {MN2: follower onto x, same unit as MN1 so that a tracks Vgs1.
 Its drain sits on pb. AD 3.8 um2, AS 6.8 um2.} 60 80 0 0 0.2 0.2 {}
-T {CC: loop compensation on a, 2 pF (30 x 30 um cap_cmim)
+T {CC: loop compensation on a, 1.35 pF (30 x 30 um cap_cmim)
 sets the dominant pole, see the loop bench.} 620 -230 0 0 0.2 0.2 {}
 T {Wire loads are estimates from a compact core placement.} 0 200 0 0 0.2 0.2 {}
 T {ZERO-STATE SINK} 1200 -420 0 0 0.5 0.5 {}

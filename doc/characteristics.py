@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+import argparse
+import csv
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ["tt", "slow_cold", "fast_hot", "cold_high"]
+TRANSISTORS = "transistors, core extracted"
+
+# ROWS
+# Each row of the table: the sign-off row, the parameter, its conditions and what the figure comes from.
+ROWS = [
+    ("main_typical", "Output error at the reset code, each sink", "tt, from power-up", TRANSISTORS),
+    ("main_corners", "Output error after production trim, each sink",
+     "trimmed at 27 C and 3.3 V, run at the corner's own temperature and supply", TRANSISTORS),
+    ("untrimmed", "Untrimmed error, mean of eight sinks", "reset code, 27 C, 3.3 V", TRANSISTORS),
+    ("untrimmed_mc", "Untrimmed error over mismatch", "20 samples a corner", TRANSISTORS),
+    ("trim_error", "Trimmed error, mean of eight sinks", "best code, 27 C, 3.3 V", TRANSISTORS),
+    ("trim_error_mc", "Trimmed error over mismatch", "20 samples a corner", TRANSISTORS),
+    ("trim_step", "Largest trim step", "all 32 codes, 27 C, 3.3 V", TRANSISTORS),
+    ("trim_step_mc", "Largest trim step over mismatch", "20 samples a corner", TRANSISTORS),
+    ("drift", "Drift of the trimmed output", "-40 to 85 C, 3.0 to 3.6 V, from its 27 C and 3.3 V value", TRANSISTORS),
+    ("sink_match", "Sink-to-sink mismatch, sigma", "30 samples a corner", TRANSISTORS),
+    ("compliance", "Output change over the column voltage", "0.5 to 2.8 V, from the 1.5 V value", TRANSISTORS),
+    ("ramp_5us", "Settling after a 5 us supply ramp", "to 1%, from vdd reaching 3.0 V", TRANSISTORS),
+    ("ramp_1ms", "Settling after a 1 ms supply ramp", "to 1%, from vdd reaching 3.0 V", TRANSISTORS),
+    ("zero_state", "Core current without start-up", "DC sweep of vdd from 0 to 3.6 V", TRANSISTORS),
+    ("zero_state_corners", "Core current without start-up, every corner", "DC sweep of vdd from 0 to 3.6 V",
+     TRANSISTORS),
+    ("startup_dc", "Core current with start-up", "least from 3.0 to 3.6 V", TRANSISTORS),
+    ("loop_pm", "Loop phase margin", "worst of codes 0, 16 and 31", TRANSISTORS),
+    ("core_loop_pm", "Loop phase margin of the drawn core", "reset code, the mirror as its load", TRANSISTORS),
+    ("filter_tau", "Filter time constant", "with the bank as its load", TRANSISTORS),
+    ("strike_peak", "Sink peak after a strike", "0.21 pC split 70/30, worst of 94 nodes", TRANSISTORS),
+    ("strike_time", "Time outside 5% after a strike", "0.21 pC split 70/30, worst node", TRANSISTORS),
+    ("strike_peak_041", "Sink peak after a strike", "0.41 pC split 70/30, worst node", TRANSISTORS),
+    ("strike_time_041", "Time outside 5% after a strike", "0.41 pC split 70/30, worst node", TRANSISTORS),
+    ("snacc_peak_ratio", "pb peak, hardened over cancellation disabled", "0.21 pC, worst drain on pb", TRANSISTORS),
+    ("snacc_time_ratio", "pb time outside 10%, hardened over disabled", "0.21 pC, worst drain on pb", TRANSISTORS),
+    ("snacc_peak_ratio_041", "pb peak, hardened over cancellation disabled", "0.41 pC, worst drain on pb", TRANSISTORS),
+    ("snacc_time_ratio_041", "pb time outside 10%, hardened over disabled", "0.41 pC, worst drain on pb", TRANSISTORS),
+    ("iq", "Quiescent current", "both supplies, without the sink currents", TRANSISTORS),
+    ("noise", "Output noise of one sink", "1 Hz to 100 kHz, relative to 10 uA, .noise", TRANSISTORS),
+    ("model", "Model against transistors, trimmed current", "-40 to 85 C, 3.0 to 3.6 V", "model and transistors"),
+    ("trim_toggle", "Wrong level-shifter outputs", "both ramps without vddd, every bit both ways, vdd 3.6 V",
+     TRANSISTORS),
+    ("logic_bench", "Failed checks of the register's bench", "RTL and synthesised netlist, Icarus", "logic"),
+    ("logic_reset", "Unknown outputs after reset", "Icarus", "logic"),
+    ("flow_violations", "Routing and DRC violations", "routed register", "routed layout"),
+    ("flow_setup_slow", "Setup slack, slow corner", "50 MHz, 5% derate", "routed layout"),
+    ("flow_hold_fast", "Hold slack, fast corner", "50 MHz, 5% derate", "routed layout"),
+]
+
+
+def number(value):
+    return f"{value:.3g}"
+
+
+def limit_text(row):
+    unit = f" {row['unit']}" if row.get("unit") else ""
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    text = " and ".join(parts) + unit if parts else "reported"
+    return text + (" (stretch)" if row.get("stretch") and parts else "")
+
+
+def worst(row, values):
+    """The value nearest its limit: the least under a lower limit alone, else the largest magnitude."""
+    if "min" in row and "max" not in row:
+        return min(values)
+    if "max" in row and "min" not in row:
+        return max(values)
+    return max(values, key=abs)
+
+
+def verdict(row, values):
+    if "min" not in row and "max" not in row:
+        return ""
+    inside = all(row.get("min", value) <= value <= row.get("max", value) for value in values)
+    return "met" if inside else "**missed**"
+
+
+def limits(configs):
+    """Every [[spec]] row of the configurations and the files that they include."""
+    found = {}
+    for config in configs:
+        data = tomllib.loads(config.read_text())
+        included = data.get("include", [])
+        for path in [included] if isinstance(included, str) else included:
+            found |= limits([ROOT / path])
+        found |= {row["name"]: row for row in data.get("spec", [])}
+    return found
+
+
+def read_values(paths):
+    """Values of every row by corner, from the sign-off's values.csv files."""
+    values = {}
+    for path in paths:
+        try:
+            with open(path, newline="") as handle:
+                rows = list(csv.DictReader(handle))
+        except OSError as error:
+            raise SystemExit(f"characteristics: {path}: {error.strerror}")
+        if not rows or set(rows[0]) < {"row", "where", "value", "unit"}:
+            raise SystemExit(f"characteristics: {path} is not a table of row, where and value")
+        for row in rows:
+            corner = re.split(r"[ ,]", row["where"])[0]
+            try:
+                value = float(row["value"])
+            except ValueError:
+                raise SystemExit(f"characteristics: {path}: {row['row']} at {row['where']} is not a number")
+            values.setdefault(row["row"], {}).setdefault(corner, []).append(value)
+    return values
+
+
+def table(values, rows):
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 24 24 8 8 8 12 6 10", "",
+             "   * - Parameter", "     - Conditions", "     - Min", "     - Typ (tt)", "     - Max", "     - Limit",
+             "     - Result", "     - From"]
+    for name, parameter, conditions, source in ROWS:
+        if name not in values:
+            raise SystemExit(f"characteristics: the run has no values of {name}")
+        if name not in rows:
+            raise SystemExit(f"characteristics: no limit of {name}")
+        found = values[name]
+        every = [value for corner in found.values() for value in corner]
+        single = not rows[name].get("samples") or rows[name].get("statistic")
+        typ = number(worst(rows[name], found["tt"])) if "tt" in found and single else ""
+        corners = ", ".join(corner for corner in CORNERS if corner in found)
+        where = f"{conditions}; {corners}" if source in (TRANSISTORS, "model and transistors") else conditions
+        unit = rows[name].get("unit", "")
+        lines += [f"   * - {parameter}{f' ({unit})' if unit else ''}", f"     - {where}",
+                  f"     - {number(min(every))}", f"     - {typ}", f"     - {number(max(every))}",
+                  f"     - {limit_text(rows[name])}", f"     - {verdict(rows[name], every)}", f"     - {source}"]
+    return lines
+
+
+# RADIATION
+DRAINS = [("mp4", "MP4 (core PMOS diode)"), ("mp11", "MP11 (SNACC PMOS)"), ("mn2", "MN2 (core NMOS)"),
+          ("mn8", "MN8 (SNACC NMOS)")]
+CHARGES = [("", "0.21"), ("041", "0.41")]
+
+
+def printed(path, names):
+    """Figures printed as 'name = number' in a bench's log, each exactly once."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SystemExit(f"characteristics: {path}: {error.strerror}")
+    found = {}
+    for name in names:
+        hits = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", text)
+        if len(hits) != 1:
+            raise SystemExit(f"characteristics: {path} prints {name} {len(hits)} times")
+        found[name] = float(hits[0])
+    return found
+
+
+def drain_table(spec):
+    """pb after a strike on each drain on pb, hardened and with the cancellation disabled, at every corner."""
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Drain on pb", "     - Charge (pC)"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    figures = {}
+    for corner in CORNERS:
+        names = [f"{drain}_{state}_{kind}{suffix}_{unit}" for drain, _ in DRAINS for suffix, _ in CHARGES
+                 for state in ("hardened", "disabled") for kind, unit in (("peak", "mv"), ("outside", "ns"))]
+        figures[corner] = printed(spec / "snacc" / corner / "post.log", names)
+    for drain, label in DRAINS:
+        for suffix, charge in CHARGES:
+            lines += [f"   * - {label}", f"     - {charge}"]
+            for corner in CORNERS:
+                f = figures[corner]
+                lines.append(f"     - {number(f[f'{drain}_hardened_peak{suffix}_mv'])} / "
+                             f"{number(f[f'{drain}_disabled_peak{suffix}_mv'])} mV, "
+                             f"{number(f[f'{drain}_hardened_outside{suffix}_ns'])} / "
+                             f"{number(f[f'{drain}_disabled_outside{suffix}_ns'])} ns")
+    return lines
+
+
+def worst_table(spec):
+    """The sinks after a strike on the worst node of the whole circuit, hardened and bare, at every corner."""
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Circuit", "     - Charge (pC)"]
+    lines += [f"     - {corner}" for corner in CORNERS]
+    rows = {}
+    for corner in CORNERS:
+        path = spec / "strike" / corner / "command.log"
+        names = [f"{prefix}peak{suffix}_pct" for prefix in ("", "bare_") for suffix, _ in CHARGES]
+        names += [f"{prefix}outside{suffix}_ns" for prefix in ("", "bare_") for suffix, _ in CHARGES]
+        rows[corner] = printed(path, names)
+    for prefix, label in (("", "hardened"), ("bare_", "cancellation disabled")):
+        for suffix, charge in CHARGES:
+            lines += [f"   * - {label}", f"     - {charge}"]
+            for corner in CORNERS:
+                f = rows[corner]
+                lines.append(f"     - {number(f[f'{prefix}peak{suffix}_pct'])}%, "
+                             f"{number(f[f'{prefix}outside{suffix}_ns'])} ns")
+    return lines
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--runs", type=Path, default=ROOT / "build" / "signoff",
+                        help="folder of the sign-off runs, holding welmir/ and bias_core/")
+    parser.add_argument("--run-name", required=True, help="the run that made the values, named in the output")
+    parser.add_argument("--output", type=Path, default=ROOT / "doc" / "tables", help="folder of the tables")
+    options = parser.parse_args(arguments)
+
+    values = read_values([options.runs / name / "spec" / "values.csv" for name in ("welmir", "bias_core")])
+    rows = limits([ROOT / "signoff" / "welmir.toml", ROOT / "signoff" / "bias_core.toml"])
+    header = [f".. Generated by doc/characteristics.py from the values of {options.run_name}. Do not edit.", ""]
+    spec = options.runs / "welmir" / "spec"
+    tables = {"electrical.rst": table(values, rows), "drains.rst": drain_table(spec), "worst.rst": worst_table(spec)}
+    options.output.mkdir(parents=True, exist_ok=True)
+    for name, lines in tables.items():
+        (options.output / name).write_text("\n".join(header + lines) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

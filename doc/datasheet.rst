@@ -1,0 +1,262 @@
+Welmir datasheet
+================
+
+Welmir is a radiation-hardened bias-current generator for the pixel columns of a space-grade image sensor, in IHP SG13G2 on a 3.0 to 3.6 V supply. It makes one 10 uA reference, trims it with a 5-bit code held in a voted register, and hands it to eight cascoded column-bias sinks. The reference is a threshold-referenced bootstrap source whose bias line is hardened by Sensitive Node Active Charge Cancellation (SNACC), after R. W. Blaine, *The Design of Single-Event Hardened Bias Circuits* (chapters III to V).
+
+Every analog device is an sg13_hv MOS, an rhigh or rppd resistor or a cap_cmim capacitor of the kit. The trim register uses the kit's 1.2 V standard cells.
+
+Block diagram
+-------------
+
+::
+
+   vdd ────────────────────────────────────────────────────────────────────────────────────
+     ┌──────────── bias_core ───────────┐ pb  ┌────────┐ nref ┌────────┐ ng ┌──────────┐
+     │ bootstrap    snacc      startup  │────▶│ mirror │─────▶│ filter │───▶│ bank     │──▶ col0..col7
+     │ MN1 MN2      MN7a/b MN8 MN9 MS1  │     │        │ ncas │ RC     │ nc │ 8 sinks  │    (10 uA each)
+     │ MP3 MP4 CC   MP10 MP11 MP12a/b   │     │        │─────▶│        │───▶│          │
+     └───────┬───────────┬──────────────┘     └────────┘      └────────┘    └──────────┘
+             │ x         │ tap
+     ┌───────┴───────────┴─┐ g0..g4, g0b..g4b ┌──────────────────┐ trim0..4 ┌───────────┐
+     │ ladder: 32 taps,    │◀─────────────────│ level_shifter x5 │◀─────────│ trim_ctrl │◀── clk rst_n
+     │ 5-level switch tree │    (0 to vdd)    └──────────────────┘ (vddd)   │ (voted)   │    load code_in
+     └─────────────────────┘                                                └───────────┘
+   vss ─────────────────────────────────────────────────────────────────────────────── vddd
+
+Operation
+---------
+
+MN2 follows node a onto x, the top of a 32-tap resistor string, and the selected tap drives MN1's gate. The loop settles where the current times the resistance below the tap equals MN1's gate-source voltage, I = Vgs1(I, T)/R_tap(code, T). MP4 is the diode at pb, MP3 returns the current to a, and a 1.35 pF cap_cmim on a sets the loop's dominant pole. Every segment of the string is the same series blend of 45% rhigh and 55% rppd, so that the resistor's drift cancels that of MN1's gate voltage at every code.
+
+A cascoded PMOS copy of pb drives an NMOS diode of the sink's own unit (nref) and a wide-swing cascode bias (ncas). Both pass through an rhigh and cap_cmim low-pass of about 1.5 us to the gates of the eight cascoded sinks, which take their current from the column lines.
+
+The core has a zero state of its own. A 40 nA saturating sink on a holds it at zero current without its start-up, and the start-up branch injects into a while pb sits near vdd and turns itself off once the loop conducts.
+
+SNACC guards the four drains on pb. Each core device on pb (MP4, MN2) and each SNACC device on pb (MP11, MN8) has an off partner of its own type (MP12a, MP12b, MN7a, MN7b) drawn finger by finger beside it in the same well. The charge that a partner collects is mirrored 1:1 back onto pb in the opposite sense, by MN9 and MN8 for the PMOS drains and by MP10 and MP11 for the NMOS drains. Each mirror carries a standing current of about 30 nA copied from pb, so that it already conducts when a strike arrives.
+
+Trim
+----
+
+A higher code selects a lower tap, so the current rises with the code, by about 2.3% a step. Code 16 is the reset code and is centred at the typical corner. The string's end taps cover -28% to +43% of untrimmed error, which holds every corner. A five-level tree of sg13_hv switches connects the tap to MN1's gate and carries no DC current, so its on-resistance moves neither the drift nor the line sensitivity. Five level shifters take the 1.2 V code to the 3.3 V switch gates. Without vddd they power up in the state of code 16, and trim4 is active low, so a part whose logic supply arrives late also sits at code 16.
+
+The code is held by trim_ctrl, a register on vddd in the kit's standard cells. It keeps three copies of the code. Each copy has its own voter and load multiplexer and is rewritten from its own vote at every clock, and a fourth voter drives the pins. Each voter is kept as a hierarchy of its own through synthesis, so that the three copy voters are never merged. One upset in a copy, or on a copy's voter across a clock edge, never reaches the pins and is gone after the next clock. A glitch on the output voter reaches the pins for its own duration only. The register loads code_in into all three copies at a rising clk while load is high, and resets to code 16 asynchronously.
+
+.. list-table:: trim_ctrl ports
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - up to 50 MHz. It must run while the part is in use, since the copies are rewritten at every edge
+   * - rst_n
+     - input, active low
+     - asynchronous reset of every copy to code 16
+   * - load
+     - input
+     - loads code_in at a rising clk
+   * - code_in[4:0]
+     - input
+     - trim code, 0 to 31
+   * - trim[4:0]
+     - output
+     - trim[3:0] are code bits 0 to 3, trim[4] is the complement of bit 4. They drive the pins trim0 to trim4
+
+rst_n, load and code_in are single nets into all three copies. A transient on rst_n clears every copy to code 16, and one on load across a clock edge loads code_in. The host should therefore hold code_in at the trimmed code at all times and assert load with it once a frame, so that either event lasts one frame at most (see the design review, case L1).
+
+Production trim
+^^^^^^^^^^^^^^^
+
+The code is chosen from one measurement. The part is powered at the reset code at 27 C and 3.3 V, the mean of the eight sink currents is measured, and the production routine (``model/trim_routine.py``) picks
+
+   code = 16 + round(ln(10 uA / I_measured) / ln(1.0229)),
+
+where 1.0229 is the model's current ratio of one code step at the typical corner. A current beyond either end of the range is clamped to code 0 or 31, and the routine says so. At the four sign-off corners it picks 16, 4, 28 and 21, the codes that the transistors' own sweep finds best.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 55
+
+   * - Pin
+     - Type
+     - Description
+   * - vdd
+     - supply
+     - 3.0 to 3.6 V
+   * - vddd
+     - supply
+     - 1.08 to 1.32 V, trim logic and level shifters
+   * - vss
+     - ground
+     -
+   * - trim0 .. trim3
+     - input, vddd levels
+     - code bits 0 to 3, from trim_ctrl
+   * - trim4
+     - input, vddd levels, active low
+     - complement of code bit 4
+   * - col0 .. col7
+     - output
+     - column-bias sinks of 10 uA, each into its own column line
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Condition
+     - Min
+     - Max
+     - Note
+   * - vdd
+     - 3.0 V
+     - 3.6 V
+     -
+   * - vddd
+     - 1.08 V
+     - 1.32 V
+     - may arrive after vdd
+   * - Junction temperature
+     - -40 C
+     - 85 C
+     -
+   * - Column line voltage
+     - 0.5 V
+     - 2.8 V
+     - compliance range of each sink
+   * - Column load
+     -
+     -
+     - benches load each sink with 2 kOhm of rppd between two 1 pF cap_cmim halves, to 1.5 V
+   * - vdd ramp
+     - 5 us
+     - 1 ms
+     - settling is given from the moment vdd reaches 3.0 V
+   * - trim_ctrl clock
+     -
+     - 50 MHz
+     -
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from ``signoff run -j 8`` on the two configurations, in the CI run (``bash .ci/run``) that the README names, on a clean clone. bias_core is simulated extracted from its drawing (Magic's capacitance extraction) in every row, and the other analog blocks from their schematics with the kit's junction areas and estimated wire loads. Min and max span the corners that the row runs at, which the conditions name: the three locked corners (tt at 27 C and 3.3 V, slow_cold with slow MOS, low R and C at -40 C and 3.0 V, fast_hot with fast MOS, high R and C at 85 C and 3.6 V), and, for most rows, cold_high (slow MOS, high R and C, -40 C, 3.0 V). Rows over mismatch include every sample. The limit column gives the specification's limit, or the project's own for the rows that it adds. The table is generated from the run's values by ``doc/characteristics.py``.
+
+.. include:: tables/electrical.rst
+
+The model (``model/welmir_model.py``) solves I = Vgs1(I, T)/R_tap(code, T) with parameters fitted to block simulations at each corner: MN1's gate voltage in place against current, temperature and supply, the ladder's resistance against temperature at every code, the mirror and sink ratios with the column's output conductance, and the noise of the core and of one sink's chain. Its bench runs those blocks, then the whole circuit trimmed at 27 C and 3.3 V from -40 to 85 C at 3.0, 3.3 and 3.6 V, and prints the model's own figures beside the transistors' (model bench of the same run, core extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, model / transistors
+     - tt
+     - slow_cold
+     - fast_hot
+     - cold_high
+   * - Largest difference in the trimmed current (%)
+     - 0.068
+     - 0.054
+     - 0.087
+     - 0.059
+   * - Drift (%)
+     - 1.35 / 1.31
+     - 1.17 / 1.23
+     - 1.60 / 1.54
+     - 2.18 / 2.14
+   * - Untrimmed error (%)
+     - -0.99 / -0.98
+     - +30.5 / +30.5
+     - -23.3 / -23.3
+     - -10.4 / -10.4
+   * - Largest trim step (%)
+     - 2.29 / 2.29
+     - 2.31 / 2.31
+     - 2.28 / 2.28
+     - 2.26 / 2.26
+   * - Noise, 1 Hz to 100 kHz (% rms)
+     - 0.0176 / 0.0175
+     - 0.0166 / 0.0165
+     - 0.0179 / 0.0181
+     - 0.0176 / 0.0178
+
+The model's records of the current at every code, at every 5 C from -40 to 85 C and at 3.0, 3.3 and 3.6 V, and its noise spectrum, are in ``doc/records`` (``make model-records``, from the model benches of ``signoff sim`` at each locked corner on the same circuit). At the trimmed code over that range the model gives an error from 10 uA of -2.33% to -0.95% at tt, -1.78% to -0.53% at slow_cold and -0.98% to +0.68% at fast_hot (model figures). The trimmed part therefore holds well inside ±8% of 10 uA.
+
+Radiation
+---------
+
+A strike is a double-exponential current (10 ps rise, 200 ps fall) whose charge is the LET over a 1 um collection length, at 97 MeV cm²/mg for 1 pC/um, so 0.21 pC is an LET of 20.4 MeV cm²/mg. It is split 70% to the struck junction and 30% to its partner, in the junction's own sense. A junction with no partner takes all of it. Strikes fire after a settled start and each run observes 20 us.
+
+The first table gives pb after a strike on each drain on pb, hardened and with the cancellation disabled (c held to vss and d to vdd, the same extracted netlist): the peak, then the time that pb stays outside 10% of MP4's source-gate voltage. Each cell reads hardened / disabled. MP4 and MP11 share their drain (pb) and their partners' drain (c), as do MN2 and MN8 (pb and d), so their strikes are the same in the netlist.
+
+.. include:: tables/drains.rst
+
+The second gives the worst of the 94 struck nodes of the whole circuit (every drain and source off the supplies ahead of the filter, and every well off vdd), as the largest excursion of any sink and its time outside 5%. At 0.21 pC the hardened circuit's worst node is the drain of a standing-current source on SNACC's own nodes (MP13 on c or MP14 on the pull node), which has no partner (design review, case F9). The disabled copy's worst is the ladder's top switch on x. At 0.41 pC both are set by the mirror's nref diode, which SNACC does not cover.
+
+.. include:: tables/worst.rst
+
+Total dose is not characterised yet. The later total-dose corners shift the thresholds by 0.2 V, and the sinks' saturation margin of 46 to 71 mV at 0.48 V is thin against them.
+
+Changes from the published circuit
+----------------------------------
+
+The published circuit is a bootstrap current source in 90 nm bulk CMOS at 26 uA, hardened by SNACC on its bias line (*The Design of Single-Event Hardened Bias Circuits*, chapter V).
+
+- It becomes sg13_hv devices at 10 uA on 3.3 V, because the column bias runs from the analog supply.
+- The loop gets a compensating capacitor on a and its own break point (MN2's gate is the pin ag inside the core), so that its phase margin is shown at three codes on the extracted core.
+- The resistor is a blend of rhigh and rppd, so that its drift cancels the threshold's, and it carries a 5-bit tap trim that adds no switch resistance to the current path.
+- A filtered, cascoded bank of eight sinks replaces the single mirrored output. The filter takes what SNACC leaves of a strike, and a 4 pF capacitor keeps a strike on the nref diode small-signal.
+- The cancellation mirrors carry a standing current of about 30 nA, because thick-oxide thresholds near 0.7 V leave an unbiased mirror off for the first nanosecond of a strike. Without it, a 0.21 pC strike on MP4's drain was cut only to 85% of the disabled copy's pb peak, and one on MN2's not at all.
+- The core has a defined zero state (a saturating sink on a), so that start-up never depends on leakage.
+- Charge sharing is simulated by splitting each strike 70/30, in place of the bias-dependent, TCAD-calibrated model of the thesis.
+- The trim code is held in a voted register with three self-correcting copies.
+
+Plots
+-----
+
+Each plot is made by ``doc/plots.py`` (``make plots``) from the run folders of the same sign-off run, with bias_core extracted. Each names its bench and corners in its footnote.
+
+.. figure:: plot_tempco.png
+
+   Trimmed current against temperature at each corner (tempco bench, best code, line at 3.3 V and band over 3.0 to 3.6 V).
+
+.. figure:: plot_trim.png
+
+   Mean sink current against trim code at each corner, 27 C and 3.3 V (trim bench).
+
+.. figure:: plot_strike.png
+
+   A 0.21 pC strike on MP4's drain at tt: pb and the worst sink, hardened and with the cancellation disabled (strike bench).
+
+.. figure:: plot_loop.png
+
+   Loop gain and phase at codes 0, 16 and 31 at tt (loop bench).
+
+.. figure:: plot_ramp5u.png
+
+   Mean sink current after a 5 us supply ramp, from vdd reaching 3.0 V (ramp5u bench).
+
+.. figure:: plot_ramp1m.png
+
+   Mean sink current after a 1 ms supply ramp (ramp1m bench).
+
+.. figure:: bias_core_layout.png
+
+   The drawn core, 13,390 um²: bootstrap, SNACC devices interleaved with the drains that they guard, and the start-up, in their guard rings.
+
+Open items
+----------
+
+What the specification asks and the design does not yet meet is listed here and in the sign-off's pending list.
+
+- zero_state_corners (a project row): with the core extracted, the DC sweep without the start-up leaves the zero state at about 3.07 V of supply at slow_cold and cold_high, although an open-loop sweep at ag finds a stable zero state there. The locked zero_state row, at tt, is met.
+- The 0.41 pC SNACC time ratio (a stretch row of the project) reads above its 0.35.
+- Case F9 of the design review: MP13 and MP14 put unpartnered drains on SNACC's own nodes.
+- The register's reset and load are single nets (case L1), mitigated by the host's reload once a frame.
