@@ -256,7 +256,7 @@ Open items
 
 What the specification asks and the design does not yet meet is listed here and in the sign-off's pending list.
 
-- zero_state_corners (a project row): with the core extracted, the DC sweep without the start-up leaves the zero state at about 3.07 V of supply at slow_cold and cold_high, although an open-loop sweep at ag finds a stable zero state there. The locked zero_state row, at tt, is met.
+- zero_state_corners (a project row): with the core extracted, the DC sweep without the start-up leaves the zero state at about 3.07 V of supply at slow_cold and cold_high, although an open-loop sweep at ag finds a stable zero state there and a 1 ms supply ramp to 3.6 V without the start-up stays at zero current at slow_cold. The supply of the jump moves with the sweep's step and its linear solver. The locked zero_state row, at tt, is met.
 - The 0.41 pC SNACC time ratio (a stretch row of the project) reads above its 0.35.
 - Case F9 of the design review: MP13 and MP14 put unpartnered drains on SNACC's own nodes.
 - The register's reset and load are single nets (case L1), mitigated by the host's reload once a frame.
