@@ -100,15 +100,25 @@ def frame(title, where, code=measure.RESET_CODE, seeds=None, pins=None, supplies
     return "\n".join(lines) + "\n"
 
 
-def run(text, folder, name):
-    """Run one deck in folder; the log, or BenchError on any ngspice error."""
+def run(text, folder, name, timeout=None, failures=None):
+    """Run one deck in folder; the log, or BenchError on any ngspice error.
+
+    timeout (s) stops a run that hangs, and failures (a compiled pattern) adds lines of the log
+    that count as errors, such as a co-simulator's own messages.
+    """
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / f"{name}.sp"
     deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
+                              capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice did not finish {deck} within {timeout} s") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     errors = measure.simulation_errors(log)
+    if failures is not None:
+        errors += [line.strip() for line in log.split("\n") if failures.search(line)]
     if done.returncode != 0 or errors:
         raise BenchError(f"ngspice failed in {deck}: {errors[0] if errors else f'exit code {done.returncode}'}")
     if FALLBACK in log:

@@ -500,6 +500,22 @@ def simulation_errors(text):
     return [line.strip() for line in text.split("\n") if FAILURE.search(line)]
 
 
+def printed_figures(text, names):
+    """Figures printed as 'name = number' lines, each exactly once and finite, as {name: float}."""
+    figures = {}
+    for name in names:
+        values = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
+        if len(values) != 1:
+            raise ValueError(f"'{name}' printed {len(values)} times")
+        try:
+            figures[name] = float(values[0])
+        except ValueError:
+            raise ValueError(f"'{name}' is not a number: {values[0]}") from None
+        if not math.isfinite(figures[name]):
+            raise ValueError(f"'{name}' is {values[0]}")
+    return figures
+
+
 def read_records(text, tag, width):
     """Rows 'TAG key v1 v2 ...' of a log as {key: [floats]}; each row must hold width finite values."""
     found = {}

@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import importlib.util
 import re
 import subprocess
 import sys
@@ -52,12 +53,15 @@ def reset_current(where, folder):
 
 
 def production_routine(folder=ROUTINE):
-    sys.path.insert(0, str(folder))
+    """pick_code of the production routine, loaded from its file so that no search path is changed."""
+    path = folder / "trim_routine.py"
+    spec = importlib.util.spec_from_file_location("trim_routine", path)
     try:
-        from trim_routine import pick_code
-    except ImportError as error:
-        raise BenchError(f"the production routine can't be imported from {folder}: {error}") from None
-    return pick_code
+        module = importlib.util.module_from_spec(spec)
+        spec.loader.exec_module(module)
+        return module.pick_code
+    except (OSError, SyntaxError, AttributeError, ImportError) as error:
+        raise BenchError(f"the production routine can't be loaded from {path}: {error}") from None
 
 
 def pick(pick_code, current):
@@ -151,25 +155,6 @@ def compile_register(folder, rtl=RTL):
     return vvp
 
 
-def run_cosim(text, folder, name, timeout=TIMEOUT):
-    """deck.run with a time limit and the co-simulation's own failures."""
-    deck_file = folder / f"{name}.sp"
-    deck_file.write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck_file.name], cwd=folder, stdin=subprocess.DEVNULL,
-                              capture_output=True, text=True, timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice did not finish {deck_file} within {timeout} s") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = measure.simulation_errors(log) + [line.strip() for line in log.split("\n") if COSIM_FAILURE.search(line)]
-    if done.returncode != 0 or errors:
-        raise BenchError(f"ngspice failed in {deck_file}: {errors[0] if errors else f'exit code {done.returncode}'}")
-    if deck.FALLBACK in log:
-        raise BenchError(f"an operating point in {deck_file} converged only by the transient fallback")
-    return log
-
-
 def read_code(voltages, vddd):
     """The code that the trim pins' voltages show; BenchError where a pin sits between its levels."""
     if len(voltages) != PINS:
@@ -226,7 +211,7 @@ def main():
         measured = reset_current(where, folder)
         chosen = pick(pick_code, measured)
         vvp = compile_register(folder)
-        log = run_cosim(trimmed_deck(where, chosen.code, vvp.name), folder, "trimmed")
+        log = deck.run(trimmed_deck(where, chosen.code, vvp.name), folder, "trimmed", TIMEOUT, COSIM_FAILURE)
         sinks = read_trimmed(log, chosen.code, where["vddd"])
     except (BenchError, ValueError, OSError) as error:
         print(f"product: {error}", file=sys.stderr)

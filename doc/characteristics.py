@@ -7,6 +7,9 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
 CORNERS = ["tt", "slow_cold", "fast_hot", "cold_high"]
 TRANSISTORS = "transistors, core extracted"
 
@@ -150,16 +153,11 @@ CHARGES = [("", "0.21"), ("041", "0.41")]
 def printed(path, names):
     """Figures printed as 'name = number' in a bench's log, each exactly once."""
     try:
-        text = path.read_text()
+        return measure.printed_figures(path.read_text(), names)
     except OSError as error:
         raise SystemExit(f"characteristics: {path}: {error.strerror}")
-    found = {}
-    for name in names:
-        hits = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", text)
-        if len(hits) != 1:
-            raise SystemExit(f"characteristics: {path} prints {name} {len(hits)} times")
-        found[name] = float(hits[0])
-    return found
+    except ValueError as error:
+        raise SystemExit(f"characteristics: {path}: {error}")
 
 
 def drain_table(spec):

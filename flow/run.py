@@ -11,6 +11,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 FLOW = ROOT / "flow"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
 PLATFORM = "ihp-sg13g2"
 DESIGN = "trim_ctrl"
 
@@ -28,22 +32,6 @@ class FlowError(Exception):
 
 
 # READERS
-
-def read_numbers(text, names):
-    """Figures printed as 'name = number', each exactly once."""
-    figures = {}
-    for name in names:
-        values = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
-        if len(values) != 1:
-            raise ValueError(f"'{name}' printed {len(values)} times")
-        try:
-            figures[name] = float(values[0])
-        except ValueError:
-            raise ValueError(f"'{name}' is not a number: {values[0]}") from None
-        if figures[name] != figures[name] or abs(figures[name]) == float("inf"):
-            raise ValueError(f"'{name}' is {values[0]}")
-    return figures
-
 
 def read_derate_pct(sdc_text):
     values = re.findall(r"^set derate (\S+)\s*$", sdc_text, re.MULTILINE)
@@ -159,7 +147,7 @@ def timing(folder, results, corner):
     if result.returncode != 0:
         raise FlowError(f"OpenSTA at the {corner} corner exited with {result.returncode} (log {log})")
     try:
-        figures = read_numbers(result.stdout, STA_FIGURES)
+        figures = measure.printed_figures(result.stdout, STA_FIGURES)
     except ValueError as error:
         raise FlowError(f"OpenSTA at the {corner} corner: {error} (log {log})")
     if figures["constraints_clean"] != 1 or figures["endpoints"] == 0:

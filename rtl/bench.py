@@ -6,6 +6,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+
 RTL = ROOT / "rtl"
 DESIGN = RTL / "trim_ctrl.sv"
 BENCH = RTL / "tb_trim_ctrl.sv"
@@ -38,16 +41,12 @@ class BenchError(Exception):
 
 
 def read_figures(text, names):
-    """Integer figures printed as 'name = N', each exactly once."""
-    figures = {}
-    for name in names:
-        values = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.MULTILINE)
-        if len(values) != 1:
-            raise ValueError(f"'{name}' printed {len(values)} times")
-        if not re.fullmatch(r"\d+", values[0]):
-            raise ValueError(f"'{name}' is not a count: {values[0]}")
-        figures[name] = int(values[0])
-    return figures
+    """Counts printed as 'name = N', each exactly once."""
+    figures = measure.printed_figures(text, names)
+    for name, value in figures.items():
+        if value < 0 or not value.is_integer():
+            raise ValueError(f"'{name}' is not a count")
+    return {name: int(value) for name, value in figures.items()}
 
 
 def bench_counts(log, what):

@@ -15,25 +15,6 @@ CASES = Path(__file__).parent / "cases"
 
 # TIMING FIGURES
 
-def test_read_numbers_known_answer():
-    log = "Warning: none\nsetup_ns = 14.8129\nhold_ns = -0.2532\nendpoints = 36\n"
-    assert run.read_numbers(log, ("setup_ns", "hold_ns", "endpoints")) == {
-        "setup_ns": pytest.approx(14.8129), "hold_ns": pytest.approx(-0.2532), "endpoints": 36}
-
-
-@pytest.mark.parametrize("log", [
-    "setup_ns = 1.0\n",
-    "setup_ns = 1.0\nhold_ns = 0.2\nhold_ns = 0.3\n",
-    "setup_ns = 1.0\nhold_ns = nan\n",
-    "setup_ns = inf\nhold_ns = 0.2\n",
-    "setup_ns = 1.0\nhold_ns = INF\n",
-    "setup_ns = 1.0\nhold_ns = 0.2ns\n",
-])
-def test_read_numbers_rejects_garbled(log):
-    with pytest.raises(ValueError):
-        run.read_numbers(log, ("setup_ns", "hold_ns"))
-
-
 def test_derate_from_the_constraints():
     assert run.read_derate_pct("set clk_period 20.0\nset derate 0.05\n") == 5
     assert run.read_derate_pct("set derate 0.1\n") == 10

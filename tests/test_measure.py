@@ -210,3 +210,24 @@ def test_cli_outside(capsys):
 def test_cli_fails_on_bad_file(case, capsys):
     assert measure.main(["settle", str(CASES / case), "--origin-us", "0", "--band", "1"]) != 0
     assert capsys.readouterr().out == ""
+
+
+# PRINTED FIGURES
+
+def test_printed_figures_known_answer():
+    log = "Warning: none\nsetup_ns = 14.8129\nhold_ns = -0.2532\nendpoints = 36\n"
+    assert measure.printed_figures(log, ("setup_ns", "hold_ns", "endpoints")) == {
+        "setup_ns": pytest.approx(14.8129), "hold_ns": pytest.approx(-0.2532), "endpoints": 36}
+
+
+@pytest.mark.parametrize("log", [
+    "setup_ns = 1.0\n",
+    "setup_ns = 1.0\nhold_ns = 0.2\nhold_ns = 0.3\n",
+    "setup_ns = 1.0\nhold_ns = nan\n",
+    "setup_ns = inf\nhold_ns = 0.2\n",
+    "setup_ns = 1.0\nhold_ns = INF\n",
+    "setup_ns = 1.0\nhold_ns = 0.2ns\n",
+])
+def test_printed_figures_rejects_garbled(log):
+    with pytest.raises(ValueError):
+        measure.printed_figures(log, ("setup_ns", "hold_ns"))

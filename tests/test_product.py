@@ -209,7 +209,7 @@ def register_deck(vvp, code, vddd=1.2):
 
 def run_register(tmp_path, rtl, code):
     vvp = product.compile_register(tmp_path, rtl)
-    return product.run_cosim(register_deck(vvp.name, code), tmp_path, "register", timeout=60)
+    return deck.run(register_deck(vvp.name, code), tmp_path, "register", 60, product.COSIM_FAILURE)
 
 
 needs_tools = pytest.mark.skipif(not (shutil.which("ngspice") and shutil.which("iverilog")),
@@ -241,31 +241,29 @@ def test_missing_or_garbled_register_fails(tmp_path):
 @needs_tools
 def test_register_that_cannot_start_fails(tmp_path):
     with pytest.raises(deck.BenchError):
-        product.run_cosim(register_deck("no_register.vvp", 21), tmp_path, "register", timeout=5)
+        deck.run(register_deck("no_register.vvp", 21), tmp_path, "register", 5, product.COSIM_FAILURE)
 
 
 def test_ngspice_error_fails(tmp_path):
     if not shutil.which("ngspice"):
         pytest.skip("ngspice is not installed")
     with pytest.raises(deck.BenchError):
-        product.run_cosim("broken\nr1 a 0 1k\n.control\ntran 1n 10n\nmeas tran x avg v(b)\n.endc\n.end\n", tmp_path, "broken")
+        deck.run("broken\nr1 a 0 1k\n.control\ntran 1n 10n\nmeas tran x avg v(b)\n.endc\n.end\n", tmp_path, "broken")
 
 
-def test_pick_rejects_codes_out_of_range(monkeypatch, tmp_path):
+def test_pick_rejects_codes_out_of_range(tmp_path):
     (tmp_path / "trim_routine.py").write_text(
         "import collections\nPick = collections.namedtuple('Pick', 'code clamped')\n"
         "def pick_code(current):\n    return Pick(32 if current > 5e-6 else 31, '')\n")
-    monkeypatch.delitem(sys.modules, "trim_routine", raising=False)
-    monkeypatch.setattr(sys, "path", list(sys.path))
     pick_code = product.production_routine(tmp_path)
     assert product.pick(pick_code, 1e-6).code == 31
     with pytest.raises(deck.BenchError):
         product.pick(pick_code, 10e-6)
 
 
-def test_missing_routine_fails(monkeypatch, tmp_path):
-    # Other tests put the real routine's folder on the path
-    monkeypatch.delitem(sys.modules, "trim_routine", raising=False)
-    monkeypatch.setattr(sys, "path", [entry for entry in sys.path if Path(entry).resolve() != ROOT / "model"])
+def test_missing_or_garbled_routine_fails(tmp_path):
+    with pytest.raises(deck.BenchError, match="production routine"):
+        product.production_routine(tmp_path)
+    (tmp_path / "trim_routine.py").write_text("def pick_code(current):\n    return (\n")
     with pytest.raises(deck.BenchError, match="production routine"):
         product.production_routine(tmp_path)
