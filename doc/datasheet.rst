@@ -28,16 +28,16 @@ Operation
 
 MN2 follows node a onto x, the top of a 32-tap resistor string, and the selected tap drives MN1's gate. The loop settles where the current times the resistance below the tap equals MN1's gate-source voltage, I = Vgs1(I, T)/R_tap(code, T). MP4 is the diode at pb, MP3 returns the current to a, and a 1.35 pF cap_cmim on a sets the loop's dominant pole. Every segment of the string is the same series blend of 45% rhigh and 55% rppd, so that the resistor's drift cancels that of MN1's gate voltage at every code.
 
-A cascoded PMOS copy of pb drives an NMOS diode of the sink's own unit (nref) and a wide-swing cascode bias (ncas). Both pass through an rhigh and cap_cmim low-pass of about 1.5 us to the gates of the eight cascoded sinks, which take their current from the column lines.
+A cascoded PMOS copy of pb drives an NMOS diode of the sink's own unit (nref) and a wide-swing cascode bias (ncas). Both pass through an rhigh and cap_cmim low-pass (1.51 us at tt, filter bench in the table below) to the gates of the eight cascoded sinks, which take their current from the column lines.
 
-The core has a zero state of its own. A 40 nA saturating sink on a holds it at zero current without its start-up, and the start-up branch injects into a while pb sits near vdd and turns itself off once the loop conducts.
+The core has a zero state of its own. A saturating sink on a, sized for about 40 nA, holds it at zero current without its start-up, and the start-up branch injects into a while pb sits near vdd and turns itself off once the loop conducts.
 
-SNACC guards the four drains on pb. Each core device on pb (MP4, MN2) and each SNACC device on pb (MP11, MN8) has an off partner of its own type (MP12a, MP12b, MN7a, MN7b) drawn finger by finger beside it in the same well. The charge that a partner collects is mirrored 1:1 back onto pb in the opposite sense, by MN9 and MN8 for the PMOS drains and by MP10 and MP11 for the NMOS drains. Each mirror carries a standing current of about 30 nA copied from pb, so that it already conducts when a strike arrives.
+SNACC guards the four drains on pb. Each core device on pb (MP4, MN2) and each SNACC device on pb (MP11, MN8) has an off partner of its own type (MP12a, MP12b, MN7a, MN7b) drawn finger by finger beside it in the same well. The charge that a partner collects is mirrored 1:1 back onto pb in the opposite sense, by MN9 and MN8 for the PMOS drains and by MP10 and MP11 for the NMOS drains. Each mirror carries a standing current, sized for about 30 nA, copied from pb, so that it already conducts when a strike arrives.
 
 Trim
 ----
 
-A higher code selects a lower tap, so the current rises with the code, by about 2.3% a step. Code 16 is the reset code and is centred at the typical corner. The string's end taps cover -28% to +43% of untrimmed error, which holds every corner. A five-level tree of sg13_hv switches connects the tap to MN1's gate and carries no DC current, so its on-resistance moves neither the drift nor the line sensitivity. Five level shifters take the 1.2 V code to the 3.3 V switch gates. Without vddd they power up in the state of code 16, and trim4 is active low, so a part whose logic supply arrives late also sits at code 16.
+A higher code selects a lower tap, so the current rises with the code, by 2.27 to 2.33% at the largest step. Code 16 is the reset code and is centred at the typical corner. At tt the trim bench reads 6.90 uA at code 0 and 13.93 uA at code 31 against 9.90 uA at code 16, so the codes correct an untrimmed error from -28.9% to +43.4%. That covers every corner, whose untrimmed error lies between -23.3% and +30.5% (trim bench of the CI run that the README names, core extracted). A five-level tree of sg13_hv switches connects the tap to MN1's gate and carries no DC current, so its on-resistance moves neither the drift nor the line sensitivity. Five level shifters take the 1.2 V code to the 3.3 V switch gates. Without vddd they power up in the state of code 16, and trim4 is active low, so a part whose logic supply arrives late also sits at code 16.
 
 The code is held by trim_ctrl, a register on vddd in the kit's standard cells. It keeps three copies of the code. Each copy has its own voter and load multiplexer and is rewritten from its own vote at every clock, and a fourth voter drives the pins. Each voter is kept as a hierarchy of its own through synthesis, so that the three copy voters are never merged. One upset in a copy, or on a copy's voter across a clock edge, never reaches the pins and is gone after the next clock. A glitch on the output voter reaches the pins for its own duration only. The register loads code_in into all three copies at a rising clk while load is high, and resets to code 16 asynchronously.
 

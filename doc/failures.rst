@@ -150,3 +150,9 @@ Model parameters from the block runs
 - A replica MP4 diode fed from an ideal current gave a mirror ratio of 1.0004, and the model then read 9.921 uA at code 16 where the circuit gives 9.902 uA, because MP4 in place also carries the imbalance of the SNACC standing currents. The ratio is now taken with the mirror chain hanging on the core's own pb.
 - The first .noise deck aborted, because its input source had no AC value, and its spectrum could not be written, because the current plot after .noise holds only the totals. The source has `ac 1` and the deck returns to the spectrum's plot before writing it.
 - A slip in the ladder's rhigh share was tried first as the planted circuit fault. A share of 0.045 in place of 0.45 moved the model's fitted share to 0.040 and its drift from 1.35% to 7.25%, but the drift row read 7.33% at tt and 6.85% at cold_high, inside its 8% (scratch copy, signoff sim of tempco). The model predicts the row fails only above a share of about 0.9. The planted fault is the tap ratio entered as the current step (1.023 in place of 1.0202), which moves the model's step from 2.29% to 2.61% and fails trim_step at every corner (2.59 to 2.65%, scratch copy, signoff sim of trim with --samples 0).
+
+Faults found when the change was read again
+-------------------------------------------
+
+- The full short-test run failed the product bench's test of a missing production routine, which passed alone. The product bench put the routine's folder on Python's search path and imported it by name, so a routine already imported by another test answered. The bench now loads the routine from its file, and the test needs no path surgery.
+- The compensation capacitor on a was described as 2 pF in its schematic comment and in the README. A 30 x 30 um cap_cmim is 1.35 pF (ngspice AC run of the kit's model at typical). The comment and the documents now say 1.35 pF. The circuit and its loop figures are unchanged.
