@@ -19,13 +19,13 @@ T {MN7b: partner of MN8, AD 1.36 um2} 300 20 0 0 0.2 0.2 {}
 T {MP10 diode at d into MP11 on pb, 1:1. W 6u L 0.4u, the shortest hv PMOS and wider
 than the NMOS pair, so that the hole mirror answers about as fast. AD 2.04 um2.} 560 20 0 0 0.2 0.2 {}
 T {STANDING CURRENT} 1300 -520 0 0 0.5 0.5 {}
-T {MP13 and MP14 copy pb at 1/330 (W 0.3u L 20u), about 30 nA. MP13 feeds MN9, so
-that MN8 takes 30 nA from pb. MP14 feeds the MN15 diode, whose copy MN16 draws the
-same from d, so that MP11 returns 30 nA to pb. Both mirrors then sit near threshold
-when a strike arrives. The currents follow pb, so they vanish in the zero state.
-MN15 and MN16 match MN9 and MN8, so that the drain-voltage errors of the two paths
-cancel. 0.35 uA cancels no better and leaves 1% of output error over mismatch.
-AD 0.1 um2 (MP13, MP14) and 1.36 um2 (MN15, MN16).} 1300 -480 0 0 0.2 0.2 {}
+T {MP13 copies pb at 1/330 (W 0.3u L 20u), about 40 nA, into MN9. MN8 sits at the
+high drain voltage of pb and draws about 90 nA from it, over twice MN9's current, because
+a 0.5 um hv NMOS has a strong drain-induced shift. MN16 copies MN1 from tap (W 0.3u L 5u,
+about 80 nA) into the MP10 diode, so that MP11 returns what MN8 takes, within 11 nA at
+every corner. Both mirrors then conduct when a strike arrives, and both currents vanish
+in the zero state. MP13's p+ drain on c and MN16's n+ drain on d are partners of MP4 and
+MN2 and are drawn beside them. AD 0.1 um2 (MP13, MN16).} 1300 -480 0 0 0.2 0.2 {}
 T {Wire loads are estimates, c and d from the drawn core's extraction.} 0 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 0 {name=MP12a l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 0 {name=l1 lab=vdd}
@@ -72,19 +72,9 @@ C {lab_pin.sym} 1360 -330 0 0 {name=l33 lab=vdd}
 C {lab_pin.sym} 1320 -300 0 0 {name=l34 lab=pb}
 C {lab_pin.sym} 1360 -270 0 0 {name=l35 lab=c}
 C {lab_pin.sym} 1360 -300 0 0 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1560 -300 0 0 {name=MP14 l=20u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 -330 0 0 {name=l37 lab=vdd}
-C {lab_pin.sym} 1540 -300 0 0 {name=l38 lab=pb}
-C {lab_pin.sym} 1580 -270 0 0 {name=l39 lab=pull}
-C {lab_pin.sym} 1580 -300 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1560 -140 0 0 {name=MN15 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 -170 0 0 {name=l41 lab=pull}
-C {lab_pin.sym} 1540 -140 0 0 {name=l42 lab=pull}
-C {lab_pin.sym} 1580 -110 0 0 {name=l43 lab=vss}
-C {lab_pin.sym} 1580 -140 0 0 {name=l44 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1340 100 0 0 {name=MN16 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1340 100 0 0 {name=MN16 l=5u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1360 70 0 0 {name=l45 lab=d}
-C {lab_pin.sym} 1320 100 0 0 {name=l46 lab=pull}
+C {lab_pin.sym} 1320 100 0 0 {name=l46 lab=tap}
 C {lab_pin.sym} 1360 130 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1360 100 0 0 {name=l48 lab=vss}
 C {capa.sym} 1000 -130 0 0 {name=CWC value=35f}
@@ -96,9 +86,7 @@ C {lab_pin.sym} 1080 -100 0 0 {name=l52 lab=vss}
 C {capa.sym} 1160 -130 0 0 {name=CWPB value=8f}
 C {lab_pin.sym} 1160 -160 0 0 {name=l53 lab=pb}
 C {lab_pin.sym} 1160 -100 0 0 {name=l54 lab=vss}
-C {capa.sym} 1240 -130 0 0 {name=CWPULL value=3f}
-C {lab_pin.sym} 1240 -160 0 0 {name=l55 lab=pull}
-C {lab_pin.sym} 1240 -100 0 0 {name=l56 lab=vss}
 C {iopin.sym} 0 -440 0 0 {name=p1 lab=vdd}
 C {iopin.sym} 0 -410 0 0 {name=p2 lab=vss}
 C {iopin.sym} 0 -380 0 0 {name=p3 lab=pb}
+C {iopin.sym} 0 -350 0 0 {name=p4 lab=tap}
