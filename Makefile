@@ -1,7 +1,13 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
-PYTHON ?= python3
+
+# PYTHON
+# Every Python step, the benches that signoff starts included, runs in the project's own
+# environment, made from requirements.txt on first use.
+VENV := build/venv
+PYTHON := $(abspath $(VENV))/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/welmir.toml
 
@@ -12,11 +18,18 @@ JOBS ?= $(shell nproc)
 B ?= main
 C ?= tt
 
-.PHONY: all netlist layout sim bench test clean
+.PHONY: all venv netlist layout sim bench test clean
 
-all: netlist
+all: venv netlist
 
-netlist: $(NETLISTS) build/netlist/bias_core.spice
+venv: $(VENV)/made
+
+$(VENV)/made: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+netlist: venv $(NETLISTS) build/netlist/bias_core.spice
 
 # The ladder's schematic is generated: see its generator for the segment values.
 xschem/ladder.sch: xschem/gen_ladder.py
@@ -56,10 +69,10 @@ build/lvs/bias_core.spice: spice/bias_core.spice $(CORE_LEAVES)
 doc/bias_core_layout.png: build/gds/bias_core.gds layout/picture.py
 	$(PYTHON) layout/picture.py $< $@
 
-sim: netlist
+sim: netlist layout
 	signoff sim $(CONFIG) main --corner tt
 
-bench: netlist
+bench: netlist layout
 	signoff sim $(CONFIG) $(B) --corner $(C)
 
 test: netlist layout
@@ -80,10 +93,9 @@ model-records: netlist layout
 # From the last sign-off run. PLOT_RUNS may put folders of signoff sim runs
 # (build/signoff/welmir.sim.BENCH/spec) ahead of it.
 PLOT_RUNS ?= build/signoff/welmir/spec
-PLOT_PYTHON ?= build/venv/bin/python
 .PHONY: plots
 plots: doc/bias_core_layout.png
-	$(PLOT_PYTHON) doc/plots.py --output doc $(PLOT_RUNS)
+	$(PYTHON) doc/plots.py --output doc $(PLOT_RUNS)
 
 # Not run in CI: every result, misses too, goes into doc/crossings.rst
 .PHONY: crossings

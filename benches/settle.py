@@ -8,6 +8,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from measure import read_wrdata, settle_time  # noqa: E402
 
 BAND_PCT = 1.0
+LEAST_FINAL = 5e-6  # A, mean sink current of a core that has started
+
+
+def settle_us(time, sinks, origin, band_pct=BAND_PCT, least_final=LEAST_FINAL):
+    """Settling time (us) of the sinks after origin.
+
+    A core that never starts settles at once on its zero state, so a final mean under least_final
+    is an error, not a figure.
+    """
+    final = sum(sinks[-1]) / len(sinks[-1]) if sinks.ndim == 2 else float(sinks[-1])
+    if not final >= least_final:
+        raise ValueError(f"the final mean sink current is {final * 1e6:.3g} uA, under {least_final * 1e6:g} uA, "
+                         "so the core has not started")
+    return settle_time(time, sinks, origin, band_pct) * 1e6
 
 
 def main(names):
@@ -16,7 +30,7 @@ def main(names):
         origin = float((folder / "origin.txt").read_text().split()[0])
         for figure, name in (pair.split("=") for pair in names):
             time, sinks = read_wrdata(folder / name)
-            print(f"{figure} = {settle_time(time, sinks, origin, BAND_PCT) * 1e6:.4g}")
+            print(f"{figure} = {settle_us(time, sinks, origin):.4g}")
     except (OSError, ValueError, IndexError) as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1

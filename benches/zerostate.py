@@ -1,0 +1,213 @@
+#!/usr/bin/env python3
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import deck  # noqa: E402
+import measure  # noqa: E402
+
+TOP = 3.6  # V, the highest supply of the specification
+STEP = 0.1  # V, continuation step
+LEAST_STEP = 0.1 / 64  # V, the finest step where Newton fails from the seeds
+MOST_RUNS = 400
+STEPPING = re.compile(r"Note: Starting .*stepping")
+START_FROM = 3.0  # V, least supply at which the start-up arm must run
+START_STEP = 0.01  # V
+OPEN_LOOP_SUPPLY = 3.3  # V
+OPEN_LOOP_STEP = 0.005  # V
+PULL_AT = 0.1  # V on a and ag, where the pull of the zero state is read
+RIGID = ("vdd_src", "vdd", "vddd_src", "vddd", "code_low")  # driven by sources, never seeded
+TIMEOUT = 120  # s, one operating point
+
+
+# CIRCUIT
+# One arm: the whole circuit at the reset code, with its supplies from one source. The loop's
+# current is read in vloop, between MN2's source (x) and the top of the string. ag is its own node
+# so that the loop can be opened there.
+
+def arm(where, title, supply, startup, ag="a", seeds=None):
+    root = Path.cwd()
+    ratio = where["vddd"] / where["vdd"]
+    lines = [title, f'.include "{where["header"]}"', f'.include "{where["netlist"]}"']
+    lines += [f'.include "{level}"' for level in deck.levels(where) + [root / deck.COLUMNS]]
+    lines += ["", "* SUPPLIES", f"vsupply vdd_src 0 {supply}", "rsupply vdd_src vdd 1",
+              f"elogic vddd_src 0 vdd_src 0 {ratio:.6g}", "rlogic vddd_src vddd 10",
+              "", "* TRIM PINS AT THE RESET CODE", "vcode code_low 0 0"]
+    lines += [f"rtrim{pin} code_low trim{pin} 1k" for pin in range(5)]
+    lines += ["", f"xcore vdd 0 pb a {ag} x tap bias_core", "vloop x xl 0",
+              "xtrim vdd vddd 0 xl tap trim0 trim1 trim2 trim3 trim4 trim",
+              "xmirror vdd 0 pb nref ncas mirror", "xfilter 0 nref ncas ng nc filter",
+              "xbank 0 ng nc c0 c1 c2 c3 c4 c5 c6 c7 bank", "xcols c0 c1 c2 c3 c4 c5 c6 c7 0 columns"]
+    if not startup:
+        # The start-up is held off through its own gate node, so that both arms are one netlist.
+        lines += ["", "* START-UP HELD OFF", f"vdisable {startup_gate(where)} vdd 0"]
+    lines += [f".nodeset v({node})={value:.9g}" for node, value in (seeds or {}).items()]
+    return "\n".join(lines) + "\n"
+
+
+def startup_gate(where):
+    """The start-up's gate node s as ngspice names it: xcore.xstart.s, or xcore.xstart_s once extracted."""
+    cells = measure.read_netlists([where["netlist"], *deck.levels(where)])
+    found = measure.flatten(cells, "bias_core", "vdd 0 pb a a x tap".split(), "xcore")
+    nets = {net for device in found for net in (device.drain, device.gate, device.source)}
+    return deck.inner_net(nets, "xcore.xstart", "s")
+
+
+# CONTINUATION
+# Each supply step starts from every node of the step before, rising and then falling. A plain DC
+# sweep left the zero state at a supply that moved with its step and its linear solver, on a branch
+# held only by picoampere conductances.
+
+def solution(log):
+    """Node voltages and the loop current of one printed operating point."""
+    found = {name: float(value) for name, value in re.findall(r"(?m)^([a-z_][\w.#]*) = ([-+0-9.e]+)\s*$", log)}
+    if "vloop#branch" not in found or "pb" not in found:
+        raise deck.BenchError("the operating point printed no loop current or no pb")
+    nodes = {name: value for name, value in found.items() if "#" not in name and name not in RIGID}
+    return nodes, found["vloop#branch"]
+
+
+def supply_steps(top=TOP, step=STEP):
+    """Supplies of the continuation: 0 up to top, then back down to 0."""
+    count = int(round(top / step))
+    if count < 1 or abs(count * step - top) > 1e-9:
+        raise ValueError(f"a step of {step} V does not divide {top} V")
+    rising = [round(k * step, 9) for k in range(count + 1)]
+    return rising + rising[-2::-1]
+
+
+def newton_failed(log):
+    """True where Newton did not converge from the seeds and ngspice went on to gmin or source stepping."""
+    return STEPPING.search(log) is not None
+
+
+def continuation(where, folder):
+    """Loop current at every supply of the continuation, as (supply, amperes).
+
+    A step whose Newton iteration fails from the seeds is halved, down to LEAST_STEP. A branch that
+    ends (a fold) fails at every step size, and there the stepped solution is taken, so that a core
+    with no zero state is seen to leave it.
+    """
+    targets = supply_steps()
+    supply, seeds, points, runs = targets[0], None, [], 0
+    log = deck.run(step_deck(where, 0, supply, None), folder, "step000", TIMEOUT)
+    seeds, current = solution(log)
+    points.append((supply, current))
+    for target in targets[1:]:
+        step = target - supply
+        while abs(target - supply) > 1e-9:
+            runs += 1
+            if runs > MOST_RUNS:
+                raise deck.BenchError(f"the continuation needed more than {MOST_RUNS} operating points")
+            trial = round(supply + step, 9)
+            log = deck.run(step_deck(where, runs, trial, seeds), folder, f"step{runs:03d}", TIMEOUT)
+            if newton_failed(log) and abs(step) > LEAST_STEP * 1.001:
+                step /= 2
+                continue
+            seeds, current = solution(log)
+            supply = trial
+            points.append((supply, current))
+            remaining = target - supply
+            step = remaining if abs(2 * step) >= abs(remaining) else 2 * step
+    return points
+
+
+def step_deck(where, number, supply, seeds):
+    text = arm(where, f"zerostate: start-up held off, step {number} at {supply:g} V", f"dc {supply:g}",
+               startup=False, seeds=seeds)
+    return text + ".control\nop\nprint all\n.endc\n.end\n"
+
+
+def most_current_ua(points):
+    """Largest loop current over the continuation, in uA."""
+    if not points:
+        raise ValueError("no points in the continuation")
+    return max(abs(current) for _, current in points) * 1e6
+
+
+# OPEN LOOP AT 3.3 V
+# ag and a are forced together through vforce, whose current is what the circuit pulls out of a:
+# positive where it pulls a down. The zero state is a stable crossing near 0 V, and the next
+# crossing, where the push turns upward, is the barrier that a strike or a leak must cross.
+
+def crossings(voltage, pull):
+    """Voltages where pull changes sign, with the sense of each change (+1 rising, -1 falling)."""
+    voltage, pull = np.asarray(voltage, float), np.asarray(pull, float)
+    if voltage.ndim != 1 or voltage.shape != pull.shape or len(voltage) < 2:
+        raise ValueError("the open-loop sweep needs two columns of equal length")
+    found = []
+    for k in range(len(voltage) - 1):
+        if pull[k] == 0 or pull[k] * pull[k + 1] < 0:
+            share = 0 if pull[k] == 0 else pull[k] / (pull[k] - pull[k + 1])
+            found.append((voltage[k] + share * (voltage[k + 1] - voltage[k]), 1 if pull[k + 1] > pull[k] else -1))
+    return found
+
+
+def barrier(voltage, pull, at=PULL_AT):
+    """The zero state's pull at at (A, negative where a is pushed up) and its barrier (V, 0 where no
+    stable crossing lies below at)."""
+    voltage, pull = np.asarray(voltage, float), np.asarray(pull, float)
+    if not voltage[0] <= at <= voltage[-1]:
+        raise ValueError(f"the open-loop sweep does not reach {at} V")
+    held = float(np.interp(at, voltage, pull))
+    upward = [place for place, sense in crossings(voltage, pull) if sense < 0 and place > at]
+    return held, (upward[0] if held > 0 and upward else 0.0)
+
+
+def open_loop(where, folder):
+    text = arm(where, f"zerostate: loop opened at ag at {OPEN_LOOP_SUPPLY:g} V, start-up held off",
+               f"dc {OPEN_LOOP_SUPPLY:g}", startup=False, ag="ag")
+    text += "vag ag 0 0\nvforce ag a 0\n"
+    text += (".control\nsave i(vforce)\n"
+             f"dc vag 0 {OPEN_LOOP_SUPPLY:g} {OPEN_LOOP_STEP:g}\n"
+             "set wr_singlescale\nwrdata openloop.txt i(vforce)\n.endc\n.end\n")
+    deck.run(text, folder, "openloop", TIMEOUT)
+    voltage, columns = measure.read_wrdata(folder / "openloop.txt")
+    return barrier(voltage, columns[:, 0])
+
+
+# START-UP ARM
+# A DC sweep from 0 V with the start-up working; 10 mV steps, since at cold_high 20 mV steps
+# failed every stepping method and fell back to a transient.
+
+def startup_arm(where, folder):
+    text = arm(where, "zerostate: supply swept with the start-up", "dc 0", startup=True)
+    text += (".option itl2=200\n.control\nsave i(vloop)\n"
+             f"dc vsupply 0 {TOP:g} {START_STEP:g}\n"
+             "set wr_singlescale\nwrdata startup.txt i(vloop)\n.endc\n.end\n")
+    deck.run(text, folder, "startup", TIMEOUT * 5)
+    supply, columns = measure.read_wrdata(folder / "startup.txt")
+    window = supply >= START_FROM - 1e-9
+    if not window.any():
+        raise deck.BenchError(f"the start-up sweep never reached {START_FROM} V")
+    return float(np.min(columns[window, 0])) * 1e6
+
+
+def main():
+    try:
+        where = deck.corner()
+        folder = where["folder"] / "zerostate"
+        points = continuation(where, folder)
+        pull, place = open_loop(where, folder)
+        started = startup_arm(where, folder)
+    except (deck.BenchError, ValueError, OSError) as error:
+        print(f"zerostate: {error}", file=sys.stderr)
+        return 1
+    top = next(number for number, (supply, _) in enumerate(points) if abs(supply - TOP) < 1e-9)
+    print(f"nostart_ua = {most_current_ua(points):.4g}")
+    print(f"nostart_rising_ua = {most_current_ua(points[:top + 1]):.4g}")
+    print(f"nostart_falling_ua = {most_current_ua(points[top:]):.4g}")
+    print(f"nostart_points = {len(points)}")
+    print(f"ag_pull_na = {pull * 1e9:.4g}")
+    print(f"ag_barrier_v = {place:.4g}")
+    print(f"start_ua = {started:.4g}")
+    for number, (supply, current) in enumerate(points):
+        print(f"point {number} {'rising' if number <= top else 'falling'} at {supply:g} V: {current * 1e6:.4g} uA")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

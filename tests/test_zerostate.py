@@ -1,0 +1,141 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+import deck  # noqa: E402
+import zerostate  # noqa: E402
+
+
+def where(netlist):
+    return {"header": Path("header.spice"), "netlist": netlist, "folder": Path("."), "vdd": 3.3, "vddd": 1.2,
+            "temp": 27.0}
+
+
+# SUPPLY STEPS
+
+def test_supply_steps_rise_and_fall():
+    steps = zerostate.supply_steps(3.6, 0.1)
+    assert len(steps) == 73
+    assert steps[0] == 0 and steps[36] == pytest.approx(3.6) and steps[-1] == 0
+    assert steps[:37] == sorted(steps[:37]) and steps[36:] == sorted(steps[36:], reverse=True)
+
+
+def test_supply_steps_must_divide():
+    with pytest.raises(ValueError):
+        zerostate.supply_steps(3.6, 0.25)
+
+
+# OPEN LOOP
+
+def three_crossings():
+    # a stable zero state pulled down from 0 to 0.5 V, the barrier at 0.5 V and the working point at 2 V
+    voltage = np.linspace(0, 3, 301)
+    pull = np.where(voltage < 0.5, 40e-9 * (0.5 - voltage) / 0.5, -1e-6 * (voltage - 0.5) * (2 - voltage))
+    return voltage, pull
+
+
+def test_barrier_known_answer():
+    voltage, pull = three_crossings()
+    held, place = zerostate.barrier(voltage, pull)
+    assert held == pytest.approx(32e-9, rel=1e-6)
+    assert place == pytest.approx(0.5, abs=1e-9)
+    senses = [sense for _, sense in zerostate.crossings(voltage, pull)]
+    assert senses == [-1, 1]
+
+
+def test_barrier_in_both_orders():
+    # a barrier nearer 0 must be found whichever crossing comes last in the sweep
+    voltage = np.linspace(0, 3, 301)
+    pull = np.where(voltage < 0.3, 40e-9 * (0.3 - voltage), -1e-6 * (voltage - 0.3) * (2.5 - voltage))
+    assert zerostate.barrier(voltage, pull)[1] == pytest.approx(0.3, abs=1e-9)
+    pull = np.where(voltage < 0.8, 40e-9 * (0.8 - voltage), -1e-6 * (voltage - 0.8) * (1.5 - voltage))
+    assert zerostate.barrier(voltage, pull)[1] == pytest.approx(0.8, abs=1e-9)
+
+
+def test_no_zero_state_has_no_barrier():
+    # leakage pushing a up everywhere: negative pull, barrier 0
+    voltage = np.linspace(0, 3, 301)
+    pull = -1e-9 - 1e-6 * voltage * (2 - voltage).clip(0)
+    held, place = zerostate.barrier(voltage, pull)
+    assert held < 0 and place == 0
+
+
+def test_barrier_rejects_garbled():
+    with pytest.raises(ValueError):
+        zerostate.barrier(np.linspace(0.2, 3, 10), np.ones(10))
+    with pytest.raises(ValueError):
+        zerostate.crossings([0.0], [1.0])
+    with pytest.raises(ValueError):
+        zerostate.crossings([0.0, 1.0, 2.0], [1.0, -1.0])
+
+
+# CONTINUATION
+
+def test_most_current_in_both_orders():
+    assert zerostate.most_current_ua([(0, 1e-12), (1, 9.9e-6), (2, -2e-12)]) == pytest.approx(9.9)
+    assert zerostate.most_current_ua([(2, -2e-12), (1, 9.9e-6), (0, 1e-12)]) == pytest.approx(9.9)
+    with pytest.raises(ValueError):
+        zerostate.most_current_ua([])
+
+
+def test_solution_needs_the_loop_current():
+    log = "pb = 3.1\nxcore.xboot.hold = 0.66\nvdd = 3.3\nvloop#branch = 1.5e-13\n"
+    nodes, current = zerostate.solution(log)
+    assert current == 1.5e-13 and nodes == {"pb": 3.1, "xcore.xboot.hold": 0.66}
+    with pytest.raises(deck.BenchError):
+        zerostate.solution("pb = 3.1\n")
+
+
+def test_newton_failure_is_read():
+    assert zerostate.newton_failed("Note: Starting dynamic gmin stepping\n")
+    assert zerostate.newton_failed("Note: Starting source stepping\n")
+    assert not zerostate.newton_failed("Circuit: zerostate\n")
+
+
+def test_continuation_halves_a_failed_step(monkeypatch):
+    supplies = []
+
+    def run(text, folder, name, timeout=None):
+        supply = float(text.split("vsupply vdd_src 0 dc ")[1].split()[0])
+        supplies.append(supply)
+        note = "Note: Starting dynamic gmin stepping\n" if supply == pytest.approx(0.2) and supplies.count(supply) == 1 else ""
+        return note + f"pb = {supply}\nvloop#branch = 1e-13\n"
+
+    monkeypatch.setattr(deck, "run", run)
+    monkeypatch.setattr(zerostate, "startup_gate", lambda where: "xcore.xstart.s")
+    monkeypatch.setattr(zerostate, "supply_steps", lambda: [0, 0.1, 0.2, 0.3])
+    points = zerostate.continuation(where(CASES / "zerostate_extracted.spice"), Path("."))
+    assert [round(supply, 6) for supply, _ in points] == [0, 0.1, 0.15, 0.2, 0.3]
+
+
+def test_continuation_seeds_from_the_step_before(monkeypatch):
+    texts = []
+
+    def run(text, folder, name, timeout=None):
+        texts.append(text)
+        supply = float(text.split("vsupply vdd_src 0 dc ")[1].split()[0])
+        return f"pb = {supply + 0.5}\nvdd = {supply}\nvloop#branch = 1e-13\n"
+
+    monkeypatch.setattr(deck, "run", run)
+    monkeypatch.setattr(zerostate, "startup_gate", lambda where: "xcore.xstart.s")
+    monkeypatch.setattr(zerostate, "supply_steps", lambda: [0, 0.1, 0.2])
+    zerostate.continuation(where(CASES / "zerostate_extracted.spice"), Path("."))
+    assert ".nodeset" not in texts[0]
+    assert ".nodeset v(pb)=0.6" in texts[2] and ".nodeset v(vdd)" not in texts[2]
+
+
+# NETLIST
+
+def test_startup_gate_extracted_and_schematic():
+    assert zerostate.startup_gate(where(CASES / "zerostate_extracted.spice")) == "xcore.xstart_s"
+    assert zerostate.startup_gate(where(CASES / "zerostate_leaves.spice")) == "xcore.xstart.s"
+
+
+def test_startup_gate_missing_fails():
+    with pytest.raises(deck.BenchError):
+        zerostate.startup_gate(where(CASES / "extracted_core.spice"))
