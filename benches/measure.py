@@ -107,7 +107,8 @@ def split_strike(struck, partner=None, share=0.7):
 class Strike:
     devices: list
     injections: list
-    node: str  # drain of the struck device
+    node: str  # net that takes the larger share, the struck drain
+    partner: str = None  # net that takes the rest where the strike is split
 
     @property
     def label(self):
@@ -125,63 +126,85 @@ def _junction(kind, node, bulk, share):
     return junction_injection(Mos("", kind, node, "", "", bulk), share)
 
 
+def find_partners(devices, guarded, supplies):
+    """{(kind, partner net): devices} of every partner of the sensitive nets in guarded.
+
+    A partner has the kind of the diffusion it guards, one diffusion on the partner net and the other
+    on a supply, whatever its gate does: the off devices and the devices that set a standing current
+    from the partner net to a supply alike. A device of the other kind on the partner net (a mirror's
+    diode) collects the opposite charge and is no partner.
+    """
+    supplies = {net.lower() for net in supplies}
+    partner_nets = {(kind, partner) for (kind, _), partner in guarded.items()}
+    found = {}
+    for device in devices:
+        for near, far in ((device.drain, device.source), (device.source, device.drain)):
+            if (device.kind, near) in partner_nets and far in supplies and near not in supplies:
+                found.setdefault((device.kind, near), []).append(device)
+                break
+    return found
+
+
 def plan_strikes(devices, guarded, supplies, scope=None, share=0.7, pairs_within=None, sources=False,
                  substrate=None):
     """Every distinct strike on the diffusions of devices, merged where they inject exactly the same way.
 
-    guarded maps (kind, net) of a sensitive net to the net of its partners: a diffusion of that kind
-    on the net shares the strike with the partners, the off devices of the same kind (gate on a
-    supply, tied to one of its own diffusions) whose other diffusion is on the partner net, and a
-    strike on such a partner shares it back. Pairing goes by net, not by device name, so that it holds
-    for an extracted netlist with renumbered devices whose drain and source may be swapped. Where no
-    partner exists (the unhardened core) the guarded diffusion takes the share alone. A diffusion on
-    a supply, or tied to its own body, is not struck. scope keeps only devices whose name starts with
-    one of its prefixes, and pairs_within limits pairing to devices below that prefix. sources strikes
-    the source side as well (labels end in :source), and substrate (the substrate's net) strikes every
-    PMOS well off the supplies, well to substrate (labels end in :well).
+    guarded maps (kind, net) of a sensitive net to the net of its partners (see find_partners). A
+    diffusion of that kind on the sensitive net shares each strike with the partner net in both orders:
+    share on itself and the rest on the partner net, and the rest on itself and share on the partner
+    net (labels end in :partner). A strike on a partner does the same from its side, so each order is
+    one strike after merging. Pairing goes by net, not by device name, so that it holds for an
+    extracted netlist with renumbered devices whose drain and source may be swapped. Where no partner
+    exists (the unhardened core) the guarded diffusion takes the share alone. A diffusion on a supply,
+    or tied to its own body, is not struck. scope keeps only devices whose name starts with one of its
+    prefixes, and pairs_within limits pairing to devices below that prefix. sources strikes the source
+    side as well (labels contain :source), and substrate (the substrate's net) strikes every PMOS well
+    off the supplies, well to substrate (labels end in :well).
     """
     supplies = {net.lower() for net in supplies}
+
     def paired(device):
         return pairs_within is None or device.name.startswith(pairs_within)
 
     partner_nets = {(kind, partner): net for (kind, net), partner in guarded.items()}
-    partners = {}
-    for device in filter(paired, devices):
-        if device.gate not in supplies:
-            continue
-        for tied, other in ((device.source, device.drain), (device.drain, device.source)):
-            if tied == device.gate and (device.kind, other) in partner_nets:
-                partners.setdefault((device.kind, other), []).append(device)
+    partners = find_partners(list(filter(paired, devices)), guarded, supplies)
+    rest = round(1 - share, 12)
 
-    def injections(device, node):
+    def orders(device, node):
+        """(label suffix, injections, node, partner net) of each order of a strike on node."""
         key = (device.kind, node)
         if paired(device) and key in guarded:
             found = partners.get((device.kind, guarded[key]), [])
             if not found:
-                return [_junction(device.kind, node, device.bulk, share)]
+                return [("", [_junction(device.kind, node, device.bulk, share)], node, None)]
             bulks = {partner.bulk for partner in found}
             if len(bulks) > 1:
                 raise ValueError(f"the partners on {guarded[key]} sit in different wells {sorted(bulks)}")
-            return [_junction(device.kind, node, device.bulk, share),
-                    _junction(device.kind, guarded[key], bulks.pop(), round(1 - share, 12))]
-        if paired(device) and device in partners.get(key, []):
-            return [_junction(device.kind, node, device.bulk, share),
-                    _junction(device.kind, partner_nets[key], device.bulk, round(1 - share, 12))]
-        return [_junction(device.kind, node, device.bulk, 1.0)]
+            other, other_bulk = guarded[key], bulks.pop()
+        elif paired(device) and device in partners.get(key, []):
+            other, other_bulk = partner_nets[key], device.bulk
+        else:
+            return [("", [_junction(device.kind, node, device.bulk, 1.0)], node, None)]
+        return [("", [_junction(device.kind, node, device.bulk, share),
+                      _junction(device.kind, other, other_bulk, rest)], node, other),
+                (":partner", [_junction(device.kind, node, device.bulk, rest),
+                              _junction(device.kind, other, other_bulk, share)], other, node)]
 
     merged = {}
 
-    def add(label, found, node):
+    def add(label, found, node, partner=None):
         key = tuple(sorted(found))
-        merged.setdefault(key, Strike([], list(found), node)).devices.append(label)
+        merged.setdefault(key, Strike([], list(found), node, partner)).devices.append(label)
 
     for device in devices:
         if scope is not None and not device.name.startswith(tuple(scope)):
             continue
         sides = [(device.name, device.drain)] + ([(f"{device.name}:source", device.source)] if sources else [])
         for label, node in sides:
-            if node not in supplies and node != device.bulk:
-                add(label, injections(device, node), node)
+            if node in supplies or node == device.bulk:
+                continue
+            for suffix, found, centre, partner in orders(device, node):
+                add(label + suffix, found, centre, partner)
         if substrate is not None and device.kind == "p" and device.bulk not in supplies:
             add(f"{device.name}:well", [well_injection(device, substrate)], device.bulk)
     if not merged:

@@ -17,34 +17,34 @@ LEAD = 1e-6
 WORSE = 999.0  # time ratio where only the hardened copy leaves the band
 SUFFIX = {0.21: "", 0.41: "041"}
 COPIES = ("hardened", "disabled")
-
+ORDERS = ("core", "partner")  # share on the drain on pb, or on its partner net
 
 
 # FILES
 
 def read_strikes(path):
-    """(drain, charge in pC, onset in s) of every strike, in the order of the deck."""
+    """(pair, order, charge in pC, onset in s) of every strike, in the order of the deck."""
     strikes = []
     for line in Path(path).read_text().split("\n"):
         words = line.split()
         if not words:
             continue
-        if len(words) != 3:
+        if len(words) != 4 or words[1] not in ORDERS:
             raise BenchError(f"garbled strike {line!r}")
         try:
-            charge, onset = float(words[1]), float(words[2])
+            charge, onset = float(words[2]), float(words[3])
         except ValueError:
             raise BenchError(f"garbled strike {line!r}") from None
         charge = round(charge, 6)
         if charge not in SUFFIX:
             raise BenchError(f"strike {line!r} has a charge other than {sorted(SUFFIX)} pC")
-        strikes.append((words[0], charge, onset))
+        strikes.append((words[0], words[1], charge, onset))
     if not strikes:
         raise BenchError(f"{path} lists no strike")
-    onsets = [onset for _, _, onset in strikes]
+    onsets = [onset for *_, onset in strikes]
     if any(later <= earlier for earlier, later in zip(onsets, onsets[1:])):
         raise BenchError(f"{path}: the onsets do not rise")
-    if len({(drain, charge) for drain, charge, _ in strikes}) != len(strikes):
+    if len({strike[:3] for strike in strikes}) != len(strikes):
         raise BenchError(f"{path} lists a strike twice")
     return strikes
 
@@ -95,28 +95,41 @@ def time_ratio(hardened, disabled):
 
 
 def figures(time, gates, strikes):
-    """Every strike's figures and the worst ratios, as (name, value) pairs and notes."""
-    rows, notes, worst = [], [], {}
-    ends = [onset for _, _, onset in strikes[1:]] + [time[-1]]
-    for (drain, charge, onset), end in zip(strikes, ends):
-        found = {copy: response(time, gates[copy], onset, end) for copy in COPIES}
+    """Every strike's figures and the worst ratios, as (name, value) pairs and notes.
+
+    A pair's ratio is the worse of its two orders hardened over the worse of its two orders disabled,
+    since a 1:1 mirror trades the one order against the other.
+    """
+    rows, notes, found = [], [], {}
+    ends = [onset for *_, onset in strikes[1:]] + [time[-1]]
+    for (pair, order, charge, onset), end in zip(strikes, ends):
         suffix = SUFFIX[charge]
         for copy in COPIES:
-            rows.append((f"{drain}_{copy}_peak{suffix}_mv", found[copy]["peak_mv"]))
-            rows.append((f"{drain}_{copy}_outside{suffix}_ns", found[copy]["outside_ns"]))
-        peak = found["hardened"]["peak_mv"] / found["disabled"]["peak_mv"]
-        span, note = time_ratio(found["hardened"]["outside_ns"], found["disabled"]["outside_ns"])
+            figures = response(time, gates[copy], onset, end)
+            found[pair, suffix, order, copy] = figures
+            rows.append((f"{pair}_{order}_{copy}_peak{suffix}_mv", figures["peak_mv"]))
+            rows.append((f"{pair}_{order}_{copy}_outside{suffix}_ns", figures["outside_ns"]))
+    worst = {}
+    for pair, charge in dict.fromkeys((pair, charge) for pair, _, charge, _ in strikes):
+        suffix = SUFFIX[charge]
+        missing = [order for order in ORDERS if (pair, suffix, order, "hardened") not in found]
+        if missing:
+            raise BenchError(f"{pair} at {charge:g} pC is not struck in the order {missing[0]}")
+        worse = {(copy, kind): max(found[pair, suffix, order, copy][kind] for order in ORDERS)
+                 for copy in COPIES for kind in ("peak_mv", "outside_ns")}
+        peak = worse["hardened", "peak_mv"] / worse["disabled", "peak_mv"]
+        span, note = time_ratio(worse["hardened", "outside_ns"], worse["disabled", "outside_ns"])
         if note:
-            notes.append(f"{drain} at {charge:g} pC: {note}")
-        rows += [(f"{drain}_peak_ratio{suffix}", peak), (f"{drain}_time_ratio{suffix}", span)]
+            notes.append(f"{pair} at {charge:g} pC: {note}")
+        rows += [(f"{pair}_peak_ratio{suffix}", peak), (f"{pair}_time_ratio{suffix}", span)]
         for name, value in ((f"peak_ratio{suffix}", peak), (f"time_ratio{suffix}", span)):
             if value >= worst.get(name, (-1, ""))[0]:
-                worst[name] = (value, drain)
+                worst[name] = (value, pair)
     for name in ("peak_ratio", "time_ratio", "peak_ratio041", "time_ratio041"):
         if name not in worst:
             raise BenchError(f"no strike gives {name}")
     rows += [(name, value) for name, (value, _) in worst.items()]
-    notes += [f"worst {name}: {drain}" for name, (_, drain) in worst.items()]
+    notes += [f"worst {name}: {pair}" for name, (_, pair) in worst.items()]
     return rows, notes
 
 

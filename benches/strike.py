@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 import concurrent.futures
-import re
+import dataclasses
 import sys
 from pathlib import Path
 
@@ -15,6 +15,9 @@ CHARGES = {"": 0.21, "041": 0.41}  # pC, figure suffix
 SHARE = 0.7
 CANCELLATION = "xdut.xcore.xsnacc"  # SNACC, whose partners sit on c (PMOS) and d (NMOS)
 SCOPE = ["xdut.xcore.", "xdut.xtrim.", "xdut.xmirror."]  # every diffusion ahead of the filter
+# Each part is a bench of its own, so that no run comes near its time limit.
+PARTS = {"core": ["xdut.xcore."], "ladder": ["xdut.xtrim.xladder."],
+         "shifters": ["xdut.xtrim.xshift", "xdut.xmirror."]}
 SUBSTRATE = "0"
 SUPPLIES = ["vdd", "vddd", "0"]
 TOP_NETS = "vdd vddd 0 trim0 trim1 trim2 trim3 trim4 col0 col1 col2 col3 col4 col5 col6 col7".split()
@@ -121,17 +124,44 @@ def judge(path):
             "pb_outside_ns": measure.outside_time(time, gate, quiet, PB_BAND, ONSET) * 1e9}
 
 
-def campaign(where, folder):
+def part_of(device):
+    """The part that strikes device, None outside SCOPE; BenchError where no part or two parts hold it."""
+    if not device.name.startswith(tuple(SCOPE)):
+        return None
+    holders = [name for name, prefixes in PARTS.items() if device.name.startswith(tuple(prefixes))]
+    if len(holders) != 1:
+        raise deck.BenchError(f"{device.name} is struck by {len(holders)} parts of the strike bench, not by one")
+    return holders[0]
+
+
+def disabled_plan(plan, held):
+    """The strikes of the disabled copy: the same, less the share that lands on the held nets.
+
+    A split strike centred on a held net is probed on its partner net, which still moves, and a strike
+    on a held net alone is dropped.
+    """
+    kept = []
+    for strike in plan:
+        if strike.node not in held:
+            kept.append(strike)
+        elif strike.partner is not None and strike.partner not in held:
+            kept.append(dataclasses.replace(strike, node=strike.partner, partner=strike.node))
+    return kept
+
+
+def campaign(where, folder, part):
     folder.mkdir(parents=True, exist_ok=True)
     found = devices(where)
     circuits = {"welmir": (found, None), "bare": (found, cancellation_nets(found))}
+    # Every device ahead of the filter must fall in exactly one part, so that the parts together strike all.
+    for device in found:
+        part_of(device)
     # The disabled copy differs only in c and d, so it starts from the hardened copy's solution.
     seeds = {"welmir": settled_nodes(where, "welmir", None, folder)}
     seeds["bare"] = settled_nodes(where, "bare", circuits["bare"][1], folder, seeds["welmir"])
-    plan = measure.plan_strikes(found, guarded_nets(found), SUPPLIES, SCOPE, SHARE, "xdut.xcore.", sources=True,
-                                substrate=SUBSTRATE)
-    # The held nets c and d take no strike of their own in the disabled copy.
-    plans = {"welmir": plan, "bare": [strike for strike in plan if strike.node not in circuits["bare"][1]]}
+    plan = measure.plan_strikes(found, guarded_nets(found), SUPPLIES, PARTS[part], SHARE, "xdut.xcore.",
+                                sources=True, substrate=SUBSTRATE)
+    plans = {"welmir": plan, "bare": disabled_plan(plan, set(circuits["bare"][1]))}
     jobs = []
     for name, strikes in plans.items():
         for suffix, charge in CHARGES.items():
@@ -158,10 +188,44 @@ def campaign(where, folder):
     return results
 
 
-def main():
+def worst_figures(results):
+    """The worst figures of each circuit and charge, and the worst pb peak hardened over disabled.
+
+    results holds (circuit, charge suffix, strike, figures) rows. Returns (name, value) pairs and
+    lines naming the worst strikes.
+    """
+    rows, notes, pb = [], [], {}
+    for circuit, prefix in (("welmir", ""), ("bare", "bare_")):
+        for suffix in CHARGES:
+            found = [(strike, figures) for name, mark, strike, figures in results if name == circuit and mark == suffix]
+            if not found:
+                raise deck.BenchError(f"no strike on {circuit} at {CHARGES[suffix]:g} pC")
+            worst = max(found, key=lambda row: row[1]["peak_pct"])
+            highest = max(found, key=lambda row: row[1]["pb_peak_mv"])
+            pb[circuit, suffix] = highest[1]["pb_peak_mv"]
+            rows += [(f"{prefix}peak{suffix}_pct", worst[1]["peak_pct"]),
+                     (f"{prefix}outside{suffix}_ns", max(figures["outside_ns"] for _, figures in found)),
+                     (f"{prefix}pb_peak{suffix}_mv", highest[1]["pb_peak_mv"]),
+                     (f"{prefix}pb_outside{suffix}_ns", max(figures["pb_outside_ns"] for _, figures in found))]
+            notes += [f"{prefix}worst_node{suffix} {worst[0].label} on {worst[0].node}",
+                      f"{prefix}pb_worst_node{suffix} {highest[0].label} on {highest[0].node}"]
+    for suffix in CHARGES:
+        if not pb["bare", suffix] > 0:
+            raise deck.BenchError(f"no strike moved pb in the disabled copy at {CHARGES[suffix]:g} pC")
+        rows.append((f"pb_worst_ratio{suffix}", pb["welmir", suffix] / pb["bare", suffix]))
+    return rows, notes
+
+
+def main(arguments=None):
+    arguments = sys.argv[1:] if arguments is None else arguments
+    if len(arguments) != 1 or arguments[0] not in PARTS:
+        print(f"strike: name one part of {sorted(PARTS)}", file=sys.stderr)
+        return 1
+    part = arguments[0]
     try:
         where = deck.corner()
-        results = campaign(where, where["folder"] / "strike")
+        results = campaign(where, where["folder"] / f"strike_{part}", part)
+        rows, notes = worst_figures(results)
     except (deck.BenchError, ValueError, OSError) as error:
         print(f"strike: {error}", file=sys.stderr)
         return 1
@@ -169,18 +233,10 @@ def main():
     print(f"share_pct = {SHARE * 100:g}")
     print(f"let_mev_cm2_mg = {measure.let_for_charge(CHARGES[''], LENGTH_UM):.4g}")
     print(f"length_um = {LENGTH_UM:g}")
-    for circuit, prefix in (("welmir", ""), ("bare", "bare_")):
-        for suffix in CHARGES:
-            rows = [(strike, figures) for name, mark, strike, figures in results if name == circuit and mark == suffix]
-            worst = max(rows, key=lambda row: row[1]["peak_pct"])
-            print(f"{prefix}peak{suffix}_pct = {worst[1]['peak_pct']:.4g}")
-            print(f"{prefix}outside{suffix}_ns = {max(figures['outside_ns'] for _, figures in rows):.4g}")
-            if not suffix:
-                print(f"{prefix}pb_peak_mv = {max(figures['pb_peak_mv'] for _, figures in rows):.4g}")
-                print(f"{prefix}pb_outside_ns = {max(figures['pb_outside_ns'] for _, figures in rows):.4g}")
-            print(f"{prefix}worst_node{suffix} {worst[0].label} on {worst[0].node}")
-            core = [figures for strike, figures in rows if strike.label.startswith("xdut.xcore.")]
-            print(f"{prefix}core_peak{suffix}_pct = {max(figures['peak_pct'] for figures in core):.4g}")
+    for name, value in rows:
+        print(f"{name} = {value:.4g}")
+    for note in notes:
+        print(note)
     for circuit in ("welmir", "bare"):
         nodes = sorted({strike.node for name, _, strike, _ in results if name == circuit})
         print(f"{circuit}_struck_nodes = {len(nodes)}")

@@ -12,8 +12,8 @@ import snacc_post  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 DECK = Path(__file__).resolve().parents[1] / "benches" / "snacc.sp"
-WAVES = CASES / "snacc.wrdata"
-STRIKES = CASES / "snacc_strikes.txt"
+WAVES = CASES / "snacc_orders.wrdata"
+STRIKES = CASES / "snacc_orders.txt"
 
 
 def figures():
@@ -24,61 +24,85 @@ def figures():
 
 # KNOWN ANSWERS
 # The case holds triangles of source-gate deviation (1 ns up, 9 ns down) on a 1.0 V quiet value, so
-# the time outside 10% is 10 ns * (1 - 0.1 V / peak).
+# the time outside 10% is 10 ns * (1 - 0.1 V / peak). Peaks in mV, hardened / disabled:
+#   0.21 pC  mp4 core 80/160, partner 120/60    mn2 core 150/250, partner 130/90
+#   0.41 pC  mp4 core 90/95,  partner 50/40     mn2 core 200/300, partner 240/100
 
-def test_peaks_of_each_copy():
+def test_peaks_of_each_order_and_copy():
     found, _ = figures()
-    assert found["mp4_hardened_peak_mv"] == pytest.approx(80, rel=1e-6)
-    assert found["mp4_disabled_peak_mv"] == pytest.approx(160, rel=1e-6)
-    assert found["mn2_hardened_peak_mv"] == pytest.approx(120, rel=1e-6)
-    assert found["mn2_disabled_peak041_mv"] == pytest.approx(90, rel=1e-6)
+    assert found["mp4_core_hardened_peak_mv"] == pytest.approx(80, rel=1e-6)
+    assert found["mp4_core_disabled_peak_mv"] == pytest.approx(160, rel=1e-6)
+    assert found["mp4_partner_hardened_peak_mv"] == pytest.approx(120, rel=1e-6)
+    assert found["mn2_partner_disabled_peak_mv"] == pytest.approx(90, rel=1e-6)
+    assert found["mn2_partner_hardened_peak041_mv"] == pytest.approx(240, rel=1e-6)
 
 
 def test_time_outside_the_band():
     found, _ = figures()
-    assert found["mp4_hardened_outside_ns"] == 0
-    assert found["mp4_disabled_outside_ns"] == pytest.approx(3.75, rel=1e-6)
-    assert found["mn2_hardened_outside_ns"] == pytest.approx(10 / 6, rel=1e-6)
-    assert found["mp4_disabled_outside041_ns"] == pytest.approx(6, rel=1e-6)
+    assert found["mp4_core_hardened_outside_ns"] == 0
+    assert found["mp4_core_disabled_outside_ns"] == pytest.approx(3.75, rel=1e-6)
+    assert found["mp4_partner_hardened_outside_ns"] == pytest.approx(10 / 6, rel=1e-6)
+    assert found["mn2_core_disabled_outside041_ns"] == pytest.approx(20 / 3, rel=1e-6)
 
 
-def test_ratios_are_hardened_over_disabled():
+def test_pair_ratio_is_the_worse_order_over_the_worse_order():
     found, _ = figures()
-    assert found["mp4_peak_ratio"] == pytest.approx(0.5, rel=1e-6)
-    assert found["mn2_peak_ratio"] == pytest.approx(0.8, rel=1e-6)
-    assert found["mn2_time_ratio"] == pytest.approx(0.5, rel=1e-6)
-    assert found["mp4_time_ratio041"] == pytest.approx(5 / 6, rel=1e-6)
+    # neither order alone: mp4 reads 0.5 centred on pb and 2.0 centred on the partner
+    assert found["mp4_peak_ratio"] == pytest.approx(0.75, rel=1e-6)
+    assert found["mn2_peak_ratio"] == pytest.approx(0.6, rel=1e-6)
+    assert found["mp4_time_ratio"] == pytest.approx((10 / 6) / 3.75, rel=1e-6)
+    assert found["mn2_time_ratio"] == pytest.approx((10 / 3) / 6, rel=1e-6)
+    # mn2 at 0.41 pC: the hardened worst is the partner order, the disabled worst the core order
+    assert found["mn2_peak_ratio041"] == pytest.approx(0.8, rel=1e-6)
+    assert found["mn2_time_ratio041"] == pytest.approx((35 / 6) / (20 / 3), rel=1e-6)
 
 
-def test_worst_is_the_largest_ratio_in_either_order():
+def test_no_one_order_ratio_is_printed():
+    found, _ = figures()
+    assert not [name for name in found if "ratio" in name and ("_core_" in name or "_partner_" in name)]
+
+
+def test_worst_is_the_largest_pair_ratio():
     found, notes = figures()
-    assert found["peak_ratio"] == pytest.approx(0.8, rel=1e-6)
-    assert found["time_ratio"] == pytest.approx(0.5, rel=1e-6)
-    assert found["peak_ratio041"] == pytest.approx(1.0, rel=1e-6)
-    assert found["time_ratio041"] == pytest.approx(5 / 6, rel=1e-6)
-    assert "worst time_ratio: mn2" in notes and "worst time_ratio041: mp4" in notes
+    assert found["peak_ratio"] == pytest.approx(0.75, rel=1e-6)
+    assert found["time_ratio"] == pytest.approx(5 / 9, rel=1e-6)
+    assert found["peak_ratio041"] == pytest.approx(90 / 95, rel=1e-6)
+    assert found["time_ratio041"] == pytest.approx(0.875, rel=1e-6)
+    assert "worst peak_ratio: mp4" in notes and "worst time_ratio: mn2" in notes
 
 
 def test_worst_does_not_depend_on_the_order_of_strikes(tmp_path):
     lines = STRIKES.read_text().split("\n")
     time, gates = snacc_post.source_gate(WAVES)
     reordered = tmp_path / "strikes.txt"
-    # the same onsets under swapped names keep the figures and move the worst drain
+    # the same onsets under swapped names keep the figures and move the worst pair
     reordered.write_text("\n".join(line.replace("mp4", "tmp").replace("mn2", "mp4").replace("tmp", "mn2")
                                    for line in lines))
     rows, notes = snacc_post.figures(time, gates, snacc_post.read_strikes(reordered))
     found = dict(rows)
-    assert found["peak_ratio"] == pytest.approx(0.8, rel=1e-6)
-    assert found["time_ratio041"] == pytest.approx(5 / 6, rel=1e-6)
-    assert "worst time_ratio: mp4" in notes
+    assert found["peak_ratio"] == pytest.approx(0.75, rel=1e-6)
+    assert found["time_ratio041"] == pytest.approx(0.875, rel=1e-6)
+    assert "worst peak_ratio: mn2" in notes and "worst time_ratio: mp4" in notes
+
+
+def test_swapped_orders_give_the_same_ratios(tmp_path):
+    lines = STRIKES.read_text().split("\n")
+    time, gates = snacc_post.source_gate(WAVES)
+    swapped = tmp_path / "strikes.txt"
+    swapped.write_text("\n".join(line.replace("core", "tmp").replace("partner", "core").replace("tmp", "partner")
+                                  for line in lines))
+    found = dict(snacc_post.figures(time, gates, snacc_post.read_strikes(swapped))[0])
+    assert found["mp4_partner_hardened_peak_mv"] == pytest.approx(80, rel=1e-6)
+    assert found["mp4_peak_ratio"] == pytest.approx(0.75, rel=1e-6)
+    assert found["time_ratio041"] == pytest.approx(0.875, rel=1e-6)
 
 
 # ZERO TIMES
 
 def test_both_inside_the_band_is_a_ratio_of_0_with_a_note():
     found, notes = figures()
-    assert found["mn2_time_ratio041"] == 0
-    assert any("mn2 at 0.41 pC: both copies stay inside the band" in note for note in notes)
+    assert found["mp4_time_ratio041"] == 0
+    assert any("mp4 at 0.41 pC: both copies stay inside the band" in note for note in notes)
 
 
 def test_only_the_hardened_copy_outside_fails():
@@ -102,8 +126,9 @@ def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
     shutil.copy(STRIKES, tmp_path / "strikes.txt")
     code, printed = run_main(tmp_path, monkeypatch, capsys)
     assert code == 0
-    assert re.search(r"(?m)^peak_ratio = 0\.8$", printed.out)
-    assert re.search(r"(?m)^time_ratio041 = 0\.8333$", printed.out)
+    assert re.search(r"(?m)^peak_ratio = 0\.75$", printed.out)
+    assert re.search(r"(?m)^time_ratio041 = 0\.875$", printed.out)
+    assert re.search(r"(?m)^mn2_partner_hardened_peak041_mv = 240$", printed.out)
 
 
 @pytest.mark.parametrize("missing", ["snacc.txt", "strikes.txt"])
@@ -115,8 +140,10 @@ def test_missing_file_fails(tmp_path, monkeypatch, capsys, missing):
     assert code == 1 and "peak_ratio" not in printed.out
 
 
-@pytest.mark.parametrize("text", ["", "mp4 0.21\n", "mp4 0.3 2E-06\n", "mp4 0.21 soon\n",
-                                  "mp4 0.21 4E-06\nmn2 0.21 2E-06\n", "mp4 0.21 2E-06\nmp4 0.21 4E-06\n"])
+@pytest.mark.parametrize("text", ["", "mp4 core 0.21\n", "mp4 core 0.3 2E-06\n", "mp4 core 0.21 soon\n",
+                                  "mp4 0.21 2E-06\n", "mp4 across 0.21 2E-06\n",
+                                  "mp4 core 0.21 4E-06\nmn2 core 0.21 2E-06\n",
+                                  "mp4 core 0.21 2E-06\nmp4 core 0.21 4E-06\n"])
 def test_garbled_strikes_fail(tmp_path, text):
     path = tmp_path / "strikes.txt"
     path.write_text(text)
@@ -126,10 +153,22 @@ def test_garbled_strikes_fail(tmp_path, text):
 
 def test_a_charge_missing_from_the_list_fails(tmp_path):
     path = tmp_path / "strikes.txt"
-    path.write_text("mp4 0.21 2E-06\nmn2 0.21 4E-06\n")
+    path.write_text("".join(line + "\n" for line in STRIKES.read_text().split("\n")[:4]))
     time, gates = snacc_post.source_gate(WAVES)
     with pytest.raises(snacc_post.BenchError):
         snacc_post.figures(time, gates, snacc_post.read_strikes(path))
+
+
+def test_a_pair_struck_in_one_order_fails(tmp_path):
+    path = tmp_path / "strikes.txt"
+    path.write_text(STRIKES.read_text().replace("mp4 partner 0.41", "mp4 core 0.21"))
+    time, gates = snacc_post.source_gate(WAVES)
+    with pytest.raises(snacc_post.BenchError):
+        snacc_post.figures(time, gates, snacc_post.read_strikes(path))
+    path.write_text(STRIKES.read_text().replace("mp4 partner 0.41", "mp4 core 0.41").replace(
+        "mp4 core 0.41 1.0", "mp4 partner 0.41 1.0").replace("mn2 partner 0.21", "mn2 core 0.21").replace(
+        "mn2 core 0.21 6", "mn2 partner 0.21 6"))
+    snacc_post.figures(time, gates, snacc_post.read_strikes(path))  # both orders, swapped in time
 
 
 def test_wrong_number_of_vectors_fails(tmp_path):
@@ -146,7 +185,7 @@ def test_ragged_waveform_fails():
 
 def test_a_strike_that_missed_fails(tmp_path):
     path = tmp_path / "strikes.txt"
-    path.write_text("mp4 0.21 1E-06\nmn2 0.21 4E-06\nmp4 0.41 6E-06\nmn2 0.41 8E-06\n")
+    path.write_text(STRIKES.read_text().replace("2.000000E-06", "1.000000E-06"))
     time, gates = snacc_post.source_gate(WAVES)
     flat = {copy: np.where(time < 2e-6 - 1e-12, gate, 1.0) for copy, gate in gates.items()}
     # pb moves nowhere between 1 us and 2 us once the first triangle is flattened
@@ -214,24 +253,35 @@ def strike_sources():
     return found
 
 
-def test_every_drain_is_struck_in_its_own_sense_on_both_copies():
+def test_each_pair_is_struck_in_both_orders_in_its_own_sense_on_both_copies():
     sources = strike_sources()
     assert len(sources) == 32
+    gains = {"core": ("{share*%s*1m}", "{(1-share)*%s*1m}"), "partner": ("{(1-share)*%s*1m}", "{share*%s*1m}")}
     for size in ("small", "large"):
-        for drain, partner, kind in (("mp4", "mp12a", "p"), ("mp11", "mp12b", "p"), ("mn2", "mn7a", "n"),
-                                     ("mn8", "mn7b", "n")):
-            for core, pb, supply, suffix in (("xcore", "pb", "vdd", ""), ("xcore_off", "pb_off", "vdd_off", "_off")):
-                struck = sources[f"g{drain}_{size}{suffix}"]
-                shared = sources[f"g{partner}_{size}{suffix}"]
-                guarded = f"{core}.xsnacc.{'c' if kind == 'p' else 'd'}"
-                if kind == "p":
-                    # holes from the well into the drain
-                    assert struck[:2] == (supply, pb) and shared[:2] == (supply, guarded)
-                else:
-                    # electrons' charge from the drain to the substrate
-                    assert struck[:2] == (pb, "0") and shared[:2] == (guarded, "0")
-                assert struck[3] == f"{{share*{size}*1m}}" and shared[3] == f"{{(1-share)*{size}*1m}}"
-                assert struck[2] == shared[2]
+        for pair, kind in (("mp4", "p"), ("mn2", "n")):
+            for order, (on_pb, on_partner) in gains.items():
+                for core, pb, supply, suffix in (("xcore", "pb", "vdd", ""),
+                                                 ("xcore_off", "pb_off", "vdd_off", "_off")):
+                    struck = sources[f"g{pair}_{order}_{size}_pb{suffix}"]
+                    shared = sources[f"g{pair}_{order}_{size}_partner{suffix}"]
+                    guarded = f"{core}.xsnacc.{'c' if kind == 'p' else 'd'}"
+                    if kind == "p":
+                        # holes from the well into the drain
+                        assert struck[:2] == (supply, pb) and shared[:2] == (supply, guarded)
+                    else:
+                        # electrons' charge from the drain to the substrate
+                        assert struck[:2] == (pb, "0") and shared[:2] == (guarded, "0")
+                    assert struck[3] == on_pb % size and shared[3] == on_partner % size
+                    assert struck[2] == shared[2]
+
+
+def test_no_two_strikes_inject_on_the_same_nets_the_same_way():
+    sources = strike_sources()
+    strikes = {}
+    for name, (start, end, control, gain) in sources.items():
+        strikes.setdefault(control, set()).add((start, end, gain))
+    assert len(strikes) == 8
+    assert len({frozenset(found) for found in strikes.values()}) == 8
 
 
 def test_share_and_charges():
@@ -255,8 +305,10 @@ def test_table_of_strikes_follows_the_onsets():
     for index, expression in onsets.items():
         expected = "first" if index == 0 else "first+spacing" if index == 1 else f"first+{index}*spacing"
         assert expression == expected
-    table = re.findall(r'(?m)^let onset = (.*)\necho "(\w+) \$&(small|large) \$&onset"', text)
-    order = [(drain, size) for _, drain, size in table]
-    struck = [re.search(rf"(?m)^g(\w+?)_(small|large) \S+ \S+ strike{index} ", text).groups()
+    table = re.findall(r'(?m)^let onset = (.*)\necho "(\w+) (\w+) \$&(small|large) \$&onset"', text)
+    listed = [(pair, order, size) for _, pair, order, size in table]
+    struck = [re.search(rf"(?m)^g(\w+?)_(core|partner)_(small|large)_pb \S+ \S+ strike{index} ", text).groups()
               for index in range(8)]
-    assert order == struck
+    assert listed == struck
+    assert [onset for onset, *_ in table] == ["first", "first + spacing"] + [f"first + {index}*spacing"
+                                                                            for index in range(2, 8)]

@@ -5,7 +5,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import deck  # noqa: E402
 import measure  # noqa: E402
+import strike  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 GUARDED = {("p", "xdut.pb"): "xdut.xcore.xguard.c", ("n", "xdut.pb"): "xdut.xcore.xguard.d"}
@@ -113,53 +115,129 @@ def test_flatten_names_nets_as_ngspice():
     assert devices["xdut.xtail.xma"].drain == "out"
 
 
+def by_label(strikes):
+    """{label of one device's side: its strike} of a plan."""
+    return {label: strike for strike in strikes for label in strike.devices}
+
+
+def core_plan(devices=None, **options):
+    return measure.plan_strikes(hardened() if devices is None else devices, GUARDED, SUPPLIES,
+                                pairs_within="xdut.xcore.", **options)
+
+
+PB_C = [measure.Injection("vdd", "xdut.pb", 0.7), measure.Injection("vdd", "xdut.xcore.xguard.c", 0.3)]
+C_PB = [measure.Injection("vdd", "xdut.pb", 0.3), measure.Injection("vdd", "xdut.xcore.xguard.c", 0.7)]
+PB_D = [measure.Injection("xdut.pb", "0", 0.7), measure.Injection("xdut.xcore.xguard.d", "0", 0.3)]
+D_PB = [measure.Injection("xdut.pb", "0", 0.3), measure.Injection("xdut.xcore.xguard.d", "0", 0.7)]
+
+
 def test_plan_pairs_partners_and_merges():
-    strikes = {strike.label: strike.injections
-               for strike in measure.plan_strikes(hardened(), GUARDED, SUPPLIES, pairs_within="xdut.xcore.")}
+    strikes = by_label(core_plan())
     # MP4 and MP11 put the same charge on pb and c, so they are one strike
-    assert strikes["xdut.xcore.xboot.xmp4+xdut.xcore.xguard.xmp11"] == [
-        measure.Injection("vdd", "xdut.pb", 0.7), measure.Injection("vdd", "xdut.xcore.xguard.c", 0.3)]
-    assert strikes["xdut.xcore.xguard.xmn7a+xdut.xcore.xguard.xmn7b"] == [
-        measure.Injection("xdut.xcore.xguard.d", "0", 0.7), measure.Injection("xdut.pb", "0", 0.3)]
-    assert strikes["xdut.xcore.xguard.xmp12a+xdut.xcore.xguard.xmp12b"] == [
-        measure.Injection("vdd", "xdut.xcore.xguard.c", 0.7), measure.Injection("vdd", "xdut.pb", 0.3)]
-    assert strikes["xdut.xcore.xboot.xmp3"] == [measure.Injection("vdd", "xdut.xcore.a", 1.0)]
-    assert strikes["xdut.xtail.xmb+xdut.xtail.xmc"] == [measure.Injection("vdd", "xdut.xtail.n1", 1.0)]
+    assert strikes["xdut.xcore.xboot.xmp4"] is strikes["xdut.xcore.xguard.xmp11"]
+    assert sorted(strikes["xdut.xcore.xboot.xmp4"].injections) == PB_C
+    assert strikes["xdut.xcore.xguard.xmn7a"] is strikes["xdut.xcore.xguard.xmn7b"]
+    assert sorted(strikes["xdut.xcore.xguard.xmn7a"].injections) == D_PB
+    assert sorted(strikes["xdut.xcore.xguard.xmp12a"].injections) == C_PB
+    assert strikes["xdut.xcore.xboot.xmp3"].injections == [measure.Injection("vdd", "xdut.xcore.a", 1.0)]
+    assert strikes["xdut.xtail.xmb"] is strikes["xdut.xtail.xmc"]
+    assert strikes["xdut.xtail.xmb"].injections == [measure.Injection("vdd", "xdut.xtail.n1", 1.0)]
     assert not any("xdut.xtail.xmd" in label for label in strikes)  # drain on vdd
-    assert strikes["xdut.xtail.xmn2"] == [measure.Injection("xdut.xtail.n2", "0", 1.0)]
-    assert len(strikes) == 11
+    assert strikes["xdut.xtail.xmn2"].injections == [measure.Injection("xdut.xtail.n2", "0", 1.0)]
+    assert len(core_plan()) == 11
+
+
+def test_plan_strikes_each_pair_in_both_orders():
+    strikes = by_label(core_plan())
+    # the strike centred on MP4's partner is the strike centred on the partner itself
+    assert strikes["xdut.xcore.xboot.xmp4:partner"] is strikes["xdut.xcore.xguard.xmp12a"]
+    assert strikes["xdut.xcore.xguard.xmp12a:partner"] is strikes["xdut.xcore.xboot.xmp4"]
+    assert strikes["xdut.xcore.xboot.xmn2:partner"] is strikes["xdut.xcore.xguard.xmn7a"]
+    assert sorted(strikes["xdut.xcore.xboot.xmn2"].injections) == PB_D
+    assert sorted(strikes["xdut.xcore.xboot.xmn2:partner"].injections) == D_PB
+    # unpaired drains take one strike alone
+    assert "xdut.xcore.xboot.xmp3:partner" not in strikes
+
+
+def test_plan_strikes_both_orders_without_the_partner_in_scope():
+    devices = [device for device in hardened() if device.name == "xdut.xcore.xboot.xmp4" or ".xguard.xmp12" in device.name]
+    strikes = measure.plan_strikes(devices, GUARDED, SUPPLIES, scope=["xdut.xcore.xboot."], pairs_within="xdut.xcore.")
+    assert sorted(sorted(strike.injections) for strike in strikes) == sorted([PB_C, C_PB])
+
+
+def test_plan_names_the_struck_drain_and_its_partner():
+    strikes = by_label(core_plan())
+    assert strikes["xdut.xcore.xguard.xmp12a"].node == "xdut.xcore.xguard.c"
+    assert strikes["xdut.xcore.xguard.xmp12a"].partner == "xdut.pb"
+    assert strikes["xdut.xcore.xboot.xmn2"].node == "xdut.pb"
+    assert strikes["xdut.xcore.xboot.xmn2"].partner == "xdut.xcore.xguard.d"
+    assert strikes["xdut.xcore.xboot.xmn2:partner"].node == "xdut.xcore.xguard.d"
+    assert strikes["xdut.xcore.xboot.xmp3"].partner is None
 
 
 def test_plan_refuses_partners_in_two_wells():
     devices = hardened()
     devices.append(measure.Mos("xdut.xcore.xguard.xmp12c", "p", "xdut.xcore.xguard.c", "vdd", "vdd", "xdut.well"))
     with pytest.raises(ValueError):
-        measure.plan_strikes(devices, GUARDED, SUPPLIES, pairs_within="xdut.xcore.")
+        core_plan(devices)
 
 
 def test_plan_pairs_by_net_with_drain_and_source_swapped():
     swapped = [measure.Mos(device.name, device.kind, device.source, device.gate, device.drain, device.bulk)
                if ".xguard.xmp12" in device.name or device.name.endswith("xmp4") else device for device in hardened()]
-    strikes = {strike.label: strike.injections for strike in measure.plan_strikes(
-        swapped, GUARDED, SUPPLIES, pairs_within="xdut.xcore.", sources=True)}
-    assert strikes["xdut.xcore.xboot.xmp4:source+xdut.xcore.xguard.xmp11"] == [
-        measure.Injection("vdd", "xdut.pb", 0.7), measure.Injection("vdd", "xdut.xcore.xguard.c", 0.3)]
-    assert strikes["xdut.xcore.xguard.xmp12a:source+xdut.xcore.xguard.xmp12b:source"] == [
-        measure.Injection("vdd", "xdut.xcore.xguard.c", 0.7), measure.Injection("vdd", "xdut.pb", 0.3)]
+    strikes = by_label(core_plan(swapped, sources=True))
+    assert strikes["xdut.xcore.xboot.xmp4:source"] is strikes["xdut.xcore.xguard.xmp11"]
+    assert sorted(strikes["xdut.xcore.xboot.xmp4:source"].injections) == PB_C
+    assert strikes["xdut.xcore.xguard.xmp12a:source"] is strikes["xdut.xcore.xguard.xmp12b:source"]
+    assert sorted(strikes["xdut.xcore.xguard.xmp12a:source"].injections) == C_PB
 
 
-def test_plan_gives_a_device_on_the_partner_net_that_is_on_no_partner_its_whole_strike():
-    devices = hardened() + [measure.Mos("xdut.xcore.xguard.xmps", "p", "xdut.xcore.xguard.c", "xdut.pb", "vdd", "vdd")]
-    strikes = {strike.label: strike.injections
-               for strike in measure.plan_strikes(devices, GUARDED, SUPPLIES, pairs_within="xdut.xcore.")}
-    assert strikes["xdut.xcore.xguard.xmps"] == [measure.Injection("vdd", "xdut.xcore.xguard.c", 1.0)]
+# PARTNERS BY NET
+# A standing-current device with its drain on the partner net and its source on a supply is a
+# partner whatever its gate does; a mirror's diode on that net is of the other kind and is not.
+
+STANDING_P = measure.Mos("xdut.xcore.xguard.xmp13", "p", "xdut.xcore.xguard.c", "xdut.pb", "vdd", "vdd")
+STANDING_N = measure.Mos("xdut.xcore.xguard.xmn16", "n", "0", "xdut.xcore.tap", "xdut.xcore.xguard.d", "0")
 
 
-def test_plan_names_the_struck_drain():
-    strikes = {strike.label: strike.node
-               for strike in measure.plan_strikes(hardened(), GUARDED, SUPPLIES, pairs_within="xdut.xcore.")}
-    assert strikes["xdut.xcore.xguard.xmp12a+xdut.xcore.xguard.xmp12b"] == "xdut.xcore.xguard.c"
-    assert strikes["xdut.xcore.xboot.xmn2+xdut.xcore.xguard.xmn8"] == "xdut.pb"
+def test_standing_current_devices_are_partners():
+    strikes = by_label(core_plan(hardened() + [STANDING_P, STANDING_N], sources=True))
+    assert strikes["xdut.xcore.xguard.xmp13"] is strikes["xdut.xcore.xguard.xmp12a"]
+    assert strikes["xdut.xcore.xguard.xmp13:partner"] is strikes["xdut.xcore.xboot.xmp4"]
+    # MN16's drain and source come swapped, as an extracted netlist may give them
+    assert strikes["xdut.xcore.xguard.xmn16:source"] is strikes["xdut.xcore.xguard.xmn7a"]
+    assert sorted(strikes["xdut.xcore.xguard.xmn16:source"].injections) == D_PB
+    assert "xdut.xcore.xguard.xmn16" not in strikes  # its other diffusion is on vss
+    assert len(core_plan(hardened() + [STANDING_P, STANDING_N])) == len(core_plan())
+
+
+def test_partners_are_found_by_kind_net_and_supply():
+    found = measure.find_partners(hardened() + [STANDING_P, STANDING_N], GUARDED, SUPPLIES)
+    names = {key: sorted(device.base for device in devices) for key, devices in found.items()}
+    assert names == {("p", "xdut.xcore.xguard.c"): ["xmp12a", "xmp12b", "xmp13"],
+                     ("n", "xdut.xcore.xguard.d"): ["xmn16", "xmn7a", "xmn7b"]}
+
+
+def test_mirror_diodes_are_no_partners():
+    strikes = by_label(core_plan())
+    # MN9 (n+ on c) and MP10 (p+ on d) collect the other kind of charge and take their strikes whole
+    assert strikes["xdut.xcore.xguard.xmn9"].injections == [measure.Injection("xdut.xcore.xguard.c", "0", 1.0)]
+    assert strikes["xdut.xcore.xguard.xmp10"].injections == [measure.Injection("vdd", "xdut.xcore.xguard.d", 1.0)]
+
+
+def test_a_device_between_the_partner_net_and_another_node_is_no_partner():
+    between = measure.Mos("xdut.xcore.xguard.xmps", "p", "xdut.xcore.xguard.c", "vdd", "xdut.xcore.a", "vdd")
+    strikes = by_label(core_plan(hardened() + [between]))
+    assert strikes["xdut.xcore.xguard.xmps"].injections == [measure.Injection("vdd", "xdut.xcore.xguard.c", 1.0)]
+    assert "xdut.xcore.xguard.xmps:partner" not in strikes
+
+
+def test_partners_outside_the_paired_prefix_do_not_count():
+    outside = measure.Mos("xdut.xtail.xmp13", "p", "xdut.xcore.xguard.c", "xdut.pb", "vdd", "vdd")
+    found = measure.find_partners([outside], GUARDED, SUPPLIES)
+    assert found  # by net alone it would be one
+    strikes = by_label(core_plan(hardened() + [outside]))
+    assert strikes["xdut.xtail.xmp13"].injections == [measure.Injection("vdd", "xdut.xcore.xguard.c", 1.0)]
 
 
 def test_plan_without_partners_keeps_the_share():
@@ -178,6 +256,97 @@ def test_plan_scope():
                                                            "xdut.xtail.xmn2"]
     with pytest.raises(ValueError):
         measure.plan_strikes(hardened(), GUARDED, SUPPLIES, scope=["xdut.xnothing."])
+
+
+# DISABLED COPY
+
+HELD = {"xdut.xcore.xguard.c", "xdut.xcore.xguard.d"}
+
+
+def test_disabled_copy_keeps_both_orders_and_probes_the_net_that_moves():
+    plan = core_plan()
+    kept = by_label(strike.disabled_plan(plan, HELD))
+    assert kept["xdut.xcore.xboot.xmp4"].node == "xdut.pb"
+    # centred on the held net c: the same injections, probed on pb
+    assert sorted(kept["xdut.xcore.xguard.xmp12a"].injections) == C_PB
+    assert kept["xdut.xcore.xguard.xmp12a"].node == "xdut.pb"
+    assert kept["xdut.xcore.xguard.xmn7a"].node == "xdut.pb"
+    # a strike on a held net alone has nothing left to move
+    assert "xdut.xcore.xguard.xmn9" not in kept and "xdut.xcore.xguard.xmp10" not in kept
+    assert len(strike.disabled_plan(plan, HELD)) == len(plan) - 2
+    assert by_label(plan)["xdut.xcore.xguard.xmp12a"].node == "xdut.xcore.xguard.c"  # plan untouched
+
+
+# WORST FIGURES
+
+def figures(peak, pb_peak, outside=0.0, pb_outside=0.0):
+    return {"peak_pct": peak, "outside_ns": outside, "pb_peak_mv": pb_peak, "pb_outside_ns": pb_outside}
+
+
+def node(name):
+    return measure.Strike([name], [], name)
+
+
+def results(hardened_pb=(150.0, 100.0), disabled_pb=(120.0, 140.0)):
+    """Two strikes, a and b, on each circuit at each charge; the sink worst and the pb worst differ."""
+    rows = []
+    for circuit, (on_a, on_b) in (("welmir", hardened_pb), ("bare", disabled_pb)):
+        for suffix, scale in (("", 1.0), ("041", 2.0)):
+            rows += [(circuit, suffix, node("a"), figures(1.0 * scale, on_a * scale, 0.0, 3.0)),
+                     (circuit, suffix, node("b"), figures(1.5 * scale, on_b * scale, 2.0, 1.0))]
+    return rows
+
+
+def test_worst_pb_ratio_compares_the_worst_node_of_each_circuit():
+    rows, notes = strike.worst_figures(results())
+    found = dict(rows)
+    # hardened worst 150 mV on a, disabled worst 140 mV on b
+    assert found["pb_worst_ratio"] == pytest.approx(150 / 140, rel=1e-9)
+    assert found["pb_worst_ratio041"] == pytest.approx(150 / 140, rel=1e-9)
+    assert found["pb_peak_mv"] == 150 and found["bare_pb_peak_mv"] == 140
+    assert "pb_worst_node a on a" in notes and "bare_pb_worst_node b on b" in notes
+
+
+def test_worst_pb_ratio_in_the_other_order():
+    found = dict(strike.worst_figures(results((100.0, 130.0), (160.0, 90.0)))[0])
+    assert found["pb_worst_ratio"] == pytest.approx(130 / 160, rel=1e-9)
+
+
+def test_worst_sink_figures_beside_the_pb_figures():
+    rows, notes = strike.worst_figures(results())
+    found = dict(rows)
+    assert found["peak_pct"] == 1.5 and found["peak041_pct"] == 3.0
+    assert found["outside_ns"] == 2.0 and found["pb_outside_ns"] == 3.0
+    assert found["bare_peak041_pct"] == 3.0
+    assert "worst_node b on b" in notes
+
+
+def test_worst_figures_fail_without_a_circuit_or_a_pb_swing():
+    with pytest.raises(deck.BenchError):
+        strike.worst_figures([row for row in results() if row[0] == "welmir"])
+    with pytest.raises(deck.BenchError):
+        strike.worst_figures(results((150.0, 100.0), (0.0, 0.0)))
+
+
+# PARTS
+
+def test_every_device_ahead_of_the_filter_falls_in_one_part():
+    assert strike.part_of(measure.Mos("xdut.xcore.xsnacc.xmp13", "p", "c", "pb", "vdd", "vdd")) == "core"
+    assert strike.part_of(measure.Mos("xdut.xtrim.xladder.xms0", "n", "x", "g0", "tap", "0")) == "ladder"
+    assert strike.part_of(measure.Mos("xdut.xtrim.xshift4.xmn1", "n", "out", "in", "0", "0")) == "shifters"
+    assert strike.part_of(measure.Mos("xdut.xmirror.xmpa", "p", "pa", "pb", "vdd", "vdd")) == "shifters"
+    assert strike.part_of(measure.Mos("xdut.xbank.xs0.xm1", "n", "col0", "ng", "0", "0")) is None
+
+
+def test_a_device_in_no_part_fails():
+    with pytest.raises(deck.BenchError):
+        strike.part_of(measure.Mos("xdut.xtrim.xbypass.xm1", "n", "x", "g0", "tap", "0"))
+
+
+def test_main_needs_a_part(capsys):
+    assert strike.main([]) == 1
+    assert strike.main(["everything"]) == 1
+    assert "name one part" in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("case", ["unknown_cell.spice", "no_ends.spice", "port_count.spice", "short_mos.spice",
