@@ -366,3 +366,35 @@ def test_missing_top_raises():
     cells = measure.read_netlists([CASES / "core.spice"])
     with pytest.raises(ValueError):
         measure.flatten(cells, "welmir", ["vdd", "0", "out"])
+
+
+# EXTRACTED CORE
+
+def extracted():
+    cells = measure.read_netlists([CASES / "extracted_snacc.spice"])
+    devices = measure.flatten(cells, "bias_core", ["vdd", "0", "xdut.pb", "xdut.a", "xdut.a", "xdut.x", "xdut.tap"],
+                              "xdut.xcore")
+    c, d = strike.cancellation_nets(devices)
+    return devices, {("p", "xdut.pb"): c, ("n", "xdut.pb"): d}
+
+
+def test_extracted_partners_are_found_by_net():
+    devices, guarded = extracted()
+    assert guarded == {("p", "xdut.pb"): "xdut.xcore.xsnacc_c", ("n", "xdut.pb"): "xdut.xcore.xsnacc_d"}
+    found = measure.find_partners(devices, guarded, SUPPLIES)
+    # MP12a, MP12b, MP13 on c and MN7a, MN7b, MN16 on d; not the diodes X4 (n+ on c) and X10 (p+ on d)
+    assert {key: sorted(device.base for device in group) for key, group in found.items()} == {
+        ("p", "xdut.xcore.xsnacc_c"): ["x1", "x2", "x3"], ("n", "xdut.xcore.xsnacc_d"): ["x7", "x8", "x9"]}
+
+
+def test_extracted_pairs_are_struck_in_both_orders():
+    devices, guarded = extracted()
+    strikes = measure.plan_strikes(devices, guarded, SUPPLIES, ["xdut.xcore."], 0.7, "xdut.xcore.", sources=True)
+    split = sorted(sorted((injection.share, injection.source, injection.sink) for injection in found.injections)
+                   for found in strikes if len(found.injections) == 2)
+    c, d = "xdut.xcore.xsnacc_c", "xdut.xcore.xsnacc_d"
+    assert split == sorted([
+        sorted([(0.7, "vdd", "xdut.pb"), (0.3, "vdd", c)]), sorted([(0.3, "vdd", "xdut.pb"), (0.7, "vdd", c)]),
+        sorted([(0.7, "xdut.pb", "0"), (0.3, d, "0")]), sorted([(0.3, "xdut.pb", "0"), (0.7, d, "0")])])
+    whole = {found.node for found in strikes if len(found.injections) == 1}
+    assert {c, d} <= whole  # the mirror diodes take their strikes whole
