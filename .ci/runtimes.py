@@ -21,7 +21,7 @@ def main(names):
         print(f"{name}: bench, runs, longest run (s), sum of runs (s)")
         for bench in benches:
             runs = [run_seconds(folder) for folder in bench.iterdir() if folder.is_dir()]
-            print(f"  {bench.name:12s} {len(runs):4d} {max(runs, default=0):8.1f} {sum(runs):9.1f}")
+            print(f"  {bench.name:16s} {len(runs):4d} {max(runs, default=0):8.1f} {sum(runs):9.1f}")
     return status
 
 

@@ -30,21 +30,29 @@ ROWS = [
     ("compliance", "Output change over the column voltage", "0.5 to 2.8 V, from the 1.5 V value", TRANSISTORS),
     ("ramp_5us", "Settling after a 5 us supply ramp", "to 1%, from vdd reaching 3.0 V", TRANSISTORS),
     ("ramp_1ms", "Settling after a 1 ms supply ramp", "to 1%, from vdd reaching 3.0 V", TRANSISTORS),
-    ("zero_state", "Core current without start-up", "DC sweep of vdd from 0 to 3.6 V", TRANSISTORS),
-    ("zero_state_corners", "Core current without start-up, every corner", "DC sweep of vdd from 0 to 3.6 V",
+    ("zero_state", "Core current without start-up", "seeded operating points, vdd 0 to 3.6 V and back",
      TRANSISTORS),
+    ("zero_state_corners", "Core current without start-up, every corner",
+     "seeded operating points, vdd 0 to 3.6 V and back", TRANSISTORS),
     ("startup_dc", "Core current with start-up", "least from 3.0 to 3.6 V", TRANSISTORS),
     ("loop_pm", "Loop phase margin", "worst of codes 0, 16 and 31", TRANSISTORS),
     ("core_loop_pm", "Loop phase margin of the drawn core", "reset code, the mirror as its load", TRANSISTORS),
     ("filter_tau", "Filter time constant", "with the bank as its load", TRANSISTORS),
-    ("strike_peak", "Sink peak after a strike", "0.21 pC split 70/30, worst of 94 nodes", TRANSISTORS),
-    ("strike_time", "Time outside 5% after a strike", "0.21 pC split 70/30, worst node", TRANSISTORS),
-    ("strike_peak_041", "Sink peak after a strike", "0.41 pC split 70/30, worst node", TRANSISTORS),
-    ("strike_time_041", "Time outside 5% after a strike", "0.41 pC split 70/30, worst node", TRANSISTORS),
-    ("snacc_peak_ratio", "pb peak, hardened over cancellation disabled", "0.21 pC, worst drain on pb", TRANSISTORS),
-    ("snacc_time_ratio", "pb time outside 10%, hardened over disabled", "0.21 pC, worst drain on pb", TRANSISTORS),
-    ("snacc_peak_ratio_041", "pb peak, hardened over cancellation disabled", "0.41 pC, worst drain on pb", TRANSISTORS),
-    ("snacc_time_ratio_041", "pb time outside 10%, hardened over disabled", "0.41 pC, worst drain on pb", TRANSISTORS),
+    ("strike_peak", "Sink peak after a strike", "0.21 pC split 70/30 both ways, worst core node", TRANSISTORS),
+    ("strike_time", "Time outside 5% after a strike", "0.21 pC split 70/30 both ways, worst core node", TRANSISTORS),
+    ("strike_peak_041", "Sink peak after a strike", "0.41 pC, worst core node", TRANSISTORS),
+    ("strike_time_041", "Time outside 5% after a strike", "0.41 pC, worst core node", TRANSISTORS),
+    ("strike_ladder_peak", "Sink peak after a strike", "0.21 pC, worst ladder node", TRANSISTORS),
+    ("strike_shifters_peak", "Sink peak after a strike", "0.21 pC, worst shifter or mirror node", TRANSISTORS),
+    ("snacc_worst_ratio", "Worst pb peak, hardened over disabled", "0.21 pC, every core node", TRANSISTORS),
+    ("snacc_worst_ratio_ladder", "Worst pb peak, hardened over disabled", "0.21 pC, every ladder node",
+     TRANSISTORS),
+    ("snacc_worst_ratio_shifters", "Worst pb peak, hardened over disabled", "0.21 pC, every shifter and mirror node",
+     TRANSISTORS),
+    ("snacc_peak_ratio", "pb peak, hardened over cancellation disabled", "0.21 pC, both orders, worst pair on pb", TRANSISTORS),
+    ("snacc_time_ratio", "pb time outside 10%, hardened over disabled", "0.21 pC, both orders, worst pair on pb", TRANSISTORS),
+    ("snacc_peak_ratio_041", "pb peak, hardened over cancellation disabled", "0.41 pC, both orders, worst pair on pb", TRANSISTORS),
+    ("snacc_time_ratio_041", "pb time outside 10%, hardened over disabled", "0.41 pC, both orders, worst pair on pb", TRANSISTORS),
     ("iq", "Quiescent current", "both supplies, without the sink currents", TRANSISTORS),
     ("noise", "Output noise of one sink", "1 Hz to 100 kHz, relative to 10 uA, .noise", TRANSISTORS),
     ("model", "Model against transistors, trimmed current", "-40 to 85 C, 3.0 to 3.6 V", "model and transistors"),
@@ -145,9 +153,10 @@ def table(values, rows):
 
 
 # RADIATION
-DRAINS = [("mp4", "MP4 (core PMOS diode)"), ("mp11", "MP11 (SNACC PMOS)"), ("mn2", "MN2 (core NMOS)"),
-          ("mn8", "MN8 (SNACC NMOS)")]
+PAIRS = [("mp4", "core", "MP4 (core PMOS diode), 70% on pb"), ("mp4", "partner", "MP4's partners on c, 70% on c"),
+         ("mn2", "core", "MN2 (core NMOS), 70% on pb"), ("mn2", "partner", "MN2's partners on d, 70% on d")]
 CHARGES = [("", "0.21"), ("041", "0.41")]
+PARTS = ["strike", "strike_ladder", "strike_shifters"]
 
 
 def printed(path, names):
@@ -161,43 +170,46 @@ def printed(path, names):
 
 
 def drain_table(spec):
-    """pb after a strike on each drain on pb, hardened and with the cancellation disabled, at every corner."""
-    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Drain on pb", "     - Charge (pC)"]
+    """pb after a strike on each guarded pair in both orders, hardened and with the cancellation disabled."""
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - Strike centred on", "     - Charge (pC)"]
     lines += [f"     - {corner}" for corner in CORNERS]
     figures = {}
     for corner in CORNERS:
-        names = [f"{drain}_{state}_{kind}{suffix}_{unit}" for drain, _ in DRAINS for suffix, _ in CHARGES
+        names = [f"{pair}_{order}_{state}_{kind}{suffix}_{unit}" for pair, order, _ in PAIRS for suffix, _ in CHARGES
                  for state in ("hardened", "disabled") for kind, unit in (("peak", "mv"), ("outside", "ns"))]
         figures[corner] = printed(spec / "snacc" / corner / "post.log", names)
-    for drain, label in DRAINS:
+    for pair, order, label in PAIRS:
         for suffix, charge in CHARGES:
             lines += [f"   * - {label}", f"     - {charge}"]
             for corner in CORNERS:
                 f = figures[corner]
-                lines.append(f"     - {number(f[f'{drain}_hardened_peak{suffix}_mv'])} / "
-                             f"{number(f[f'{drain}_disabled_peak{suffix}_mv'])} mV, "
-                             f"{number(f[f'{drain}_hardened_outside{suffix}_ns'])} / "
-                             f"{number(f[f'{drain}_disabled_outside{suffix}_ns'])} ns")
+                key = f"{pair}_{order}"
+                lines.append(f"     - {number(f[f'{key}_hardened_peak{suffix}_mv'])} / "
+                             f"{number(f[f'{key}_disabled_peak{suffix}_mv'])} mV, "
+                             f"{number(f[f'{key}_hardened_outside{suffix}_ns'])} / "
+                             f"{number(f[f'{key}_disabled_outside{suffix}_ns'])} ns")
     return lines
 
 
 def worst_table(spec):
-    """The sinks after a strike on the worst node of the whole circuit, hardened and bare, at every corner."""
+    """The worst strike over every part of the campaign, hardened and bare, at every corner: the sinks'
+    peak and time outside 5%, and pb's peak."""
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Circuit", "     - Charge (pC)"]
     lines += [f"     - {corner}" for corner in CORNERS]
+    names = [f"{prefix}{figure}{suffix}_{unit}" for prefix in ("", "bare_") for suffix, _ in CHARGES
+             for figure, unit in (("peak", "pct"), ("outside", "ns"), ("pb_peak", "mv"))]
     rows = {}
     for corner in CORNERS:
-        path = spec / "strike" / corner / "command.log"
-        names = [f"{prefix}peak{suffix}_pct" for prefix in ("", "bare_") for suffix, _ in CHARGES]
-        names += [f"{prefix}outside{suffix}_ns" for prefix in ("", "bare_") for suffix, _ in CHARGES]
-        rows[corner] = printed(path, names)
+        parts = [printed(spec / part / corner / "command.log", names) for part in PARTS]
+        rows[corner] = {name: max(part[name] for part in parts) for name in names}
     for prefix, label in (("", "hardened"), ("bare_", "cancellation disabled")):
         for suffix, charge in CHARGES:
             lines += [f"   * - {label}", f"     - {charge}"]
             for corner in CORNERS:
                 f = rows[corner]
                 lines.append(f"     - {number(f[f'{prefix}peak{suffix}_pct'])}%, "
-                             f"{number(f[f'{prefix}outside{suffix}_ns'])} ns")
+                             f"{number(f[f'{prefix}outside{suffix}_ns'])} ns, "
+                             f"pb {number(f[f'{prefix}pb_peak{suffix}_mv'])} mV")
     return lines
 
 
