@@ -166,6 +166,20 @@ def fit_noise(core_spectra, chain):
 
 # MAIN
 
+# FIGURES
+
+def worst_error_pct(rows):
+    """Largest difference of the model from the transistors over the points, in percent."""
+    if not rows:
+        raise ValueError("no points to compare the model with")
+    errors = []
+    for temp, supply, predicted, measured in rows:
+        if not (np.isfinite(predicted) and np.isfinite(measured)) or measured <= 0:
+            raise ValueError(f"no usable current at {temp:g} C and {supply:g} V")
+        errors.append(abs(predicted / measured - 1))
+    return max(errors) * 100
+
+
 def main():
     try:
         where = deck.corner()
@@ -211,9 +225,8 @@ def main():
                 rows.append((temp, supply, model.current(best, temp, supply), measured))
         reference_model = model.current(best, *REFERENCE)
         reference_measured = points[tempco.point_key(best, *REFERENCE)]
-        error = max(abs(predicted / measured - 1) for _, _, predicted, measured in rows) * 100
         figures = {
-            "err_pct": error,
+            "err_pct": worst_error_pct(rows),
             "model_drift_pct": max(abs(predicted / reference_model - 1) for *_, predicted, _ in rows) * 100,
             "transistor_drift_pct": max(abs(measured / reference_measured - 1) for *_, measured in rows) * 100,
             "model_untrimmed_pct": (model.current(wm.RESET_CODE, *REFERENCE) / measure.TARGET - 1) * 100,

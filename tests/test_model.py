@@ -357,3 +357,29 @@ def test_usable_points_stop_where_the_current_falls_or_mp3_runs_out_of_headroom(
     table = np.column_stack([current, np.full(8, 0.7), a_node, np.full(8, 2.2), current])
     kept = bench.usable(table, 3.3)
     assert list(kept[:, 0]) == [4e-6, 6e-6, 8e-6, 10e-6, 12e-6]
+
+
+# MODEL ERROR
+
+def test_worst_error_known_answer():
+    rows = [(-40, 3.0, 10.2e-6, 10e-6), (27, 3.3, 9.9e-6, 10e-6), (85, 3.6, 10e-6, 10e-6)]
+    assert bench.worst_error_pct(rows) == pytest.approx(2.0)
+
+
+def test_worst_error_in_both_orders():
+    low = (-40, 3.0, 9.5e-6, 10e-6)
+    high = (85, 3.6, 10.3e-6, 10e-6)
+    assert bench.worst_error_pct([low, high]) == pytest.approx(5.0)
+    assert bench.worst_error_pct([high, low]) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("rows", [
+    [],
+    [(27, 3.3, 10e-6, 0.0)],
+    [(27, 3.3, 10e-6, -10e-6)],
+    [(27, 3.3, float("nan"), 10e-6)],
+    [(27, 3.3, 10e-6, 10e-6), (85, 3.6, 10e-6, float("inf"))],
+])
+def test_worst_error_refuses_garbled_points(rows):
+    with pytest.raises(ValueError):
+        bench.worst_error_pct(rows)
