@@ -6,6 +6,12 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(FLOW_DIR)../rtl/trim_ctrl.sv
 export SDC_FILE = $(FLOW_DIR)constraint.sdc
 
+# PORTS
+# The stock flow buffers every input port, and one buffer on rst_n or load would then be shared
+# by the three copies.
+export DONT_BUFFER_PORTS = 1
+export PRE_FLOORPLAN_TCL = $(FLOW_DIR)keep.tcl
+
 # FLOORPLAN
 export CORE_UTILIZATION = 30
 export PLACE_DENSITY = 0.65

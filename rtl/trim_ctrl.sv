@@ -1,53 +1,72 @@
 `timescale 1ns/1ps
 
 // Trim code register in three copies that vote and rewrite themselves at every clock.
+package trim_pkg;
+  localparam int WIDTH = 5;
+endpackage
+
 module trim_ctrl (
-  input  logic       clk,
-  input  logic       rst_n,
-  input  logic       load,
-  input  logic [4:0] code_in,
-  output logic [4:0] trim
+  input  logic                      clk,
+  input  logic                      rst_n,
+  input  logic                      load,
+  input  logic [trim_pkg::WIDTH-1:0] code_in,
+  output logic [trim_pkg::WIDTH-1:0] trim
 );
 
-  // Copies hold the pin polarity (bit 4 inverted), so reset clears every register and
-  // code 16 is the all-low state that the level shifters also take without vddd.
-  (* keep *) logic [4:0] copy0;
-  (* keep *) logic [4:0] copy1;
-  (* keep *) logic [4:0] copy2;
-  logic [4:0] vote0, vote1, vote2;
-  logic [4:0] loaded;
-
-  assign loaded = {~code_in[4], code_in[3:0]};
-
-  // VOTERS
-  // Synthesis would merge four voters with the same inputs into one, and one glitch would then
-  // rewrite every copy. Each voter is kept as an instance of its own.
-  (* keep *) trim_voter voter0 (.a(copy0), .b(copy1), .c(copy2), .y(vote0));
-  (* keep *) trim_voter voter1 (.a(copy0), .b(copy1), .c(copy2), .y(vote1));
-  (* keep *) trim_voter voter2 (.a(copy0), .b(copy1), .c(copy2), .y(vote2));
-  (* keep *) trim_voter pin_voter (.a(copy0), .b(copy1), .c(copy2), .y(trim));
+  logic [trim_pkg::WIDTH-1:0] stored0, stored1, stored2;
 
   // COPIES
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) copy0 <= '0;
-    else        copy0 <= load ? loaded : vote0;
+  // Each copy holds its own load multiplexer, voter and buffers of rst_n and load, and is kept
+  // whole through synthesis, so that no gate is shared between two copies.
+  trim_copy copy0 (.clk, .rst_n, .load, .code_in, .peer_a(stored1), .peer_b(stored2), .state(stored0));
+  trim_copy copy1 (.clk, .rst_n, .load, .code_in, .peer_a(stored2), .peer_b(stored0), .state(stored1));
+  trim_copy copy2 (.clk, .rst_n, .load, .code_in, .peer_a(stored0), .peer_b(stored1), .state(stored2));
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) copy1 <= '0;
-    else        copy1 <= load ? loaded : vote1;
+  // PIN VOTER
+  trim_voter pin_voter (.a(stored0), .b(stored1), .c(stored2), .y(trim));
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) copy2 <= '0;
-    else        copy2 <= load ? loaded : vote2;
+endmodule
+
+(* keep_hierarchy *)
+module trim_copy (
+  input  logic                       clk,
+  input  logic                       rst_n,
+  input  logic                       load,
+  input  logic [trim_pkg::WIDTH-1:0] code_in,
+  input  logic [trim_pkg::WIDTH-1:0] peer_a,
+  input  logic [trim_pkg::WIDTH-1:0] peer_b,
+  output logic [trim_pkg::WIDTH-1:0] state
+);
+
+  localparam int TOP = trim_pkg::WIDTH - 1;
+
+  logic rst_local, load_local;
+  logic [TOP:0] vote;
+
+  // BUFFERS
+  // Without a buffer of its own in each copy, the flow's fanout repair would build one tree on
+  // rst_n or load for all three copies, and a strike on it would reach every copy at once.
+  (* keep *) sg13g2_buf_1 rst_buffer (.A(rst_n), .X(rst_local));
+  (* keep *) sg13g2_buf_1 load_buffer (.A(load), .X(load_local));
+
+  trim_voter voter (.a(state), .b(peer_a), .c(peer_b), .y(vote));
+
+  // REGISTER
+  // The copy holds the pin polarity with the top bit inverted, so reset clears every register
+  // and the reset code (16 at five bits) is the all-low state that the level shifters also take
+  // without vddd.
+  always_ff @(posedge clk or negedge rst_local)
+    if (!rst_local) state <= '0;
+    else            state <= load_local ? {~code_in[TOP], code_in[TOP-1:0]} : vote;
 
 endmodule
 
 (* keep_hierarchy *)
 module trim_voter (
-  input  logic [4:0] a,
-  input  logic [4:0] b,
-  input  logic [4:0] c,
-  output wire  [4:0] y
+  input  logic [trim_pkg::WIDTH-1:0] a,
+  input  logic [trim_pkg::WIDTH-1:0] b,
+  input  logic [trim_pkg::WIDTH-1:0] c,
+  output wire  [trim_pkg::WIDTH-1:0] y
 );
 
   assign y = (a & b) | (b & c) | (a & c);
