@@ -257,9 +257,11 @@ def cell_pins(models):
 
 
 def shared_cells(netlist, pins, clock="clk", copies=3):
-    """Cells outside the copies whose loads, traced through buffers and inverters, lie in more
-    than one copy. The buffers and inverters of the clock tree are left out, because a spurious
-    clock edge only rewrites each copy from its own vote."""
+    """Cells outside the copies whose loads lie in more than one copy. The trace goes through
+    buffers and inverters, and through every other cell outside the copies, since a shared gate
+    that feeds one multiplexer of each copy outside them is as much a common point. The buffers
+    and inverters of the clock tree are left out, because a spurious clock edge only rewrites each
+    copy from its own vote."""
     drivers, loads = {}, {}
     cells = {}
     for cell, name, connections in netlist.instances:
@@ -304,7 +306,7 @@ def shared_cells(netlist, pins, clock="clk", copies=3):
                 inside = COPY.match(load)
                 if inside:
                     reached.add(inside[1])
-                if PASSING.match(cells[load]):
+                if PASSING.match(cells[load]) or not inside:
                     nets += drivers.get(load, [])
         if len(reached) > 1:
             shared.append((name, cell, sorted(reached)))

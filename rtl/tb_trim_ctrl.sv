@@ -44,6 +44,20 @@ module tb_trim_ctrl;
         expected[k] <= majority(expected[0], expected[1], expected[2]) ^ voter_flip[k];
     end
 
+  // BINDINGS
+  // The copies and voters are reached through tasks, written from the routed netlist's names
+  // for a netlist run.
+  logic [4:0] upset_value;
+  logic [4:0] glitch_mask;
+  logic flip_level;
+  wire [4:0] forced_vote;
+
+`ifdef NETLIST
+  `include "trim_nets_routed.svh"
+`else
+  `include "trim_nets_rtl.svh"
+`endif
+
   // CHECKS
   int checks = 0;
   int failures = 0;
@@ -61,9 +75,9 @@ module tb_trim_ctrl;
 
   task automatic check_copies(input string when);
     logic [4:0] stored [3];
-    stored[0] = dut.copy0;
-    stored[1] = dut.copy1;
-    stored[2] = dut.copy2;
+    stored[0] = seen0;
+    stored[1] = seen1;
+    stored[2] = seen2;
     for (int k = 0; k < 3; k++) begin
       checks++;
       if (stored[k] !== expected[k]) fail($sformatf("copy%0d %s", k, when), stored[k], expected[k]);
@@ -74,50 +88,24 @@ module tb_trim_ctrl;
   // The RTL copies are variables, so a force released at once stays until the next edge, as a
   // flipped cell would. In the netlist a copy is the flip-flop's output net, and the force is
   // held across the edge and released after it.
-  logic [4:0] upset_value;
-  logic [4:0] glitch_mask;
-  wire [4:0] forced_vote;
-
   // Icarus evaluates a force's expression once, so the force names a net that follows the copies
-  assign forced_vote = majority(dut.copy0, dut.copy1, dut.copy2) ^ glitch_mask;
+  assign forced_vote = majority(seen0, seen1, seen2) ^ glitch_mask;
+
+  function automatic logic [4:0] copy_value(input int k);
+    case (k)
+      0: return seen0;
+      1: return seen1;
+      default: return seen2;
+    endcase
+  endfunction
 
   task automatic upset_copy(input int k, input logic [4:0] mask);
-    case (k)
-      0: begin upset_value = dut.copy0 ^ mask; force dut.copy0 = upset_value; end
-      1: begin upset_value = dut.copy1 ^ mask; force dut.copy1 = upset_value; end
-      default: begin upset_value = dut.copy2 ^ mask; force dut.copy2 = upset_value; end
-    endcase
+    upset_value = copy_value(k) ^ mask;
+    force_copy(k);
 `ifndef NETLIST
     release_copy(k);
 `endif
     expected[k] = expected[k] ^ mask;
-  endtask
-
-  task automatic release_copy(input int k);
-    case (k)
-      0: release dut.copy0;
-      1: release dut.copy1;
-      default: release dut.copy2;
-    endcase
-  endtask
-
-  // The forced vote follows the copies, so only the chosen bit is wrong while it is held.
-  task automatic force_voter(input int k);
-    case (k)
-      0: force dut.voter0.y = forced_vote;
-      1: force dut.voter1.y = forced_vote;
-      2: force dut.voter2.y = forced_vote;
-      default: force dut.pin_voter.y = forced_vote;
-    endcase
-  endtask
-
-  task automatic release_voter(input int k);
-    case (k)
-      0: release dut.voter0.y;
-      1: release dut.voter1.y;
-      2: release dut.voter2.y;
-      default: release dut.pin_voter.y;
-    endcase
   endtask
 
   // COVERAGE

@@ -13,6 +13,16 @@ module tb_trim_reset;
 
   always #10 clk = ~clk;
 
+  logic [4:0] upset_value;
+  logic flip_level;
+  wire [4:0] forced_vote = 5'd0;
+
+`ifdef NETLIST
+  `include "trim_nets_routed.svh"
+`else
+  `include "trim_nets_rtl.svh"
+`endif
+
   int samples = 0;
   int unknowns = 0;
   int setup_errors = 0;
@@ -30,7 +40,7 @@ module tb_trim_reset;
   initial begin
     // the registers must start unknown, or the test proves nothing
     #5;
-    if (dut.copy0 !== 5'bx || dut.copy1 !== 5'bx || dut.copy2 !== 5'bx || trim !== 5'bx) begin
+    if (seen0 !== 5'bx || seen1 !== 5'bx || seen2 !== 5'bx || trim !== 5'bx) begin
       setup_errors++;
       $display("ERROR: registers are known before reset (trim %b)", trim);
     end

@@ -46,8 +46,14 @@ module trim_copy (
   // BUFFERS
   // Without a buffer of its own in each copy, the flow's fanout repair would build one tree on
   // rst_n or load for all three copies, and a strike on it would reach every copy at once.
+  // Simulation of the RTL alone needs no cell library.
+`ifdef SYNTHESIS
   (* keep *) sg13g2_buf_1 rst_buffer (.A(rst_n), .X(rst_local));
   (* keep *) sg13g2_buf_1 load_buffer (.A(load), .X(load_local));
+`else
+  assign rst_local = rst_n;
+  assign load_local = load;
+`endif
 
   trim_voter voter (.a(state), .b(peer_a), .c(peer_b), .y(vote));
 

@@ -182,3 +182,16 @@ def test_unknown_net_cell_pin_or_positional_connection_fails(old, new):
     assert old in text
     with pytest.raises(ValueError):
         run.shared_cells(run.Netlist(text.replace(old, new, 1)), pins())
+
+
+def test_shared_gate_behind_per_copy_gates_outside_the_copies_caught():
+    shared = run.shared_cells(netlist("copies_shared_gate.v"), pins())
+    assert shared == [("_3_", "sg13g2_nand2_1", ["copy0", "copy1"])]
+
+
+def test_routed_register_shares_nothing():
+    models = run.CELL_MODELS
+    if not models.is_file():
+        pytest.skip("no kit cell models")
+    routed = run.Netlist((CASES / "routed_trim_ctrl.v").read_text())
+    assert run.shared_cells(routed, run.cell_pins(models.read_text())) == []

@@ -54,6 +54,58 @@ def test_reset_test_that_proves_nothing_fails(log):
         bench.reset_unknowns(log, "reset")
 
 
+def test_flip_counts_known_answer():
+    assert bench.flip_counts("nets = 4\nflips = 40\nlasting_flips = 3\n", "flips") == (40, 3)
+
+
+@pytest.mark.parametrize("log", [
+    "nets = 4\nflips = 39\nlasting_flips = 0\n",   # a flip short
+    "nets = 0\nflips = 0\nlasting_flips = 0\n",
+    "nets = 4\nflips = 40\n",
+    "nets = 4\nflips = 40\nlasting_flips = many\n",
+])
+def test_flips_that_prove_nothing_fail(log):
+    with pytest.raises(bench.BenchError):
+        bench.flip_counts(log, "flips")
+
+
+# BINDINGS TO THE ROUTED NETLIST
+
+ROUTED = Path(__file__).parent / "cases" / "routed_trim_ctrl.v"
+
+
+def test_references_of_escaped_names_and_port_bits():
+    netlist = bench.flow_run.Netlist(ROUTED.read_text())
+    assert bench.reference(netlist, "copy0/vote[3]") == "dut.\\copy0/vote[3] "
+    assert bench.reference(netlist, "trim[2]") == "dut.trim[2]"
+    assert bench.reference(netlist, "clknet_0_clk") == "dut.clknet_0_clk"
+
+
+def test_bindings_reach_copies_voters_and_every_net_but_the_inputs():
+    netlist = bench.flow_run.Netlist(ROUTED.read_text())
+    text = bench.bindings(netlist, 5)
+    inputs = 1 + 1 + 1 + 5
+    assert f"localparam int NETS = {len(netlist.nets) - inputs};" in text
+    assert "force dut.\\copy1/vote[3]  = forced_bit3;" in text
+    assert "force dut.\\stored2[0]  = upset_bit0;" in text
+    assert "force dut.trim = forced_vote;" in text
+    assert "flip_port = dut.trim; flip_port[4] = flip_level; force dut.trim = flip_port;" in text
+    assert "force dut.\\copy0/rst_local  = flip_level;" in text
+    assert "force dut.rst_n" not in text and "force dut.code_in" not in text
+    assert text.count("force dut.") == text.count("release dut.")
+
+
+def test_bindings_without_a_copy_voter_fail():
+    text = ROUTED.read_text().replace("\\copy2/vote[4] ", "\\copy2/spare[4] ")
+    with pytest.raises(ValueError, match="vote"):
+        bench.bindings(bench.flow_run.Netlist(text), 5)
+
+
+def test_bindings_with_the_wrong_width_fail():
+    with pytest.raises(ValueError):
+        bench.bindings(bench.flow_run.Netlist(ROUTED.read_text()), 6)
+
+
 # CELL MODELS
 
 MODEL = """\
@@ -82,6 +134,6 @@ def test_strip_edge_ifnone_keeps_the_rest():
 
 def test_missing_tool_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setattr(bench.shutil, "which", lambda tool: None if tool == "yosys" else "/usr/bin/true")
-    with pytest.raises(bench.BenchError, match="yosys"):
+    monkeypatch.setattr(bench.shutil, "which", lambda tool: None if tool == "iverilog" else "/usr/bin/true")
+    with pytest.raises(bench.BenchError, match="iverilog"):
         bench.main()

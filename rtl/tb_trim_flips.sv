@@ -1,0 +1,91 @@
+`timescale 1ns/1ps
+
+// Forces each net of the routed register high and then low across a rising clock, one at a time.
+module tb_trim_flips;
+
+  localparam int MAX_REPORTS = 20;
+  localparam int CODES = 5;
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b1;
+  logic load = 1'b0;
+  logic [4:0] code_in = 5'd0;
+  logic [4:0] trim;
+
+  trim_ctrl dut (.clk, .rst_n, .load, .code_in, .trim);
+
+  always #10 clk = ~clk;
+
+  logic [4:0] upset_value = 5'd0;
+  logic flip_level = 1'b0;
+  wire [4:0] forced_vote = 5'd0;
+
+  `include "trim_nets_routed.svh"
+
+  function automatic logic [4:0] code_at(input int c);
+    case (c)
+      0: return 5'd16;
+      1: return 5'd0;
+      2: return 5'd31;
+      3: return 5'd10;
+      default: return 5'd21;
+    endcase
+  endfunction
+
+  function automatic logic [4:0] pins(input logic [4:0] value);
+    return {~value[4], value[3:0]};
+  endfunction
+
+  // CHECKS
+  int flips = 0;
+  int lasting_flips = 0;
+  logic [4:0] wanted;
+  logic wrong;
+
+  task automatic report(input string what, input int n, input logic level);
+    lasting_flips++;
+    if (lasting_flips <= MAX_REPORTS)
+      $display("LASTING at %0t ns: %s with %s held at %b: trim is %b, expected %b",
+               $time, what, net_name(n), level, trim, wanted);
+  endtask
+
+  // FLIPS
+  // The code is loaded afresh before each flip, and code_in then holds its complement, so that a
+  // stray load is seen. The force starts 5 ns before a rising edge and ends 5 ns after it, and
+  // the pins are read one, two and three clocks after the release.
+  initial begin
+    #3 rst_n = 1'b0;
+    @(negedge clk) rst_n = 1'b1;
+
+    for (int c = 0; c < CODES; c++)
+      for (int n = 0; n < NETS; n++)
+        for (int level = 1; level >= 0; level--) begin
+          wanted = pins(code_at(c));
+          @(negedge clk);
+          load = 1'b1;
+          code_in = code_at(c);
+          @(negedge clk);
+          load = 1'b0;
+          code_in = ~code_at(c);
+          if (trim !== wanted) report("code not loaded before the flip", n, level[0]);
+
+          #5 flip_level = level[0];
+          flip_net(n);
+          @(posedge clk);
+          #5 unflip_net(n);
+          flips++;
+
+          wrong = 1'b0;
+          repeat (3) begin
+            #20 if (trim !== wanted) wrong = 1'b1;
+          end
+          if (wrong) report("flip", n, level[0]);
+        end
+
+    $display("nets = %0d", NETS);
+    $display("flips = %0d", flips);
+    $display("lasting_flips = %0d", lasting_flips);
+    $finish;
+  end
+
+endmodule
