@@ -103,7 +103,7 @@ def count_voters(netlist, top=DESIGN, voter="trim_voter"):
 
 TOKEN = re.compile(r"\s+|//[^\n]*|/\*.*?\*/|(\\\S+)|([A-Za-z_][\w$]*)|(\d+'[bBdDhH][0-9a-fA-FxXzZ_]+|\d+)"
                    r"|([\[\]();,.:=])|(.)", re.DOTALL)
-PASSING = re.compile(r"^sg13g2_(buf|inv|dlygate)")  # cells that a trace goes through
+PASSING = re.compile(r"^sg13g2_(buf|inv|dlygate)")  # buffers and inverters
 COPY = re.compile(r"^(copy\d+)/")
 FILLER = re.compile(r"^sg13g2_(fill|decap)")
 REGISTER = re.compile(r"^sg13g2_s?df")
@@ -430,7 +430,7 @@ def build(folder):
 
 
 def check_sharing(netlist_path, models_path=CELL_MODELS):
-    """Fails on a cell outside the copies with loads in more than one copy; returns the cell count."""
+    """Fails on a cell outside the copies with loads in more than one copy; returns the netlist."""
     try:
         netlist = Netlist(netlist_path.read_text())
         shared = shared_cells(netlist, cell_pins(models_path.read_text()))
