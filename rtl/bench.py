@@ -119,8 +119,6 @@ def bindings(netlist, width):
         text += f"wire [{width - 1}:0] seen{k} = {{{', '.join(net(f'stored{k}[{bit}]') for bit in bits)}}};\n"
     text += "\n"
 
-    # Icarus can't force one bit of a vector, so a port bit is forced as the whole port with that
-    # bit changed. The pins drive nothing inside the register, so this is the same flip.
     if list(netlist.ports.get("trim", ("", []))[1]) != [f"trim[{bit}]" for bit in range(width)]:
         raise ValueError(f"the routed netlist has no {width}-bit output trim")
     # A force's expression must be a whole net for Icarus to follow it, so each bit gets a net.
@@ -128,14 +126,18 @@ def bindings(netlist, width):
         text += f"wire upset_bit{bit} = upset_value[{bit}];\nwire forced_bit{bit} = forced_vote[{bit}];\n"
     text += "\n"
     copies = [[(net(f"stored{k}[{bit}]"), f"upset_bit{bit}") for bit in bits] for k in range(COPIES)]
-    voters = [[(net(f"copy{k}/vote[{bit}]", f"vote{k}[{bit}]"), f"forced_bit{bit}") for bit in bits] for k in range(COPIES)]
+    # A vote that leaves its copy takes the name of the top level's net
+    voters = [[(net(f"copy{k}/vote[{bit}]", f"vote{k}[{bit}]"), f"forced_bit{bit}") for bit in bits]
+              for k in range(COPIES)]
     voters.append([("dut.trim", "forced_vote")])
     for task, groups in (("copy", copies), ("voter", voters)):
         text += case(f"force_{task}", [" ".join(f"force {name} = {value};" for name, value in group)
                                        for group in groups])
         text += case(f"release_{task}", [" ".join(f"release {name};" for name, _ in group) for group in groups])
 
-    # Inputs are the host's, and every other net is flipped
+    # Inputs are the host's, and every other net is flipped. Icarus can't force one bit of a
+    # vector, so a port bit is forced as the whole port with that bit changed, which is the same
+    # flip because the pins drive nothing inside the register.
     inputs = {bit for direction, port_bits in netlist.ports.values() if direction == "input" for bit in port_bits}
     flipped = sorted(netlist.nets - inputs)
     forces, releases = [], []
