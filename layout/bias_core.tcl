@@ -1,24 +1,24 @@
 # DEVICES
 # name, type, total W and L (um), fingers, drain gate source. The bulk is the ring of the group.
+# The core devices have four fingers, so that each drain of a partner (MP12a twice and MP13,
+# MN7a twice and MN16) faces a drain of its own.
 set devices {
-    MP3   p 20  4   2 a   pb  vdd
-    MP4   p 20  4   2 pb  pb  vdd
+    MP3   p 20  4   4 a   pb  vdd
+    MP4   p 20  4   4 pb  pb  vdd
     MP12a p 20  4   2 c   vdd vdd
+    MP13  p 0.3 20  1 c   pb  vdd
     MP10  p 6   0.4 1 d   d   vdd
     MP11  p 6   0.4 1 pb  d   vdd
     MP12b p 6   0.4 1 c   vdd vdd
-    MP13  p 0.3 20  1 c   pb  vdd
-    MP14  p 0.3 20  1 pull pb vdd
     MS1   p 1   2   1 a   s   vdd
     MS3   p 2   1   1 s   pb  vdd
-    MN1   n 20  2   2 a   tap vss
-    MN2   n 20  2   2 pb  ag  x
+    MN1   n 20  2   4 a   tap vss
+    MN2   n 20  2   4 pb  ag  x
     MN7a  n 20  2   2 d   vss vss
+    MN16  n 0.3 5   1 d   tap vss
     MN9   n 4   0.5 1 c   c   vss
     MN8   n 4   0.5 1 pb  c   vss
     MN7b  n 4   0.5 1 d   vss vss
-    MN15  n 4   0.5 1 pull pull vss
-    MN16  n 4   0.5 1 d   pull vss
     MN5   n 34  2   2 hold hold vss
     MN6   n 1   2   1 a   hold vss
     MS2a  n 0.3 50  1 s   vdd m1
@@ -29,14 +29,15 @@ set devices {
 
 # GROUPS
 # Each group is one ring, and each list one row of fingers from left to right. A device is
-# named once for every finger, and - is a shorted dummy as large as its neighbour. The resistor
-# stands in a row as one element.
+# named once for every finger, and - is a shorted dummy as large as its neighbour. A finger has
+# its drain on the left unless it is written with > after its name (drain on the right). Two
+# drains that face each other stand facing_gap apart. The resistor stands in a row as one element.
 set groups {
-    core_p  p {{- MP3 MP3 MP4 MP12a MP4 MP12a -}}
+    core_p  p {{- MP3 MP3 MP3 MP3 - MP12a> MP4 MP4> MP12a - MP4 MP4> MP13}}
     aux_p   p {{MS1 MS3}}
-    snacc_p p {{- MP10 MP11 MP12b -} {MP13} {MP14}}
-    snacc_n n {{- MN9 MN8 MN7b -} {MN15 MN16}}
-    core_n  n {{- MN1 MN1 MN2 MN7a MN2 MN7a -}}
+    snacc_p p {{- MP10 MP11> MP12b -}}
+    snacc_n n {{- MN9 MN8> MN7b -}}
+    core_n  n {{- MN1 MN1 MN1 MN1 - MN7a> MN2 MN2> MN7a - MN2 MN2> MN16}}
     aux_n   n {{MN5 MN5 MN6 RS} {MS2a} {MS2b} {MS2c} {MS2d}}
 }
 
@@ -46,6 +47,7 @@ set resistor {name RS ends {vdd hold} w 0.5 l 40 bends 16}
 
 # RULES OF THIS DRAWING (um)
 set finger_gap 0.8
+set facing_gap 0.8
 set track_pitch 0.8
 set track_width 0.3
 set channel_margin 0.7
@@ -126,8 +128,9 @@ foreach {name type w l fingers drain gate source} $devices {
 proc neighbour {list i} {
     for {set step 1} {$step < [llength $list]} {incr step} {
         foreach j [list [expr {$i - $step}] [expr {$i + $step}]] {
-            if {$j >= 0 && [lindex $list $j] ni {"" -}} {
-                return [lindex $list $j]
+            set token [string trimright [lindex $list $j] >]
+            if {$j >= 0 && $token ni {"" -}} {
+                return $token
             }
         }
     }
@@ -142,19 +145,24 @@ foreach {group type lists} $groups {
         set row {}
         for {set i 0} {$i < [llength $list]} {incr i} {
             set token [lindex $list $i]
+            set mirrored [string match *> $token]
+            set token [string trimright $token >]
             if {$token eq "-"} {
                 set size $device([neighbour $list $i])
                 lappend row [dict create name dummy type $type w [dict get $size w] \
-                    l [dict get $size l] drain $tie gate $tie source $tie]
+                    l [dict get $size l] drain $tie gate $tie source $tie mirrored 0]
             } elseif {$token eq [dict get $resistor name]} {
                 incr resistor_places
-                lappend row [dict create name $token type r]
+                lappend row [dict create name $token type r mirrored 0]
             } else {
+                if {![info exists device($token)]} {
+                    error "$token in group $group is no device"
+                }
                 if {[dict get $device($token) type] ne $type} {
                     error "$token is not of type $type as its group $group"
                 }
                 incr placed($token)
-                lappend row [dict merge $device($token) [dict create name $token]]
+                lappend row [dict merge $device($token) [dict create name $token mirrored $mirrored]]
             }
         }
         lappend rows [dict create group $group type $type fingers $row]
@@ -258,7 +266,13 @@ for {set r 0} {$r < $row_count} {incr r} {
     set y [expr {$side_track_y - ([llength $side_nets] - 1) * $track_pitch - $channel_margin}]
 
     set x 0.0
+    set drain_right 0
     foreach f [dict get $row fingers] {
+        set facing [expr {$drain_right && [dict get $f name] ni {dummy RS} && ![dict get $f mirrored]}]
+        if {$facing} {
+            set x [expr {$x - $finger_gap + $facing_gap}]
+        }
+        set drain_right [expr {[dict get $f name] ni {dummy RS} && [dict get $f mirrored]}]
         if {[dict get $f type] eq "r"} {
             set half [dict get $resistor_cell half]
             set center [expr {$x + $half}]
@@ -289,7 +303,8 @@ for {set r 0} {$r < $row_count} {incr r} {
         rect m2 [expr {$center - 0.15}] $pad [expr {$center + 0.15}] $track
         via 2 $center $track
         lappend pins [list [dict get $f gate] $center $track]
-        foreach side {drain source} sign {-1 1} {
+        set signs [expr {[dict get $f mirrored] ? {1 -1} : {-1 1}}]
+        foreach side {drain source} sign $signs {
             set net [dict get $f $side]
             set strip_x [expr {$center + $sign * [dict get $cell strip]}]
             set track [expr {$side_track_y - [lsearch $side_nets $net] * $track_pitch}]
