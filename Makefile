@@ -35,14 +35,16 @@ CORE_LEAVES := build/netlist/bootstrap.spice build/netlist/snacc.spice build/net
 
 layout: build/gds/bias_core.gds build/lvs/bias_core.spice
 
-# Magic writes the GDS into the folder that it runs in, and leaves out two layers of rhigh
-build/gds/bias_core.gds: layout/bias_core.tcl layout/rhigh_layers.py
+# Magic writes the GDS into the folder that it runs in, and leaves out two layers of rhigh.
+# Every partner drain must face a drain on pb; the spacing of each pair is printed.
+build/gds/bias_core.gds: layout/bias_core.tcl layout/rhigh_layers.py layout/drains.py
 	@mkdir -p $(@D)
-	rm -f $@
+	rm -f $@ $(@D)/bias_core.nets
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >bias_core.log 2>&1
 	@! grep -i error $(@D)/bias_core.log
 	@test -s $@
 	$(PYTHON) layout/rhigh_layers.py $@ || { rm -f $@; false; }
+	$(PYTHON) layout/drains.py $@ $(@D)/bias_core.nets || { rm -f $@; false; }
 
 # The drawn core's schematic for simulation keeps the leaves' wire-load estimates
 build/netlist/bias_core.spice: spice/bias_core.spice $(CORE_LEAVES)

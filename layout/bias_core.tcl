@@ -47,7 +47,8 @@ set resistor {name RS ends {vdd hold} w 0.5 l 40 bends 16}
 
 # RULES OF THIS DRAWING (um)
 set finger_gap 0.8
-set facing_gap 0.8
+set facing_gap 0.21
+set facing_offset 0.05
 set track_pitch 0.8
 set track_width 0.3
 set channel_margin 0.7
@@ -265,14 +266,28 @@ for {set r 0} {$r < $row_count} {incr r} {
     set side_track_y [expr {$origin_y + $bottom - $channel_margin}]
     set y [expr {$side_track_y - ([llength $side_nets] - 1) * $track_pitch - $channel_margin}]
 
+    # drains that face each other
+    set fingers [dict get $row fingers]
+    set faces {}
+    for {set i 0} {$i < [llength $fingers]} {incr i} {
+        lappend faces 0
+    }
+    for {set i 1} {$i < [llength $fingers]} {incr i} {
+        set left [lindex $fingers [expr {$i - 1}]]
+        set right [lindex $fingers $i]
+        if {[dict get $left name] ni {dummy RS} && [dict get $left mirrored] &&
+            [dict get $right name] ni {dummy RS} && ![dict get $right mirrored]} {
+            lset faces [expr {$i - 1}] 1
+            lset faces $i 1
+        }
+    }
+
     set x 0.0
-    set drain_right 0
-    foreach f [dict get $row fingers] {
-        set facing [expr {$drain_right && [dict get $f name] ni {dummy RS} && ![dict get $f mirrored]}]
-        if {$facing} {
+    for {set i 0} {$i < [llength $fingers]} {incr i} {
+        set f [lindex $fingers $i]
+        if {$i > 0 && [lindex $faces $i] && ![dict get $f mirrored]} {
             set x [expr {$x - $finger_gap + $facing_gap}]
         }
-        set drain_right [expr {[dict get $f name] ni {dummy RS} && [dict get $f mirrored]}]
         if {[dict get $f type] eq "r"} {
             set half [dict get $resistor_cell half]
             set center [expr {$x + $half}]
@@ -311,8 +326,14 @@ for {set r 0} {$r < $row_count} {incr r} {
             set strip_end [expr {$origin_y + [dict get $cell strip_bottom]}]
             rect m1 [expr {$strip_x - 0.1}] [expr {$strip_end - 0.3}] [expr {$strip_x + 0.1}] [expr {$strip_end + 0.2}]
             rect m2 [expr {$strip_x - 0.1}] [expr {$strip_end + 0.1}] [expr {$strip_x + 0.1}] $track
-            via 2 $strip_x $track
-            lappend pins [list $net $strip_x $track]
+
+            # A facing drain's via sits off its line, away from the other drain's line
+            set via_x $strip_x
+            if {$side eq "drain" && [lindex $faces $i]} {
+                set via_x [expr {$strip_x - $sign * $facing_offset}]
+            }
+            via 2 $via_x $track
+            lappend pins [list $net $via_x $track]
         }
         set group_right [expr {max($group_right, $center + $half)}]
         set x [expr {$x + 2 * $half + $finger_gap}]
@@ -472,6 +493,15 @@ dict for {net x} $trunk_x {
     }
     rect m4 [expr {$x - $trunk_width / 2}] [expr {$low - 0.22}] [expr {$x + $trunk_width / 2}] [expr {$high + 0.22}]
 }
+
+# NET POINTS
+# A point on the trunk of each net whose facing drains the layout's own check measures
+set points [open bias_core.nets w]
+foreach net {pb c d} {
+    lassign [dict get $trunk_span $net] low high
+    puts $points "$net [um [dict get $trunk_x $net]] [um [expr {($low + $high) / 2.0}]]"
+}
+close $points
 
 # ONE CELL
 select top cell

@@ -6,15 +6,18 @@ S {}
 E {}
 T {BOOTSTRAP CORE} 0 -420 0 0 0.5 0.5 {}
 T {MP4, MP3: 1:1 mirror, L 4u for output resistance and matching,
-W 20u ng 2 puts 10 uA in moderate inversion (Vsg 1.03 V tt).
-AD 3.8 um2, AS 6.8 um2 each (kit pre-layout expressions).} 60 -390 0 0 0.2 0.2 {}
+W 20u puts 10 uA in moderate inversion (Vsg 1.03 V tt).
+ng 4 (was 2): each of MP4's four drains can then face a partner drain (MP12a
+twice, MP13), and MP3 keeps MP4's fingers for matching. AD 1.7 um2 a finger.} 60 -390 0 0 0.2 0.2 {}
 T {MN1: threshold reference, W 20u L 2u, Vgs 0.72 V at 10 uA,
-TC about -940 ppm/K matched by the resistor blend. AD 3.8 um2, AS 6.8 um2.} 460 -60 0 0 0.2 0.2 {}
+TC about -940 ppm/K matched by the resistor blend. ng 4 as MN2, AD 1.7 um2 a finger.} 460 -60 0 0 0.2 0.2 {}
 T {MN2: follower onto x, same unit as MN1 so that a tracks Vgs1.
-Its drain sits on pb. AD 3.8 um2, AS 6.8 um2.} 60 80 0 0 0.2 0.2 {}
+Its drain sits on pb. ng 4 (was 2), so that MN7a's two drains and MN16's
+each face a drain of MN2. AD 1.7 um2 a finger.} 60 80 0 0 0.2 0.2 {}
 T {CC: loop compensation on a, 1.35 pF (30 x 30 um cap_cmim)
 sets the dominant pole, see the loop bench.} 620 -230 0 0 0.2 0.2 {}
-T {Wire loads are estimates from a compact core placement.} 0 200 0 0 0.2 0.2 {}
+T {Wire loads: each net's total wire capacitance in the extraction of the drawn core in the sign-off run of signoff/bias_core.toml (facing drains, four-finger core).
+The 110 fF of pb and 47 fF of a are split over the three leaves.} 0 200 0 0 0.2 0.2 {}
 T {ZERO-STATE SINK} 1200 -420 0 0 0.5 0.5 {}
 T {RS: rhigh of about 2.2 MOhm (W 0.5u, 17 legs of 40u) feeding the MN5 diode,
 about 1.2 uA at 3.3 V. A resistor, because hold must follow vdd at a few hundred
@@ -26,22 +29,22 @@ inversion, saturated down to about 0.1 V on a. It out-pulls MP3's leakage
 19 MOhm and cost 1% of the output. This sink costs under 0.1%. A W/L of 0.5
 is the least that holds a at fast_hot with hold at vdd.
 AD 6.5 and 0.34 um2.} 1260 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -260 0 0 {name=MP4 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -260 0 0 {name=MP4 l=4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -290 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 180 -260 0 0 {name=l2 lab=pb}
 C {lab_pin.sym} 220 -230 0 0 {name=l3 lab=pb}
 C {lab_pin.sym} 220 -260 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 420 -260 0 0 {name=MP3 l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 -260 0 0 {name=MP3 l=4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 -290 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 400 -260 0 0 {name=l6 lab=pb}
 C {lab_pin.sym} 440 -230 0 0 {name=l7 lab=a}
 C {lab_pin.sym} 440 -260 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MN2 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MN2 l=2u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -30 0 0 {name=l9 lab=pb}
 C {lab_pin.sym} 180 0 0 0 {name=l10 lab=ag}
 C {lab_pin.sym} 220 30 0 0 {name=l11 lab=x}
 C {lab_pin.sym} 220 0 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MN1 l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 420 0 0 0 {name=MN1 l=2u w=20u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 440 -30 0 0 {name=l13 lab=a}
 C {lab_pin.sym} 400 0 0 0 {name=l14 lab=tap}
 C {lab_pin.sym} 440 30 0 0 {name=l15 lab=vss}
@@ -49,19 +52,19 @@ C {lab_pin.sym} 440 0 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 -130 0 0 {name=CC model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -160 0 0 {name=l17 lab=a}
 C {lab_pin.sym} 600 -100 0 0 {name=l18 lab=vss}
-C {capa.sym} 760 -130 0 0 {name=CWPB value=15f}
+C {capa.sym} 760 -130 0 0 {name=CWPB value=60f}
 C {lab_pin.sym} 760 -160 0 0 {name=l19 lab=pb}
 C {lab_pin.sym} 760 -100 0 0 {name=l20 lab=vss}
-C {capa.sym} 840 -130 0 0 {name=CWA value=10f}
+C {capa.sym} 840 -130 0 0 {name=CWA value=40f}
 C {lab_pin.sym} 840 -160 0 0 {name=l21 lab=a}
 C {lab_pin.sym} 840 -100 0 0 {name=l22 lab=vss}
-C {capa.sym} 920 -130 0 0 {name=CWAG value=5f}
+C {capa.sym} 920 -130 0 0 {name=CWAG value=17f}
 C {lab_pin.sym} 920 -160 0 0 {name=l23 lab=ag}
 C {lab_pin.sym} 920 -100 0 0 {name=l24 lab=vss}
-C {capa.sym} 1000 -130 0 0 {name=CWX value=10f}
+C {capa.sym} 1000 -130 0 0 {name=CWX value=11f}
 C {lab_pin.sym} 1000 -160 0 0 {name=l25 lab=x}
 C {lab_pin.sym} 1000 -100 0 0 {name=l26 lab=vss}
-C {capa.sym} 1080 -130 0 0 {name=CWTAP value=10f}
+C {capa.sym} 1080 -130 0 0 {name=CWTAP value=22f}
 C {lab_pin.sym} 1080 -160 0 0 {name=l27 lab=tap}
 C {lab_pin.sym} 1080 -100 0 0 {name=l28 lab=vss}
 C {sg13g2_pr/rhigh.sym} 1300 -260 0 0 {name=RS w=0.5e-6 l=40e-6 model=rhigh body=vss spiceprefix=X b=16 m=1}
@@ -77,7 +80,7 @@ C {lab_pin.sym} 1520 -30 0 0 {name=l37 lab=a}
 C {lab_pin.sym} 1480 0 0 0 {name=l38 lab=hold}
 C {lab_pin.sym} 1520 30 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 1520 0 0 0 {name=l40 lab=vss}
-C {capa.sym} 1160 -130 0 0 {name=CWHOLD value=3f}
+C {capa.sym} 1160 -130 0 0 {name=CWHOLD value=25f}
 C {lab_pin.sym} 1160 -160 0 0 {name=l41 lab=hold}
 C {lab_pin.sym} 1160 -100 0 0 {name=l42 lab=vss}
 C {iopin.sym} 0 -300 0 0 {name=p1 lab=vdd}

@@ -12,7 +12,8 @@ W 2u L 1u carries four times the pull-down at the core's Vsg. AD 0.68 um2.} 400 
 T {MS2a..d: weak pull-down on s, four W 0.3u L 50u in series with the gate
 at vdd. About 0.68 uA worst at 3.6 V, which is the branch's only current
 once the core runs. AD 0.1 um2 each.} 160 80 0 0 0.2 0.2 {}
-T {Wire loads are estimates from a compact core placement.} 0 260 0 0 0.2 0.2 {}
+T {Wire loads: each net's total wire capacitance in the extraction of the drawn core in the sign-off run of signoff/bias_core.toml (facing drains, four-finger core).
+The 110 fF of pb and 47 fF of a are split over the three leaves.} 0 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -260 0 0 {name=MS1 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -290 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 180 -260 0 0 {name=l2 lab=s}
@@ -43,22 +44,22 @@ C {lab_pin.sym} 820 -150 0 0 {name=l21 lab=m3}
 C {lab_pin.sym} 780 -120 0 0 {name=l22 lab=vdd}
 C {lab_pin.sym} 820 -90 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 820 -120 0 0 {name=l24 lab=vss}
-C {capa.sym} 1000 -200 0 0 {name=CWS value=5f}
+C {capa.sym} 1000 -200 0 0 {name=CWS value=18f}
 C {lab_pin.sym} 1000 -230 0 0 {name=l25 lab=s}
 C {lab_pin.sym} 1000 -170 0 0 {name=l26 lab=vss}
-C {capa.sym} 1080 -200 0 0 {name=CWA value=4f}
+C {capa.sym} 1080 -200 0 0 {name=CWA value=7f}
 C {lab_pin.sym} 1080 -230 0 0 {name=l27 lab=a}
 C {lab_pin.sym} 1080 -170 0 0 {name=l28 lab=vss}
-C {capa.sym} 1160 -200 0 0 {name=CWPB value=3f}
+C {capa.sym} 1160 -200 0 0 {name=CWPB value=15f}
 C {lab_pin.sym} 1160 -230 0 0 {name=l29 lab=pb}
 C {lab_pin.sym} 1160 -170 0 0 {name=l30 lab=vss}
-C {capa.sym} 1240 -200 0 0 {name=CWM2 value=6f}
+C {capa.sym} 1240 -200 0 0 {name=CWM2 value=9f}
 C {lab_pin.sym} 1240 -230 0 0 {name=l31 lab=m2}
 C {lab_pin.sym} 1240 -170 0 0 {name=l32 lab=vss}
-C {capa.sym} 1320 -200 0 0 {name=CWM1 value=6f}
+C {capa.sym} 1320 -200 0 0 {name=CWM1 value=9f}
 C {lab_pin.sym} 1320 -230 0 0 {name=l33 lab=m1}
 C {lab_pin.sym} 1320 -170 0 0 {name=l34 lab=vss}
-C {capa.sym} 1400 -200 0 0 {name=CWM3 value=6f}
+C {capa.sym} 1400 -200 0 0 {name=CWM3 value=9f}
 C {lab_pin.sym} 1400 -230 0 0 {name=l35 lab=m3}
 C {lab_pin.sym} 1400 -170 0 0 {name=l36 lab=vss}
 C {iopin.sym} 0 -380 0 0 {name=p1 lab=vdd}
