@@ -1,9 +1,12 @@
 import argparse
 import math
+import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
+
+import rules
 
 # LAYERS (GDS layer, datatype)
 ACTIV = (1, 0)
@@ -172,11 +175,15 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("nets", help="lines of 'net x y', a point on Metal4 of pb, c and d")
     parser.add_argument("--top", default="bias_core")
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="netlist that must define the top cell (default $SIGNOFF_NETLIST)")
     args = parser.parse_args(argv)
 
     try:
+        if args.netlist:
+            rules.check_netlist(args.netlist, args.top)
         pairs = measure(args.gds, args.nets, args.top)
-    except DrainsError as error:
+    except (DrainsError, rules.RulesError) as error:
         print(f"drains: {error}", file=sys.stderr)
         return 1
 

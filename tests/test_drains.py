@@ -186,3 +186,12 @@ def test_no_partner_drain_fails(tmp_path):
 def test_wrong_top_cell_fails(tmp_path):
     gds, nets = good_files(tmp_path)
     assert drains.main([str(gds), str(nets), "--top", "other"]) == 1
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    gds, nets = good_files(tmp_path)
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(".subckt other a b\n.ends\n")
+    assert drains.main([str(gds), str(nets), "--netlist", str(netlist)]) == 1
+    netlist.write_text(".subckt bias_core a b\n.ends\n")
+    assert drains.main([str(gds), str(nets), "--netlist", str(netlist)]) == 0
