@@ -261,6 +261,14 @@ for {set r 0} {$r < $row_count} {incr r} {
         set bottom [expr {min($bottom, [dict get $cell bottom])}]
     }
 
+    # pb takes the track next to the row and the group's supply the one below it, so that no
+    # partner net (c, d) runs beside pb along the row
+    if {"pb" in $side_nets} {
+        set tie [expr {$type eq "p" ? "vdd" : "vss"}]
+        set rest [lsearch -all -inline -not -regexp $side_nets "^(pb|$tie)\$"]
+        set side_nets [concat pb [expr {$tie in $side_nets ? $tie : ""}] $rest]
+    }
+
     set gate_track_y [expr {$y - $channel_margin}]
     set origin_y [expr {$y - $channel_margin - ([llength $gate_nets] - 1) * $track_pitch - $channel_margin - $top}]
     set side_track_y [expr {$origin_y + $bottom - $channel_margin}]
@@ -410,6 +418,9 @@ foreach key [dict keys $tracks] {
         lappend trunk_nets $net
     }
 }
+# pb's trunk stands between those of vss and vdd, away from c and d
+set trunk_nets [lsearch -all -inline -not -exact $trunk_nets pb]
+set trunk_nets [linsert $trunk_nets [expr {[lsearch $trunk_nets vss] + 1}] pb]
 set trunk_x [dict create]
 set next [expr {$ring_x1 - $outer_ring_gap - 2.0}]
 foreach net $trunk_nets {

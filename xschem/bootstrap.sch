@@ -17,7 +17,7 @@ each face a drain of MN2. AD 1.7 um2 a finger.} 60 80 0 0 0.2 0.2 {}
 T {CC: loop compensation on a, 1.35 pF (30 x 30 um cap_cmim)
 sets the dominant pole, see the loop bench.} 620 -230 0 0 0.2 0.2 {}
 T {Wire loads: each net's total wire capacitance in the extraction of the drawn core in the sign-off run of signoff/bias_core.toml (facing drains, four-finger core).
-The 110 fF of pb and 47 fF of a are split over the three leaves.} 0 200 0 0 0.2 0.2 {}
+The 103 fF of pb and 48 fF of a are split over the three leaves.} 0 200 0 0 0.2 0.2 {}
 T {ZERO-STATE SINK} 1200 -420 0 0 0.5 0.5 {}
 T {RS: rhigh of about 2.2 MOhm (W 0.5u, 17 legs of 40u) feeding the MN5 diode,
 about 1.2 uA at 3.3 V. A resistor, because hold must follow vdd at a few hundred
@@ -52,10 +52,10 @@ C {lab_pin.sym} 440 0 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 600 -130 0 0 {name=CC model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -160 0 0 {name=l17 lab=a}
 C {lab_pin.sym} 600 -100 0 0 {name=l18 lab=vss}
-C {capa.sym} 760 -130 0 0 {name=CWPB value=60f}
+C {capa.sym} 760 -130 0 0 {name=CWPB value=55f}
 C {lab_pin.sym} 760 -160 0 0 {name=l19 lab=pb}
 C {lab_pin.sym} 760 -100 0 0 {name=l20 lab=vss}
-C {capa.sym} 840 -130 0 0 {name=CWA value=40f}
+C {capa.sym} 840 -130 0 0 {name=CWA value=41f}
 C {lab_pin.sym} 840 -160 0 0 {name=l21 lab=a}
 C {lab_pin.sym} 840 -100 0 0 {name=l22 lab=vss}
 C {capa.sym} 920 -130 0 0 {name=CWAG value=17f}

@@ -13,7 +13,7 @@ T {MP12a: partner of MP4 (W 20u L 4u ng 2), AD 3.8 um2} 60 -390 0 0 0.2 0.2 {}
 T {MP12b: partner of MP11, AD 2.04 um2} 300 -390 0 0 0.2 0.2 {}
 T {MN9 diode at c into MN8 on pb, 1:1, W 4u L 0.5u. A larger ratio over-cancels a
 strike centred on the partner. The pair conducts its standing current before a strike,
-so its width buys speed against the 42 and 37 fF of wiring that the drawn core puts on c and d.
+so its width buys speed against the 37 and 36 fF of wiring that the drawn core puts on c and d.
 AD 1.36 um2.} 560 -390 0 0 0.2 0.2 {}
 T {MN7a: partner of MN2 (W 20u L 2u ng 2), AD 3.8 um2} 60 20 0 0 0.2 0.2 {}
 T {MN7b: partner of MN8, AD 1.36 um2} 300 20 0 0 0.2 0.2 {}
@@ -28,7 +28,7 @@ every corner. Both mirrors then conduct when a strike arrives, and both currents
 in the zero state. MP13's p+ drain on c and MN16's n+ drain on d are partners of MP4 and
 MN2 and are drawn beside them. AD 0.1 um2 (MP13, MN16).} 1300 -480 0 0 0.2 0.2 {}
 T {Wire loads: each net's total wire capacitance in the extraction of the drawn core in the sign-off run of signoff/bias_core.toml (facing drains, four-finger core).
-The 110 fF of pb is split over the three leaves.} 0 260 0 0 0.2 0.2 {}
+The 103 fF of pb is split over the three leaves.} 0 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 0 {name=MP12a l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=vdd}
@@ -79,13 +79,13 @@ C {lab_pin.sym} 1360 70 0 0 {name=l45 lab=d}
 C {lab_pin.sym} 1320 100 0 0 {name=l46 lab=tap}
 C {lab_pin.sym} 1360 130 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1360 100 0 0 {name=l48 lab=vss}
-C {capa.sym} 1000 -130 0 0 {name=CWC value=42f}
+C {capa.sym} 1000 -130 0 0 {name=CWC value=37f}
 C {lab_pin.sym} 1000 -160 0 0 {name=l49 lab=c}
 C {lab_pin.sym} 1000 -100 0 0 {name=l50 lab=vss}
-C {capa.sym} 1080 -130 0 0 {name=CWD value=37f}
+C {capa.sym} 1080 -130 0 0 {name=CWD value=36f}
 C {lab_pin.sym} 1080 -160 0 0 {name=l51 lab=d}
 C {lab_pin.sym} 1080 -100 0 0 {name=l52 lab=vss}
-C {capa.sym} 1160 -130 0 0 {name=CWPB value=35f}
+C {capa.sym} 1160 -130 0 0 {name=CWPB value=33f}
 C {lab_pin.sym} 1160 -160 0 0 {name=l53 lab=pb}
 C {lab_pin.sym} 1160 -100 0 0 {name=l54 lab=vss}
 C {iopin.sym} 0 -440 0 0 {name=p1 lab=vdd}

@@ -13,7 +13,7 @@ T {MS2a..d: weak pull-down on s, four W 0.3u L 50u in series with the gate
 at vdd. About 0.68 uA worst at 3.6 V, which is the branch's only current
 once the core runs. AD 0.1 um2 each.} 160 80 0 0 0.2 0.2 {}
 T {Wire loads: each net's total wire capacitance in the extraction of the drawn core in the sign-off run of signoff/bias_core.toml (facing drains, four-finger core).
-The 110 fF of pb and 47 fF of a are split over the three leaves.} 0 260 0 0 0.2 0.2 {}
+The 103 fF of pb and 48 fF of a are split over the three leaves.} 0 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -260 0 0 {name=MS1 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -290 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 180 -260 0 0 {name=l2 lab=s}
