@@ -1,24 +1,24 @@
 # DEVICES
 # name, type, total W and L (um), fingers, drain gate source. The bulk is the ring of the group.
+# The core devices have four fingers, so that each drain of a partner (MP12a twice and MP13,
+# MN7a twice and MN16) faces a drain of its own.
 set devices {
-    MP3   p 20  4   2 a   pb  vdd
-    MP4   p 20  4   2 pb  pb  vdd
+    MP3   p 20  4   4 a   pb  vdd
+    MP4   p 20  4   4 pb  pb  vdd
     MP12a p 20  4   2 c   vdd vdd
+    MP13  p 0.3 20  1 c   pb  vdd
     MP10  p 6   0.4 1 d   d   vdd
     MP11  p 6   0.4 1 pb  d   vdd
     MP12b p 6   0.4 1 c   vdd vdd
-    MP13  p 0.3 20  1 c   pb  vdd
-    MP14  p 0.3 20  1 pull pb vdd
     MS1   p 1   2   1 a   s   vdd
     MS3   p 2   1   1 s   pb  vdd
-    MN1   n 20  2   2 a   tap vss
-    MN2   n 20  2   2 pb  ag  x
+    MN1   n 20  2   4 a   tap vss
+    MN2   n 20  2   4 pb  ag  x
     MN7a  n 20  2   2 d   vss vss
+    MN16  n 0.3 5   1 d   tap vss
     MN9   n 4   0.5 1 c   c   vss
     MN8   n 4   0.5 1 pb  c   vss
     MN7b  n 4   0.5 1 d   vss vss
-    MN15  n 4   0.5 1 pull pull vss
-    MN16  n 4   0.5 1 d   pull vss
     MN5   n 34  2   2 hold hold vss
     MN6   n 1   2   1 a   hold vss
     MS2a  n 0.3 50  1 s   vdd m1
@@ -29,14 +29,15 @@ set devices {
 
 # GROUPS
 # Each group is one ring, and each list one row of fingers from left to right. A device is
-# named once for every finger, and - is a shorted dummy as large as its neighbour. The resistor
-# stands in a row as one element.
+# named once for every finger, and - is a shorted dummy as large as its neighbour. A finger has
+# its drain on the left unless it is written with > after its name (drain on the right). Two
+# drains that face each other stand facing_gap apart. The resistor stands in a row as one element.
 set groups {
-    core_p  p {{- MP3 MP3 MP4 MP12a MP4 MP12a -}}
+    core_p  p {{- MP3 MP3 MP3 MP3 - MP12a> MP4 MP4> MP12a - MP4 MP4> MP13}}
     aux_p   p {{MS1 MS3}}
-    snacc_p p {{- MP10 MP11 MP12b -} {MP13} {MP14}}
-    snacc_n n {{- MN9 MN8 MN7b -} {MN15 MN16}}
-    core_n  n {{- MN1 MN1 MN2 MN7a MN2 MN7a -}}
+    snacc_p p {{- MP10 MP11> MP12b -}}
+    snacc_n n {{- MN9 MN8> MN7b -}}
+    core_n  n {{- MN1 MN1 MN1 MN1 - MN7a> MN2 MN2> MN7a - MN2 MN2> MN16}}
     aux_n   n {{MN5 MN5 MN6 RS} {MS2a} {MS2b} {MS2c} {MS2d}}
 }
 
@@ -46,6 +47,8 @@ set resistor {name RS ends {vdd hold} w 0.5 l 40 bends 16}
 
 # RULES OF THIS DRAWING (um)
 set finger_gap 0.8
+set facing_gap 0.21
+set facing_offset 0.05
 set track_pitch 0.8
 set track_width 0.3
 set channel_margin 0.7
@@ -126,8 +129,9 @@ foreach {name type w l fingers drain gate source} $devices {
 proc neighbour {list i} {
     for {set step 1} {$step < [llength $list]} {incr step} {
         foreach j [list [expr {$i - $step}] [expr {$i + $step}]] {
-            if {$j >= 0 && [lindex $list $j] ni {"" -}} {
-                return [lindex $list $j]
+            set token [string trimright [lindex $list $j] >]
+            if {$j >= 0 && $token ni {"" -}} {
+                return $token
             }
         }
     }
@@ -142,19 +146,24 @@ foreach {group type lists} $groups {
         set row {}
         for {set i 0} {$i < [llength $list]} {incr i} {
             set token [lindex $list $i]
+            set mirrored [string match *> $token]
+            set token [string trimright $token >]
             if {$token eq "-"} {
                 set size $device([neighbour $list $i])
                 lappend row [dict create name dummy type $type w [dict get $size w] \
-                    l [dict get $size l] drain $tie gate $tie source $tie]
+                    l [dict get $size l] drain $tie gate $tie source $tie mirrored 0]
             } elseif {$token eq [dict get $resistor name]} {
                 incr resistor_places
-                lappend row [dict create name $token type r]
+                lappend row [dict create name $token type r mirrored 0]
             } else {
+                if {![info exists device($token)]} {
+                    error "$token in group $group is no device"
+                }
                 if {[dict get $device($token) type] ne $type} {
                     error "$token is not of type $type as its group $group"
                 }
                 incr placed($token)
-                lappend row [dict merge $device($token) [dict create name $token]]
+                lappend row [dict merge $device($token) [dict create name $token mirrored $mirrored]]
             }
         }
         lappend rows [dict create group $group type $type fingers $row]
@@ -252,13 +261,41 @@ for {set r 0} {$r < $row_count} {incr r} {
         set bottom [expr {min($bottom, [dict get $cell bottom])}]
     }
 
+    # pb takes the track next to the row and the group's supply the one below it, so that no
+    # partner net (c, d) runs beside pb along the row
+    if {"pb" in $side_nets} {
+        set tie [expr {$type eq "p" ? "vdd" : "vss"}]
+        set rest [lsearch -all -inline -not -regexp $side_nets "^(pb|$tie)\$"]
+        set side_nets [concat pb [expr {$tie in $side_nets ? $tie : ""}] $rest]
+    }
+
     set gate_track_y [expr {$y - $channel_margin}]
     set origin_y [expr {$y - $channel_margin - ([llength $gate_nets] - 1) * $track_pitch - $channel_margin - $top}]
     set side_track_y [expr {$origin_y + $bottom - $channel_margin}]
     set y [expr {$side_track_y - ([llength $side_nets] - 1) * $track_pitch - $channel_margin}]
 
+    # drains that face each other
+    set fingers [dict get $row fingers]
+    set faces {}
+    for {set i 0} {$i < [llength $fingers]} {incr i} {
+        lappend faces 0
+    }
+    for {set i 1} {$i < [llength $fingers]} {incr i} {
+        set left [lindex $fingers [expr {$i - 1}]]
+        set right [lindex $fingers $i]
+        if {[dict get $left name] ni {dummy RS} && [dict get $left mirrored] &&
+            [dict get $right name] ni {dummy RS} && ![dict get $right mirrored]} {
+            lset faces [expr {$i - 1}] 1
+            lset faces $i 1
+        }
+    }
+
     set x 0.0
-    foreach f [dict get $row fingers] {
+    for {set i 0} {$i < [llength $fingers]} {incr i} {
+        set f [lindex $fingers $i]
+        if {$i > 0 && [lindex $faces $i] && ![dict get $f mirrored]} {
+            set x [expr {$x - $finger_gap + $facing_gap}]
+        }
         if {[dict get $f type] eq "r"} {
             set half [dict get $resistor_cell half]
             set center [expr {$x + $half}]
@@ -289,15 +326,22 @@ for {set r 0} {$r < $row_count} {incr r} {
         rect m2 [expr {$center - 0.15}] $pad [expr {$center + 0.15}] $track
         via 2 $center $track
         lappend pins [list [dict get $f gate] $center $track]
-        foreach side {drain source} sign {-1 1} {
+        set signs [expr {[dict get $f mirrored] ? {1 -1} : {-1 1}}]
+        foreach side {drain source} sign $signs {
             set net [dict get $f $side]
             set strip_x [expr {$center + $sign * [dict get $cell strip]}]
             set track [expr {$side_track_y - [lsearch $side_nets $net] * $track_pitch}]
             set strip_end [expr {$origin_y + [dict get $cell strip_bottom]}]
             rect m1 [expr {$strip_x - 0.1}] [expr {$strip_end - 0.3}] [expr {$strip_x + 0.1}] [expr {$strip_end + 0.2}]
             rect m2 [expr {$strip_x - 0.1}] [expr {$strip_end + 0.1}] [expr {$strip_x + 0.1}] $track
-            via 2 $strip_x $track
-            lappend pins [list $net $strip_x $track]
+
+            # A facing drain's via sits off its line, away from the other drain's line
+            set via_x $strip_x
+            if {$side eq "drain" && [lindex $faces $i]} {
+                set via_x [expr {$strip_x - $sign * $facing_offset}]
+            }
+            via 2 $via_x $track
+            lappend pins [list $net $via_x $track]
         }
         set group_right [expr {max($group_right, $center + $half)}]
         set x [expr {$x + 2 * $half + $finger_gap}]
@@ -374,6 +418,9 @@ foreach key [dict keys $tracks] {
         lappend trunk_nets $net
     }
 }
+# pb's trunk stands between those of vss and vdd, away from c and d
+set trunk_nets [lsearch -all -inline -not -exact $trunk_nets pb]
+set trunk_nets [linsert $trunk_nets [expr {[lsearch $trunk_nets vss] + 1}] pb]
 set trunk_x [dict create]
 set next [expr {$ring_x1 - $outer_ring_gap - 2.0}]
 foreach net $trunk_nets {
@@ -457,6 +504,15 @@ dict for {net x} $trunk_x {
     }
     rect m4 [expr {$x - $trunk_width / 2}] [expr {$low - 0.22}] [expr {$x + $trunk_width / 2}] [expr {$high + 0.22}]
 }
+
+# NET POINTS
+# A point on the trunk of each net whose facing drains the layout's own check measures
+set points [open bias_core.nets w]
+foreach net {pb c d} {
+    lassign [dict get $trunk_span $net] low high
+    puts $points "$net [um [dict get $trunk_x $net]] [um [expr {($low + $high) / 2.0}]]"
+}
+close $points
 
 # ONE CELL
 select top cell
