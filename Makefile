@@ -46,7 +46,7 @@ build/netlist/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_LEAVES := build/netlist/bootstrap.spice build/netlist/snacc.spice build/netlist/startup.spice
 
-layout: build/gds/bias_core.gds build/lvs/bias_core.spice
+layout: venv build/gds/bias_core.gds build/lvs/bias_core.spice
 
 # Magic writes the GDS into the folder that it runs in, and leaves out two layers of rhigh.
 # Every partner drain must face a drain on pb; the spacing of each pair is printed.

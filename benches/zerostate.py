@@ -84,16 +84,15 @@ def newton_failed(log):
     return STEPPING.search(log) is not None
 
 
-def continuation(where, folder):
-    """Loop current at every supply of the continuation, as (supply, amperes).
+def continuation(where, folder, targets, startup=False, name="step"):
+    """Loop current at every supply of targets, each step seeded from the one before, as (supply, amperes).
 
     A step whose Newton iteration fails from the seeds is halved, down to LEAST_STEP. A branch that
     ends (a fold) fails at every step size, and there the stepped solution is taken, so that a core
     with no zero state is seen to leave it.
     """
-    targets = supply_steps()
     supply, seeds, points, runs = targets[0], None, [], 0
-    log = deck.run(step_deck(where, 0, supply, None), folder, "step000", TIMEOUT)
+    log = deck.run(step_deck(where, 0, supply, None, startup), folder, f"{name}000", TIMEOUT)
     seeds, current = solution(log)
     points.append((supply, current))
     for target in targets[1:]:
@@ -103,7 +102,7 @@ def continuation(where, folder):
             if runs > MOST_RUNS:
                 raise deck.BenchError(f"the continuation needed more than {MOST_RUNS} operating points")
             trial = round(supply + step, 9)
-            log = deck.run(step_deck(where, runs, trial, seeds), folder, f"step{runs:03d}", TIMEOUT)
+            log = deck.run(step_deck(where, runs, trial, seeds, startup), folder, f"{name}{runs:03d}", TIMEOUT)
             if newton_failed(log) and abs(step) > LEAST_STEP * 1.001:
                 step /= 2
                 continue
@@ -115,9 +114,10 @@ def continuation(where, folder):
     return points
 
 
-def step_deck(where, number, supply, seeds):
-    text = arm(where, f"zerostate: start-up held off, step {number} at {supply:g} V", f"dc {supply:g}",
-               startup=False, seeds=seeds)
+def step_deck(where, number, supply, seeds, startup=False):
+    state = "with the start-up" if startup else "start-up held off"
+    text = arm(where, f"zerostate: {state}, step {number} at {supply:g} V", f"dc {supply:g}",
+               startup=startup, seeds=seeds)
     return text + ".control\nop\nprint all\n.endc\n.end\n"
 
 
@@ -190,7 +190,7 @@ def main():
     try:
         where = deck.corner()
         folder = where["folder"] / "zerostate"
-        points = continuation(where, folder)
+        points = continuation(where, folder, supply_steps())
         pull, place = open_loop(where, folder)
         started = startup_arm(where, folder)
     except (deck.BenchError, ValueError, OSError) as error:

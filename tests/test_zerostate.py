@@ -108,8 +108,7 @@ def test_continuation_halves_a_failed_step(monkeypatch):
 
     monkeypatch.setattr(deck, "run", run)
     monkeypatch.setattr(zerostate, "startup_gate", lambda where: "xcore.xstart.s")
-    monkeypatch.setattr(zerostate, "supply_steps", lambda: [0, 0.1, 0.2, 0.3])
-    points = zerostate.continuation(where(CASES / "zerostate_extracted.spice"), Path("."))
+    points = zerostate.continuation(where(CASES / "zerostate_extracted.spice"), Path("."), [0, 0.1, 0.2, 0.3])
     assert [round(supply, 6) for supply, _ in points] == [0, 0.1, 0.15, 0.2, 0.3]
 
 
@@ -123,10 +122,24 @@ def test_continuation_seeds_from_the_step_before(monkeypatch):
 
     monkeypatch.setattr(deck, "run", run)
     monkeypatch.setattr(zerostate, "startup_gate", lambda where: "xcore.xstart.s")
-    monkeypatch.setattr(zerostate, "supply_steps", lambda: [0, 0.1, 0.2])
-    zerostate.continuation(where(CASES / "zerostate_extracted.spice"), Path("."))
+    zerostate.continuation(where(CASES / "zerostate_extracted.spice"), Path("."), [0, 0.1, 0.2])
     assert ".nodeset" not in texts[0]
     assert ".nodeset v(pb)=0.6" in texts[2] and ".nodeset v(vdd)" not in texts[2]
+
+
+def test_startup_arm_holds_the_start_up(monkeypatch):
+    texts = []
+
+    def run(text, folder, name, timeout=None):
+        texts.append(text)
+        return "pb = 1\nvloop#branch = 1e-5\n"
+
+    monkeypatch.setattr(deck, "run", run)
+    monkeypatch.setattr(zerostate, "startup_gate", lambda where: "xcore.xstart.s")
+    zerostate.continuation(where(CASES / "zerostate_extracted.spice"), Path("."), [0, 0.1], startup=True)
+    assert not any("vdisable" in text for text in texts)
+    zerostate.continuation(where(CASES / "zerostate_extracted.spice"), Path("."), [0, 0.1])
+    assert "vdisable xcore.xstart.s vdd 0" in texts[-1]
 
 
 # NETLIST
