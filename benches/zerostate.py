@@ -170,20 +170,43 @@ def open_loop(where, folder):
 
 
 # START-UP ARM
-# A DC sweep from 0 V with the start-up working; 10 mV steps, since at cold_high 20 mV steps
-# failed every stepping method and fell back to a transient.
+# A DC sweep from 0 V with the start-up working, in 10 mV steps, since at cold_high 20 mV steps
+# failed every stepping method and fell back to a transient. Where a step of the sweep still falls
+# back, the arm is taken again as a continuation of seeded operating points, rising only, in 20 mV
+# steps over the supply range.
+
+def startup_steps(top=TOP, start=START_FROM, step=STEP, fine=2 * START_STEP):
+    """Supplies of the start-up continuation: 0 to start in steps of step, then to top in steps of fine."""
+    coarse = supply_steps(start, step)[:int(round(start / step)) + 1]
+    count = int(round((top - start) / fine))
+    if count < 1 or abs(start + count * fine - top) > 1e-9:
+        raise ValueError(f"a step of {fine} V does not divide {start} to {top} V")
+    return coarse + [round(start + k * fine, 9) for k in range(1, count + 1)]
+
+
+def least_started_ua(points, start=START_FROM):
+    """Least loop current from start upward, in uA."""
+    window = [current for supply, current in points if supply >= start - 1e-9]
+    if not window:
+        raise ValueError(f"the start-up arm never reached {start} V")
+    return min(window) * 1e6
+
 
 def startup_arm(where, folder):
+    """Least loop current with the start-up from START_FROM to TOP (uA), and the method that found it."""
     text = arm(where, "zerostate: supply swept with the start-up", "dc 0", startup=True)
     text += (".option itl2=200\n.control\nsave i(vloop)\n"
              f"dc vsupply 0 {TOP:g} {START_STEP:g}\n"
              "set wr_singlescale\nwrdata startup.txt i(vloop)\n.endc\n.end\n")
-    deck.run(text, folder, "startup", TIMEOUT * 5)
+    try:
+        deck.run(text, folder, "startup", TIMEOUT * 5)
+    except deck.BenchError:
+        if deck.FALLBACK not in (folder / "startup.log").read_text():
+            raise
+        points = continuation(where, folder, startup_steps(), startup=True, name="start")
+        return least_started_ua(points), "continuation"
     supply, columns = measure.read_wrdata(folder / "startup.txt")
-    window = supply >= START_FROM - 1e-9
-    if not window.any():
-        raise deck.BenchError(f"the start-up sweep never reached {START_FROM} V")
-    return float(np.min(columns[window, 0])) * 1e6
+    return least_started_ua(zip(supply, columns[:, 0])), "sweep"
 
 
 def main():
@@ -192,7 +215,7 @@ def main():
         folder = where["folder"] / "zerostate"
         points = continuation(where, folder, supply_steps())
         pull, place = open_loop(where, folder)
-        started = startup_arm(where, folder)
+        started, method = startup_arm(where, folder)
     except (deck.BenchError, ValueError, OSError) as error:
         print(f"zerostate: {error}", file=sys.stderr)
         return 1
@@ -204,6 +227,7 @@ def main():
     print(f"ag_pull_na = {pull * 1e9:.4g}")
     print(f"ag_barrier_v = {place:.4g}")
     print(f"start_ua = {started:.4g}")
+    print(f"start-up arm by {method}")
     for number, (supply, current) in enumerate(points):
         print(f"point {number} {'rising' if number <= top else 'falling'} at {supply:g} V: {current * 1e6:.4g} uA")
     return 0

@@ -178,3 +178,68 @@ The register, the model and the product bench were read again once they ran, aga
      - would hide a broken load at the typical corner
      - The other corners load codes 4, 28 and 21, and the bench reads every pin back against the picked code. A short test loads codes 21 and 10 through the co-simulated register.
      - row main_corners at slow_cold, fast_hot and cold_high; the product bench's short tests
+
+Review of the release
+---------------------
+
+The released circuit was read again with scratch copies of the CI run's decks, and the plan was then read once more against the release's logs and netlists. Each case below is mended in this change unless it says otherwise. The figures in "Covered by" come from the CI run that the README names, with bias_core extracted, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - SNACC's standing-current devices had no partner and were the worst strike nodes of the circuit: MP14 on the pull node, MP13 on c and MN16 on d moved pb by 184, 191 and 178 mV at tt against 167 mV for the worst node of the copy with its cancellation disabled.
+     - the hardening made the worst case worse
+     - MP14, MN15 and the pull node are gone. MP13 (p+ drain on c) and a new MN16 with its gate on tap (n+ drain on d) are partners, drawn beside MP4 and MN2. MN16 is sized so that MP11 returns what MN8 takes from pb, within 11 nA at every corner.
+     - strike benches (three parts), rows snacc_worst_ratio, snacc_worst_ratio_ladder and snacc_worst_ratio_shifters at 1.02
+   * - V2
+     - The SNACC rows judged one order of the split. With 70% on the partner, pb moved further hardened than disabled (80.4 against 61.2 mV for MP12a at tt), and two of the four strikes repeated the other two on the same nets.
+     - the quoted benefit was one-sided
+     - Each guarded pair (MP4 with its partners on c, MN2 with its partners on d) is struck in both orders on both copies. Each ratio is the worse order hardened over the worse order disabled, worst pair.
+     - snacc bench, rows snacc_peak_ratio, snacc_time_ratio and their 0.41 pC stretch rows
+   * - V3
+     - ramp_5us and ramp_1ms passed a core that never starts, because settling was measured against the last sample (0.38 and 0.01 us with the start-up held off at slow_cold).
+     - a row that could not fail on its own failure
+     - The settle measure is an error when the final mean of the sinks is under 5 uA.
+     - short tests with a dead-core and a working waveform; rows ramp_5us and ramp_1ms
+   * - V4
+     - Every finger was drawn drain-left, so each partner's drain faced its core device's source, and the 70/30 share had no support in the drawing.
+     - the technique had no support in the layout
+     - Alternate fingers are mirrored, and every partner drain faces a drain on pb at 0.21 um, the least Activ space. The layout build measures each pair on the GDS and fails on a partner drain that faces none. The thesis gives no share for facing drains, so the datasheet states 70/30 as an assumption.
+     - bias_core rows unfaced_drains, drain_space_pb_c, drain_space_pb_d
+   * - V5
+     - zero_state_corners missed at slow_cold and cold_high, while operating points seeded from the solution below held the zero state and a 1 ms ramp held it too. The DC sweep left a branch held only by picoampere conductances.
+     - blocked sign-off, not silicon
+     - The arm without the start-up is a continuation of seeded operating points, from 0 to 3.6 V and back, with a step halved wherever Newton fails from its seeds. The open-loop pull at 0.1 V and the barrier at ag at 3.3 V are printed beside it. A planted fault with MN6's gate on vss fails zero_state.
+     - rows zero_state and zero_state_corners, fault zero_state_sink_off
+   * - V6
+     - Synthesis shared one NAND of load and code_in per bit across the three copies. One upset on it across a clock edge rewrote every copy for good (10 of 280 single-net flips on the routed netlist).
+     - defeated the hardening in orbit
+     - Each copy, with its own load multiplexer, voter and buffers of rst_n and load, is a kept module, and the pin voter is kept apart.
+     - logic bench, rows logic_bench and logic_lasting_flips, fault load_mux_shared
+   * - V7
+     - The logic bench simulated a synthesis of its own, not the flow's netlist.
+     - the netlist that is built was never simulated
+     - The bench runs the flow and simulates the routed netlist as well as the RTL. It also flips every net of the routed netlist, high and low, across a rising clock with load low at five codes, and counts codes at the pins that differ a clock after the flip.
+     - row logic_lasting_flips (1,040 flips)
+   * - V8
+     - flow.derate_pct was read from the constraint file and still read 5 with the derate removed.
+     - a row that could not fail
+     - The derate is measured in the timing run, from the slowest and fastest register paths timed with and without it.
+     - row flow_derate; a scratch run without the derate lines read 0
+   * - V9
+     - model.err_pct and the flow's violation counts had no short tests, and the density filter dropped any rule whose description held "chip area", Pad.d1R included.
+     - measures unguarded
+     - Both are functions with short tests. The density rules are left out by their 13 names, and every other rule counts.
+     - pytest
+   * - Q3
+     - The stock flow buffered every input port, and one buffer on rst_n drove the reset of all three copies.
+     - one strike cleared every copy
+     - DONT_BUFFER_PORTS is set, the per-copy buffers are kept by the flow, and the flow script fails on any cell outside a copy with loads in more than one copy, traced through every cell outside the copies (clock-tree cells excepted).
+     - flow bench; short tests on small netlists

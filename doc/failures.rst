@@ -156,3 +156,42 @@ Faults found when the change was read again
 
 - The full short-test run failed the product bench's test of a missing production routine, which passed alone. The product bench put the routine's folder on Python's search path and imported it by name, so a routine already imported by another test answered. The bench now loads the routine from its file, and the test needs no path surgery.
 - The compensation capacitor on a was described as 2 pF in its schematic comment and in the README. A 30 x 30 um cap_cmim is 1.35 pF (ngspice AC run of the kit's model at typical). The comment and the documents now say 1.35 pF. The circuit and its loop figures are unchanged.
+
+Standing currents after the pull node went
+------------------------------------------
+
+- With MN16's gate moved to tap (W 0.3u L 10u, sized as a 1/330 copy of MN1), the schematic's main bench read +0.11% at tt against -0.98% before (signoff sim of main with --schematic). MN16 drew 28 nA from d and MP11 returned 31 nA to pb, but MN8 took 90 nA from pb, over twice MN9's 38 nA, because a 0.5 um hv NMOS at pb's drain voltage has a strong drain-induced shift. The release had balanced this by structure, with MN15 and MN16 matched to MN9 and MN8.
+- Lengthening the NMOS mirror to 1 um or 2 um cut the shift but left 10 to 38 nA of imbalance and a slower mirror (scratch decks from the main bench's run folders at the four corners).
+- Fix: MN16 at W 0.3u L 5u, about 80 nA, so that MP11 returns what MN8 takes. The imbalance is 3.9, 3.5, -0.1 and 10.7 nA at tt, slow_cold, fast_hot and cold_high on the schematic, and 3.3, 3.1, -0.7 and 10.3 nA with the redrawn core extracted. Over 30 mismatch samples at tt it is 4.3 nA mean with a sigma of 20.8 nA, about 0.2% of the output and common to all eight sinks (scratch decks from the match bench's run folders, extracted).
+
+Zero-state continuation
+-----------------------
+
+- The first continuation, seeded operating points in 0.1 V steps rising to 3.6 V and falling back, held the zero state at slow_cold and cold_high on the release's extracted core (6.3e-9 uA), where the DC sweep had missed, but jumped at tt at 3.3 V to 9.935 uA (scratch worktree of the release with the new bench, signoff sim of zerostate at the four corners).
+- Cause: Newton did not converge from the 3.2 V solution, with 500 or 5000 iterations, gmin 1e-15, vntol 1e-4 or abstol 1e-10 alike, and the dynamic gmin stepping that followed landed on the working point. Seeded with the zero state at 3.3 V itself, found by a transient operating point, Newton converged at once (0.18 pA). The zero state is there, and the 0.1 V step was too long for Newton from the seeds.
+- Fix: a step whose Newton iteration fails from its seeds is halved, down to 1.6 mV, and only there is the stepped solution taken. A branch that truly ends fails at every step, so a core without a zero state still leaves it. With the redrawn core extracted the continuation then reads 1.2e-8 to 3.3e-5 uA at the four corners, with 73 or 74 operating points each (signoff sim of zerostate).
+- The start-up arm was tried as the same continuation. In the conducting branch at slow_cold and cold_high the seeded operating points failed every stepping method near 2.04 V and fell back to a transient, and at cold_high a fresh operating point fell back too. The start-up arm keeps the DC sweep in 10 mV steps, which converges at every step at the four corners.
+- The planted fault (MN6's gate on vss) first gave zero_state no value, and signoff did not count it as caught: in the faulted copy the start-up arm's DC sweep fell back to a transient (10 mV, 5 mV and 20 mV steps and itl2 of 1000 alike), so the bench stopped (CI run on a clean clone, fault zero_state_sink_off). Fix: where a step of that sweep falls back, the start-up arm is taken again as a continuation of seeded operating points in 20 mV steps over the supply range. The faulted copy then reads 9.95 uA without the start-up, an open-loop pull of -0.037 nA at 0.1 V (a pushed up) and no barrier, and 9.94 uA with it (signoff sim of zerostate at tt on a patched copy). The circuit as built never reaches the second method.
+
+Facing drains in the drawn core
+-------------------------------
+
+- Drains facing at 0.21 um, the least Activ space, left each drain's via pad 0.19 um from the facing drain's Metal2 (M2.b, 8 places). The vias of facing drains are moved 0.05 um outward.
+- The first facing drawing missed snacc_peak_ratio at fast_hot (0.856 against 0.85, 0.837 at tt), because pb coupled 21.4 fF to c and 15.0 fF to d (2.6 and 10.6 fF in the release). About 6 fF came from the facing drains' metal, and the rest from pb's row tracks and trunk beside those of c and d. pb now takes the track next to each row with the group's supply below it, and its trunk stands between those of vss and vdd. The coupling fell to 8.5 and 7.5 fF and the row reads 0.79 to 0.82 at the four corners (signoff sim of snacc, extracted).
+- A four-finger MP4 and MN2 were needed to give MP13 and MN16 a drain to face beside MP12a's and MN7a's two fingers. Width, length and the partners are unchanged, and the spare drains face dummies.
+- The new rows of drain spacing first printed no value, because signoff refuses a command bench that never reads its netlist. The drain script checks the netlist for the top cell, as the rule script does.
+
+Single-event benches over both orders
+-------------------------------------
+
+- The strike bench's partner rule took only devices with their gate on a supply, so MP13, whose gate is on pb, took its whole strike on c. Partners are now found by type and net: a device of the guarded drain's type with one diffusion on the partner net and the other on a supply. MN9 and MP10, of the other type, keep their whole strikes.
+- The disabled copy dropped every strike centred on c or d, so it never saw the partner order. Those strikes are kept and read on pb.
+- The snacc bench struck MP4 and MP11, and MN2 and MN8, on the same nets and printed the same figures twice. Each pair is struck once in each order.
+- At 0.21 pC the partner order alone is worse hardened than disabled (mp4: 86.1 against 65.2 mV at tt on the schematic), which is why each ratio takes the worse order of each copy.
+
+Trim register copies
+--------------------
+
+- With a buffer cell on rst_n and load inside each copy, the product bench, which compiles the register alone with no cell library, stopped on the unknown sg13g2_buf_1. The buffers are instantiated under SYNTHESIS only, and are plain assignments otherwise.
+- Icarus refuses to force one bit of a vector and evaluates a forced bit-select once, so each flipped bit of the flip bench is forced through a net of its own.
+- A sharing check that traced only through buffers and inverters passed the planted shared load multiplexer, because its NAND feeds per-copy gates that also sit outside the copies. It was seen only because the flip bench counted 29 lasting flips. The check now traces through every cell outside the copies.

@@ -142,6 +142,44 @@ def test_startup_arm_holds_the_start_up(monkeypatch):
     assert "vdisable xcore.xstart.s vdd 0" in texts[-1]
 
 
+def test_startup_steps():
+    steps = zerostate.startup_steps(3.6, 3.0, 0.1, 0.02)
+    assert steps[0] == 0 and steps[30] == pytest.approx(3.0) and steps[-1] == pytest.approx(3.6)
+    assert len(steps) == 31 + 30 and steps == sorted(steps)
+    with pytest.raises(ValueError):
+        zerostate.startup_steps(3.6, 3.0, 0.1, 0.25)
+
+
+def test_least_started_in_both_orders():
+    points = [(2.9, 1e-12), (3.0, 7.5e-6), (3.3, 9.9e-6), (3.6, 10e-6)]
+    assert zerostate.least_started_ua(points) == pytest.approx(7.5)
+    assert zerostate.least_started_ua(points[::-1]) == pytest.approx(7.5)
+    assert zerostate.least_started_ua([(3.0, 9e-6), (3.6, 4e-6)]) == pytest.approx(4)
+    with pytest.raises(ValueError):
+        zerostate.least_started_ua([(2.9, 1e-5)])
+
+
+def test_startup_falls_back_to_the_continuation_only_on_a_transient_operating_point(monkeypatch, tmp_path):
+    calls = []
+
+    def run(text, folder, name, timeout=None):
+        calls.append(name)
+        if name == "startup":
+            (folder / "startup.log").write_text(log)
+            raise deck.BenchError("failed")
+        supply = float(text.split("vsupply vdd_src 0 dc ")[1].split()[0])
+        return f"pb = 1\nvloop#branch = {9e-6 if supply >= 3 else 1e-12}\n"
+
+    monkeypatch.setattr(deck, "run", run)
+    monkeypatch.setattr(zerostate, "startup_gate", lambda where: "xcore.xstart.s")
+    log = deck.FALLBACK + "\n"
+    least, method = zerostate.startup_arm(where(CASES / "zerostate_extracted.spice"), tmp_path)
+    assert method == "continuation" and least == pytest.approx(9)
+    log = "Error: something else\n"
+    with pytest.raises(deck.BenchError):
+        zerostate.startup_arm(where(CASES / "zerostate_extracted.spice"), tmp_path)
+
+
 # NETLIST
 
 def test_startup_gate_extracted_and_schematic():
