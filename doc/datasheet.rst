@@ -37,7 +37,7 @@ SNACC guards the four drains on pb. Each core device on pb (MP4, MN2) and each S
 Trim
 ----
 
-A higher code selects a lower tap, so the current rises with the code, by 2.27 to 2.33% at the largest step. Code 16 is the reset code and is centred at the typical corner. At tt the trim bench reads 6.90 uA at code 0 and 13.93 uA at code 31 against 9.90 uA at code 16, so the codes correct an untrimmed error from -28.9% to +43.4%. That covers every corner, whose untrimmed error lies between -23.3% and +30.5% (trim bench of the CI run that the README names, core extracted). A five-level tree of sg13_hv switches connects the tap to MN1's gate and carries no DC current, so its on-resistance moves neither the drift nor the line sensitivity. Five level shifters take the 1.2 V code to the 3.3 V switch gates. Without vddd they power up in the state of code 16, and trim4 is active low, so a part whose logic supply arrives late also sits at code 16.
+A higher code selects a lower tap, so the current rises with the code, by 2.27 to 2.33% at the largest step. Code 16 is the reset code and is centred at the typical corner. At tt the trim bench reads 6.90 uA at code 0 and 13.93 uA at code 31 against 9.90 uA at code 16, so the codes correct an untrimmed error from -28.9% to +43.4%. That covers every corner, whose untrimmed error lies between -23.3% and +30.5% (trim bench of the release's CI run, core extracted, before the standing-current change of the review of the release). A five-level tree of sg13_hv switches connects the tap to MN1's gate and carries no DC current, so its on-resistance moves neither the drift nor the line sensitivity. Five level shifters take the 1.2 V code to the 3.3 V switch gates. Without vddd they power up in the state of code 16, and trim4 is active low, so a part whose logic supply arrives late also sits at code 16.
 
 The code is held by trim_ctrl, a register on vddd in the kit's standard cells. It keeps three copies of the code. Each copy has its own voter and load multiplexer and is rewritten from its own vote at every clock, and a fourth voter drives the pins. Each voter is kept as a hierarchy of its own through synthesis, so that the three copy voters are never merged. One upset in a copy, or on a copy's voter across a clock edge, never reaches the pins and is gone after the next clock. A glitch on the output voter reaches the pins for its own duration only. The register loads code_in into all three copies at a rising clk while load is high, and resets to code 16 asynchronously.
 
@@ -192,13 +192,15 @@ The model's records of the current at every code, at every 5 C from -40 to 85 C 
 Radiation
 ---------
 
-A strike is a double-exponential current (10 ps rise, 200 ps fall) whose charge is the LET over a 1 um collection length, at 97 MeV cm²/mg for 1 pC/um, so 0.21 pC is an LET of 20.4 MeV cm²/mg. It is split 70% to the struck junction and 30% to its partner, in the junction's own sense. A junction with no partner takes all of it. Strikes fire after a settled start and each run observes 20 us.
+A strike is a double-exponential current (10 ps rise, 200 ps fall) whose charge is the LET over a 1 um collection length, at 97 MeV cm²/mg for 1 pC/um, so 0.21 pC is an LET of 20.4 MeV cm²/mg. Where a junction has a partner it is split 70% to the struck junction and 30% to the partner, in the junction's own sense, and then 30% and 70%. A junction with no partner takes all of it. Strikes fire after a settled start and each run observes 20 us.
 
-The first table gives pb after a strike on each drain on pb, hardened and with the cancellation disabled (c held to vss and d to vdd, the same extracted netlist): the peak, then the time that pb stays outside 10% of MP4's source-gate voltage. Each cell reads hardened / disabled. MP4 and MP11 share their drain (pb) and their partners' drain (c), as do MN2 and MN8 (pb and d), so their strikes are the same in the netlist.
+The 70/30 share is an assumption of this design. *The Design of Single-Event Hardened Bias Circuits* interleaves the partners for the most common charge collection (chapter V, "Circuit Design") but gives no share and no spacing for facing drains. In the drawn core every partner drain (MP12a, MP12b and MP13 on c, MN7a, MN7b and MN16 on d) faces a drain on pb at 0.21 um, the least Activ space, as measured on the GDS by the layout build.
+
+The first table gives pb after a strike centred on each guarded pair in both orders, hardened and with the cancellation disabled (c held to vss and d to vdd, the same extracted netlist): the peak, then the time that pb stays outside 10% of MP4's source-gate voltage. Each cell reads hardened / disabled. A strike centred on the partner moves pb further hardened than disabled, so each SNACC ratio takes the worse order of each copy.
 
 .. include:: tables/drains.rst
 
-The second gives the worst of the 94 struck nodes of the whole circuit (every drain and source off the supplies ahead of the filter, and every well off vdd), as the largest excursion of any sink and its time outside 5%. At 0.21 pC the hardened circuit's worst node is the drain of a standing-current source on SNACC's own nodes (MP13 on c or MP14 on the pull node), which has no partner (design review, case F9). The disabled copy's worst is the ladder's top switch on x. At 0.41 pC both are set by the mirror's nref diode, which SNACC does not cover.
+The second gives the worst strike over every struck node of the circuit ahead of the filter (every drain and source off the supplies, and every well off vdd), in three parts (core, ladder, shifters and mirror): the largest excursion of any sink, its time outside 5% and the largest pb peak. In both copies the worst pb node is x, the top of the string, which neither guards. At 0.41 pC the sinks' worst is the mirror's nref diode, which SNACC does not cover.
 
 .. include:: tables/worst.rst
 
@@ -256,7 +258,6 @@ Open items
 
 What the specification asks and the design does not yet meet is listed here and in the sign-off's pending list.
 
-- zero_state_corners (a project row): with the core extracted, the DC sweep without the start-up leaves the zero state at about 3.07 V of supply at slow_cold and cold_high, although an open-loop sweep at ag finds a stable zero state there and a 1 ms supply ramp to 3.6 V without the start-up stays at zero current at slow_cold. The supply of the jump moves with the sweep's step and its linear solver. The locked zero_state row, at tt, is met.
-- The 0.41 pC SNACC time ratio (a stretch row of the project) reads above its 0.35.
-- Case F9 of the design review: MP13 and MP14 put unpartnered drains on SNACC's own nodes.
-- The register's reset and load are single nets (case L1), mitigated by the host's reload once a frame.
+- The 0.41 pC SNACC time ratio (a stretch row of the project) reads 0.36 to 0.48 against its 0.35 over both orders of the split.
+- The distribution (mirror, filter and bank) is not drawn yet and is simulated from its schematics.
+- Total dose and power-down are not covered yet.
