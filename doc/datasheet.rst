@@ -261,3 +261,4 @@ What the specification asks and the design does not yet meet is listed here and 
 - The 0.41 pC SNACC time ratio (a stretch row of the project) reads 0.36 to 0.48 against its 0.35 over both orders of the split.
 - The distribution (mirror, filter and bank) is not drawn yet and is simulated from its schematics.
 - Total dose and power-down are not covered yet.
+- The register's reset and load pins are single nets into all three copies (case L1), so a transient on a pin itself reaches every copy. The host must reload the code once a frame.
