@@ -69,7 +69,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 ## Results
 
-The figures below are from `bash .ci/run` on a clean clone of main at commit 694ef93 (999 s), with bias_core extracted from its redrawn layout and every other block from its schematic. Every row of welmir.toml was met at every corner there, and bias_core.toml ended in SIGNOFF PASS. That run failed on one planted fault (the zero-state sink's gate on vss, whose start-up arm then fell back to a transient and printed no figure), which the next commit mends in the zero-state bench without touching the circuit. Ranges are over tt, slow_cold, fast_hot and cold_high, and mismatch rows over their samples.
+The figures below are from `bash .ci/run` on a clean clone of main at commit 694ef93 (999 s), with bias_core extracted from its redrawn layout and every other block from its schematic. Every row of welmir.toml was met at every corner there, and bias_core.toml ended in SIGNOFF PASS. That run failed on one planted fault (the zero-state sink's gate on vss, whose start-up arm then fell back to a transient and printed no figure), which the next commit mends in the zero-state bench without touching the circuit. The CI run at that commit (d44d0b6, 1068 s, 458 short tests) ends in SIGNOFF PASS for both welmir and bias_core, with all six planted faults caught. Ranges are over tt, slow_cold, fast_hot and cold_high, and mismatch rows over their samples.
 
 | Row | Specification | Figure |
 |---|---|---|
