@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import functools
 import re
 import sys
 from pathlib import Path
@@ -50,7 +51,13 @@ def arm(where, title, supply, startup, ag="a", seeds=None):
 
 def startup_gate(where):
     """The start-up's gate node s as ngspice names it: xcore.xstart.s, or xcore.xstart_s once extracted."""
-    cells = measure.read_netlists([where["netlist"], *deck.levels(where)])
+    return _startup_gate(where["netlist"], tuple(deck.levels(where)))
+
+
+# Read once a run, not once an operating point
+@functools.lru_cache(maxsize=None)
+def _startup_gate(netlist, levels):
+    cells = measure.read_netlists([netlist, *levels])
     found = measure.flatten(cells, "bias_core", "vdd 0 pb a a x tap".split(), "xcore")
     nets = {net for device in found for net in (device.drain, device.gate, device.source)}
     return deck.inner_net(nets, "xcore.xstart", "s")
