@@ -32,7 +32,7 @@ A cascoded PMOS copy of pb drives an NMOS diode of the sink's own unit (nref) an
 
 The core has a zero state of its own. A saturating sink on a, sized for about 40 nA, holds it at zero current without its start-up, and the start-up branch injects into a while pb sits near vdd and turns itself off once the loop conducts.
 
-SNACC guards the four drains on pb. Each core device on pb (MP4, MN2) and each SNACC device on pb (MP11, MN8) has an off partner of its own type (MP12a, MP12b, MN7a, MN7b) drawn finger by finger beside it in the same well. The charge that a partner collects is mirrored 1:1 back onto pb in the opposite sense, by MN9 and MN8 for the PMOS drains and by MP10 and MP11 for the NMOS drains. Each mirror carries a standing current, sized for about 30 nA, copied from pb, so that it already conducts when a strike arrives.
+SNACC guards every drain on pb. Each core device on pb (MP4, MN2) and each SNACC device on pb (MP11, MN8) has off partners of its own type drawn beside it in the same well: MP12a and MP13 beside MP4, MN7a and MN16 beside MN2, MP12b beside MP11 and MN7b beside MN8. Every drain on pb faces a partner drain over its whole length across 0.21 um, and every partner drain faces a drain on pb over its whole length. The charge that a partner collects is mirrored 1:1 back onto pb in the opposite sense, by MN9 and MN8 for the PMOS drains and by MP10 and MP11 for the NMOS drains. Each mirror carries a standing current, so that it already conducts when a strike arrives: MP13 copies pb into c (about 38 nA), and MN16 copies MN1 from tap out of d (about 78 nA), so that MP11 returns what MN8 draws from pb.
 
 Trim
 ----
@@ -215,7 +215,7 @@ The published circuit is a bootstrap current source in 90 nm bulk CMOS at 26 uA,
 - The loop gets a compensating capacitor on a and its own break point (MN2's gate is the pin ag inside the core), so that its phase margin is shown at three codes on the extracted core.
 - The resistor is a blend of rhigh and rppd, so that its drift cancels the threshold's, and it carries a 5-bit tap trim that adds no switch resistance to the current path.
 - A filtered, cascoded bank of eight sinks replaces the single mirrored output. The filter takes what SNACC leaves of a strike, and a 4 pF capacitor keeps a strike on the nref diode small-signal.
-- The cancellation mirrors carry a standing current of about 30 nA, because thick-oxide thresholds near 0.7 V leave an unbiased mirror off for the first nanosecond of a strike. Without it, a 0.21 pC strike on MP4's drain was cut only to 85% of the disabled copy's pb peak, and one on MN2's not at all.
+- The cancellation mirrors carry a standing current of 38 to 78 nA, set by partners of their own, because thick-oxide thresholds near 0.7 V leave an unbiased mirror off for the first nanosecond of a strike. Without it, a 0.21 pC strike on MP4's drain was cut only to 85% of the disabled copy's pb peak, and one on MN2's not at all.
 - The core has a defined zero state (a saturating sink on a), so that start-up never depends on leakage.
 - Charge sharing is simulated by splitting each strike 70/30, in place of the bias-dependent, TCAD-calibrated model of the thesis.
 - The trim code is held in a voted register with three self-correcting copies.

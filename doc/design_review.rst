@@ -71,7 +71,7 @@ Second review
    * - S1
      - A transient on a voter shared by all three copies, across a rising clock, rewrites every copy, so code 8 becomes code 24 and stays there.
      - defeats the hardening
-     - Each copy gets its own voter and load multiplexer, kept apart through synthesis, with a further voter for the output. The rule is written into the pending trim_ctrl item.
+     - Each copy gets its own voter and load multiplexer, kept apart through synthesis, with a further voter for the output. The rule went into trim_ctrl when it was built.
      - logic bench on the RTL and on the synthesised netlist, which upsets each copy voter's output across a clock edge and glitches the output voter; the flow script counts 20 voted bits and 15 registers in the synthesised netlist; planted fault copy_reload_from_output
    * - S2
      - No bench changes the code with the supplies up, so a level shifter that cannot overpower its PMOS (slow MOS, -40 C, vdd 3.6 V, vddd 1.08 V) passes.
@@ -101,7 +101,7 @@ The landed first cut was read again, one subject at a time, with scratch decks b
    * - F1
      - SNACC hardly cancels. A 0.21 pC strike on MP4's drain peaked pb at 85% of the bare copy's, one on MN2's at 100%. The 20u mirrors loaded c and d so that the partner's charge barely reached threshold, and both mirrors were off when a strike arrived.
      - the technique shows no benefit
-     - Small, short mirrors (MP10, MP11 6u/0.4u, MN9, MN8 4u/0.5u, partners alike) with a standing current of 30 nA copied from pb, equal and opposite on pb. 0.35 uA cancelled no better and cost 1 to 2% of output error over mismatch. The mirrors were widened from 2u once the drawn core showed 35 fF of wiring on c and d.
+     - Small, short mirrors (MP10, MP11 6u/0.4u, MN9, MN8 4u/0.5u, partners alike) with a standing current of 30 nA copied from pb, equal and opposite on pb (replaced after the review of the release by MP13 and MN16, see V1). 0.35 uA cancelled no better and cost 1 to 2% of output error over mismatch. The mirrors were widened from 2u once the drawn core showed 35 fF of wiring on c and d.
      - snacc bench, same netlist with c held to vss and d to vdd: pb peak 98 against 145 mV (MP4) and 109 against 140 mV (MN2) at tt. Rows snacc_peak_ratio 0.65 to 0.79 and snacc_time_ratio 0 to 0.15 at the four corners. At 0.41 pC the peak ratio is 0.70 to 0.72 and the time ratio 0.36 to 0.48, over the 0.35 of the 0.21 pC row
    * - F2
      - The ladder's top switch on x and the nref diode have no partner and set the worst strikes.
@@ -117,7 +117,7 @@ The landed first cut was read again, one subject at a time, with scratch decks b
      - With the loop opened at ag and the start-up removed, the only crossing was the working point, since MP3's leakage (9.6 pA at tt, 0.77 nA at fast_hot) had nothing to pull it out of a.
      - zero_state missed by the design
      - A saturating sink of about 40 nA on a (MN6), biased from an rhigh-fed diode so that it is there from 0.2 V of supply. It moves the output by under 0.1%.
-     - zero_state 2e-7 uA at tt. zero_state_corners holds at tt and fast_hot but misses at slow_cold and cold_high with the core extracted, where the DC sweep jumps to the working point at 3.07 V although the open-loop sweep finds a stable zero state. It stands on the pending list. startup_dc 7.57 uA and more, ramp_5us 7.3 to 13.0 us
+     - zero_state 2e-7 uA at tt. zero_state_corners holds at tt and fast_hot but misses at slow_cold and cold_high with the core extracted, where the DC sweep jumps to the working point at 3.07 V although the open-loop sweep finds a stable zero state. It stood on the pending list until the continuation measure of V5 closed it. startup_dc 7.57 uA and more, ramp_5us 7.3 to 13.0 us
    * - F5
      - The strike plan missed nodes that are not drains: tap, the ladder tree's outputs and the floating n-well of MPCA.
      - coverage gap

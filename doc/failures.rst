@@ -24,7 +24,7 @@ zero_state_corners at the cold corners with the core extracted
 - Attempt 3: the narrower NMOS mirror of the first repair (MN9, MN8, MN7b, MN15, MN16 at 2u/1u), drawn and extracted. slow_cold then holds (6e-9 uA) but cold_high still misses (8.84 uA), and snacc_peak_ratio misses at fast_hot (0.87). The wider mirror was kept.
 - Attempt 4, once the rest of the specification was built (scratch copies of the CI run's slow_cold deck, sweep without the start-up alone). Up to the jump every node moves smoothly: at 3.06 V a sits at 14 uV, pb 0.48 V below vdd, the hold node at 0.669 V. The supply of the jump follows the solver, not the circuit: 3.08 V with 20 mV steps, 2.535 V with 5 mV steps and 2.70 V with KLU. With 100 steps of the older gmin stepping the sweep holds the zero state up to 3.2 V, but that method restarts from a gmin large enough to tie every node to ground, so it favours the zero state by construction and was not taken into the bench.
 - In the same copy, a 1 ms supply ramp from 0 to 3.6 V with the start-up held off (0.2 us steps, no operating point) keeps the core current under 30 pA all the way up and for 200 us at 3.6 V at slow_cold, with the core extracted. The zero state holds at every supply in a transient. The row's DC sweep was kept as its measure.
-- The row stays on the pending list with its figure. The sweep's jump with no precursor, at a supply that moves with the step size and the linear solver, where the open-loop sweep finds a stable zero state with a 0.585 V barrier, points at the DC continuation, not at the circuit, but this was not proven.
+- The row stood on the pending list with its figure until the measure was taken as a continuation of seeded operating points (review of the release, V5), which holds the zero state at every corner. The sweep's jump with no precursor, at a supply that moves with the step size and the linear solver, where the open-loop sweep finds a stable zero state with a 0.585 V barrier, points at the DC continuation, not at the circuit, but this was not proven.
 
 SNACC that did not cancel
 -------------------------
@@ -106,7 +106,7 @@ Drawing the core
 - The kit's rhigh generator, asked for a 17-leg snake, stopped with 'Empty stack', because its snake routine pops one box more than it pushes. The script pushes two boxes before the call.
 - The same routine leaves out the 0.28 um of poly between the last leg and its contact, so the far contact was open and its pSD did not cover the head. The script paints that poly at both ends.
 - Magic wrote the resistor without nSD (7/0) and EXTBlock (111/0), and neither the kit's deck nor Magic's own GDS reader then saw an rhigh. `layout/rhigh_layers.py`, run after Magic by the same make rule, copies the resistor's pSD outline onto both layers.
-- With MP13 and MP14 in one row the cell grew to 15,661 um2. They are now stacked, and the cell is 13,390 um2.
+- With MP13 and MP14 in one row the cell grew to 15,661 um2. They were then stacked, and the cell was 13,390 um2. MP14 is gone since the review of the release, and later drawings changed the area again (see the datasheet).
 - Each was found by `signoff run signoff/bias_core.toml --only drc,lvs` or in a scratch Magic run of the generator, and the full run of that configuration now ends in SIGNOFF PASS.
 
 Loop operating point falling back at a crossing

@@ -25,7 +25,7 @@ MN2 follows node a onto x, the top of a 32-tap resistor string, and the selected
 
 The core has a zero state of its own. MN6 sinks about 40 nA from a, biased by the MN5 diode fed from a 2.2 MOhm rhigh, so it is biased from a few hundred millivolts of supply on. It out-pulls MP3's leakage (0.8 nA at fast_hot) by a wide margin, so the core without its start-up stays at zero current at every corner, and starting belongs to the start-up alone. It shifts the output by under 0.1% (scratch decks at the four corners on the schematic, recorded in the failure log).
 
-The four SNACC partners (MP12a, MP12b, MN7a, MN7b) are held off and drawn beside the core devices whose drains sit on pb, MP12a and MN7a finger by finger with MP4 and MN2. The charge that a partner collects is mirrored 1:1 back onto pb in the opposite sense, by MN9 and MN8 for the PMOS drains and by MP10 and MP11 for the NMOS drains. Each mirror carries a standing current of about 30 nA, copied from pb by MP13 and MP14, so that it already conducts when a strike arrives and vanishes in the zero state.
+Six SNACC partners are held off and drawn beside the drains on pb that they guard: MP12a and MP13 beside MP4, MN7a and MN16 beside MN2, MP12b beside MP11 and MN7b beside MN8. Every drain on pb faces a partner drain over its whole length across 0.21 um of bare diffusion, and every partner drain faces a drain on pb over its whole length. MP12a and MN7a are four fingers, one for each finger of MP4 and MN2, and MP13 and MN16 share the drain strip of the last partner finger, split from it by a notch in the channel. The charge that a partner collects is mirrored 1:1 back onto pb in the opposite sense, by MN9 and MN8 for the PMOS drains and by MP10 and MP11 for the NMOS drains. Each mirror carries a standing current, so that it already conducts when a strike arrives and vanishes in the zero state. MP13 copies pb into c (about 38 nA), and MN16 copies MN1 from tap out of d (about 78 nA), so that MP11 returns what MN8 draws from pb at pb's high drain voltage.
 
 A cascoded copy of pb drives an NMOS diode of the sink's own unit (nref) and a cascode bias (ncas). Both pass through an rhigh and cap_cmim low-pass (about 1.5 us with the eight sink gates) to the bank.
 
