@@ -1,11 +1,11 @@
 # DEVICES
 # name, type, total W and L (um), fingers, drain gate source. The bulk is the ring of the group.
-# The core devices have four fingers, so that each drain of a partner (MP12a twice and MP13,
-# MN7a twice and MN16) faces a drain of its own.
+# Each finger of a partner (MP12a, MN7a) faces one 5 um finger of the core device that it guards.
+# MP12a and MN7a are 19.16 um wide because their last finger shares its drain with MP13 or MN16.
 set devices {
     MP3   p 20  4   4 a   pb  vdd
     MP4   p 20  4   4 pb  pb  vdd
-    MP12a p 20  4   2 c   vdd vdd
+    MP12a p 19.16 4 4 c   vdd vdd
     MP13  p 0.3 20  1 c   pb  vdd
     MP10  p 6   0.4 1 d   d   vdd
     MP11  p 6   0.4 1 pb  d   vdd
@@ -14,7 +14,7 @@ set devices {
     MS3   p 2   1   1 s   pb  vdd
     MN1   n 20  2   4 a   tap vss
     MN2   n 20  2   4 pb  ag  x
-    MN7a  n 20  2   2 d   vss vss
+    MN7a  n 19.16 2 4 d   vss vss
     MN16  n 0.3 5   1 d   tap vss
     MN9   n 4   0.5 1 c   c   vss
     MN8   n 4   0.5 1 pb  c   vss
@@ -27,17 +27,27 @@ set devices {
     MS2d  n 0.3 50  1 m3  vdd vss
 }
 
+# MERGED FINGERS
+# A standing-current device shares the drain strip of a partner's last finger, so that the strip
+# faces a core drain over its whole length. The channel under the strip is split by a notch (Gat.c,
+# Gat.b, Gat.c): the partner takes the lower part, with its gate tied to its source below, and the
+# standing-current device the top 0.3 um, its long channel running out past the row's end.
+set merges {MP12a MP13 MN7a MN16}
+set notch 0.54
+set gate_to_activ 0.07
+
 # GROUPS
 # Each group is one ring, and each list one row of fingers from left to right. A device is
 # named once for every finger, and - is a shorted dummy as large as its neighbour. A finger has
 # its drain on the left unless it is written with > after its name (drain on the right). Two
-# drains that face each other stand facing_gap apart. The resistor stands in a row as one element.
+# drains that face each other stand facing_gap apart. A merged finger is written partner+device
+# and stands last in its row. The resistor stands in a row as one element.
 set groups {
-    core_p  p {{- MP3 MP3 MP3 MP3 - MP12a> MP4 MP4> MP12a - MP4 MP4> MP13}}
+    core_p  p {{- MP3 MP3 MP3 MP3 - MP12a> MP4 MP4> MP12a MP12a> MP4 MP4> MP12a+MP13}}
     aux_p   p {{MS1 MS3}}
     snacc_p p {{- MP10 MP11> MP12b -}}
     snacc_n n {{- MN9 MN8> MN7b -}}
-    core_n  n {{- MN1 MN1 MN1 MN1 - MN7a> MN2 MN2> MN7a - MN2 MN2> MN16}}
+    core_n  n {{- MN1 MN1 MN1 MN1 - MN7a> MN2 MN2> MN7a MN7a> MN2 MN2> MN7a+MN16}}
     aux_n   n {{MN5 MN5 MN6 RS} {MS2a} {MS2b} {MS2c} {MS2d}}
 }
 
@@ -89,39 +99,61 @@ proc selected_box {layer x1 y1 x2 y2} {
 }
 
 # FINGER CELLS
-# One cell for each size of finger, drawn by the kit's generator with its gate contact on top.
-# The places of its strips and gate pad are read back from the drawing.
-proc finger {type w l} {
+# One cell for each size of finger, drawn by the kit's generator with its gate contact on top, or
+# below without a via where the gate is tied to the source. The places of its strips, diffusion and
+# gate pad are read back from the drawing.
+proc finger {type w l {contact top}} {
     global finger_cells
-    set name [string map {. p} "finger_${type}_${w}_${l}"]
+    set name [string map {. p} "finger_${type}_${w}_${l}_${contact}"]
     if {[info exists finger_cells($name)]} {
         return $name
     }
     load $name -silent
     box values 0 0 0 0
     set generator [expr {$type eq "p" ? "sg13_hv_pmos" : "sg13_hv_nmos"}]
+    set contacts [expr {$contact eq "top" ? {topc 1 botc 0 viagate 100} : {topc 0 botc 1 viagate 0}}]
     set parameters [dict merge [sg13g2::${generator}_defaults] \
-        [list w $w l $l nf 1 m 1 guard 0 topc 1 botc 0 doports 0]]
+        [list w $w l $l nf 1 m 1 guard 0 doports 0] $contacts]
     sg13g2::${generator}_draw $parameters
     select top cell
     set bbox [box values]
     set strip [expr {$l / 2.0 + 0.19}]
-    set gate [selected_box m2 -0.05 0 0.05 [lindex $bbox 3]]
     set drain [selected_box m2 [expr {-$strip - 0.05}] [lindex $bbox 1] [expr {-$strip + 0.05}] [lindex $bbox 3]]
+    set metal [selected_box m1 [expr {-$strip - 0.05}] [lindex $bbox 1] [expr {-$strip + 0.05}] [lindex $bbox 3]]
     set active [expr {$type eq "p" ? "hvpdiff" : "hvndiff"}]
     set diffusion [selected_box $active [lindex $bbox 0] [lindex $bbox 1] [lindex $bbox 2] [lindex $bbox 3]]
-    set finger_cells($name) [dict create \
+    set cell [dict create \
         half [expr {([lindex $diffusion 2] - [lindex $diffusion 0]) / 2.0}] \
         strip $strip bottom [lindex $bbox 1] top [lindex $bbox 3] \
-        strip_bottom [lindex $drain 1] gate_y [expr {([lindex $gate 1] + [lindex $gate 3]) / 2.0}]]
+        strip_bottom [lindex $drain 1] strip_top [lindex $drain 3] \
+        active_bottom [lindex $diffusion 1] active_top [lindex $diffusion 3] \
+        metal_bottom [lindex $metal 1] metal_top [lindex $metal 3]]
+    if {$contact eq "top"} {
+        set gate [selected_box m2 -0.05 [lindex $diffusion 3] 0.05 [lindex $bbox 3]]
+        dict set cell gate_y [expr {([lindex $gate 1] + [lindex $gate 3]) / 2.0}]
+    } else {
+        set gate [selected_box pc -0.05 [lindex $bbox 1] 0.05 [lindex $diffusion 1]]
+        dict set cell gate_bottom [lindex $gate 1]
+        dict set cell gate_top [lindex $gate 3]
+    }
+    set finger_cells($name) $cell
     return $name
 }
 
 # DEVICE TABLE
+# A partner's merged finger is as long as its others, less the notch and the standing-current
+# device's width.
 foreach {name type w l fingers drain gate source} $devices {
     set device($name) [dict create type $type w [expr {double($w) / $fingers}] l $l \
         fingers $fingers drain $drain gate $gate source $source]
     set placed($name) 0
+}
+foreach {partner standing} $merges {
+    set width [dict get $device($standing) w]
+    set total [expr {[dict get $device($partner) w] * [dict get $device($partner) fingers]}]
+    set whole [expr {($total + $notch + $width) / [dict get $device($partner) fingers]}]
+    dict set device($partner) w $whole
+    dict set device($partner) merged_w [expr {round(($whole - $notch - $width) * 1000) / 1000.0}]
 }
 
 # FINGERS OF EACH ROW
@@ -152,6 +184,15 @@ foreach {group type lists} $groups {
                 set size $device([neighbour $list $i])
                 lappend row [dict create name dummy type $type w [dict get $size w] \
                     l [dict get $size l] drain $tie gate $tie source $tie mirrored 0]
+            } elseif {[string match *+* $token]} {
+                lassign [split $token +] partner standing
+                if {[dict get $merges $partner] ne $standing || $i != [llength $list] - 1 || $mirrored} {
+                    error "$token in group $group is no merge of the table, or not last, or mirrored"
+                }
+                incr placed($partner)
+                incr placed($standing)
+                lappend row [dict merge $device($partner) [dict create name $token mirrored 0 \
+                    partner $device($partner) standing $device($standing)]]
             } elseif {$token eq [dict get $resistor name]} {
                 incr resistor_places
                 lappend row [dict create name $token type r mirrored 0]
@@ -183,6 +224,10 @@ foreach row $rows {
     foreach f [dict get $row fingers] {
         if {[dict get $f type] ne "r"} {
             finger [dict get $f type] [dict get $f w] [dict get $f l]
+        }
+        if {[dict exists $f standing]} {
+            finger [dict get $f type] [dict get $f partner merged_w] [dict get $f l] bottom
+            finger [dict get $f type] [dict get $f standing w] [dict get $f standing l]
         }
     }
 }
@@ -219,6 +264,74 @@ set resistor_cell [dict create half [expr {($y2 - $y1) / 2.0 + $resistor_margin}
 
 load bias_core_build -silent
 
+# MERGED FINGER
+# The partner's part sits at the bottom of the strip and the standing-current device's at its top,
+# both drawn by the generator and joined by a patch of drain diffusion and Metal1 beside the notch.
+# The patch keeps the least space to the gates' end caps (Gat.d). The partner's drain drops on
+# Metal2 alone, clear of its gate bar on Metal1. Returns the x where the next finger may start.
+proc merged_finger {f x origin_y gate_track_y gate_nets side_track_y side_nets facing} {
+    global finger_cells finger_gap track_pitch facing_offset gate_to_activ pins
+    set type [dict get $f type]
+    set partner [dict get $f partner]
+    set standing [dict get $f standing]
+    set whole $finger_cells([finger $type [dict get $f w] [dict get $f l]])
+    set low_name [finger $type [dict get $partner merged_w] [dict get $partner l] bottom]
+    set high_name [finger $type [dict get $standing w] [dict get $standing l]]
+    set low $finger_cells($low_name)
+    set high $finger_cells($high_name)
+
+    set low_x [expr {$x + [dict get $low half]}]
+    set low_y [expr {$origin_y + [dict get $whole active_bottom] - [dict get $low active_bottom]}]
+    set high_x [expr {$low_x - [dict get $low half] + [dict get $high half]}]
+    set high_y [expr {$origin_y + [dict get $whole active_top] - [dict get $high active_top]}]
+    getcell $low_name child 0 0 parent [um $low_x] [um $low_y]
+    getcell $high_name child 0 0 parent [um $high_x] [um $high_y]
+
+    # drain strip joined across the notch
+    set left [expr {$x}]
+    set gate_edge [expr {$low_x - [dict get $partner l] / 2.0}]
+    set notch_low [expr {$low_y + [dict get $low active_top]}]
+    set notch_high [expr {$high_y + [dict get $high active_bottom]}]
+    rect [expr {$type eq "p" ? "hvpdiff" : "hvndiff"}] $left [expr {$notch_low - 0.01}] \
+        [expr {$gate_edge - $gate_to_activ}] [expr {$notch_high + 0.01}]
+    rect m1 $left [expr {$low_y + [dict get $low metal_top] - 0.01}] [expr {$left + 0.3}] \
+        [expr {$high_y + [dict get $high metal_bottom] + 0.01}]
+    set strip_x [expr {$low_x - [dict get $low strip]}]
+    rect m2 [expr {$strip_x - 0.1}] [expr {$low_y + [dict get $low strip_top] - 0.01}] [expr {$strip_x + 0.1}] \
+        [expr {$high_y + [dict get $high strip_bottom] + 0.01}]
+
+    # partner's gate to its source
+    set source_x [expr {$low_x + [dict get $low half]}]
+    set bar_bottom [expr {$low_y + [dict get $low gate_bottom]}]
+    set bar_top [expr {$low_y + [dict get $low gate_top]}]
+    rect m1 [expr {$gate_edge + [dict get $partner l] - 0.1}] $bar_bottom $source_x $bar_top
+    rect m1 [expr {$source_x - 0.3}] $bar_bottom $source_x [expr {$low_y + [dict get $low metal_bottom] + 0.01}]
+
+    # standing-current device's gate up
+    set track [expr {$gate_track_y - [lsearch $gate_nets [dict get $standing gate]] * $track_pitch}]
+    set pad [expr {$high_y + [dict get $high gate_y]}]
+    rect m2 [expr {$high_x - 0.15}] $pad [expr {$high_x + 0.15}] $track
+    via 2 $high_x $track
+    lappend pins [list [dict get $standing gate] $high_x $track]
+
+    # drain, the partner's source and the standing-current device's source down
+    set drops [list drain [expr {$low_x - [dict get $low strip]}] [expr {$low_y + [dict get $low strip_bottom]}] \
+        source [expr {$low_x + [dict get $low strip]}] [expr {$low_y + [dict get $low strip_bottom]}] \
+        source [expr {$high_x + [dict get $high strip]}] [expr {$high_y + [dict get $high strip_bottom]}]]
+    foreach {side strip_x strip_end} $drops {
+        set net [dict get $f $side]
+        set track [expr {$side_track_y - [lsearch $side_nets $net] * $track_pitch}]
+        if {$side ne "drain"} {
+            rect m1 [expr {$strip_x - 0.1}] [expr {$strip_end - 0.3}] [expr {$strip_x + 0.1}] [expr {$strip_end + 0.2}]
+        }
+        rect m2 [expr {$strip_x - 0.1}] [expr {$strip_end + 0.1}] [expr {$strip_x + 0.1}] $track
+        set via_x [expr {$side eq "drain" && $facing ? $strip_x + $facing_offset : $strip_x}]
+        via 2 $via_x $track
+        lappend pins [list $net $via_x $track]
+    }
+    return [expr {$high_x + [dict get $high half] + $finger_gap}]
+}
+
 # PLACEMENT
 # Rows are stacked downwards. Each has a channel above for the gates and one below for drains
 # and sources, in which every net has one Metal3 track.
@@ -251,7 +364,8 @@ for {set r 0} {$r < $row_count} {incr r} {
             set nets [dict get $resistor ends]
         } else {
             set cell $finger_cells([finger [dict get $f type] [dict get $f w] [dict get $f l]])
-            if {[lsearch $gate_nets [dict get $f gate]] < 0} {lappend gate_nets [dict get $f gate]}
+            set gate [expr {[dict exists $f standing] ? [dict get $f standing gate] : [dict get $f gate]}]
+            if {[lsearch $gate_nets $gate] < 0} {lappend gate_nets $gate}
             set nets [list [dict get $f drain] [dict get $f source]]
         }
         foreach net $nets {
@@ -312,6 +426,11 @@ for {set r 0} {$r < $row_count} {incr r} {
             }
             set group_right [expr {max($group_right, $center + $half)}]
             set x [expr {$x + 2 * $half + $finger_gap}]
+            continue
+        }
+        if {[dict exists $f standing]} {
+            set x [merged_finger $f $x $origin_y $gate_track_y $gate_nets $side_track_y $side_nets [lindex $faces $i]]
+            set group_right [expr {max($group_right, $x - $finger_gap)}]
             continue
         }
         set name [finger [dict get $f type] [dict get $f w] [dict get $f l]]

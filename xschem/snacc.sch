@@ -9,13 +9,17 @@ T {Partners are held off (gate to own source) and drawn beside the device they
 guard, in its well, with its W and L, each partner drain facing a drain of that
 device at the least diffusion space, so that they collect a comparable share of
 a strike.} 0 -480 0 0 0.2 0.2 {}
-T {MP12a: partner of MP4 (W 20u L 4u ng 2), AD 3.8 um2} 60 -390 0 0 0.2 0.2 {}
+T {MP12a: partner of MP4, one finger facing each 5 um drain of MP4. Three fingers
+are 5 um wide and the last 4.16 um, since it shares its drain strip with MP13
+(W 19.16u L 4u ng 4).} 60 -410 0 0 0.2 0.2 {}
 T {MP12b: partner of MP11, AD 2.04 um2} 300 -390 0 0 0.2 0.2 {}
 T {MN9 diode at c into MN8 on pb, 1:1, W 4u L 0.5u. A larger ratio over-cancels a
 strike centred on the partner. The pair conducts its standing current before a strike,
 so its width buys speed against the 37 and 36 fF of wiring that the drawn core puts on c and d.
 AD 1.36 um2.} 560 -390 0 0 0.2 0.2 {}
-T {MN7a: partner of MN2 (W 20u L 2u ng 2), AD 3.8 um2} 60 20 0 0 0.2 0.2 {}
+T {MN7a: partner of MN2, one finger facing each 5 um drain of MN2. Three fingers
+are 5 um wide and the last 4.16 um, since it shares its drain strip with MN16
+(W 19.16u L 2u ng 4).} 60 0 0 0 0.2 0.2 {}
 T {MN7b: partner of MN8, AD 1.36 um2} 300 20 0 0 0.2 0.2 {}
 T {MP10 diode at d into MP11 on pb, 1:1. W 6u L 0.4u, the shortest hv PMOS and wider
 than the NMOS pair, so that the hole mirror answers about as fast. AD 2.04 um2.} 560 20 0 0 0.2 0.2 {}
@@ -26,10 +30,12 @@ a 0.5 um hv NMOS has a strong drain-induced shift. MN16 copies MN1 from tap (W 0
 about 80 nA) into the MP10 diode, so that MP11 returns what MN8 takes, within 11 nA at
 every corner. Both mirrors then conduct when a strike arrives, and both currents vanish
 in the zero state. MP13's p+ drain on c and MN16's n+ drain on d are partners of MP4 and
-MN2 and are drawn beside them. AD 0.1 um2 (MP13, MN16).} 1300 -480 0 0 0.2 0.2 {}
+MN2: each shares the drain strip of the last partner finger, whose channel a notch
+splits, so that the strip faces a 5 um drain on pb over its whole length. AD 0.1 um2
+(MP13, MN16).} 1300 -480 0 0 0.2 0.2 {}
 T {Wire loads: each net's total wire capacitance in the extraction of the drawn core in the sign-off run of signoff/bias_core.toml (facing drains, four-finger core).
 The 103 fF of pb is split over the three leaves.} 0 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 0 {name=MP12a l=4u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 0 {name=MP12a l=4u w=19.16u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -330 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 80 -300 0 0 {name=l2 lab=vdd}
 C {lab_pin.sym} 120 -270 0 0 {name=l3 lab=c}
@@ -49,7 +55,7 @@ C {lab_pin.sym} 820 -270 0 0 {name=l13 lab=pb}
 C {lab_pin.sym} 780 -240 0 0 {name=l14 lab=c}
 C {lab_pin.sym} 820 -210 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 820 -240 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=MN7a l=2u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 100 0 0 {name=MN7a l=2u w=19.16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 70 0 0 {name=l17 lab=d}
 C {lab_pin.sym} 80 100 0 0 {name=l18 lab=vss}
 C {lab_pin.sym} 120 130 0 0 {name=l19 lab=vss}
