@@ -46,18 +46,23 @@ build/netlist/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_LEAVES := build/netlist/bootstrap.spice build/netlist/snacc.spice build/netlist/startup.spice
 
-layout: venv build/gds/bias_core.gds build/lvs/bias_core.spice
+layout: venv build/gds/bias_core.gds build/gds/bias_core.drains build/lvs/bias_core.spice
 
 # Magic writes the GDS into the folder that it runs in, and leaves out two layers of rhigh.
-# Every partner drain must face a drain on pb; the spacing of each pair is printed.
-build/gds/bias_core.gds: layout/bias_core.tcl layout/rhigh_layers.py layout/drains.py
+build/gds/bias_core.gds: layout/bias_core.tcl layout/rhigh_layers.py
 	@mkdir -p $(@D)
 	rm -f $@ $(@D)/bias_core.nets
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) </dev/null >bias_core.log 2>&1
 	@! grep -i error $(@D)/bias_core.log
 	@test -s $@
 	$(PYTHON) layout/rhigh_layers.py $@ || { rm -f $@; false; }
-	$(PYTHON) layout/drains.py $@ $(@D)/bias_core.nets || { rm -f $@; false; }
+
+# Every drain on pb, c and d must be faced over its whole length by a drain of its paired net.
+# The planted layout faults build the GDS alone, so that the sign-off row meets them.
+build/gds/bias_core.drains: build/gds/bias_core.gds layout/drains.py
+	$(PYTHON) layout/drains.py --strict $< $(@D)/bias_core.nets >$@.new || { cat $@.new; rm -f $@.new; false; }
+	mv $@.new $@
+	cat $@
 
 # The drawn core's schematic for simulation keeps the leaves' wire-load estimates
 build/netlist/bias_core.spice: spice/bias_core.spice $(CORE_LEAVES)
