@@ -46,7 +46,8 @@ build/netlist/%.spice: xschem/%.sch
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_LEAVES := build/netlist/bootstrap.spice build/netlist/snacc.spice build/netlist/startup.spice
 
-layout: venv build/gds/bias_core.gds build/gds/bias_core.drains build/lvs/bias_core.spice
+layout: venv build/gds/bias_core.gds build/gds/bias_core.drains build/lvs/bias_core.spice \
+  build/benches/snacc_strikes.sp
 
 # Magic writes the GDS into the folder that it runs in, and leaves out two layers of rhigh.
 build/gds/bias_core.gds: layout/bias_core.tcl layout/rhigh_layers.py
@@ -63,6 +64,13 @@ build/gds/bias_core.drains: build/gds/bias_core.gds layout/drains.py
 	$(PYTHON) layout/drains.py --strict $< $(@D)/bias_core.nets >$@.new || { cat $@.new; rm -f $@.new; false; }
 	mv $@.new $@
 	cat $@
+
+# The snacc bench strikes what the drain measure finds: every drawn pair in both orders, and every
+# unfaced length with the whole charge.
+build/benches/snacc_strikes.sp: build/gds/bias_core.gds benches/snacc_deck.py benches/strike.py layout/drains.py
+	@mkdir -p $(@D)
+	$(PYTHON) benches/snacc_deck.py $< build/gds/bias_core.nets >$@.new || { rm -f $@.new; false; }
+	mv $@.new $@
 
 # The drawn core's schematic for simulation keeps the leaves' wire-load estimates
 build/netlist/bias_core.spice: spice/bias_core.spice $(CORE_LEAVES)

@@ -146,7 +146,7 @@ def find_partners(devices, guarded, supplies):
 
 
 def plan_strikes(devices, guarded, supplies, scope=None, share=0.7, pairs_within=None, sources=False,
-                 substrate=None):
+                 substrate=None, whole=()):
     """Every distinct strike on the diffusions of devices, merged where they inject exactly the same way.
 
     guarded maps (kind, net) of a sensitive net to the net of its partners (see find_partners). A
@@ -159,7 +159,9 @@ def plan_strikes(devices, guarded, supplies, scope=None, share=0.7, pairs_within
     or tied to its own body, is not struck. scope keeps only devices whose name starts with one of its
     prefixes, and pairs_within limits pairing to devices below that prefix. sources strikes the source
     side as well (labels contain :source), and substrate (the substrate's net) strikes every PMOS well
-    off the supplies, well to substrate (labels end in :well).
+    off the supplies, well to substrate (labels end in :well). whole lists (label, kind, node) of drawn
+    diffusion that no partner faces: each takes a strike alone, in the sense of the devices of that kind
+    on that node.
     """
     supplies = {net.lower() for net in supplies}
 
@@ -207,6 +209,11 @@ def plan_strikes(devices, guarded, supplies, scope=None, share=0.7, pairs_within
                 add(label + suffix, found, centre, partner)
         if substrate is not None and device.kind == "p" and device.bulk not in supplies:
             add(f"{device.name}:well", [well_injection(device, substrate)], device.bulk)
+    for label, kind, node in whole:
+        bulks = {device.bulk for device in devices if device.kind == kind and node in (device.drain, device.source)}
+        if len(bulks) != 1:
+            raise ValueError(f"{label}: {len(bulks)} bulks of {kind} diffusion on {node}, not one")
+        add(label, [_junction(kind, node, bulks.pop(), 1.0)], node)
     if not merged:
         raise ValueError("no drain to strike")
     return list(merged.values())

@@ -1,4 +1,4 @@
-snacc: pb after a strike on each guarded pair, in both orders, with the cancellation working and disabled
+snacc: pb after a strike on each drawn pair on pb, in both orders, and on each unfaced drain, with the cancellation working and disabled
 .include spice/bias_core.spice
 .include spice/trim.spice
 .include spice/bank.spice
@@ -57,87 +57,15 @@ vdisable_d xcore_off.xsnacc.d vdd_off 0
 
 * STRIKES
 * One strike every 4 us from 30 us, each on both copies at once, in the junction's own sense: an
-* NMOS drain loses its charge to vss, a PMOS drain gains it from its well. Each pair is struck
-* with share on the drain on pb and the rest on its partner net (order core), then the other way
-* round (order partner). Every PMOS drain on pb (MP4, MP11) faces a partner on c and every NMOS
-* drain on pb (MN2, MN8) one on d, so one pair of each kind covers them all.
+* NMOS drain loses its charge to vss, a PMOS drain gains it from its well. The plan comes from the
+* drain measure of the drawn core. Each drawn pair on pb is struck with share on the drain on pb and
+* the rest on its partner net (order core), then the other way round (order partner), and each
+* unfaced length takes the whole charge on its own net (order whole). The table of strikes goes to
+* strikes.txt for the measures: pair, order, charge in pC, onset in s.
 .param first=30u spacing=4u share=0.7 small=0.21 large=0.41
 .csparam first = {first}
 .csparam spacing = {spacing}
 .csparam small = {small}
 .csparam large = {large}
-
-xstrike0 strike0 pulse onset={first}
-gmp4_core_small_pb vdd pb strike0 0 {share*small*1m}
-gmp4_core_small_partner vdd xcore.xsnacc.c strike0 0 {(1-share)*small*1m}
-gmp4_core_small_pb_off vdd_off pb_off strike0 0 {share*small*1m}
-gmp4_core_small_partner_off vdd_off xcore_off.xsnacc.c strike0 0 {(1-share)*small*1m}
-
-xstrike1 strike1 pulse onset={first+spacing}
-gmp4_partner_small_pb vdd pb strike1 0 {(1-share)*small*1m}
-gmp4_partner_small_partner vdd xcore.xsnacc.c strike1 0 {share*small*1m}
-gmp4_partner_small_pb_off vdd_off pb_off strike1 0 {(1-share)*small*1m}
-gmp4_partner_small_partner_off vdd_off xcore_off.xsnacc.c strike1 0 {share*small*1m}
-
-xstrike2 strike2 pulse onset={first+2*spacing}
-gmn2_core_small_pb pb 0 strike2 0 {share*small*1m}
-gmn2_core_small_partner xcore.xsnacc.d 0 strike2 0 {(1-share)*small*1m}
-gmn2_core_small_pb_off pb_off 0 strike2 0 {share*small*1m}
-gmn2_core_small_partner_off xcore_off.xsnacc.d 0 strike2 0 {(1-share)*small*1m}
-
-xstrike3 strike3 pulse onset={first+3*spacing}
-gmn2_partner_small_pb pb 0 strike3 0 {(1-share)*small*1m}
-gmn2_partner_small_partner xcore.xsnacc.d 0 strike3 0 {share*small*1m}
-gmn2_partner_small_pb_off pb_off 0 strike3 0 {(1-share)*small*1m}
-gmn2_partner_small_partner_off xcore_off.xsnacc.d 0 strike3 0 {share*small*1m}
-
-xstrike4 strike4 pulse onset={first+4*spacing}
-gmp4_core_large_pb vdd pb strike4 0 {share*large*1m}
-gmp4_core_large_partner vdd xcore.xsnacc.c strike4 0 {(1-share)*large*1m}
-gmp4_core_large_pb_off vdd_off pb_off strike4 0 {share*large*1m}
-gmp4_core_large_partner_off vdd_off xcore_off.xsnacc.c strike4 0 {(1-share)*large*1m}
-
-xstrike5 strike5 pulse onset={first+5*spacing}
-gmp4_partner_large_pb vdd pb strike5 0 {(1-share)*large*1m}
-gmp4_partner_large_partner vdd xcore.xsnacc.c strike5 0 {share*large*1m}
-gmp4_partner_large_pb_off vdd_off pb_off strike5 0 {(1-share)*large*1m}
-gmp4_partner_large_partner_off vdd_off xcore_off.xsnacc.c strike5 0 {share*large*1m}
-
-xstrike6 strike6 pulse onset={first+6*spacing}
-gmn2_core_large_pb pb 0 strike6 0 {share*large*1m}
-gmn2_core_large_partner xcore.xsnacc.d 0 strike6 0 {(1-share)*large*1m}
-gmn2_core_large_pb_off pb_off 0 strike6 0 {share*large*1m}
-gmn2_core_large_partner_off xcore_off.xsnacc.d 0 strike6 0 {(1-share)*large*1m}
-
-xstrike7 strike7 pulse onset={first+7*spacing}
-gmn2_partner_large_pb pb 0 strike7 0 {(1-share)*large*1m}
-gmn2_partner_large_partner xcore.xsnacc.d 0 strike7 0 {share*large*1m}
-gmn2_partner_large_pb_off pb_off 0 strike7 0 {(1-share)*large*1m}
-gmn2_partner_large_partner_off xcore_off.xsnacc.d 0 strike7 0 {share*large*1m}
-
-* The table of strikes goes to strikes.txt for the measures: pair, order, charge in pC, onset in s.
-.control
-save v(vdd) v(pb) v(vdd_off) v(pb_off)
-let stop = first + 8*spacing
-tran 10n $&stop 0 10n
-set wr_singlescale
-set wr_vecnames
-wrdata snacc.txt v(vdd) v(pb) v(vdd_off) v(pb_off)
-let onset = first
-echo "mp4 core $&small $&onset" > strikes.txt
-let onset = first + spacing
-echo "mp4 partner $&small $&onset" >> strikes.txt
-let onset = first + 2*spacing
-echo "mn2 core $&small $&onset" >> strikes.txt
-let onset = first + 3*spacing
-echo "mn2 partner $&small $&onset" >> strikes.txt
-let onset = first + 4*spacing
-echo "mp4 core $&large $&onset" >> strikes.txt
-let onset = first + 5*spacing
-echo "mp4 partner $&large $&onset" >> strikes.txt
-let onset = first + 6*spacing
-echo "mn2 core $&large $&onset" >> strikes.txt
-let onset = first + 7*spacing
-echo "mn2 partner $&large $&onset" >> strikes.txt
-.endc
+.include build/benches/snacc_strikes.sp
 .end

@@ -18,6 +18,7 @@ WORSE = 999.0  # time ratio where only the hardened copy leaves the band
 SUFFIX = {0.21: "", 0.41: "041"}
 COPIES = ("hardened", "disabled")
 ORDERS = ("core", "partner")  # share on the drain on pb, or on its partner net
+WHOLE = "whole"  # an unfaced length, which takes the whole charge on its own net
 
 
 # FILES
@@ -29,7 +30,7 @@ def read_strikes(path):
         words = line.split()
         if not words:
             continue
-        if len(words) != 4 or words[1] not in ORDERS:
+        if len(words) != 4 or words[1] not in (*ORDERS, WHOLE):
             raise BenchError(f"garbled strike {line!r}")
         try:
             charge, onset = float(words[2]), float(words[3])
@@ -59,8 +60,11 @@ def source_gate(path):
 
 # MEASURES
 
-def response(time, gate, onset, end):
-    """pb peak (mV) and time outside the band (ns) of one copy in the window from onset to end."""
+def response(time, gate, onset, end, still=False):
+    """pb peak (mV) and time outside the band (ns) of one copy in the window from onset to end.
+
+    still allows a pb that the strike does not move, as in the disabled copy struck on a held net.
+    """
     keep = (time >= onset - LEAD) & (time <= end)
     time, gate = time[keep], gate[keep]
     if len(time) < 2 or time[0] > onset - LEAD / 2 or time[-1] < end - LEAD / 2:
@@ -73,7 +77,7 @@ def response(time, gate, onset, end):
         raise BenchError(f"pb drifts by {np.ptp(before) * 1e3:.3g} mV before the strike at {onset:.4g} s")
     after = time >= onset
     peak = float(np.max(np.abs(gate[after] - quiet))) * 1e3
-    if peak < LANDED_MV:
+    if peak < LANDED_MV and not still:
         raise BenchError(f"pb moved {peak:.3g} mV after {onset:.4g} s, so the strike missed it")
     if abs(gate[-1] - quiet) > quiet * SETTLED_PCT / 100:
         raise BenchError(f"pb has not recovered by {end:.4g} s from the strike at {onset:.4g} s")
@@ -94,30 +98,48 @@ def time_ratio(hardened, disabled):
     return WORSE, f"only the hardened copy leaves the band, ratio printed as {WORSE:g}"
 
 
+def peak_ratio(hardened, disabled):
+    """Hardened over disabled pb peak, and a note where the disabled copy does not move.
+
+    Only an unfaced length on a partner net moves the hardened copy alone, because the disabled
+    copy holds that net. Its ratio is WORSE, a failing stand-in for an infinite one.
+    """
+    if disabled >= LANDED_MV:
+        return hardened / disabled, None
+    return WORSE, f"only the hardened copy moves, peak ratio printed as {WORSE:g}"
+
+
 def figures(time, gates, strikes):
     """Every strike's figures and the worst ratios, as (name, value) pairs and notes.
 
     A pair's ratio is the worse of its two orders hardened over the worse of its two orders disabled,
-    since a 1:1 mirror trades the one order against the other.
+    since a 1:1 mirror trades the one order against the other. An unfaced length is struck once, whole.
     """
     rows, notes, found = [], [], {}
     ends = [onset for *_, onset in strikes[1:]] + [time[-1]]
     for (pair, order, charge, onset), end in zip(strikes, ends):
         suffix = SUFFIX[charge]
         for copy in COPIES:
-            figures = response(time, gates[copy], onset, end)
+            figures = response(time, gates[copy], onset, end, still=order == WHOLE and copy == "disabled")
             found[pair, suffix, order, copy] = figures
             rows.append((f"{pair}_{order}_{copy}_peak{suffix}_mv", figures["peak_mv"]))
             rows.append((f"{pair}_{order}_{copy}_outside{suffix}_ns", figures["outside_ns"]))
+        if order == WHOLE and found[pair, suffix, order, "hardened"]["peak_mv"] < LANDED_MV:
+            raise BenchError(f"pb moved in neither copy after {onset:.4g} s, so the strike on {pair} missed it")
     worst = {}
     for pair, charge in dict.fromkeys((pair, charge) for pair, _, charge, _ in strikes):
         suffix = SUFFIX[charge]
-        missing = [order for order in ORDERS if (pair, suffix, order, "hardened") not in found]
-        if missing:
+        orders = [order for order in (*ORDERS, WHOLE) if (pair, suffix, order, "hardened") in found]
+        if WHOLE in orders and len(orders) > 1:
+            raise BenchError(f"{pair} at {charge:g} pC is struck both whole and split")
+        missing = [order for order in ORDERS if order not in orders]
+        if WHOLE not in orders and missing:
             raise BenchError(f"{pair} at {charge:g} pC is not struck in the order {missing[0]}")
-        worse = {(copy, kind): max(found[pair, suffix, order, copy][kind] for order in ORDERS)
+        worse = {(copy, kind): max(found[pair, suffix, order, copy][kind] for order in orders)
                  for copy in COPIES for kind in ("peak_mv", "outside_ns")}
-        peak = worse["hardened", "peak_mv"] / worse["disabled", "peak_mv"]
+        peak, note = peak_ratio(worse["hardened", "peak_mv"], worse["disabled", "peak_mv"])
+        if note:
+            notes.append(f"{pair} at {charge:g} pC: {note}")
         span, note = time_ratio(worse["hardened", "outside_ns"], worse["disabled", "outside_ns"])
         if note:
             notes.append(f"{pair} at {charge:g} pC: {note}")

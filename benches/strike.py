@@ -6,9 +6,12 @@ from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "layout"))
 import measure  # noqa: E402
 import deck  # noqa: E402
+import drains  # noqa: E402
 
 LENGTH_UM = 1.0  # stated collection length
 CHARGES = {"": 0.21, "041": 0.41}  # pC, figure suffix
@@ -18,6 +21,9 @@ SCOPE = ["xdut.xcore.", "xdut.xtrim.", "xdut.xmirror."]  # every diffusion ahead
 # Each part is a bench of its own, so that no run comes near its time limit.
 PARTS = {"core": ["xdut.xcore."], "ladder": ["xdut.xtrim.xladder."],
          "shifters": ["xdut.xtrim.xshift", "xdut.xmirror."]}
+GDS = "build/gds/bias_core.gds"  # the drawn core that the run extracts, and the points of its nets
+NET_POINTS = "build/gds/bias_core.nets"
+UNFACED_UM = 0.005  # least unfaced length that takes a strike alone, a rounding step of the report
 SUBSTRATE = "0"
 SUPPLIES = ["vdd", "vddd", "0"]
 TOP_NETS = "vdd vddd 0 trim0 trim1 trim2 trim3 trim4 col0 col1 col2 col3 col4 col5 col6 col7".split()
@@ -48,10 +54,38 @@ def cancellation_nets(found):
     return deck.inner_net(nets, CANCELLATION, "c"), deck.inner_net(nets, CANCELLATION, "d")
 
 
-def guarded_nets(found):
-    """The partner net of each kind of diffusion on pb."""
+def drawn_nets(found):
+    """The simulated name of each net that the drain measure reads."""
     c, d = cancellation_nets(found)
-    return {("p", "xdut.pb"): c, ("n", "xdut.pb"): d}
+    return {drains.CORE_NET: "xdut.pb", drains.PARTNER_NETS["p"]: c, drains.PARTNER_NETS["n"]: d}
+
+
+def drawn_plan(rows):
+    """The types of diffusion whose drains on pb face a partner, and (type, net, um) of every unfaced length.
+
+    rows are the drain measure's pieces. A faced length is struck in both orders of the split and an
+    unfaced one takes the whole charge.
+    """
+    faced = sorted({row["kind"] for row in rows if row["net"] == drains.CORE_NET and row["paired"] is not None
+                    and row["faced"] > 0})
+    unfaced = {}
+    for row in rows:
+        if row["paired"] is not None and row["unfaced"] >= UNFACED_UM:
+            key = (row["kind"], row["net"])
+            unfaced[key] = unfaced.get(key, 0.0) + row["unfaced"]
+    return faced, [(kind, net, length) for (kind, net), length in sorted(unfaced.items())]
+
+
+def guarded_nets(found, faced):
+    """The partner net of each type of diffusion on pb that the drawing faces with a partner."""
+    nets = drawn_nets(found)
+    return {(kind, nets[drains.CORE_NET]): nets[drains.PARTNER_NETS[kind]] for kind in faced}
+
+
+def whole_strikes(found, unfaced):
+    """(label, type, node) of each unfaced length, for measure.plan_strikes."""
+    nets = drawn_nets(found)
+    return [(f"unfaced {kind}+ {net} {length:.2f} um", kind, nets[net]) for kind, net, length in unfaced]
 
 
 # DECK
@@ -149,8 +183,18 @@ def disabled_plan(plan, held):
     return kept
 
 
-def campaign(where, folder, part):
+def measured_plan():
+    """drawn_plan of the drain measure of the drawn core."""
+    try:
+        return drawn_plan(drains.measure(GDS, NET_POINTS))
+    except drains.DrainsError as error:
+        raise deck.BenchError(f"drain measure: {error}") from None
+
+
+def campaign(where, folder, part, drawn):
+    """Every strike of part, on the circuit and on its disabled copy; drawn is (faced, unfaced) of drawn_plan."""
     folder.mkdir(parents=True, exist_ok=True)
+    faced, unfaced = drawn
     found = devices(where)
     circuits = {"welmir": (found, None), "bare": (found, cancellation_nets(found))}
     # Every device ahead of the filter must fall in exactly one part, so that the parts together strike all.
@@ -159,8 +203,9 @@ def campaign(where, folder, part):
     # The disabled copy differs only in c and d, so it starts from the hardened copy's solution.
     seeds = {"welmir": settled_nodes(where, "welmir", None, folder)}
     seeds["bare"] = settled_nodes(where, "bare", circuits["bare"][1], folder, seeds["welmir"])
-    plan = measure.plan_strikes(found, guarded_nets(found), SUPPLIES, PARTS[part], SHARE, "xdut.xcore.",
-                                sources=True, substrate=SUBSTRATE)
+    plan = measure.plan_strikes(found, guarded_nets(found, faced), SUPPLIES, PARTS[part], SHARE, "xdut.xcore.",
+                                sources=True, substrate=SUBSTRATE,
+                                whole=whole_strikes(found, unfaced) if part == "core" else ())
     plans = {"welmir": plan, "bare": disabled_plan(plan, set(circuits["bare"][1]))}
     jobs = []
     for name, strikes in plans.items():
@@ -224,7 +269,8 @@ def main(arguments=None):
     part = arguments[0]
     try:
         where = deck.corner()
-        results = campaign(where, where["folder"] / f"strike_{part}", part)
+        drawn = measured_plan()
+        results = campaign(where, where["folder"] / f"strike_{part}", part, drawn)
         rows, notes = worst_figures(results)
     except (deck.BenchError, ValueError, OSError) as error:
         print(f"strike: {error}", file=sys.stderr)
@@ -237,6 +283,10 @@ def main(arguments=None):
         print(f"{name} = {value:.4g}")
     for note in notes:
         print(note)
+    faced, unfaced = drawn
+    print(f"drawn pairs struck in both orders: {' '.join(f'{kind}+' for kind in faced) or 'none'}")
+    for kind, net, length in unfaced:
+        print(f"drawn unfaced length struck alone: {kind}+ {net} {length:.2f} um")
     for circuit in ("welmir", "bare"):
         nodes = sorted({strike.node for name, _, strike, _ in results if name == circuit})
         print(f"{circuit}_struck_nodes = {len(nodes)}")

@@ -7,11 +7,16 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
+import drains  # noqa: E402
 import measure  # noqa: E402
+import snacc_deck  # noqa: E402
 import snacc_post  # noqa: E402
+import strike  # noqa: E402
 
 CASES = Path(__file__).parent / "cases"
 DECK = Path(__file__).resolve().parents[1] / "benches" / "snacc.sp"
+DRAWINGS = {"new": CASES / "drains_new_drawing.txt", "old": CASES / "drains_old_drawing.txt"}
 WAVES = CASES / "snacc_orders.wrdata"
 STRIKES = CASES / "snacc_orders.txt"
 
@@ -214,7 +219,53 @@ def test_core_off_fails():
         snacc_post.figures(time, gates, snacc_post.read_strikes(STRIKES))
 
 
+# UNFACED LENGTHS STRUCK WHOLE
+
+def whole_strikes(tmp_path):
+    """The case's strikes with mp4 at 0.21 pC struck whole twice, as two unfaced lengths."""
+    path = tmp_path / "strikes.txt"
+    path.write_text(STRIKES.read_text().replace("mp4 core 0.21", "unfaced_p_pb whole 0.21").replace(
+        "mp4 partner 0.21", "unfaced_p_c whole 0.21"))
+    return snacc_post.read_strikes(path)
+
+
+def test_an_unfaced_length_is_its_own_pair(tmp_path):
+    time, gates = snacc_post.source_gate(WAVES)
+    found = dict(snacc_post.figures(time, gates, whole_strikes(tmp_path))[0])
+    assert found["unfaced_p_pb_peak_ratio"] == pytest.approx(0.5, rel=1e-6)
+    assert found["unfaced_p_c_peak_ratio"] == pytest.approx(2.0, rel=1e-6)
+    assert found["peak_ratio"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_an_unfaced_length_that_moves_the_hardened_copy_alone_fails_the_ratio(tmp_path):
+    time, gates = snacc_post.source_gate(WAVES)
+    # the disabled copy holds c, so a strike on c alone leaves its pb still
+    gates["disabled"] = np.where((time > 4e-6 - 1e-12) & (time < 6e-6 - 1e-12), 1.0, gates["disabled"])
+    rows, notes = snacc_post.figures(time, gates, whole_strikes(tmp_path))
+    found = dict(rows)
+    assert found["unfaced_p_c_peak_ratio"] == snacc_post.WORSE
+    assert found["peak_ratio"] == snacc_post.WORSE
+    assert any("unfaced_p_c at 0.21 pC: only the hardened copy moves" in note for note in notes)
+
+
+def test_an_unfaced_length_that_moves_neither_copy_fails(tmp_path):
+    time, gates = snacc_post.source_gate(WAVES)
+    still = (time > 4e-6 - 1e-12) & (time < 6e-6 - 1e-12)
+    gates = {copy: np.where(still, 1.0, gate) for copy, gate in gates.items()}
+    with pytest.raises(snacc_post.BenchError, match="missed"):
+        snacc_post.figures(time, gates, whole_strikes(tmp_path))
+
+
+def test_a_pair_struck_whole_and_split_fails(tmp_path):
+    path = tmp_path / "strikes.txt"
+    path.write_text(STRIKES.read_text().replace("mp4 core 0.21", "mp4 whole 0.21"))
+    time, gates = snacc_post.source_gate(WAVES)
+    with pytest.raises(snacc_post.BenchError, match="whole and split"):
+        snacc_post.figures(time, gates, snacc_post.read_strikes(path))
+
+
 # DECK
+# The frame is benches/snacc.sp, and its strikes are written from the drain measure.
 
 def deck_lines():
     return [line for line in DECK.read_text().split("\n") if line and not line.startswith("*")]
@@ -243,47 +294,6 @@ def test_pulse_carries_1_pc_in_ma():
     assert np.allclose(currents, shape * 1e3, rtol=1e-4, atol=1e-9)
 
 
-def strike_sources():
-    """{name: (from, to, control, gain expression)} of every strike transconductor."""
-    found = {}
-    for line in deck_lines():
-        words = line.split()
-        if words[0].startswith("g"):
-            found[words[0]] = (words[1], words[2], words[3], words[5])
-    return found
-
-
-def test_each_pair_is_struck_in_both_orders_in_its_own_sense_on_both_copies():
-    sources = strike_sources()
-    assert len(sources) == 32
-    gains = {"core": ("{share*%s*1m}", "{(1-share)*%s*1m}"), "partner": ("{(1-share)*%s*1m}", "{share*%s*1m}")}
-    for size in ("small", "large"):
-        for pair, kind in (("mp4", "p"), ("mn2", "n")):
-            for order, (on_pb, on_partner) in gains.items():
-                for core, pb, supply, suffix in (("xcore", "pb", "vdd", ""),
-                                                 ("xcore_off", "pb_off", "vdd_off", "_off")):
-                    struck = sources[f"g{pair}_{order}_{size}_pb{suffix}"]
-                    shared = sources[f"g{pair}_{order}_{size}_partner{suffix}"]
-                    guarded = f"{core}.xsnacc.{'c' if kind == 'p' else 'd'}"
-                    if kind == "p":
-                        # holes from the well into the drain
-                        assert struck[:2] == (supply, pb) and shared[:2] == (supply, guarded)
-                    else:
-                        # electrons' charge from the drain to the substrate
-                        assert struck[:2] == (pb, "0") and shared[:2] == (guarded, "0")
-                    assert struck[3] == on_pb % size and shared[3] == on_partner % size
-                    assert struck[2] == shared[2]
-
-
-def test_no_two_strikes_inject_on_the_same_nets_the_same_way():
-    sources = strike_sources()
-    strikes = {}
-    for name, (start, end, control, gain) in sources.items():
-        strikes.setdefault(control, set()).add((start, end, gain))
-    assert len(strikes) == 8
-    assert len({frozenset(found) for found in strikes.values()}) == 8
-
-
 def test_share_and_charges():
     found = parameters()
     assert float(found["share"]) == 0.7
@@ -297,18 +307,119 @@ def test_cancellation_is_disabled_on_the_second_copy_only():
     assert not any(line.startswith("v") and "xcore.xsnacc" in line for line in lines)
 
 
-def test_table_of_strikes_follows_the_onsets():
-    text = DECK.read_text()
+def test_the_frame_ends_with_the_measured_strikes():
+    lines = deck_lines()
+    assert lines[-2:] == [".include build/benches/snacc_strikes.sp", ".end"]
+
+
+def strikes_of(drawing):
+    text = snacc_deck.text(*strike.drawn_plan(drains.read_report(DRAWINGS[drawing].read_text())))
+    return text, [line for line in text.split("\n") if line and not line.startswith("*")]
+
+
+def strike_sources(lines):
+    """{name: (from, to, control, gain expression)} of every strike transconductor."""
+    found = {}
+    for line in lines:
+        words = line.split()
+        if words[0].startswith("g"):
+            found[words[0]] = (words[1], words[2], words[3], words[5])
+    return found
+
+
+NETS = {("pb", ""): "pb", ("pb", "_off"): "pb_off", ("c", ""): "xcore.xsnacc.c", ("c", "_off"): "xcore_off.xsnacc.c",
+        ("d", ""): "xcore.xsnacc.d", ("d", "_off"): "xcore_off.xsnacc.d"}
+
+
+def sense(kind, net, copy):
+    """Holes from the well into a PMOS drain, electrons' charge from an NMOS drain to the substrate."""
+    return ("vdd" + copy, NETS[net, copy]) if kind == "p" else (NETS[net, copy], "0")
+
+
+@pytest.mark.parametrize("drawing", ["new", "old"])
+def test_each_drawn_pair_is_struck_in_both_orders_in_its_own_sense_on_both_copies(drawing):
+    _, lines = strikes_of(drawing)
+    sources = strike_sources(lines)
+    gains = {"core": ("{share*%s*1m}", "{(1-share)*%s*1m}"), "partner": ("{(1-share)*%s*1m}", "{share*%s*1m}")}
+    for size in ("small", "large"):
+        for pair, kind, partner in (("pb_c", "p", "c"), ("pb_d", "n", "d")):
+            for order, (on_pb, on_partner) in gains.items():
+                for copy in ("", "_off"):
+                    struck = sources[f"g{pair}_{order}_{size}_pb{copy}"]
+                    shared = sources[f"g{pair}_{order}_{size}_{partner}{copy}"]
+                    assert struck[:2] == sense(kind, "pb", copy) and shared[:2] == sense(kind, partner, copy)
+                    assert struck[3] == on_pb % size and shared[3] == on_partner % size
+                    assert struck[2] == shared[2]
+
+
+def test_the_new_drawing_strikes_faced_pairs_only():
+    _, lines = strikes_of("new")
+    sources = strike_sources(lines)
+    assert len(sources) == 32
+    assert not [name for name in sources if "unfaced" in name or "whole" in name]
+
+
+def test_the_old_drawing_strikes_each_unfaced_length_whole():
+    # W1: p+ and n+ on pb facing a dummy; W2: the partners' unfaced ends on c and on d
+    _, lines = strikes_of("old")
+    sources = strike_sources(lines)
+    assert len(sources) == 32 + 4 * 2 * 2
+    for size in ("small", "large"):
+        for kind, net in (("p", "pb"), ("n", "pb"), ("p", "c"), ("n", "d")):
+            for copy in ("", "_off"):
+                found = sources[f"gunfaced_{kind}_{net}_whole_{size}_{net}{copy}"]
+                assert found[:2] == sense(kind, net, copy)
+                assert found[3] == "{%s*1m}" % size
+                # nothing else is struck with it
+                name = f"gunfaced_{kind}_{net}_whole_{size}_{net}"
+                assert sorted(other for other, source in sources.items() if source[2] == found[2]) == [
+                    name, name + "_off"]
+
+
+@pytest.mark.parametrize("drawing", ["new", "old"])
+def test_no_two_strikes_inject_on_the_same_nets_the_same_way(drawing):
+    _, lines = strikes_of(drawing)
+    strikes = {}
+    for start, end, control, gain in strike_sources(lines).values():
+        strikes.setdefault(control, set()).add((start, end, gain))
+    assert len({frozenset(found) for found in strikes.values()}) == len(strikes)
+
+
+@pytest.mark.parametrize("drawing", ["new", "old"])
+def test_table_of_strikes_follows_the_onsets(drawing):
+    text, lines = strikes_of(drawing)
     onsets = {int(index): expression for index, expression in
-              re.findall(r"(?m)^xstrike(\d) strike\d pulse onset=\{(.*?)\}$", text)}
-    assert sorted(onsets) == list(range(8))
-    for index, expression in onsets.items():
-        expected = "first" if index == 0 else "first+spacing" if index == 1 else f"first+{index}*spacing"
-        assert expression == expected
-    table = re.findall(r'(?m)^let onset = (.*)\necho "(\w+) (\w+) \$&(small|large) \$&onset"', text)
-    listed = [(pair, order, size) for _, pair, order, size in table]
-    struck = [re.search(rf"(?m)^g(\w+?)_(core|partner)_(small|large)_pb \S+ \S+ strike{index} ", text).groups()
-              for index in range(8)]
-    assert listed == struck
-    assert [onset for onset, *_ in table] == ["first", "first + spacing"] + [f"first + {index}*spacing"
-                                                                            for index in range(2, 8)]
+              re.findall(r"(?m)^xstrike(\d+) strike\d+ pulse onset=\{(.*?)\}$", text)}
+    count = len(onsets)
+    assert sorted(onsets) == list(range(count))
+    assert all(onsets[index] == ("first" if index == 0 else f"first+{index}*spacing") for index in onsets)
+    assert f"let stop = first + {count}*spacing" in lines
+    table = re.findall(r'(?m)^let onset = (.*)\necho "(\w+) (\w+) \$&(small|large) \$&onset" >>? strikes.txt$', text)
+    assert [onset for onset, *_ in table] == ["first"] + [f"first + {index}*spacing" for index in range(1, count)]
+    struck = [re.search(rf"(?m)^g(\w+?)_(core|partner|whole)_(small|large)_\w+ \S+ \S+ strike{index} ", text).groups()
+              for index in range(count)]
+    assert [(pair, order, size) for _, pair, order, size in table] == struck
+
+
+def test_table_is_read_back_by_the_measures(tmp_path):
+    text, _ = strikes_of("old")
+    rows = re.findall(r'(?m)^let onset = (.*)\necho "(\w+) (\w+) \$&(small|large) \$&onset"', text)
+    spacing, first = 4e-6, 30e-6
+    charges = {"small": 0.21, "large": 0.41}
+    path = tmp_path / "strikes.txt"
+    path.write_text("".join(f"{pair} {order} {charges[size]} {first + index * spacing:.6E}\n"
+                            for index, (_, pair, order, size) in enumerate(rows)))
+    strikes = snacc_post.read_strikes(path)
+    assert {(pair, order) for pair, order, _, _ in strikes} == {
+        ("pb_c", "core"), ("pb_c", "partner"), ("pb_d", "core"), ("pb_d", "partner"), ("unfaced_p_pb", "whole"),
+        ("unfaced_n_pb", "whole"), ("unfaced_p_c", "whole"), ("unfaced_n_d", "whole")}
+
+
+def test_nothing_to_strike_fails():
+    with pytest.raises(ValueError):
+        snacc_deck.text([], [])
+
+
+def test_unreadable_layout_fails(tmp_path, capsys):
+    assert snacc_deck.main([str(tmp_path / "none.gds"), str(tmp_path / "none.nets")]) == 1
+    assert "snacc_deck:" in capsys.readouterr().err

@@ -5,7 +5,9 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "layout"))
 import deck  # noqa: E402
+import drains  # noqa: E402
 import measure  # noqa: E402
 import strike  # noqa: E402
 
@@ -398,3 +400,71 @@ def test_extracted_pairs_are_struck_in_both_orders():
         sorted([(0.7, "xdut.pb", "0"), (0.3, d, "0")]), sorted([(0.3, "xdut.pb", "0"), (0.7, d, "0")])])
     whole = {found.node for found in strikes if len(found.injections) == 1}
     assert {c, d} <= whole  # the mirror diodes take their strikes whole
+
+
+# PLAN FROM THE DRAIN MEASURE
+
+def drawn(case):
+    return strike.drawn_plan(drains.read_report((CASES / case).read_text()))
+
+
+def drawn_strikes(case):
+    devices, _ = extracted()
+    faced, unfaced = drawn(case)
+    return measure.plan_strikes(devices, strike.guarded_nets(devices, faced), SUPPLIES, ["xdut.xcore."], 0.7,
+                                "xdut.xcore.", sources=True, whole=strike.whole_strikes(devices, unfaced))
+
+
+def test_new_drawing_is_faced_pairs_only():
+    faced, unfaced = drawn("drains_new_drawing.txt")
+    assert faced == ["n", "p"] and unfaced == []
+    assert not [label for found in drawn_strikes("drains_new_drawing.txt") for label in found.devices
+                if label.startswith("unfaced")]
+
+
+def test_old_drawing_gives_every_unfaced_length():
+    faced, unfaced = drawn("drains_old_drawing.txt")
+    assert faced == ["n", "p"]
+    assert [(kind, net) for kind, net, _ in unfaced] == [("n", "d"), ("n", "pb"), ("p", "c"), ("p", "pb")]
+    assert [length for *_, length in unfaced] == pytest.approx([10.0, 9.7, 10.0, 9.7])
+
+
+def test_old_drawing_strikes_the_cases_of_w1_and_w2_whole():
+    c, d = "xdut.xcore.xsnacc_c", "xdut.xcore.xsnacc_d"
+    strikes = drawn_strikes("drains_old_drawing.txt")
+    whole = {label.split()[1] + " " + label.split()[2]: found for found in strikes for label in found.devices
+             if label.startswith("unfaced")}
+    # W1: drain on pb facing a dummy, p+ and n+
+    assert whole["p+ pb"].injections == [measure.Injection("vdd", "xdut.pb", 1.0)]
+    assert whole["n+ pb"].injections == [measure.Injection("xdut.pb", "0", 1.0)]
+    # W2: a partner's unfaced end on c and on d
+    assert whole["p+ c"].injections == [measure.Injection("vdd", c, 1.0)]
+    assert whole["n+ d"].injections == [measure.Injection(d, "0", 1.0)]
+    # the faced lengths are still struck in both orders
+    split = {tuple(sorted((injection.share, injection.sink) for injection in found.injections))
+             for found in strikes if len(found.injections) == 2}
+    assert ((0.3, c), (0.7, "xdut.pb")) in split and ((0.3, "xdut.pb"), (0.7, c)) in split
+
+
+def test_a_type_with_no_faced_drain_on_pb_is_struck_whole():
+    rows = [row for row in drains.read_report((CASES / "drains_old_drawing.txt").read_text())
+            if not (row["kind"] == "p" and row["net"] == "pb")]
+    rows.append({"kind": "p", "net": "pb", "paired": "c", "x": 0.0, "y": 0.0, "length": 5.0, "faced": 0.0,
+                 "unfaced": 5.0, "spacing": None, "between": False})
+    faced, unfaced = strike.drawn_plan(rows)
+    assert faced == ["n"]
+    devices, _ = extracted()
+    assert strike.guarded_nets(devices, faced) == {("n", "xdut.pb"): "xdut.xcore.xsnacc_d"}
+    assert ("p", "pb", 5.0) in unfaced
+
+
+def test_whole_strike_on_a_net_with_no_such_diffusion_fails():
+    devices, _ = extracted()
+    with pytest.raises(ValueError):
+        measure.plan_strikes(devices, {}, SUPPLIES, ["xdut.xcore."], whole=[("unfaced", "n", "xdut.nowhere")])
+
+
+def test_missing_drawing_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(strike, "GDS", str(tmp_path / "none.gds"))
+    with pytest.raises(deck.BenchError, match="drain measure"):
+        strike.measured_plan()
