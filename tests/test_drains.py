@@ -5,6 +5,7 @@ import klayout.db as db
 import pytest
 
 LAYOUT = Path(__file__).resolve().parents[1] / "layout"
+CASES = Path(__file__).parent / "cases"
 sys.path.insert(0, str(LAYOUT))
 import drains  # noqa: E402
 
@@ -12,134 +13,200 @@ STACK = [drains.CONT, drains.METAL1, drains.VIA1, drains.METAL2, drains.VIA2, dr
          drains.VIA3, drains.METAL4]
 
 
-def piece(kind, x1, y1, x2, y2, net_point=None):
-    """A diffusion piece, with a stack of contact, vias and metals up to Metal4 at its centre."""
-    boxes = [(drains.ACTIV, (x1, y1, x2, y2))]
+GATE = 0.5  # um, channel length of every drawn device
+SOURCE = 0.34  # um, source diffusion beyond the gate
+LINES = {"pb": 100.0, "c": 102.0, "d": 104.0}  # Metal4 line of each net
+
+
+def device(kind, net, drain, gate_left):
+    """A device drawn as source, gate and drain, with a stack of contact, vias and metals from its drain
+    up to the Metal4 line of net (none where net is None, as for a dummy).
+
+    drain is the drain piece's box; gate_left puts the gate on the drain's left, so that the drain
+    faces right.
+    """
+    x1, y1, x2, y2 = drain
+    if gate_left:
+        gate, outer = (x1 - GATE, x1), x1 - GATE - SOURCE
+        activ = (outer, y1, x2, y2)
+    else:
+        gate, outer = (x2, x2 + GATE), x2 + GATE + SOURCE
+        activ = (x1, y1, outer, y2)
+    boxes = [(drains.ACTIV, activ), (drains.GATPOLY, (gate[0], y1 - 0.5, gate[1], y2 + 0.5))]
     if kind == "p":
-        boxes.append((drains.PSD, (x1 - 0.1, y1 - 0.1, x2 + 0.1, y2 + 0.1)))
-    x, y = (x1 + x2) / 2, (y1 + y2) / 2
-    boxes += [(layer, (x - 0.08, y - 0.08, x + 0.08, y + 0.08)) for layer in STACK]
+        boxes.append((drains.PSD, (activ[0] - 0.1, y1 - 0.1, activ[2] + 0.1, y2 + 0.1)))
+    if net is not None:
+        x, y = (x1 + x2) / 2, (y1 + y2) / 2
+        boxes += [(layer, (x - 0.08, y - 0.08, x + 0.08, y + 0.08)) for layer in STACK]
+        boxes.append((drains.METAL3, (x - 0.08, y, x + 0.08, LINES[net] + 0.08)))
+        boxes.append((drains.VIA3, (x - 0.08, LINES[net] - 0.08, x + 0.08, LINES[net] + 0.08)))
     return boxes
 
 
-def write(folder, boxes, points, top="bias_core"):
+def facing(kind, left, right, gap=drains.FACING_GAP, left_length=5.0, right_length=5.0, x=0.0, y=0.0):
+    """Two drains face to face gap apart, each with its gate on its far side."""
+    first = (x, y, x + 0.34, y + left_length)
+    second = (x + 0.34 + gap, y, x + 0.68 + gap, y + right_length)
+    return device(kind, left, first, True) + device(kind, right, second, False)
+
+
+def write(folder, boxes, top="bias_core"):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(top)
+    boxes = boxes + [(drains.METAL4, (-20, y - 0.2, 40, y + 0.2)) for y in LINES.values()]
     for layer, box in boxes:
         cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
     gds = folder / "test.gds"
     layout.write(str(gds))
     nets = folder / "test.nets"
-    nets.write_text("".join(f"{name} {x} {y}\n" for name, (x, y) in points.items()))
+    nets.write_text("".join(f"{name} -19.5 {y}\n" for name, y in LINES.items()))
     return gds, nets
 
 
-def centre(x1, y1, x2, y2):
-    return ((x1 + x2) / 2, (y1 + y2) / 2)
-
-
-# An NMOS pair on pb and d, 0.3 um apart, well to the right. Each piece reaches its net's Metal4
-# line through a Metal3 line, which crosses the other nets' lines without touching them.
-def layout_with(p_pieces, n_gap=0.3):
-    boxes = []
-    lines = {"pb": 100.0, "c": 102.0, "d": 104.0}
-    pieces = list(p_pieces) + [("n", "pb", (10, 50, 10.34, 55)),
-                               ("n", "d", (10.34 + n_gap, 50, 10.68 + n_gap, 55))]
-    for kind, net, box in pieces:
-        boxes += piece(kind, *box)
-        x, y = centre(*box)
-        boxes.append((drains.METAL3, (x - 0.08, y, x + 0.08, lines[net] + 0.08)))
-        boxes.append((drains.VIA3, (x - 0.08, lines[net] - 0.08, x + 0.08, lines[net] + 0.08)))
-    for net, y in lines.items():
-        boxes.append((drains.METAL4, (-20, y - 0.2, 20, y + 0.2)))
-    points = {net: (-19.5, y) for net, y in lines.items()}
-    return boxes, points
-
-
-def run(tmp_path, p_pieces, **keywords):
-    boxes, points = layout_with(p_pieces, **keywords)
-    gds, nets = write(tmp_path, boxes, points)
+# A faced NMOS pair on pb and d stands well to the right of every case, which draws PMOS drains.
+def run(tmp_path, boxes):
+    gds, nets = write(tmp_path, boxes + facing("n", "pb", "d", x=20))
     return drains.measure(gds, nets)
 
 
-def spacing(pairs, kind):
-    return [pair["spacing"] for pair in pairs if pair["kind"] == kind]
+def rows_of(results, kind, net):
+    return [row for row in results if row["kind"] == kind and row["net"] == net]
 
 
-# KNOWN ANSWERS
-
-@pytest.mark.parametrize("partner_left", [False, True])
-def test_facing_pair_reads_its_gap(tmp_path, partner_left):
-    core, partner = (0, 0, 0.34, 5), (0.55, 0, 0.89, 10)
-    if partner_left:
-        core, partner = (0.55, 0, 0.89, 5), (0, 0, 0.34, 10)
-    pairs = run(tmp_path, [("p", "pb", core), ("p", "c", partner)])
-    assert spacing(pairs, "p") == [pytest.approx(0.21, abs=1e-6)]
-    assert spacing(pairs, "n") == [pytest.approx(0.3, abs=1e-6)]
-    assert all(pair["facing"] for pair in pairs)
-    p_pair = next(pair for pair in pairs if pair["kind"] == "p")
-    assert p_pair["width"] == pytest.approx(10) and p_pair["core_width"] == pytest.approx(5)
+def figures(results):
+    return drains.totals(results)
 
 
-@pytest.mark.parametrize("near_left", [False, True])
-def test_nearest_core_drain_is_taken(tmp_path, near_left):
-    partner = (1.0, 0, 1.34, 5)
-    near, far = (1.64, 0, 1.98, 5), (0, 0, 0.4, 5)
-    if near_left:
-        near, far = (0.36, 0, 0.7, 5), (1.94, 0, 2.28, 5)
-    pairs = run(tmp_path, [("p", "c", partner), ("p", "pb", near), ("p", "pb", far)])
-    assert spacing(pairs, "p") == [pytest.approx(0.3, abs=1e-6)]
+# FACED PAIR
+
+@pytest.mark.parametrize("core_left", [True, False])
+def test_faced_pair_has_nothing_unfaced(tmp_path, core_left):
+    left, right = ("pb", "c") if core_left else ("c", "pb")
+    results = run(tmp_path, facing("p", left, right))
+    for net in ("pb", "c"):
+        (row,) = rows_of(results, "p", net)
+        assert row["length"] == pytest.approx(5) and row["faced"] == pytest.approx(5)
+        assert row["unfaced"] == pytest.approx(0) and row["spacing"] == pytest.approx(0.21, abs=1e-6)
+    found = figures(results)
+    assert found["unfaced_um"] == pytest.approx(0) and found["unfaced_drains"] == 0
+    assert found["pb_c_um"] == pytest.approx(0.21, abs=1e-6) and found["pb_d_um"] == pytest.approx(0.21, abs=1e-6)
 
 
-@pytest.mark.parametrize("wide_first", [False, True])
-def test_worst_partner_is_printed(tmp_path, capsys, wide_first):
-    gaps = [0.5, 0.21] if wide_first else [0.21, 0.5]
-    pieces = []
-    for row, gap in enumerate(gaps):
-        y = 10 * row
-        pieces += [("p", "pb", (0, y, 0.34, y + 5)), ("p", "c", (0.34 + gap, y, 0.68 + gap, y + 5))]
-    boxes, points = layout_with(pieces)
-    gds, nets = write(tmp_path, boxes, points)
-    assert drains.main([str(gds), str(nets)]) == 0
+@pytest.mark.parametrize("core_left", [True, False])
+def test_wider_gap_is_unfaced_and_reported(tmp_path, core_left):
+    left, right = ("pb", "c") if core_left else ("c", "pb")
+    found = figures(run(tmp_path, facing("p", left, right, gap=0.3)))
+    assert found["unfaced_pb_um"] == pytest.approx(5) and found["unfaced_c_um"] == pytest.approx(5)
+    assert found["pb_c_um"] == pytest.approx(0.3, abs=1e-6)
+
+
+# DRAIN ON PB FACING A DUMMY (W1)
+
+@pytest.mark.parametrize("dummy_left", [True, False])
+def test_pb_drain_facing_a_dummy_is_unfaced(tmp_path, dummy_left):
+    left, right = (None, "pb") if dummy_left else ("pb", None)
+    # a faced pair above gives the partner net a drain of its own
+    results = run(tmp_path, facing("p", left, right) + facing("p", "pb", "c", x=5, y=10))
+    found = figures(results)
+    assert found["unfaced_pb_um"] == pytest.approx(5) and found["unfaced_c_um"] == pytest.approx(0)
+    assert found["unfaced_um"] == pytest.approx(5) and found["unfaced_drains"] == 1
+    lonely = next(row for row in rows_of(results, "p", "pb") if row["y"] < 5)
+    assert lonely["faced"] == pytest.approx(0) and lonely["spacing"] is None
+
+
+# PARTNER LONGER THAN ITS CORE DRAIN (W2)
+
+@pytest.mark.parametrize("core_left", [True, False])
+def test_partner_longer_than_its_core_drain(tmp_path, core_left):
+    if core_left:
+        boxes = facing("p", "pb", "c", left_length=5, right_length=10)
+    else:
+        boxes = facing("p", "c", "pb", left_length=10, right_length=5)
+    results = run(tmp_path, boxes)
+    (partner,) = rows_of(results, "p", "c")
+    assert partner["length"] == pytest.approx(10) and partner["faced"] == pytest.approx(5)
+    assert partner["unfaced"] == pytest.approx(5)
+    found = figures(results)
+    assert found["unfaced_c_um"] == pytest.approx(5) and found["unfaced_pb_um"] == pytest.approx(0)
+
+
+@pytest.mark.parametrize("core_left", [True, False])
+def test_core_drain_longer_than_its_partner(tmp_path, core_left):
+    if core_left:
+        boxes = facing("p", "pb", "c", left_length=10, right_length=5)
+    else:
+        boxes = facing("p", "c", "pb", left_length=5, right_length=10)
+    found = figures(run(tmp_path, boxes))
+    assert found["unfaced_pb_um"] == pytest.approx(5) and found["unfaced_c_um"] == pytest.approx(0)
+
+
+# WHAT DOES NOT FACE
+
+def test_drain_of_the_other_type_is_no_partner(tmp_path):
+    # an n+ drain on pb faces a p+ drain on c, and the p+ drain on pb stands alone
+    boxes = device("n", "pb", (0, 0, 0.34, 5), True) + device("p", "c", (0.55, 0, 0.89, 5), False)
+    boxes += device("p", "pb", (5, 0, 5.34, 5), True)
+    found = figures(run(tmp_path, boxes))
+    assert found["unfaced_c_um"] == pytest.approx(5) and found["unfaced_pb_um"] == pytest.approx(10)
+
+
+def test_offset_drains_face_only_where_they_overlap(tmp_path):
+    boxes = device("p", "pb", (0, 0, 0.34, 5), True) + device("p", "c", (0.55, 2, 0.89, 7), False)
+    results = run(tmp_path, boxes)
+    assert rows_of(results, "p", "pb")[0]["faced"] == pytest.approx(3)
+    assert figures(results)["unfaced_um"] == pytest.approx(4)
+
+
+def test_gate_between_is_not_facing(tmp_path):
+    # a partner drain behind the core device's own gate and source faces nothing
+    boxes = device("p", "pb", (0, 0, 0.34, 5), False) + device("p", "c", (1.39, 0, 1.73, 5), False)
+    found = figures(run(tmp_path, boxes))
+    assert found["unfaced_pb_um"] == pytest.approx(5) and found["unfaced_c_um"] == pytest.approx(5)
+
+
+def test_drain_between_two_gates_is_wholly_unfaced(tmp_path):
+    boxes = facing("p", "pb", "c") + [(drains.ACTIV, (2, 0, 3.18, 5)), (drains.GATPOLY, (2.34, -0.5, 2.84, 5.5)),
+                                      (drains.PSD, (1.9, -0.1, 3.28, 5.1))]
+    boxes += device("p", "pb", (3.18, 0, 3.52, 5), True)
+    # the second device's drain is also bounded by a third gate on its right
+    boxes += [(drains.ACTIV, (3.52, 0, 4.36, 5)), (drains.GATPOLY, (3.52, -0.5, 4.02, 5.5)),
+              (drains.PSD, (3.42, -0.1, 4.46, 5.1))]
+    results = run(tmp_path, boxes)
+    between = [row for row in rows_of(results, "p", "pb") if row["between"]]
+    assert len(between) == 1 and between[0]["unfaced"] == pytest.approx(5)
+
+
+def test_report_reads_back(tmp_path, capsys):
+    gds, nets = write(tmp_path, facing("p", "pb", "c", left_length=5, right_length=10) + facing("n", "pb", "d", x=20))
+    assert drains.main([str(gds), str(nets), "--strict"]) == 1
     out = capsys.readouterr().out
-    assert "pb_c_um = 0.500" in out
-    assert "pb_d_um = 0.300" in out
-    assert "partner_drains = 3" in out
-    assert "unfaced_drains = 0" in out
+    assert "unfaced_c_um = 5.000" in out and "unfaced_um = 5.000" in out
+    rows = drains.read_report(out)
+    assert [(row["kind"], row["net"], row["unfaced"]) for row in rows] == [
+        ("p", "c", 5.0), ("n", "d", 0.0), ("n", "pb", 0.0), ("p", "pb", 0.0)]
 
 
-# DRAINS THAT DO NOT FACE
-
-def test_gate_between_is_not_facing(tmp_path, capsys):
-    # a partner drain facing the core's source, with the core's gate between it and the core drain
-    boxes, points = layout_with([("p", "pb", (0, 0, 0.34, 10)), ("p", "c", (5.14, 0, 5.48, 10))])
-    boxes += [(drains.ACTIV, (0.34, 0, 4.68, 10)), (drains.GATPOLY, (0.34, -0.5, 4.34, 10.5)),
-              (drains.PSD, (0.24, -0.1, 4.78, 10.1))]
-    gds, nets = write(tmp_path, boxes, points)
-    assert drains.main([str(gds), str(nets)]) == 1
-    out = capsys.readouterr().out
-    assert "does not face pb" in out
-    assert "unfaced_drains = 1" in out
+def test_drawn_cases_read_back():
+    old = drains.read_report((CASES / "drains_old_drawing.txt").read_text())
+    assert drains.totals(old)["unfaced_um"] == pytest.approx(39.4)
+    new = drains.read_report((CASES / "drains_new_drawing.txt").read_text())
+    assert drains.totals(new)["unfaced_um"] == 0
 
 
-def test_core_drain_of_other_type_is_not_a_match(tmp_path):
-    pairs = run(tmp_path, [("p", "c", (0, 0, 0.34, 5)), ("n", "pb", (0.55, 0, 0.89, 5))])
-    p_pair = next(pair for pair in pairs if pair["kind"] == "p")
-    assert p_pair["spacing"] is None and not p_pair["facing"]
-
-
-def test_offset_pieces_do_not_face(tmp_path):
-    pairs = run(tmp_path, [("p", "pb", (0, 0, 0.34, 5)), ("p", "c", (0.55, 6, 0.89, 11))])
-    p_pair = next(pair for pair in pairs if pair["kind"] == "p")
-    assert not p_pair["facing"]
+@pytest.mark.parametrize("line", ["p+ pb 5.00 um at (1.00, 2.00) faced by d 5.00 um, unfaced 0.00 um",
+                                  "p+ pb 5.00 um at (1.00, 2.00) with no paired net",
+                                  "p+ x 5.00 um at (1.00, 2.00) with no paired net",
+                                  "p+ pb five um at (1.00, 2.00) faced by c 5.00 um, unfaced 0.00 um"])
+def test_garbled_report_fails(line):
+    with pytest.raises(drains.DrainsError):
+        drains.read_report(line + "\n")
 
 
 # MISSING OR GARBLED INPUT
 
 def good_files(tmp_path):
-    boxes, points = layout_with([("p", "pb", (0, 0, 0.34, 5)), ("p", "c", (0.55, 0, 0.89, 5))])
-    return write(tmp_path, boxes, points)
+    return write(tmp_path, facing("p", "pb", "c") + facing("n", "pb", "d", x=20))
 
 
 def test_missing_gds_fails(tmp_path):
@@ -177,8 +244,7 @@ def test_net_point_off_metal_fails(tmp_path):
 
 
 def test_no_partner_drain_fails(tmp_path):
-    boxes, points = layout_with([("p", "pb", (0, 0, 0.34, 5))])
-    gds, nets = write(tmp_path, boxes, points)
+    gds, nets = write(tmp_path, device("p", "pb", (0, 0, 0.34, 5), True) + facing("n", "pb", "d", x=20))
     with pytest.raises(drains.DrainsError, match="no p\\+ drain on c"):
         drains.measure(gds, nets)
 
