@@ -195,3 +195,12 @@ Trim register copies
 - With a buffer cell on rst_n and load inside each copy, the product bench, which compiles the register alone with no cell library, stopped on the unknown sg13g2_buf_1. The buffers are instantiated under SYNTHESIS only, and are plain assignments otherwise.
 - Icarus refuses to force one bit of a vector and evaluates a forced bit-select once, so each flipped bit of the flip bench is forced through a net of its own.
 - A sharing check that traced only through buffers and inverters passed the planted shared load multiplexer, because its NAND feeds per-copy gates that also sit outside the copies. It was seen only because the flip bench counted 29 lasting flips. The check now traces through every cell outside the copies.
+
+Drains faced over their whole length
+------------------------------------
+
+- The drain check measured only the space from each drain to the nearest drain of its paired net, so a drain on pb facing a dummy and a partner drain twice as long as the core drain it faced both passed. Measured both ways by length, the two-finger partners left 39.4 um unfaced: 9.7 um of p+ and 9.7 um of n+ on pb, 10 um on c and 10 um on d (drain measure of that drawing, kept as a test case). MP12a and MN7a now have four fingers, one facing each finger of MP4 and MN2, with MP13 and MN16 merged into the last one, and the measure reads 0 um on every net.
+- The snacc and strike benches paired pb with c and d by net name, so no unfaced length was ever struck alone. Both now take their plan from the drain measure. Fed the measure of the old drawing, they strike those four lengths with the whole charge, beside the faced pairs in both orders.
+- The snacc measures would have stopped on a strike on c or d alone, because the disabled copy holds those nets and its pb does not move, which reads as a strike that missed. A whole strike now lets the disabled copy stand still, and its peak ratio is printed as 999, a failing stand-in for a node that only the hardened copy has.
+- The drain tests drew bare diffusion. The measure finds a drain's facing side from its gate, so every case stopped with a piece that touches no gate. Each case is now drawn as source, gate and drain.
+- After the redraw two planted faults on the core applied only with offsets of 10 and 119 lines. Their context was regenerated.
