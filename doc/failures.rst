@@ -200,7 +200,7 @@ Drains faced over their whole length
 ------------------------------------
 
 - The drain check measured only the space from each drain to the nearest drain of its paired net, so a drain on pb facing a dummy and a partner drain twice as long as the core drain it faced both passed. Measured both ways by length, the two-finger partners left 39.4 um unfaced: 9.7 um of p+ and 9.7 um of n+ on pb, 10 um on c and 10 um on d (drain measure of that drawing, kept as a test case). MP12a and MN7a now have four fingers, one facing each finger of MP4 and MN2, with MP13 and MN16 merged into the last one, and the measure reads 0 um on every net.
-- The snacc and strike benches paired pb with c and d by net name, so no unfaced length was ever struck alone. Both now take their plan from the drain measure. Fed the measure of the old drawing, they strike those four lengths with the whole charge, beside the faced pairs in both orders.
+- The snacc and strike benches paired pb with c and d by net name, so no unfaced length was ever struck alone. Both now take their plan from the drain measure. Fed the measure of the old drawing, they strike those four lengths with the whole charge, beside the faced pairs in both orders. On today's circuit at tt, 0.21 pC there moves pb 211.4 mV (p+ on pb), 200.7 mV (n+ on pb), 191.3 mV (c) and 175.9 mV (d), against 114.7 mV for the worst faced pair, and the snacc rows fail (scratch signoff sim of snacc with the old drawing's plan, core extracted).
 - The snacc measures would have stopped on a strike on c or d alone, because the disabled copy holds those nets and its pb does not move, which reads as a strike that missed. A whole strike now lets the disabled copy stand still, and its peak ratio is printed as 999, a failing stand-in for a node that only the hardened copy has.
 - The drain tests drew bare diffusion. The measure finds a drain's facing side from its gate, so every case stopped with a piece that touches no gate. Each case is now drawn as source, gate and drain.
 - After the redraw two planted faults on the core applied only with offsets of 10 and 119 lines. Their context was regenerated.
