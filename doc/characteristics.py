@@ -155,8 +155,10 @@ def table(values, rows):
 
 
 # RADIATION
-PAIRS = [("mp4", "core", "MP4 (core PMOS diode), 70% on pb"), ("mp4", "partner", "MP4's partners on c, 70% on c"),
-         ("mn2", "core", "MN2 (core NMOS), 70% on pb"), ("mn2", "partner", "MN2's partners on d, 70% on d")]
+PAIRS = [("pb_c", "core", "p+ drains on pb (MP4, MP11), 70% on pb"),
+         ("pb_c", "partner", "their partners' p+ drains on c, 70% on c"),
+         ("pb_d", "core", "n+ drains on pb (MN2, MN8), 70% on pb"),
+         ("pb_d", "partner", "their partners' n+ drains on d, 70% on d")]
 CHARGES = [("", "0.21"), ("041", "0.41")]
 PARTS = ["strike", "strike_ladder", "strike_shifters"]
 
