@@ -17,9 +17,8 @@ MOST_RUNS = 400
 STEPPING = re.compile(r"Note: Starting .*stepping")
 START_FROM = 3.0  # V, least supply at which the start-up arm must run
 START_STEP = 0.01  # V
-OPEN_LOOP_SUPPLY = 3.3  # V
 OPEN_LOOP_STEP = 0.005  # V
-PULL_AT = 0.1  # V on a and ag, where the pull of the zero state is read
+ZERO_LOOP = 1e-7  # A, the zero_state row's bar on the loop current
 RIGID = ("vdd_src", "vdd", "vddd_src", "vddd", "code_low")  # driven by sources, never seeded
 TIMEOUT = 120  # s, one operating point
 
@@ -135,10 +134,11 @@ def most_current_ua(points):
     return max(abs(current) for _, current in points) * 1e6
 
 
-# OPEN LOOP AT 3.3 V
+# OPEN LOOP
 # ag and a are forced together through vforce, whose current is what the circuit pulls out of a:
 # positive where it pulls a down. The zero state is a stable crossing near 0 V, and the next
-# crossing, where the push turns upward, is the barrier that a strike or a leak must cross.
+# crossing, where the push turns upward, is the barrier that a strike or a leak must cross. The
+# sweep runs at the corner's own supply and at 3.6 V, where the leakage that MP3 returns is largest.
 
 def crossings(voltage, pull):
     """Voltages where pull changes sign, with the sense of each change (+1 rising, -1 falling)."""
@@ -153,27 +153,51 @@ def crossings(voltage, pull):
     return found
 
 
-def barrier(voltage, pull, at=PULL_AT):
-    """The zero state's pull at at (A, negative where a is pushed up) and its barrier (V, 0 where no
-    stable crossing lies below at)."""
-    voltage, pull = np.asarray(voltage, float), np.asarray(pull, float)
-    if not voltage[0] <= at <= voltage[-1]:
-        raise ValueError(f"the open-loop sweep does not reach {at} V")
-    held = float(np.interp(at, voltage, pull))
-    upward = [place for place, sense in crossings(voltage, pull) if sense < 0 and place > at]
-    return held, (upward[0] if held > 0 and upward else 0.0)
+def hold(voltage, pull, loop):
+    """How firmly the open loop holds its zero state, as (pull in A, stable crossing in V, barrier in V).
+
+    The stable crossing is the first rising one, or the sweep's start where a is pulled down from
+    there on, and it is the zero state only where the loop current there is under ZERO_LOOP. The
+    barrier is the height of the next, falling, crossing above it, and the pull is read halfway
+    between the two. Without a zero state and a barrier above it the barrier is 0 and the pull is
+    that at the sweep's start, or 0 where that pulls down.
+    """
+    voltage, pull, loop = (np.asarray(values, float) for values in (voltage, pull, loop))
+    if voltage.ndim != 1 or pull.shape != voltage.shape or loop.shape != voltage.shape:
+        raise ValueError("the open-loop sweep needs a pull and a loop current at every voltage")
+    if len(voltage) < 2 or np.any(np.diff(voltage) <= 0) or not np.all(np.isfinite([voltage, pull, loop])):
+        raise ValueError("the open-loop sweep must rise through finite values")
+    found = crossings(voltage, pull)
+    if pull[0] > 0:
+        stable = voltage[0]
+    else:
+        rising = [place for place, sense in found if sense > 0]
+        stable = rising[0] if rising else None
+    falling = [place for place, sense in found if sense < 0 and stable is not None and place > stable]
+    if not falling or abs(np.interp(stable, voltage, loop)) >= ZERO_LOOP:
+        return min(0.0, float(pull[0])), float(voltage[0]), 0.0
+    middle = (stable + falling[0]) / 2
+    return float(np.interp(middle, voltage, pull)), float(stable), float(falling[0] - stable)
 
 
-def open_loop(where, folder):
-    text = arm(where, f"zerostate: loop opened at ag at {OPEN_LOOP_SUPPLY:g} V, start-up held off",
-               f"dc {OPEN_LOOP_SUPPLY:g}", startup=False, ag="ag")
+def open_loop_supplies(supply, top=TOP):
+    """The corner's own supply and the top one, once each where they are the same."""
+    return sorted({round(supply, 9), round(top, 9)})
+
+
+def open_loop(where, folder, supply):
+    name = f"openloop{supply * 1000:.0f}mv"
+    text = arm(where, f"zerostate: loop opened at ag at {supply:g} V, start-up held off",
+               f"dc {supply:g}", startup=False, ag="ag")
     text += "vag ag 0 0\nvforce ag a 0\n"
-    text += (".control\nsave i(vforce)\n"
-             f"dc vag 0 {OPEN_LOOP_SUPPLY:g} {OPEN_LOOP_STEP:g}\n"
-             "set wr_singlescale\nwrdata openloop.txt i(vforce)\n.endc\n.end\n")
-    deck.run(text, folder, "openloop", TIMEOUT)
-    voltage, columns = measure.read_wrdata(folder / "openloop.txt")
-    return barrier(voltage, columns[:, 0])
+    text += (".control\nsave i(vforce) i(vloop)\n"
+             f"dc vag 0 {supply:g} {OPEN_LOOP_STEP:g}\n"
+             f"set wr_singlescale\nwrdata {name}.txt i(vforce) i(vloop)\n.endc\n.end\n")
+    deck.run(text, folder, name, TIMEOUT)
+    voltage, columns = measure.read_wrdata(folder / f"{name}.txt")
+    if columns.shape[1] != 2:
+        raise ValueError(f"{name}.txt holds {columns.shape[1]} columns, not the pull and the loop current")
+    return hold(voltage, columns[:, 0], columns[:, 1])
 
 
 # START-UP ARM
@@ -221,7 +245,7 @@ def main():
         where = deck.corner()
         folder = where["folder"] / "zerostate"
         points = continuation(where, folder, supply_steps())
-        pull, place = open_loop(where, folder)
+        holds = {supply: open_loop(where, folder, supply) for supply in open_loop_supplies(where["vdd"])}
         started, method = startup_arm(where, folder)
     except (deck.BenchError, ValueError, OSError) as error:
         print(f"zerostate: {error}", file=sys.stderr)
@@ -231,8 +255,11 @@ def main():
     print(f"nostart_rising_ua = {most_current_ua(points[:top + 1]):.4g}")
     print(f"nostart_falling_ua = {most_current_ua(points[top:]):.4g}")
     print(f"nostart_points = {len(points)}")
-    print(f"ag_pull_na = {pull * 1e9:.4g}")
-    print(f"ag_barrier_v = {place:.4g}")
+    print(f"ag_pull_na = {min(pull for pull, _, _ in holds.values()) * 1e9:.4g}")
+    print(f"ag_barrier_v = {min(height for _, _, height in holds.values()):.4g}")
+    for supply, (pull, stable, height) in holds.items():
+        print(f"open loop at {supply:g} V: zero state at {stable:.4g} V, barrier {height:.4g} V above it, "
+              f"pull {pull * 1e9:.4g} nA halfway")
     print(f"start_ua = {started:.4g}")
     print(f"start-up arm by {method}")
     for number, (supply, current) in enumerate(points):

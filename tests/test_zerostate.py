@@ -32,46 +32,123 @@ def test_supply_steps_must_divide():
 
 # OPEN LOOP
 
-def three_crossings():
-    # a stable zero state pulled down from 0 to 0.5 V, the barrier at 0.5 V and the working point at 2 V
+ZERO = np.full(301, 1e-12)  # loop current in the zero state
+
+
+def three_crossings(stable=0.1, barrier=0.5, working=2.0):
+    # a stable zero state, the barrier above it and the working point, with the loop current
+    # rising from the barrier on
+    voltage = np.linspace(0, 3, 301)
+    pull = np.where(voltage < barrier, 80e-9 * (voltage - stable) * (barrier - voltage) / (barrier - stable) ** 2,
+                    -1e-6 * (voltage - barrier) * (working - voltage))
+    loop = np.where(voltage < barrier, 1e-12, 1e-5 * (voltage - barrier))
+    return voltage, pull, loop
+
+
+def test_hold_known_answer():
+    # halfway at 0.3 V the pull is 80 nA/4
+    held, stable, height = zerostate.hold(*three_crossings())
+    assert stable == pytest.approx(0.1, abs=1e-9)
+    assert height == pytest.approx(0.4, abs=1e-9)
+    assert held == pytest.approx(20e-9, rel=1e-3)
+    senses = [sense for _, sense in zerostate.crossings(*three_crossings()[:2])]
+    assert senses == [1, -1, 1]
+
+
+def test_hold_pulled_down_from_the_start():
+    # a pulled down from 0 V: the zero state is the sweep's start
     voltage = np.linspace(0, 3, 301)
     pull = np.where(voltage < 0.5, 40e-9 * (0.5 - voltage) / 0.5, -1e-6 * (voltage - 0.5) * (2 - voltage))
-    return voltage, pull
+    held, stable, height = zerostate.hold(voltage, pull, ZERO)
+    assert stable == 0 and height == pytest.approx(0.5, abs=1e-9)
+    assert held == pytest.approx(20e-9, rel=1e-6)
 
 
-def test_barrier_known_answer():
-    voltage, pull = three_crossings()
-    held, place = zerostate.barrier(voltage, pull)
-    assert held == pytest.approx(32e-9, rel=1e-6)
-    assert place == pytest.approx(0.5, abs=1e-9)
-    senses = [sense for _, sense in zerostate.crossings(voltage, pull)]
-    assert senses == [-1, 1]
+def test_hold_takes_the_nearer_barrier_in_both_orders():
+    # the barrier nearest the zero state counts, whichever crossing comes last in the sweep
+    assert zerostate.hold(*three_crossings(0.05, 0.3, 2.5))[2] == pytest.approx(0.25, abs=1e-9)
+    assert zerostate.hold(*three_crossings(0.05, 0.8, 1.5))[2] == pytest.approx(0.75, abs=1e-9)
 
 
-def test_barrier_in_both_orders():
-    # a barrier nearer 0 must be found whichever crossing comes last in the sweep
-    voltage = np.linspace(0, 3, 301)
-    pull = np.where(voltage < 0.3, 40e-9 * (0.3 - voltage), -1e-6 * (voltage - 0.3) * (2.5 - voltage))
-    assert zerostate.barrier(voltage, pull)[1] == pytest.approx(0.3, abs=1e-9)
-    pull = np.where(voltage < 0.8, 40e-9 * (0.8 - voltage), -1e-6 * (voltage - 0.8) * (1.5 - voltage))
-    assert zerostate.barrier(voltage, pull)[1] == pytest.approx(0.8, abs=1e-9)
+def test_hold_reads_halfway_not_at_a_fixed_voltage():
+    # a low barrier: the pull at 0.1 V would pass, the pull halfway to the barrier is far smaller
+    voltage = np.linspace(0, 3, 3001)
+    pull = np.where(voltage < 0.12, 15e-9 * np.minimum(voltage / 0.01, 1) * np.minimum((0.12 - voltage) / 0.02, 1),
+                    -1e-6 * (voltage - 0.12))
+    held, stable, height = zerostate.hold(voltage, pull, np.full(3001, 1e-12))
+    assert height == pytest.approx(0.12, abs=1e-6)
+    assert held == pytest.approx(15e-9, rel=1e-6)
+    assert float(np.interp(0.11, voltage, pull)) < 10e-9
 
 
 def test_no_zero_state_has_no_barrier():
-    # leakage pushing a up everywhere: negative pull, barrier 0
+    # leakage pushing a up everywhere below the working point: the pull is negative, no barrier
     voltage = np.linspace(0, 3, 301)
     pull = -1e-9 - 1e-6 * voltage * (2 - voltage).clip(0)
-    held, place = zerostate.barrier(voltage, pull)
-    assert held < 0 and place == 0
+    loop = 1e-5 * voltage
+    held, stable, height = zerostate.hold(voltage, pull, loop)
+    assert held == pytest.approx(-1e-9) and height == 0
 
 
-def test_barrier_rejects_garbled():
+def test_working_point_is_not_a_zero_state():
+    # pushed up to a working point at 2 V and pulled down again above 2.5 V: the crossing at 2 V
+    # carries the loop current, so there is no zero state
+    voltage = np.linspace(0, 3, 301)
+    pull = -1e-6 * (2 - voltage) * (2.5 - voltage)
+    held, stable, height = zerostate.hold(voltage, pull, 5e-6 * voltage)
+    assert height == 0 and held <= 0
+
+
+def test_pulled_down_everywhere_has_no_barrier():
+    voltage = np.linspace(0, 3, 301)
+    held, stable, height = zerostate.hold(voltage, np.full(301, 40e-9), ZERO)
+    assert held == 0 and height == 0
+
+
+def test_hold_rejects_garbled():
+    voltage, pull, loop = three_crossings()
     with pytest.raises(ValueError):
-        zerostate.barrier(np.linspace(0.2, 3, 10), np.ones(10))
+        zerostate.hold(voltage, pull, loop[:-1])
+    with pytest.raises(ValueError):
+        zerostate.hold(voltage[::-1], pull, loop)
+    with pytest.raises(ValueError):
+        zerostate.hold(voltage, np.where(voltage > 1, np.nan, pull), loop)
     with pytest.raises(ValueError):
         zerostate.crossings([0.0], [1.0])
     with pytest.raises(ValueError):
         zerostate.crossings([0.0, 1.0, 2.0], [1.0, -1.0])
+
+
+def test_open_loop_supplies():
+    assert zerostate.open_loop_supplies(3.3) == [3.3, 3.6]
+    assert zerostate.open_loop_supplies(3.6) == [3.6]
+    assert zerostate.open_loop_supplies(3.0) == [3.0, 3.6]
+
+
+def test_open_loop_reads_both_columns(monkeypatch, tmp_path):
+    voltage, pull, loop = three_crossings()
+
+    def run(text, folder, name, timeout=None):
+        assert "dc vag 0 3.3 " in text and "wrdata openloop3300mv.txt i(vforce) i(vloop)" in text
+        rows = [f"{v:.6e} {p:.6e} {c:.6e}" for v, p, c in zip(voltage, pull, loop)]
+        (folder / f"{name}.txt").write_text("\n".join(rows) + "\n")
+        return ""
+
+    monkeypatch.setattr(deck, "run", run)
+    monkeypatch.setattr(zerostate, "startup_gate", lambda where: "xcore.xstart.s")
+    held, stable, height = zerostate.open_loop(where(CASES / "zerostate_extracted.spice"), tmp_path, 3.3)
+    assert height == pytest.approx(0.4, abs=1e-3) and held == pytest.approx(20e-9, rel=1e-2)
+
+
+def test_open_loop_fails_on_one_column(monkeypatch, tmp_path):
+    def run(text, folder, name, timeout=None):
+        (folder / f"{name}.txt").write_text("0 1e-9\n0.005 2e-9\n0.01 3e-9\n")
+        return ""
+
+    monkeypatch.setattr(deck, "run", run)
+    monkeypatch.setattr(zerostate, "startup_gate", lambda where: "xcore.xstart.s")
+    with pytest.raises(ValueError):
+        zerostate.open_loop(where(CASES / "zerostate_extracted.spice"), tmp_path, 3.3)
 
 
 # CONTINUATION
