@@ -20,7 +20,7 @@ set devices {
     MN8   n 4   0.5 1 pb  c   vss
     MN7b  n 4   0.5 1 d   vss vss
     MN5   n 34  2   2 hold hold vss
-    MN6   n 1   2   1 a   hold vss
+    MN6   n 8   2   1 a   hold vss
     MS2a  n 0.3 50  1 s   vdd m1
     MS2b  n 0.3 50  1 m1  vdd m2
     MS2c  n 0.3 50  1 m2  vdd m3

@@ -23,12 +23,13 @@ T {RS: rhigh of about 2.2 MOhm (W 0.5u, 17 legs of 40u) feeding the MN5 diode,
 about 1.2 uA at 3.3 V. A resistor, because hold must follow vdd at a few hundred
 millivolts of supply, where a MOS source is still off and the core would find
 its only equilibrium in conduction.} 1260 -390 0 0 0.2 0.2 {}
-T {MN5 diode and MN6 sink on a, 34:1, so MN6 draws about 40 nA and sits in weak
-inversion, saturated down to about 0.1 V on a. It out-pulls MP3's leakage
-(under 1 nA at fast_hot) while a is low. A linear pull-down would need under
-19 MOhm and cost 1% of the output. This sink costs under 0.1%. A W/L of 0.5
-is the least that holds a at fast_hot with hold at vdd.
-AD 6.5 and 0.34 um2.} 1260 -120 0 0 0.2 0.2 {}
+T {MN5 diode and MN6 sink on a, 34:8, so MN6 draws about 0.28 uA at tt, in weak
+inversion and saturated down to about 0.1 V on a. It out-pulls MP3's return of
+MN2's leakage while a is low. The width is set by the NMOS threshold 0.2 V lower
+at fast_hot, where the leakage is largest: 1u left a barrier of 0.126 V at ag,
+8u gives 0.25 V. The sink takes its current from MN1: the output at tt moves
+by -0.36%, about a sixth of a trim step.
+AD 6.5 and 2.72 um2.} 1260 -120 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -260 0 0 {name=MP4 l=4u w=20u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -290 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 180 -260 0 0 {name=l2 lab=pb}
@@ -75,7 +76,7 @@ C {lab_pin.sym} 1320 -30 0 0 {name=l33 lab=hold}
 C {lab_pin.sym} 1280 0 0 0 {name=l34 lab=hold}
 C {lab_pin.sym} 1320 30 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1320 0 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MN6 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=MN6 l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 0 {name=l37 lab=a}
 C {lab_pin.sym} 1480 0 0 0 {name=l38 lab=hold}
 C {lab_pin.sym} 1520 30 0 0 {name=l39 lab=vss}
