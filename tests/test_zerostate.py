@@ -8,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 sys.path.insert(0, str(ROOT / "benches"))
 import deck  # noqa: E402
+import measure  # noqa: E402
 import zerostate  # noqa: E402
 
 
@@ -119,6 +120,17 @@ def test_hold_rejects_garbled():
         zerostate.crossings([0.0, 1.0, 2.0], [1.0, -1.0])
 
 
+def test_dose_corner_sweeps():
+    # open-loop sweeps at fast_hot with the NMOS threshold 0.2 V lower and 3.6 V, core extracted:
+    # MN6 1u/2u leaves a barrier under the 0.2 V row, 8u/2u holds it
+    for width, barrier, pull in ((1, 0.1256, 28.0e-9), (8, 0.2522, 269e-9)):
+        voltage, columns = measure.read_wrdata(CASES / f"openloop_dose_fast_hot_mn6_{width}u.wrdata")
+        held, stable, height = zerostate.hold(voltage, columns[:, 0], columns[:, 1])
+        assert height == pytest.approx(barrier, abs=1e-3)
+        assert held == pytest.approx(pull, rel=1e-2)
+        assert 0 < stable < 0.001
+
+
 def test_open_loop_supplies():
     assert zerostate.open_loop_supplies(3.3) == [3.3, 3.6]
     assert zerostate.open_loop_supplies(3.6) == [3.6]
@@ -138,6 +150,20 @@ def test_open_loop_reads_both_columns(monkeypatch, tmp_path):
     monkeypatch.setattr(zerostate, "startup_gate", lambda where: "xcore.xstart.s")
     held, stable, height = zerostate.open_loop(where(CASES / "zerostate_extracted.spice"), tmp_path, 3.3)
     assert height == pytest.approx(0.4, abs=1e-3) and held == pytest.approx(20e-9, rel=1e-2)
+
+
+def test_main_prints_the_least_over_both_supplies(monkeypatch, tmp_path, capsys):
+    # the pull is least at 3.3 V and the barrier at 3.6 V: each figure takes its own least
+    holds = {3.3: (12e-9, 0.0, 0.45), 3.6: (30e-9, 0.0, 0.21)}
+    monkeypatch.setattr(deck, "corner", lambda: dict(where(None), folder=tmp_path))
+    monkeypatch.setattr(zerostate, "continuation",
+                        lambda where, folder, targets, **options: [(supply, 1e-13) for supply in targets])
+    monkeypatch.setattr(zerostate, "open_loop", lambda where, folder, supply: holds[supply])
+    monkeypatch.setattr(zerostate, "startup_arm", lambda where, folder: (9.9, "sweep"))
+    assert zerostate.main() == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(figures["ag_pull_na"]) == pytest.approx(12)
+    assert float(figures["ag_barrier_v"]) == pytest.approx(0.21)
 
 
 def test_open_loop_fails_on_one_column(monkeypatch, tmp_path):
