@@ -33,8 +33,13 @@ xcols_late lc0 lc1 lc2 lc3 lc4 lc5 lc6 lc7 0 columns
 * carries the number into the control block.
 vorigin origin 0 {1u + 5u*3.0/vdd}
 
+* SETTLED SUPPLIES
+* The full supplies, carried into the control block for the settled power-up
+vfull full 0 {vdd}
+vfull_logic full_logic 0 {vddd}
+
 .control
-save v(origin) i(v.xcols.vm0) i(v.xcols.vm1) i(v.xcols.vm2) i(v.xcols.vm3) i(v.xcols.vm4) i(v.xcols.vm5) i(v.xcols.vm6) i(v.xcols.vm7)
+save v(full) v(full_logic) v(origin) i(v.xcols.vm0) i(v.xcols.vm1) i(v.xcols.vm2) i(v.xcols.vm3) i(v.xcols.vm4) i(v.xcols.vm5) i(v.xcols.vm6) i(v.xcols.vm7)
 + i(v.xcols_late.vm0) i(v.xcols_late.vm1) i(v.xcols_late.vm2) i(v.xcols_late.vm3) i(v.xcols_late.vm4) i(v.xcols_late.vm5) i(v.xcols_late.vm6) i(v.xcols_late.vm7)
 tran 20n 100u 0 20n
 let origin = v(origin)[0]
@@ -43,5 +48,16 @@ set wr_singlescale
 set wr_vecnames
 wrdata ramp5u.txt i(v.xcols.vm0) i(v.xcols.vm1) i(v.xcols.vm2) i(v.xcols.vm3) i(v.xcols.vm4) i(v.xcols.vm5) i(v.xcols.vm6) i(v.xcols.vm7)
 wrdata ramp5u_late.txt i(v.xcols_late.vm0) i(v.xcols_late.vm1) i(v.xcols_late.vm2) i(v.xcols_late.vm3) i(v.xcols_late.vm4) i(v.xcols_late.vm5) i(v.xcols_late.vm6) i(v.xcols_late.vm7)
+
+* SETTLED POWER-UP
+* The main bench's power-up at the same supply and code, in the same deck, so that a ramp that ends
+* in another state than a plain power-up is seen in its final mean
+let full = v(full)[0]
+let logic = v(full_logic)[0]
+alter @vsupply[pwl] = [ 0 0 10u $&full ]
+alter @vlogic[pwl] = [ 0 0 10u $&logic ]
+alter @vlate[pwl] = [ 0 0 10u $&logic ]
+tran 20n 100u
+wrdata settled.txt i(v.xcols.vm0) i(v.xcols.vm1) i(v.xcols.vm2) i(v.xcols.vm3) i(v.xcols.vm4) i(v.xcols.vm5) i(v.xcols.vm6) i(v.xcols.vm7)
 .endc
 .end

@@ -66,3 +66,77 @@ def test_main_fails_on_missing_and_garbled(tmp_path, monkeypatch):
     assert settle.main(["settle_us=ramp.txt"]) == 1
     (tmp_path / "ramp.txt").write_text((CASES / "garbled.wrdata").read_text())
     assert settle.main(["settle_us=ramp.txt"]) == 1
+
+
+# FINAL MEAN AGAINST THE SETTLED POWER-UP
+
+def test_final_mean_weighted_by_time():
+    # 9 uA for the first 9 us of the window and 19 uA over its last 1 us, on uneven steps
+    time = np.array([0, 5e-6, 10e-6, 19e-6, 19e-6 + 1e-12, 20e-6])
+    sinks = np.array([0, 9e-6, 9e-6, 9e-6, 19e-6, 19e-6])
+    assert settle.final_mean(time, sinks) == pytest.approx(10e-6, rel=1e-6)
+
+
+def test_final_mean_starts_inside_a_step():
+    # the window opens halfway along a ramp from 0 to 10 uA
+    time = np.array([0, 20e-6])
+    sinks = np.array([[0, 0], [10e-6, 10e-6]])
+    assert settle.final_mean(time, sinks) == pytest.approx(7.5e-6, rel=1e-9)
+
+
+def test_final_mean_needs_the_whole_window():
+    time, sinks = measure.read_wrdata(CASES / "working_core.wrdata")
+    with pytest.raises(ValueError, match="shorter"):
+        settle.final_mean(time, sinks, window=20e-6)
+
+
+def test_wrong_state_passes_settling_and_fails_the_final_mean():
+    # zero until 8 us after the origin, then settled at 5.2 uA: it settles well inside 20 us and
+    # over 5 uA, and only the final mean against the settled power-up shows it
+    time, sinks = measure.read_wrdata(CASES / "ramp_wrong_state.wrdata")
+    settled = measure.read_wrdata(CASES / "settled_power_up.wrdata")
+    assert settle.settle_us(time, sinks, 1e-6) == pytest.approx(12.6, abs=0.3)
+    assert settle.final_pct(time, sinks, *settled) == pytest.approx(-48.0, abs=0.1)
+
+
+def test_final_pct_in_both_orders():
+    # a ramp that ends high reads as much above as the settled one reads below it
+    settled = measure.read_wrdata(CASES / "settled_power_up.wrdata")
+    time, sinks = settled
+    assert settle.final_pct(time, sinks, *settled) == pytest.approx(0, abs=1e-12)
+    assert settle.final_pct(time, sinks * 1.008, *settled) == pytest.approx(0.8, rel=1e-6)
+    assert settle.final_pct(time, sinks * 0.992, *settled) == pytest.approx(-0.8, rel=1e-6)
+    assert settle.final_pct(time, sinks[:, ::-1], *settled) == pytest.approx(0, abs=1e-12)
+
+
+def test_dead_reference_fails():
+    time, sinks = measure.read_wrdata(CASES / "settled_power_up.wrdata")
+    with pytest.raises(ValueError, match="reference has not started"):
+        settle.final_pct(time, sinks, time, sinks * 1e-6)
+
+
+def write_ramp_case(folder):
+    (folder / "origin.txt").write_text("1e-6\n")
+    (folder / "ramp.txt").write_text((CASES / "ramp_wrong_state.wrdata").read_text())
+    (folder / "settled.txt").write_text((CASES / "settled_power_up.wrdata").read_text())
+
+
+def test_main_prints_the_final_mean(tmp_path, monkeypatch, capsys):
+    write_ramp_case(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle.main(["settle_us=ramp.txt", "--settled", "settled.txt", "--final", "final_pct=ramp.txt"]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert set(figures) == {"settle_us", "final_pct"}
+    assert float(figures["final_pct"]) == pytest.approx(-48.0, abs=0.1)
+
+
+def test_main_fails_without_the_settled_waveform(tmp_path, monkeypatch):
+    write_ramp_case(tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle.main(["--settled", "missing.txt", "--final", "final_pct=ramp.txt"]) == 1
+    (tmp_path / "garbled.txt").write_text((CASES / "garbled.wrdata").read_text())
+    assert settle.main(["--settled", "garbled.txt", "--final", "final_pct=ramp.txt"]) == 1
+    with pytest.raises(SystemExit):
+        settle.main(["--final", "final_pct=ramp.txt"])
+    with pytest.raises(SystemExit):
+        settle.main(["--settled", "settled.txt", "--final", "final_pct"])
