@@ -26,7 +26,7 @@ CLOCK_PERIOD = 1e-6
 CLOCK_DELAY = 0.5e-6  # first rising edge
 EDGE = 2e-9
 RELEASE = 10.2e-6  # rst_n rises, about 4 us after the supplies are up
-LOAD_EDGE = 12.5e-6  # the one rising clk edge with load high
+LOAD_EDGE = 12.5e-6  # the first of the two rising clk edges with load high
 SETTLE = 42e-6
 AVERAGE = 2e-6
 STOP = LOAD_EDGE + SETTLE + AVERAGE
@@ -84,19 +84,20 @@ def step_pwl(level, rise, fall=None):
 def host_sources(code, vddd):
     """Clock, reset, load and code sources, each behind its own source resistance.
 
-    load is high from 0.3 periods before LOAD_EDGE to 0.3 periods before the next edge, and code_in
-    returns to 0 after it, so the pins show what the register holds and not what the host drives.
+    The host changes its pins 0.3 periods after a rising edge. load is high for two periods, so that
+    the register sees it at the falling edge before LOAD_EDGE and at the two rising edges after,
+    and code_in takes the code a little earlier and holds it to the end, as the datasheet asks.
     """
     low, high = CLOCK_PERIOD / 2 - EDGE, CLOCK_PERIOD
-    load_rise = LOAD_EDGE - 0.3 * CLOCK_PERIOD
+    load_rise = LOAD_EDGE - 0.7 * CLOCK_PERIOD
     signals = {
         "clk": f"pulse(0 {vddd:g} {CLOCK_DELAY - EDGE / 2:.9g} {EDGE:g} {EDGE:g} {low:.9g} {high:.9g})",
         "rst_n": step_pwl(vddd, RELEASE),
-        "load": step_pwl(vddd, load_rise, load_rise + CLOCK_PERIOD),
+        "load": step_pwl(vddd, load_rise, load_rise + 2 * CLOCK_PERIOD),
     }
     for bit in range(PINS):
         level = vddd if (code >> bit) & 1 else 0.0
-        signals[f"code_in{bit}"] = step_pwl(level, LOAD_EDGE - 0.4 * CLOCK_PERIOD, LOAD_EDGE + 1.4 * CLOCK_PERIOD)
+        signals[f"code_in{bit}"] = step_pwl(level, load_rise - 0.1 * CLOCK_PERIOD)
     lines = []
     for name in INPUTS:
         lines += [f"vhost_{name} host_{name}_src 0 {signals[name]}",

@@ -36,3 +36,10 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL = 1
 
 export NUM_CORES = 2
+
+# COPIES APART
+# A fence per copy, set again before each placing step for the cells that the flow adds
+export PRE_GLOBAL_PLACE_SKIP_IO_TCL = $(FLOW_DIR)copies.tcl
+export PRE_GLOBAL_PLACE_TCL = $(FLOW_DIR)copies.tcl
+export PRE_DETAIL_PLACE_TCL = $(FLOW_DIR)copies.tcl
+export POST_CTS_TCL = $(FLOW_DIR)copies_after_cts.tcl

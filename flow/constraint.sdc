@@ -15,3 +15,8 @@ set_load 0.01 [all_outputs]
 # DERATE
 set_timing_derate -early [expr {1.0 - $derate}]
 set_timing_derate -late [expr {1.0 + $derate}]
+
+# RESET FILTERS
+# A filter's delay chain only holds off the assertion of its reset. The release passes through the
+# gate's other input, so the chain is no path for recovery and removal.
+set_false_path -through [get_pins {*/reset_filter/gate/B}]

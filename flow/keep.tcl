@@ -1,7 +1,12 @@
-# Per-copy buffers of rst_n and load, which buffer removal and repair must leave in place
-set buffers [get_cells {*/rst_buffer */load_buffer}]
-if { [llength $buffers] == 0 } {
-  error "no per-copy buffers of rst_n and load in the netlist"
+# Per-copy reset filters and input buffers, which buffer removal and repair must leave in place
+set filters [get_cells {*/reset_filter/*}]
+set buffers [get_cells {*/load_buffer */code_buffer*}]
+if { [llength $filters] == 0 } {
+  error "no reset filter cells in the netlist"
 }
-set_dont_touch $buffers
+set_dont_touch $filters
+if { [llength $buffers] > 0 } {
+  set_dont_touch $buffers
+}
+puts "kept filter cells: [llength $filters]"
 puts "kept buffers: [llength $buffers]"

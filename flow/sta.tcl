@@ -20,14 +20,17 @@ puts "max_fanout_violations = [sta::max_fanout_violation_count]"
 
 # DERATE
 # The slowest and the fastest register-to-register paths are timed again on the same pins with
-# the derate removed, so the derate printed is the one that the slack figures above carry.
+# the derate removed, so the derate printed is the one that the slack figures above carry. The
+# arrival is taken from the launching clock edge, since a path launched on the falling edge
+# would otherwise carry half a period that no derate touches.
 proc register_path { kind args } {
   set ends [find_timing_paths -path_delay $kind {*}$args -group_path_count 1]
   if { [llength $ends] != 1 } {
     error "no register-to-register path for $kind"
   }
   set path [lindex $ends 0]
-  set arrival [get_property [lindex [get_property $path points] end] arrival]
+  set points [get_property $path points]
+  set arrival [expr {[get_property [lindex $points end] arrival] - [get_property [lindex $points 0] arrival]}]
   return [list [get_property $path startpoint] [get_property $path endpoint] $arrival]
 }
 
@@ -41,3 +44,9 @@ puts "late_arrival_ns = [format %.6f $late_derated]"
 puts "late_arrival_plain_ns = [format %.6f $late_plain]"
 puts "early_arrival_ns = [format %.6f $early_derated]"
 puts "early_arrival_plain_ns = [format %.6f $early_plain]"
+
+# DELAYS
+# For the logic bench's glitch cases, which Icarus annotates with the larger value of each triple
+if { $::env(STA_SDF) ne "" } {
+  write_sdf -no_timestamp -divider . $::env(STA_SDF)
+}

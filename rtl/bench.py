@@ -199,7 +199,7 @@ def main():
         raise BenchError(f"flow: {error}")
     routed = places["results"] / "6_final.v"
     try:
-        netlist = flow_run.Netlist(routed.read_text())
+        netlist = flow_run.checks.Netlist(routed.read_text())
         width = len(netlist.ports["trim"][1])
         (folder / ROUTED_NETS).write_text(bindings(netlist, width))
     except (ValueError, KeyError, OSError) as error:

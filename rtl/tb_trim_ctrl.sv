@@ -32,13 +32,26 @@ module tb_trim_ctrl;
     return (a & b) | (b & c) | (a & c);
   endfunction
 
+  // A load is taken at a rising edge when load and code_in also held at the falling edge before it.
+  logic load_before = 1'b0;
+  logic [4:0] code_before = 5'd0;
+
+  always @(negedge clk or negedge rst_n)
+    if (!rst_n) begin
+      load_before <= 1'b0;
+      code_before <= 5'd0;
+    end else begin
+      load_before <= load;
+      code_before <= code_in;
+    end
+
   always @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       code <= 5'd16;
       for (int k = 0; k < 3; k++) expected[k] <= pins(5'd16);
-    end else if (load) begin
-      code <= code_in;
-      for (int k = 0; k < 3; k++) expected[k] <= pins(code_in);
+    end else if (load && load_before && code_in == code_before) begin
+      code <= code_before;
+      for (int k = 0; k < 3; k++) expected[k] <= pins(code_before);
     end else begin
       for (int k = 0; k < 3; k++)
         expected[k] <= majority(expected[0], expected[1], expected[2]) ^ voter_flip[k];
@@ -117,6 +130,7 @@ module tb_trim_ctrl;
   // STIMULUS
   int seed = SEED;
   int pick, k, bit_index;
+  int load_left = 0;
   logic [4:0] mask;
   logic quiet = 1'b0;
 
@@ -139,9 +153,20 @@ module tb_trim_ctrl;
       check_pins("at mid-cycle");
       check_copies("at mid-cycle");
 
-      load = (draw(100) < 25);
-      code_in = draw(32);
-      loads += load;
+      // The host holds load and code_in for two clocks. Between loads code_in wanders, and a
+      // load of one clock is drawn now and then, which must not be taken.
+      #1;
+      if (load_left > 0) begin
+        load_left--;
+      end else if (draw(100) < 20) begin
+        load = 1'b1;
+        code_in = draw(32);
+        load_left = draw(100) < 85 ? 1 : 0;
+        loads++;
+      end else begin
+        load = 1'b0;
+        code_in = draw(32);
+      end
       pick = draw(100);
       if (quiet) pick = 99;
       quiet = 1'b0;

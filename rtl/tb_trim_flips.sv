@@ -45,14 +45,15 @@ module tb_trim_flips;
   task automatic report(input string what, input int n, input logic level);
     lasting_flips++;
     if (lasting_flips <= MAX_REPORTS)
-      $display("LASTING at %0t ns: %s with %s held at %b: trim is %b, expected %b",
-               $time, what, net_name(n), level, trim, wanted);
+      $display("LASTING at %0t ns: %s with %s held at %b: trim is %b, copies %b %b %b, expected %b",
+               $time, what, net_name(n), level, trim, seen0, seen1, seen2, wanted);
   endtask
 
   // FLIPS
-  // The code is loaded afresh before each flip, and code_in then holds its complement, so that a
-  // stray load is seen. The force starts 5 ns before a rising edge and ends 5 ns after it, and
-  // the pins are read one, two and three clocks after the release.
+  // The code is loaded afresh before each flip as the host does it, with load and code_in held
+  // for two clocks, and code_in then takes the complement, so that a stray load is seen. The
+  // force starts 5 ns before a rising edge and ends 5 ns after it. The pins are read one, two and
+  // three clocks after the release, and the copies too at the third.
   initial begin
     #3 rst_n = 1'b0;
     @(negedge clk) rst_n = 1'b1;
@@ -62,14 +63,15 @@ module tb_trim_flips;
         for (int level = 1; level >= 0; level--) begin
           wanted = pins(code_at(c));
           @(negedge clk);
-          load = 1'b1;
+          #1 load = 1'b1;
           code_in = code_at(c);
-          @(negedge clk);
-          load = 1'b0;
+          repeat (2) @(negedge clk);
+          #1 load = 1'b0;
           code_in = ~code_at(c);
-          if (trim !== wanted) report("code not loaded before the flip", n, level[0]);
+          if (trim !== wanted || seen0 !== wanted || seen1 !== wanted || seen2 !== wanted)
+            report("code not loaded before the flip", n, level[0]);
 
-          #5 flip_level = level[0];
+          #4 flip_level = level[0];
           flip_net(n);
           @(posedge clk);
           #5 unflip_net(n);
@@ -79,6 +81,7 @@ module tb_trim_flips;
           repeat (3) begin
             #20 if (trim !== wanted) wrong = 1'b1;
           end
+          if (seen0 !== wanted || seen1 !== wanted || seen2 !== wanted) wrong = 1'b1;
           if (wrong) report("flip", n, level[0]);
         end
 

@@ -75,14 +75,14 @@ ROUTED = Path(__file__).parent / "cases" / "routed_trim_ctrl.v"
 
 
 def test_references_of_escaped_names_and_port_bits():
-    netlist = bench.flow_run.Netlist(ROUTED.read_text())
+    netlist = bench.flow_run.checks.Netlist(ROUTED.read_text())
     assert bench.reference(netlist, "copy0/vote[3]") == "dut.\\copy0/vote[3] "
     assert bench.reference(netlist, "trim[2]") == "dut.trim[2]"
     assert bench.reference(netlist, "clknet_0_clk") == "dut.clknet_0_clk"
 
 
 def test_bindings_reach_copies_voters_and_every_net_but_the_inputs():
-    netlist = bench.flow_run.Netlist(ROUTED.read_text())
+    netlist = bench.flow_run.checks.Netlist(ROUTED.read_text())
     text = bench.bindings(netlist, 5)
     inputs = 1 + 1 + 1 + 5
     assert f"localparam int NETS = {len(netlist.nets) - inputs};" in text
@@ -98,12 +98,12 @@ def test_bindings_reach_copies_voters_and_every_net_but_the_inputs():
 def test_bindings_without_a_copy_voter_fail():
     text = ROUTED.read_text().replace("\\copy2/vote[4] ", "\\copy2/spare[4] ")
     with pytest.raises(ValueError, match="vote"):
-        bench.bindings(bench.flow_run.Netlist(text), 5)
+        bench.bindings(bench.flow_run.checks.Netlist(text), 5)
 
 
 def test_bindings_with_the_wrong_width_fail():
     with pytest.raises(ValueError):
-        bench.bindings(bench.flow_run.Netlist(ROUTED.read_text()), 6)
+        bench.bindings(bench.flow_run.checks.Netlist(ROUTED.read_text()), 6)
 
 
 # CELL MODELS

@@ -73,13 +73,15 @@ def test_production_test_runs_at_27c_and_3v3_at_the_reset_code(monkeypatch, tmp_
 
 # HOST SEQUENCE
 
-def test_load_covers_exactly_one_rising_edge():
+def test_load_covers_two_rising_edges_and_the_falling_edge_before_them():
     lines = product.host_sources(21, 1.08)
     edges = clock_edges(source(lines, "clk"))
     (start, end), = high_spans(pwl_points(source(lines, "load")), 1.08)
     inside = [edge for edge in edges if start < edge < end]
-    assert inside == [pytest.approx(product.LOAD_EDGE)]
-    assert min(abs(edge - time) for edge in edges for time in (start, end)) > 0.2 * product.CLOCK_PERIOD
+    assert inside == [pytest.approx(product.LOAD_EDGE), pytest.approx(product.LOAD_EDGE + product.CLOCK_PERIOD)]
+    assert start < product.LOAD_EDGE - 0.5 * product.CLOCK_PERIOD
+    falling = [edge + product.CLOCK_PERIOD / 2 for edge in edges]
+    assert min(abs(edge - time) for edge in edges + falling for time in (start, end)) > 0.1 * product.CLOCK_PERIOD
 
 
 def test_reset_held_through_the_ramp_and_released_before_the_load():
@@ -90,14 +92,14 @@ def test_reset_held_through_the_ramp_and_released_before_the_load():
 
 
 @pytest.mark.parametrize("code", [21, 10])
-def test_code_inputs_hold_the_code_around_the_load(code):
+def test_code_inputs_take_the_code_before_load_and_hold_it(code):
     lines = product.host_sources(code, 1.08)
+    (load_start, _), = high_spans(pwl_points(source(lines, "load")), 1.08)
     for bit in range(5):
         spans = high_spans(pwl_points(source(lines, f"code_in{bit}")), 1.08)
         if (code >> bit) & 1:
             (start, end), = spans
-            assert start < product.LOAD_EDGE - 0.3 * product.CLOCK_PERIOD
-            assert end > product.LOAD_EDGE + product.CLOCK_PERIOD
+            assert start < load_start and end == float("inf")
         else:
             assert spans == []
 
