@@ -16,6 +16,7 @@ DESIGN = RTL / "trim_ctrl.sv"
 BENCH = RTL / "tb_trim_ctrl.sv"
 RESET = RTL / "tb_trim_reset.sv"
 FLIPS = RTL / "tb_trim_flips.sv"
+GLITCHES = RTL / "tb_trim_glitches.sv"
 RTL_NETS = RTL / "trim_nets_rtl.svh"
 ROUTED_NETS = "trim_nets_routed.svh"
 
@@ -32,6 +33,9 @@ CELL_PRIMITIVES = CELLS / "verilog" / "sg13g2_udp.v"
 BENCH_FIGURES = ("checks", "failures")
 RESET_FIGURES = ("samples", "unknowns", "setup_errors")
 FLIP_FIGURES = ("nets", "flips", "lasting_flips")
+GLITCH_FIGURES = ("cases", "pin_glitch_changes")
+RESET_WIDTHS = ("reset_ignored_ns", "reset_taken_ns", "reset_unsettled")
+GLITCH_CASES = 1 + 4 * (1 + 48 + 42)  # power-up, and at each code a load, 48 pin glitches and 42 loads
 COPIES = 3
 FLIP_CODES = 5  # codes of tb_trim_flips
 
@@ -169,13 +173,95 @@ def flip_counts(log, what):
     return counts["flips"], counts["lasting_flips"]
 
 
-def simulate(folder, name, top, sources, defines=(), includes=()):
+def glitch_counts(log, what, cases=GLITCH_CASES):
+    try:
+        counts = read_figures(log, GLITCH_FIGURES)
+    except ValueError as error:
+        raise BenchError(f"{what}: {error}")
+    if counts["cases"] != cases:
+        raise BenchError(f"{what} ran {counts['cases']} cases of {cases}")
+    return counts["pin_glitch_changes"]
+
+
+def reset_widths(log, what):
+    """The widest low pulse on rst_n that left the code (0 for none) and the narrowest that reset every copy."""
+    try:
+        widths = measure.printed_figures(log, RESET_WIDTHS)
+    except ValueError as error:
+        raise BenchError(f"{what}: {error}")
+    ignored, taken = widths["reset_ignored_ns"], widths["reset_taken_ns"]
+    if widths["reset_unsettled"] != 0:
+        raise BenchError(f"{what}: {widths['reset_unsettled']:g} reset pulses left neither the code nor the reset code")
+    if not 0 <= ignored < taken < 100:
+        raise BenchError(f"{what}: reset pulses of {ignored:g} ns left the code and of {taken:g} ns reset it")
+    return ignored, taken
+
+
+def annotated(log, what):
+    """Fails on any complaint of Icarus's SDF reader in a run's log, since a delay left out is a delay of zero.
+
+    Timing checks are the one exception: Icarus has none, and setup and hold are closed by the flow.
+    """
+    complaints = [line for line in re.findall(r"^.*(?:SDF ERROR|SDF WARNING|ERROR:).*$", log, re.MULTILINE)
+                  if not re.search(r"SDF WARNING: .*: TIMINGCHECK not supported\.$", line)]
+    if complaints:
+        raise BenchError(f"{what}: {len(complaints)} complaints of the SDF reader, the first '{complaints[0]}'")
+
+
+def simulate(folder, name, top, sources, defines=(), includes=(), options=(), arguments=()):
     image = folder / f"{name}.vvp"
     image.unlink(missing_ok=True)
-    command = ["iverilog", "-g2012", "-o", image, "-s", top]
+    command = ["iverilog", "-g2012", *options, "-o", image, "-s", top]
     command += [f"-D{define}" for define in defines] + [f"-I{path}" for path in includes] + list(sources)
     run(command, folder / f"{name}_compile.log", 120)
-    return run(["vvp", "-n", image], folder / f"{name}.log", 300)
+    return run(["vvp", "-n", image, *arguments], folder / f"{name}.log", 300)
+
+
+def readable_sdf(text, netlist):
+    """OpenSTA's SDF in the form that Icarus's reader takes.
+
+    Every COND expression is put in parentheses with logical operators. Icarus can't insert a
+    wire delay on a bit of a port vector into a cell's input, so such a delay is added instead to
+    every path of that cell from that pin, the larger of its rise and fall for both edges (they
+    differ by a few ps). Into a pin that starts no path, a flip-flop's data input, it is left out,
+    and the data arrives those few ps early.
+    """
+    def condition(match):
+        return "(COND (" + re.sub(r"\s*(&|\|)\s*", r" \1\1 ", match[1].strip()) + ")\n"
+
+    text = re.sub(r"\(COND (?!\()([^\n]*?)\s*\n", condition, text)
+
+    vector_bits = {bit for _, bits in netlist.ports.values() if len(bits) > 1 for bit in bits}
+    nets = {(name, pin): net for _, name, pins in netlist.instances for pin, net in pins.items()}
+    triple = r"\(([\d.]*):([\d.]*):([\d.]*)\)"
+    wire = re.compile(rf"^\s*\(INTERCONNECT (\S+) (\S+) {triple} {triple}\)\n", re.MULTILINE)
+    moved = []
+    for match in wire.finditer(text):
+        source, load = match[1].replace("\\", ""), match[2].replace("\\", "")
+        net = source if source in netlist.ports or source in vector_bits else nets.get(tuple(source.rsplit(".", 1)))
+        if net not in vector_bits or load in vector_bits:
+            continue
+        instance, pin = match[2].rsplit(".", 1)
+        moved.append((match, instance, pin, max(float(value) for value in match.groups()[2:] if value)))
+
+    for match, instance, pin, added in moved:
+        cell = re.search(rf"\(INSTANCE {re.escape(instance)}\)(.*?)(?=\n \(CELL|\Z)", text, re.DOTALL)
+        if cell is None:
+            raise BenchError(f"the SDF has no cell {instance}")
+        body = cell[1]
+        for path in reversed(list(re.finditer(rf"\(IOPATH {pin} \S+ {triple} {triple}\)", body))):
+            split = path[0].index("(", 1)
+            delays = re.sub(r"[\d.]+", lambda number: f"{float(number[0]) + added:.3f}", path[0][split:])
+            body = body[:path.start()] + path[0][:split] + delays + body[path.end():]
+        text = text[:cell.start(1)] + body + text[cell.end(1):]
+    for match, _, _, _ in moved:
+        text = text.replace(match[0], "", 1)
+    return text
+
+
+def timed(sdf):
+    """Icarus options and defines for a run with the delays of one SDF file."""
+    return ("-gspecify", "-ginterconnect", "-Tmax"), (f'SDF="{sdf}"',)
 
 
 def main():
@@ -186,7 +272,7 @@ def main():
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not installed")
-    for path in (DESIGN, BENCH, RESET, FLIPS, RTL_NETS, CELL_MODELS, CELL_PRIMITIVES):
+    for path in (DESIGN, BENCH, RESET, FLIPS, GLITCHES, RTL_NETS, CELL_MODELS, CELL_PRIMITIVES):
         if not path.is_file():
             raise BenchError(f"missing {path}")
 
@@ -195,6 +281,10 @@ def main():
     started = time.monotonic()
     try:
         places, _ = flow_run.build(folder / "flow")
+        delays = {}
+        for corner in ("fast", "slow"):
+            delays[corner] = folder / f"trim_ctrl_{corner}.sdf"
+            flow_run.timing(folder / "flow", places["results"], corner, folder / "flow" / delays[corner].name)
     except flow_run.FlowError as error:
         raise BenchError(f"flow: {error}")
     routed = places["results"] / "6_final.v"
@@ -202,6 +292,8 @@ def main():
         netlist = flow_run.checks.Netlist(routed.read_text())
         width = len(netlist.ports["trim"][1])
         (folder / ROUTED_NETS).write_text(bindings(netlist, width))
+        for corner, sdf in delays.items():
+            sdf.write_text(readable_sdf((folder / "flow" / sdf.name).read_text(), netlist))
     except (ValueError, KeyError, OSError) as error:
         raise BenchError(f"{routed}: {error}")
     models = folder / "sg13g2_stdcell.v"
@@ -225,6 +317,27 @@ def main():
 
     log = simulate(folder, "flips", "tb_trim_flips", [FLIPS, *gates], ("NETLIST",), [folder])
     figures["flips"], figures["lasting_flips"] = flip_counts(log, f"flips on the netlist ({folder}/flips.log)")
+
+    # PIN GLITCHES
+    # A 1 ns low pulse on rst_n must reset the register without delays, or the filter's cases prove
+    # nothing. With the delays it must not.
+    log = simulate(folder, "glitch_control", "tb_trim_glitches", [GLITCHES, *gates], (), [folder],
+                   arguments=["+only_reset"])
+    figures["control_resets"] = glitch_counts(log, f"glitch control without delays ({folder}/glitch_control.log)",
+                                              cases=1 + 4 * 2)
+    if figures["control_resets"] == 0:
+        raise BenchError(f"a 1 ns reset pulse without delays reset nothing ({folder}/glitch_control.log)")
+    changes = 0
+    for corner, sdf in delays.items():
+        options, defines = timed(sdf)
+        log = simulate(folder, f"glitches_{corner}", "tb_trim_glitches", [GLITCHES, *gates], defines, [folder],
+                       options)
+        annotated((folder / f"glitches_{corner}.log").read_text(), f"glitches at the {corner} corner")
+        what = f"glitches at the {corner} corner ({folder}/glitches_{corner}.log)"
+        figures[f"pin_glitch_changes_{corner}"] = glitch_counts(log, what)
+        figures[f"reset_ignored_{corner}_ns"], figures[f"reset_taken_{corner}_ns"] = reset_widths(log, what)
+        changes += figures[f"pin_glitch_changes_{corner}"]
+    figures["pin_glitch_changes"] = changes
 
     figures["failures"] = figures["failures_rtl"] + figures["failures_netlist"]
     figures["reset_unknowns"] = figures["reset_unknowns_rtl"] + figures["reset_unknowns_netlist"]

@@ -338,3 +338,31 @@ def test_outlines_garbled_fail(old, new):
     assert old in text
     with pytest.raises(ValueError):
         checks.read_outlines(text.replace(old, new))
+
+
+def filtered_text():
+    return (CASES / "routed_filtered_trim_ctrl.v").read_text()
+
+
+def test_routed_register_with_filters_shares_nothing():
+    copies = checks.Copies(checks.Netlist(filtered_text()), kit_pins())
+    assert copies.shared() == []
+    members = copies.members()
+    for k in range(3):
+        assert members[f"copy{k}/reset_filter/delay0"] == members[f"copy{k}/reset_filter/gate"] == f"copy{k}"
+
+
+def test_diode_on_rst_n_of_the_filtered_register_caught():
+    text = filtered_text().replace("endmodule", " sg13g2_antennanp ANTENNA_2 (.A(rst_n));\nendmodule")
+    shared = checks.shared_cells(checks.Netlist(text), kit_pins())
+    assert shared == [("ANTENNA_2", "sg13g2_antennanp", ["copy0", "copy1", "copy2"])]
+
+
+def test_one_filter_feeding_every_copy_caught():
+    text = filtered_text()
+    for k in (1, 2):
+        text = text.replace(f".X(\\copy{k}/rst_local )", f".X(\\copy{k}/unused_reset )")
+        text = text.replace(f"wire \\copy{k}/rst_local ;", f"wire \\copy{k}/rst_local ;\n wire \\copy{k}/unused_reset ;")
+        text = re.sub(rf"\((\\copy{k}/rst_local )\)", r"(\\copy0/rst_local )", text)
+    shared = checks.shared_cells(checks.Netlist(text), kit_pins())
+    assert ("copy0/reset_filter/gate", "sg13g2_or2_1", ["copy0", "copy1", "copy2"]) in shared

@@ -1,4 +1,7 @@
 import importlib.util
+import re
+import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -71,7 +74,8 @@ def test_flips_that_prove_nothing_fail(log):
 
 # BINDINGS TO THE ROUTED NETLIST
 
-ROUTED = Path(__file__).parent / "cases" / "routed_trim_ctrl.v"
+CASES = Path(__file__).parent / "cases"
+ROUTED = CASES / "routed_trim_ctrl.v"
 
 
 def test_references_of_escaped_names_and_port_bits():
@@ -137,3 +141,184 @@ def test_missing_tool_fails(monkeypatch, tmp_path):
     monkeypatch.setattr(bench.shutil, "which", lambda tool: None if tool == "iverilog" else "/usr/bin/true")
     with pytest.raises(bench.BenchError, match="iverilog"):
         bench.main()
+
+
+# DELAYS
+
+SDF_CELL = """\
+  (INSTANCE copy0\\/_32_)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A0 X (0.060::0.060) (0.071::0.071))
+    (COND A0 == 1'b1 & A1 == 1'b0
+     (IOPATH S X (0.132::0.132) (0.119::0.121)))
+    (COND (A == 1'b0)
+     (IOPATH B Y (0.1::0.1) (0.1::0.1)))
+"""
+
+
+def test_readable_sdf_puts_bare_conditions_in_parentheses():
+    text = bench.readable_sdf(SDF_CELL, wired())
+    assert "(COND (A0 == 1'b1 && A1 == 1'b0)\n     (IOPATH S X" in text
+    assert "(COND (A == 1'b0)\n" in text and "((A" not in text
+    assert text.replace("(COND (A0 == 1'b1 && A1 == 1'b0)", "(COND A0 == 1'b1 & A1 == 1'b0") == SDF_CELL
+
+
+def test_sdf_complaints_fail():
+    bench.annotated("cases = 3\nSDF WARNING: x.sdf:9: TIMINGCHECK not supported.\n", "run")
+    for line in ("SDF ERROR: x.sdf:18: Could not find intermodpath!", "ERROR: NULL handle passed to vpi_scan.",
+                 "SDF WARNING: x.sdf:1: something"):
+        with pytest.raises(bench.BenchError):
+            bench.annotated(f"cases = 3\n{line}\n", "run")
+
+
+SDF_WIRES = """\
+    (INTERCONNECT rst_n copy0\\/reset_filter\\/delay0.A (0.060::0.060) (0.052::0.052))
+    (INTERCONNECT code_in[0] copy0\\/code_buffer0.A (0.042::0.042) (0.036::0.036))
+    (INTERCONNECT code_in[0] copy1\\/code_buffer0.A (0.040::0.041) (0.030::0.030))
+ (CELL
+  (CELLTYPE "sg13g2_buf_1")
+  (INSTANCE copy0\\/code_buffer0)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A X (0.068::0.068) (0.063::0.063))
+ (CELL
+  (CELLTYPE "sg13g2_buf_1")
+  (INSTANCE copy1\\/code_buffer0)
+  (DELAY
+   (ABSOLUTE
+    (IOPATH A X (0.070::0.072) (0.060::0.061))
+"""
+
+
+WIRED = """\
+module trim_ctrl (rst_n, code_in, trim);
+ input rst_n;
+ input [1:0] code_in;
+ output [1:0] trim;
+ wire a, b;
+ sg13g2_dlygate4sd3_1 \\copy0/reset_filter/delay0  (.A(rst_n), .X(a));
+ sg13g2_buf_1 \\copy0/code_buffer0  (.A(code_in[0]), .X(b));
+ sg13g2_buf_1 \\copy1/code_buffer0  (.A(code_in[0]), .X(trim[0]));
+ sg13g2_buf_1 \\copy1/code_buffer1  (.A(code_in[1]), .X(trim[1]));
+ sg13g2_nand2_1 \\pin_voter/_12_  (.A(a), .B(b), .Y(trim[1]));
+endmodule
+"""
+
+
+def wired():
+    return bench.flow_run.checks.Netlist(WIRED)
+
+
+def test_readable_sdf_moves_port_bit_wires_into_the_paths_that_they_feed():
+    text = bench.readable_sdf(SDF_WIRES, wired())
+    assert "INTERCONNECT code_in" not in text
+    assert "(INTERCONNECT rst_n copy0\\/reset_filter\\/delay0.A (0.060::0.060) (0.052::0.052))" in text
+    assert "(IOPATH A X (0.110::0.110) (0.105::0.105))" in text
+    assert "(IOPATH A X (0.111::0.113) (0.101::0.102))" in text
+
+
+def test_readable_sdf_moves_a_port_bit_wire_into_every_path_of_its_pin():
+    gate = SDF_WIRES.replace('"sg13g2_buf_1")\n  (INSTANCE copy1\\/code_buffer0)', '"sg13g2_mux2_1")\n  (INSTANCE copy1\\/code_buffer0)')
+    gate = gate.replace("    (IOPATH A X (0.070::0.072) (0.060::0.061))\n",
+                        "    (COND A == 1'b1 & B == 1'b0\n     (IOPATH A X (0.070::0.072) (0.060::0.061)))\n"
+                        "    (IOPATH A X (0.080::0.080) (0.070::0.070))\n    (IOPATH B X (0.1::0.1) (0.1::0.1))\n")
+    text = bench.readable_sdf(gate, wired())
+    assert "(COND (A == 1'b1 && B == 1'b0)\n     (IOPATH A X (0.111::0.113) (0.101::0.102)))" in text
+    assert "(IOPATH A X (0.121::0.121) (0.111::0.111))" in text
+    assert "(IOPATH B X (0.1::0.1) (0.1::0.1))" in text
+
+
+def test_readable_sdf_leaves_out_a_port_bit_wire_into_a_pin_without_paths():
+    text = bench.readable_sdf(SDF_WIRES.replace("code_in[0] copy1\\/code_buffer0.A", "code_in[0] copy1\\/code_buffer0.D"),
+                              wired())
+    assert "INTERCONNECT code_in" not in text
+    assert "(IOPATH A X (0.070::0.072) (0.060::0.061))" in text
+
+
+def test_readable_sdf_moves_a_wire_from_a_cell_onto_a_port_bit():
+    wires = SDF_WIRES.replace(
+        "    (INTERCONNECT rst_n",
+        "    (INTERCONNECT pin_voter\\/_12_.Y copy1\\/code_buffer0.A (0.004::0.004) (0.003::0.003))\n"
+        "    (INTERCONNECT pin_voter\\/_12_.Y trim[1] (0.004::0.004) (0.004::0.004))\n    (INTERCONNECT rst_n")
+    text = bench.readable_sdf(wires, wired())
+    assert "(IOPATH A X (0.115::0.117) (0.105::0.106))" in text
+    assert "(INTERCONNECT pin_voter\\/_12_.Y trim[1] (0.004::0.004) (0.004::0.004))" in text
+    assert "copy1\\/code_buffer0.A" not in text
+
+
+def test_readable_sdf_with_a_missing_cell_fails():
+    with pytest.raises(bench.BenchError, match="copy1"):
+        bench.readable_sdf(SDF_WIRES.replace("(INSTANCE copy1\\/code_buffer0)", "(INSTANCE other)"), wired())
+
+
+# RESET FILTER WITH AND WITHOUT DELAYS
+# One filter and one register of copy 0, with the delays that the timing run wrote for them at the
+# fast corner. A 1 ns low pulse on rst_n resets the register in a zero-delay simulation and not
+# with the delays annotated.
+
+FILTER_BENCH = """\
+`timescale 1ns/1ps
+module tb_filter;
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  wire q;
+  reset_filter_case dut (.clk, .rst_n, .q);
+`ifdef SDF
+  initial $sdf_annotate(`SDF, dut);
+`endif
+  always #10 clk = ~clk;
+  initial begin
+    #25 rst_n = 1'b1;
+    #20 if (q !== 1'b1) $display("not set");
+    rst_n = 1'b0;
+    #1 rst_n = 1'b1;
+    #2 $display("after_pulse = %b", q);
+    $finish;
+  end
+endmodule
+"""
+
+
+def filter_run(tmp_path, delays):
+    if shutil.which("iverilog") is None or not bench.CELL_MODELS.is_file():
+        pytest.skip("no Icarus or no kit cell models")
+    models = tmp_path / "cells.v"
+    models.write_text(bench.strip_edge_ifnone(bench.CELL_MODELS.read_text()))
+    (tmp_path / "tb.sv").write_text(FILTER_BENCH)
+    options = []
+    if delays:
+        sdf = tmp_path / "case.sdf"
+        sdf.write_text(bench.readable_sdf((CASES / "reset_filter_fast.sdf").read_text(),
+                                          bench.flow_run.checks.Netlist((CASES / "reset_filter.v").read_text())))
+        timing, defines = bench.timed(sdf)
+        options = [*timing, *(f"-D{define}" for define in defines)]
+    image = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", *options, "-o", image, "-s", "tb_filter", tmp_path / "tb.sv",
+                    CASES / "reset_filter.v", bench.CELL_PRIMITIVES, models], check=True, capture_output=True)
+    result = subprocess.run(["vvp", "-n", image], check=True, capture_output=True, text=True)
+    bench.annotated(result.stdout + result.stderr, "filter case")
+    assert "not set" not in result.stdout
+    return re.search(r"^after_pulse = (\S+)$", result.stdout, re.MULTILINE)[1]
+
+
+def test_one_reset_pulse_resets_without_the_delays(tmp_path):
+    assert filter_run(tmp_path, delays=False) == "0"
+
+
+def test_one_reset_pulse_is_filtered_with_the_delays(tmp_path):
+    assert filter_run(tmp_path, delays=True) == "1"
+
+
+def test_reset_widths_known_answer():
+    log = "reset_ignored_ns = 2.50\nreset_taken_ns = 2.75\nreset_unsettled = 0\n"
+    assert bench.reset_widths(log, "run") == (2.5, 2.75)
+    assert bench.reset_widths(log.replace("2.50", "0.00"), "run") == (0, 2.75)
+
+
+@pytest.mark.parametrize("old, new", [("reset_unsettled = 0", "reset_unsettled = 1"), ("2.75", "1000.00"),
+                                      ("2.50", "3.00"), ("reset_taken_ns = 2.75\n", "")])
+def test_reset_widths_that_prove_nothing_fail(old, new):
+    log = "reset_ignored_ns = 2.50\nreset_taken_ns = 2.75\nreset_unsettled = 0\n"
+    with pytest.raises(bench.BenchError):
+        bench.reset_widths(log.replace(old, new), "run")
