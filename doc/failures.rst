@@ -195,3 +195,13 @@ Trim register copies
 - With a buffer cell on rst_n and load inside each copy, the product bench, which compiles the register alone with no cell library, stopped on the unknown sg13g2_buf_1. The buffers are instantiated under SYNTHESIS only, and are plain assignments otherwise.
 - Icarus refuses to force one bit of a vector and evaluates a forced bit-select once, so each flipped bit of the flip bench is forced through a net of its own.
 - A sharing check that traced only through buffers and inverters passed the planted shared load multiplexer, because its NAND feeds per-copy gates that also sit outside the copies. It was seen only because the flip bench counted 29 lasting flips. The check now traces through every cell outside the copies.
+
+Trim register against its pins
+------------------------------
+
+- Once load and code_in were sampled on the falling edge as well, the flow's derate figure read 0.37% against its 5% bar. The slowest register path now starts at a falling-edge register, and its arrival carried the 10 ns of the launching edge, which no derate touches. The arrival is now taken from the launching clock edge, and the derate reads 5% again.
+- Icarus's $sdf_annotate found none of the filter's cells while they were built by a generate loop (names such as chain[0].delay) or as an array of instances (delay[0]), and the glitch cases ran without the filter's delays. The delay cells and the code_in buffers are now instantiated one by one.
+- OpenSTA writes the conditions of the multiplexer's select paths without parentheses and with a single &, and Icarus's reader rejects them and then stops reading the rest of the file. The bench puts every condition in parentheses with logical operators before annotating.
+- Icarus can't insert a wire delay on a bit of a port vector into a cell's input ("Could not insert intermodpath" for two of the three code_in buffers of each bit, and for copy 1's voter when the planted fault fed it from the trim pins). Each such wire delay, a few to 45 ps, is added to the paths of the cell that it feeds, from that pin. Any other complaint of the SDF reader, apart from the unsupported timing checks, now fails the bench, since a delay left out is a delay of zero.
+- With the flow's keep script requiring the per-copy input buffers, the planted shared load multiplexer, which has none, would have stopped the flow and left the flip row with no figure. The script now requires the filter cells alone.
+- The first planted bypass of the filter fed rst_n to both inputs of each filter's gate. rst_n then had nine loads, all protected from removal, and the stock flow's global placement stopped when it could not buffer the net (RSZ-3006). Tying the gate's other input low instead stopped the same step while it buffered the gate's output (RSZ-2008, wire step options empty). The planted bypass now feeds the end of the chain to both inputs of the gate, so that the filter only delays rst_n. It reads 352 pin glitch changes, and the register as built reads 0.
