@@ -37,7 +37,7 @@ GLITCH_FIGURES = ("cases", "pin_glitch_changes")
 RESET_WIDTHS = ("reset_ignored_ns", "reset_taken_ns", "reset_unsettled")
 GLITCH_CASES = 1 + 4 * (1 + 48 + 42)  # power-up, and at each code a load, 48 pin glitches and 42 loads
 COPIES = 3
-FLIP_CODES = 5  # codes of tb_trim_flips
+FLIP_CODES = 5  # codes of tb_trim_flips, each flip high and low across both clock edges
 
 
 class BenchError(Exception):
@@ -168,7 +168,7 @@ def flip_counts(log, what):
         counts = read_figures(log, FLIP_FIGURES)
     except ValueError as error:
         raise BenchError(f"{what}: {error}")
-    if counts["nets"] == 0 or counts["flips"] != 2 * counts["nets"] * FLIP_CODES:
+    if counts["nets"] == 0 or counts["flips"] != 4 * counts["nets"] * FLIP_CODES:
         raise BenchError(f"{what} made {counts['flips']} flips on {counts['nets']} nets")
     return counts["flips"], counts["lasting_flips"]
 

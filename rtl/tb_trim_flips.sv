@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Forces each net of the routed register high and then low across a rising clock, one at a time.
+// Forces each net of the routed register high and then low across each clock edge, one at a time.
 module tb_trim_flips;
 
   localparam int MAX_REPORTS = 20;
@@ -52,38 +52,47 @@ module tb_trim_flips;
   // FLIPS
   // The code is loaded afresh before each flip as the host does it, with load and code_in held
   // for two clocks, and code_in then takes the complement, so that a stray load is seen. The
-  // force starts 5 ns before a rising edge and ends 5 ns after it. The pins are read one, two and
-  // three clocks after the release, and the copies too at the third.
+  // force starts 5 ns before a rising edge, or before a falling edge where load and code_in are
+  // sampled, and ends 5 ns after it. The pins are read one, two and three clocks after the
+  // release, and the copies too at the third.
   initial begin
     #3 rst_n = 1'b0;
     @(negedge clk) rst_n = 1'b1;
 
     for (int c = 0; c < CODES; c++)
       for (int n = 0; n < NETS; n++)
-        for (int level = 1; level >= 0; level--) begin
-          wanted = pins(code_at(c));
-          @(negedge clk);
-          #1 load = 1'b1;
-          code_in = code_at(c);
-          repeat (2) @(negedge clk);
-          #1 load = 1'b0;
-          code_in = ~code_at(c);
-          if (trim !== wanted || seen0 !== wanted || seen1 !== wanted || seen2 !== wanted)
-            report("code not loaded before the flip", n, level[0]);
+        for (int falling = 0; falling < 2; falling++)
+          for (int level = 1; level >= 0; level--) begin
+            wanted = pins(code_at(c));
+            @(negedge clk);
+            #1 load = 1'b1;
+            code_in = code_at(c);
+            repeat (2) @(negedge clk);
+            #1 load = 1'b0;
+            code_in = ~code_at(c);
+            if (trim !== wanted || seen0 !== wanted || seen1 !== wanted || seen2 !== wanted)
+              report("code not loaded before the flip", n, level[0]);
 
-          #4 flip_level = level[0];
-          flip_net(n);
-          @(posedge clk);
-          #5 unflip_net(n);
-          flips++;
+            if (!falling) begin
+              #4 flip_level = level[0];
+              flip_net(n);
+              @(posedge clk);
+            end else begin
+              @(posedge clk);
+              #5 flip_level = level[0];
+              flip_net(n);
+              @(negedge clk);
+            end
+            #5 unflip_net(n);
+            flips++;
 
-          wrong = 1'b0;
-          repeat (3) begin
-            #20 if (trim !== wanted) wrong = 1'b1;
+            wrong = 1'b0;
+            repeat (3) begin
+              #20 if (trim !== wanted) wrong = 1'b1;
+            end
+            if (seen0 !== wanted || seen1 !== wanted || seen2 !== wanted) wrong = 1'b1;
+            if (wrong) report(falling ? "flip across a falling edge" : "flip across a rising edge", n, level[0]);
           end
-          if (seen0 !== wanted || seen1 !== wanted || seen2 !== wanted) wrong = 1'b1;
-          if (wrong) report("flip", n, level[0]);
-        end
 
     $display("nets = %0d", NETS);
     $display("flips = %0d", flips);

@@ -58,14 +58,15 @@ def test_reset_test_that_proves_nothing_fails(log):
 
 
 def test_flip_counts_known_answer():
-    assert bench.flip_counts("nets = 4\nflips = 40\nlasting_flips = 3\n", "flips") == (40, 3)
+    assert bench.flip_counts("nets = 4\nflips = 80\nlasting_flips = 3\n", "flips") == (80, 3)
 
 
 @pytest.mark.parametrize("log", [
-    "nets = 4\nflips = 39\nlasting_flips = 0\n",   # a flip short
+    "nets = 4\nflips = 79\nlasting_flips = 0\n",   # a flip short
+    "nets = 4\nflips = 40\nlasting_flips = 0\n",   # rising edges alone
     "nets = 0\nflips = 0\nlasting_flips = 0\n",
-    "nets = 4\nflips = 40\n",
-    "nets = 4\nflips = 40\nlasting_flips = many\n",
+    "nets = 4\nflips = 80\n",
+    "nets = 4\nflips = 80\nlasting_flips = many\n",
 ])
 def test_flips_that_prove_nothing_fail(log):
     with pytest.raises(bench.BenchError):
