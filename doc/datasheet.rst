@@ -30,16 +30,22 @@ MN2 follows node a onto x, the top of a 32-tap resistor string, and the selected
 
 A cascoded PMOS copy of pb drives an NMOS diode of the sink's own unit (nref) and a wide-swing cascode bias (ncas). Both pass through an rhigh and cap_cmim low-pass (1.51 us at tt, filter bench in the table below) to the gates of the eight cascoded sinks, which take their current from the column lines.
 
-The core has a zero state of its own. A saturating sink on a, sized for about 40 nA, holds it at zero current without its start-up, and the start-up branch injects into a while pb sits near vdd and turns itself off once the loop conducts.
+The core has a zero state of its own. A saturating sink on a (MN6, about 0.28 uA at tt) holds it at zero current without its start-up. It is sized so that the open loop keeps a barrier of at least 0.2 V at ag with the NMOS threshold 0.2 V lower at fast_hot, where the leakage that MP3 returns to a is largest. The start-up branch injects into a while pb sits near vdd and turns itself off once the loop conducts.
 
-SNACC guards every drain on pb. Each core device on pb (MP4, MN2) and each SNACC device on pb (MP11, MN8) has off partners of its own type drawn beside it in the same well: MP12a and MP13 beside MP4, MN7a and MN16 beside MN2, MP12b beside MP11 and MN7b beside MN8. Every drain on pb faces a partner drain over its whole length across 0.21 um, and every partner drain faces a drain on pb over its whole length. The charge that a partner collects is mirrored 1:1 back onto pb in the opposite sense, by MN9 and MN8 for the PMOS drains and by MP10 and MP11 for the NMOS drains. Each mirror carries a standing current, so that it already conducts when a strike arrives: MP13 copies pb into c (about 38 nA), and MN16 copies MN1 from tap out of d (about 78 nA), so that MP11 returns what MN8 draws from pb.
+SNACC guards every drain on pb. Each core device on pb (MP4, MN2) and each SNACC device on pb (MP11, MN8) has off partners of its own type drawn beside it in the same well: MP12a and MP13 beside MP4, MN7a and MN16 beside MN2, MP12b beside MP11 and MN7b beside MN8. Every drain on pb faces a partner drain over its whole length across 0.21 um, and every partner drain faces a drain on pb over its whole length. MP12a and MN7a are four fingers, one facing each finger of MP4 and MN2, and MP13 and MN16 share the drain strip of the last partner finger, split from it by a notch in the channel, so that their long channels run out past the row's end. The charge that a partner collects is mirrored 1:1 back onto pb in the opposite sense, by MN9 and MN8 for the PMOS drains and by MP10 and MP11 for the NMOS drains. Each mirror carries a standing current, so that it already conducts when a strike arrives: MP13 copies pb into c (about 38 nA), and MN16 copies MN1 from tap out of d (about 78 nA), so that MP11 returns what MN8 draws from pb.
 
 Trim
 ----
 
-A higher code selects a lower tap, so the current rises with the code, by 2.27 to 2.33% at the largest step. Code 16 is the reset code and is centred at the typical corner. At tt the trim bench reads 6.90 uA at code 0 and 13.93 uA at code 31 against 9.90 uA at code 16, so the codes correct an untrimmed error from -28.9% to +43.4%. That covers every corner, whose untrimmed error lies between -23.3% and +30.5% (trim bench of the release's CI run, core extracted, before the standing-current change of the review of the release). A five-level tree of sg13_hv switches connects the tap to MN1's gate and carries no DC current, so its on-resistance moves neither the drift nor the line sensitivity. Five level shifters take the 1.2 V code to the 3.3 V switch gates. Without vddd they power up in the state of code 16, and trim4 is active low, so a part whose logic supply arrives late also sits at code 16.
+A higher code selects a lower tap, so the current rises with the code. Code 16 is the reset code and is centred at the typical corner. From the trim and product benches of the CI run that the README names, core extracted:
 
-The code is held by trim_ctrl, a register on vddd in the kit's standard cells. It keeps three copies of the code. Each copy has its own voter and load multiplexer and is rewritten from its own vote at every clock, and a fourth voter drives the pins. Each voter is kept as a hierarchy of its own through synthesis, so that the three copy voters are never merged. One upset in a copy, or on a copy's voter across a clock edge, never reaches the pins and is gone after the next clock. A glitch on the output voter reaches the pins for its own duration only. The register loads code_in into all three copies at a rising clk while load is high, and resets to code 16 asynchronously.
+.. include:: tables/trim.rst
+
+A five-level tree of sg13_hv switches connects the tap to MN1's gate and carries no DC current, so its on-resistance moves neither the drift nor the line sensitivity. Five level shifters take the 1.2 V code to the 3.3 V switch gates. Without vddd they power up in the state of code 16, and trim4 is active low, so a part whose logic supply arrives late also sits at code 16.
+
+The code is held by trim_ctrl, a register on vddd in the kit's standard cells. It keeps three copies of the code. Each copy has its own voter and load multiplexer and is rewritten from its own vote at every clock, and a fourth voter drives the pins. Each voter is kept as a hierarchy of its own through synthesis, so that the three copy voters are never merged. One upset in a copy, or on a copy's voter across a clock edge, never reaches the pins and is gone after the next clock. A glitch on the output voter reaches the pins for its own duration only.
+
+The three copies share only their pins, and each copy guards itself against a transient on them. It filters its own reset through a chain of ten delay cells and a gate, kept through the flow, so that a short low pulse on rst_n resets nothing and a longer one resets every copy to code 16. It samples load and code_in at the falling clk and loads at the next rising clk only if load is high at both and code_in is the same, so that a transient shorter than half a clock can't make a load. The placement keeps every cell of one copy at least 10 um from the cells of the other copies (13.4 um in the CI run), so that one strike can't reach two copies.
 
 .. list-table:: trim_ctrl ports
    :header-rows: 1
@@ -53,10 +59,10 @@ The code is held by trim_ctrl, a register on vddd in the kit's standard cells. I
      - up to 50 MHz. It must run while the part is in use, since the copies are rewritten at every edge
    * - rst_n
      - input, active low
-     - asynchronous reset of every copy to code 16
+     - asynchronous reset of every copy to code 16, through a filter in each copy. A low pulse of up to 2.5 ns at the flow's fast corner (6.25 ns at its slow corner) is ignored, and one of 2.75 ns (6.5 ns) or longer resets (logic bench of the CI run, routed netlist with the flow's delays)
    * - load
      - input
-     - loads code_in at a rising clk
+     - loads code_in at a rising clk when load was high and code_in the same at the falling clk before it
    * - code_in[4:0]
      - input
      - trim code, 0 to 31
@@ -64,7 +70,14 @@ The code is held by trim_ctrl, a register on vddd in the kit's standard cells. I
      - output
      - trim[3:0] are code bits 0 to 3, trim[4] is the complement of bit 4. They drive the pins trim0 to trim4
 
-rst_n, load and code_in are single nets into all three copies. A transient on rst_n clears every copy to code 16, and one on load across a clock edge loads code_in. The host should therefore hold code_in at the trimmed code at all times and assert load with it once a frame, so that either event lasts one frame at most (see the design review, case L1).
+The host keeps to four rules:
+
+- Hold rst_n low for at least 10 ns to reset, longer than the 6.5 ns that the filter needs at the slow corner.
+- Hold load high for two clocks, with code_in steady at the new code from before the first falling clk to after the second rising clk.
+- Hold code_in at the current code between loads, so that a spurious load, or a transient on load, writes the same code again.
+- Keep clk running while the part is in use.
+
+The logic bench drives pin transients on the routed netlist with the flow's delays at its fast and slow corners: rst_n low and load high for 0.3, 1 and 2 ns, a spurious clk pulse, and code_in flipped for 1 ns across a load edge, each across either clock edge and in either clock phase, at four codes. With the host keeping these rules none of them changes the code at the pins, or in any copy three clocks later (row logic_pin_glitches, 0 in the CI run).
 
 Production trim
 ^^^^^^^^^^^^^^^
@@ -73,7 +86,7 @@ The code is chosen from one measurement. The part is powered at the reset code a
 
    code = 16 + round(ln(10 uA / I_measured) / ln(1.0229)),
 
-where 1.0229 is the model's current ratio of one code step at the typical corner. A current beyond either end of the range is clamped to code 0 or 31, and the routine says so. At the four sign-off corners it picks 16, 4, 28 and 21, the codes that the transistors' own sweep finds best.
+where 1.0229 is the model's current ratio of one code step at the typical corner. A current beyond either end of the range is clamped to code 0 or 31, and the routine says so. The codes that it picks at the four sign-off corners are given above. The product bench loads each through trim_ctrl, holding load for two clocks as the host does, and reads the sinks at the corner's own temperature and supply (row main_corners).
 
 Pins
 ----
@@ -153,48 +166,16 @@ Every figure below comes from ``signoff run -j 8`` on the two configurations, in
 
 The model (``model/welmir_model.py``) solves I = Vgs1(I, T)/R_tap(code, T) with parameters fitted to block simulations at each corner: MN1's gate voltage in place against current, temperature and supply, the ladder's resistance against temperature at every code, the mirror and sink ratios with the column's output conductance, and the noise of the core and of one sink's chain. Its bench runs those blocks, then the whole circuit trimmed at 27 C and 3.3 V from -40 to 85 C at 3.0, 3.3 and 3.6 V, and prints the model's own figures beside the transistors' (model bench of the same run, core extracted):
 
-.. list-table::
-   :header-rows: 1
+.. include:: tables/model.rst
 
-   * - Figure, model / transistors
-     - tt
-     - slow_cold
-     - fast_hot
-     - cold_high
-   * - Largest difference in the trimmed current (%)
-     - 0.068
-     - 0.054
-     - 0.087
-     - 0.059
-   * - Drift (%)
-     - 1.35 / 1.31
-     - 1.17 / 1.23
-     - 1.60 / 1.54
-     - 2.18 / 2.14
-   * - Untrimmed error (%)
-     - -0.99 / -0.98
-     - +30.5 / +30.5
-     - -23.3 / -23.3
-     - -10.4 / -10.4
-   * - Largest trim step (%)
-     - 2.29 / 2.29
-     - 2.31 / 2.31
-     - 2.28 / 2.28
-     - 2.26 / 2.26
-   * - Noise, 1 Hz to 100 kHz (% rms)
-     - 0.0176 / 0.0175
-     - 0.0166 / 0.0165
-     - 0.0179 / 0.0181
-     - 0.0176 / 0.0178
-
-The model's records of the current at every code, at every 5 C from -40 to 85 C and at 3.0, 3.3 and 3.6 V, and its noise spectrum, are in ``doc/records`` (``make model-records``, from the model benches of ``signoff sim`` at each locked corner on the same circuit). At the trimmed code over that range the model gives an error from 10 uA of -2.33% to -0.95% at tt, -1.78% to -0.53% at slow_cold and -0.98% to +0.68% at fast_hot (model figures). The trimmed part therefore holds well inside ±8% of 10 uA.
+The model's records of the current at every code, at every 5 C from -40 to 85 C and at 3.0, 3.3 and 3.6 V, and its noise spectrum, are in ``doc/records`` (``make model-records``, from the model benches of ``signoff sim`` at each locked corner on the same circuit). At the trimmed code over that range the model gives an error from 10 uA of -0.65% to +0.69% at tt (code 17), -0.55% to +1.01% at slow_cold (code 5) and -1.32% to +0.16% at fast_hot (code 28) (model figures, records made at commit 698c2d4). The trimmed part therefore holds well inside ±8% of 10 uA.
 
 Radiation
 ---------
 
 A strike is a double-exponential current (10 ps rise, 200 ps fall) whose charge is the LET over a 1 um collection length, at 97 MeV cm²/mg for 1 pC/um, so 0.21 pC is an LET of 20.4 MeV cm²/mg. Where a junction has a partner it is split 70% to the struck junction and 30% to the partner, in the junction's own sense, and then 30% and 70%. A junction with no partner takes all of it. Strikes fire after a settled start and each run observes 20 us.
 
-The 70/30 share is an assumption of this design. *The Design of Single-Event Hardened Bias Circuits* interleaves the partners for the most common charge collection (chapter V, "Circuit Design") but gives no share and no spacing for facing drains. In the drawn core every partner drain (MP12a, MP12b and MP13 on c, MN7a, MN7b and MN16 on d) faces a drain on pb at 0.21 um, the least Activ space, as measured on the GDS by the layout build.
+The 70/30 share is an assumption of this design. *The Design of Single-Event Hardened Bias Circuits* interleaves the partners for the most common charge collection (chapter V, "Circuit Design") but gives no share and no spacing for facing drains. In the drawn core every partner drain (MP12a, MP12b and MP13 on c, MN7a, MN7b and MN16 on d) faces a drain on pb at 0.21 um, the least Activ space, and every drain on pb, c and d is faced over its whole length: the layout build measures on the GDS the length of each drain's facing side that no drain of the paired net faces, and reads 0 um on every net. The strike plan is taken from that measure: each faced pair is struck in both orders, and an unfaced length would take the whole charge.
 
 The first table gives pb after a strike centred on each guarded pair in both orders, hardened and with the cancellation disabled (c held to vss and d to vdd, the same extracted netlist): the peak, then the time that pb stays outside 10% of MP4's source-gate voltage. Each cell reads hardened / disabled. A strike centred on the partner moves pb further hardened than disabled, so each SNACC ratio takes the worse order of each copy.
 
@@ -251,7 +232,7 @@ Each plot is made by ``doc/plots.py`` (``make plots``) from the run folders of t
 
 .. figure:: bias_core_layout.png
 
-   The drawn core, 13,390 um²: bootstrap, SNACC devices interleaved with the drains that they guard, and the start-up, in their guard rings.
+   The drawn core, 15,784 um² (116.48 by 135.51 um, sign-off run of bias_core in the CI run): bootstrap, SNACC devices interleaved with the drains that they guard, and the start-up, in their guard rings.
 
 Open items
 ----------
@@ -261,4 +242,3 @@ What the specification asks and the design does not yet meet is listed here and 
 - The 0.41 pC SNACC time ratio (a stretch row of the project) reads 0.36 to 0.48 against its 0.35 over both orders of the split.
 - The distribution (mirror, filter and bank) is not drawn yet and is simulated from its schematics.
 - Total dose and power-down are not covered yet.
-- The register's reset and load pins are single nets into all three copies (case L1), so a transient on a pin itself reaches every copy. The host must reload the code once a frame.

@@ -141,7 +141,7 @@ The landed first cut was read again, one subject at a time, with scratch decks b
    * - F9
      - The standing-current sources MP13 and MP14 put unpartnered p+ drains on c and on the pull node, so a strike wholly on one of them is mirrored onto pb with nothing to cancel it.
      - the worst strike in the core is now one that SNACC creates
-     - Not mended. They are the worst nodes at 0.21 pC: 1.40% on the sinks and 191 mV on pb at tt, against 1.24% and 167 mV for the worst node of the copy with its cancellation disabled (x), with 0 ns outside 5%. A drawing that puts each beside a finger of MP4, so that it shares its charge with pb, is the next step.
+     - Not mended. They are the worst nodes at 0.21 pC: 1.40% on the sinks and 191 mV on pb at tt, against 1.24% and 167 mV for the worst node of the copy with its cancellation disabled (x), with 0 ns outside 5%. A drawing that puts each beside a finger of MP4, so that it shares its charge with pb, is the next step. Mended later: MP13 and MN16 became partners drawn beside MP4 and MN2 (review of the release, V1), and their unfaced ends were closed by the notched merge (review of the hardness change, W1, W2 and X2).
      - strike bench, per-node list
 
 Review of the trim logic, the model and the product bench
@@ -161,8 +161,8 @@ The register, the model and the product bench were read again once they ran, aga
    * - L1
      - rst_n and load are single nets into all three copies. A transient of a few hundred picoseconds on rst_n clears every copy at once, so a part trimmed to code 4 at slow_cold returns to code 16, 30.5% high, until the host loads the code again. A transient on load across a clock edge loads whatever code_in holds.
      - loses the trim until the next load
-     - Not mended in the register, whose interface has one reset and one load. The datasheet asks the host to hold code_in at the trimmed code and to load it once a frame, which bounds either event to one frame.
-     - not simulated; written in the datasheet's trim section
+     - Not mended in the register at the time, whose interface has one reset and one load. Mended later (review of the hardness change, W4 and X4): each copy filters its own reset and loads only when two successive samples of code_in agree, and the datasheet's host rules keep code_in at the current code between loads.
+     - logic bench, row logic_pin_glitches (0 in the CI run that the README names)
    * - L2
      - The logic bench simulates the synthesised netlist without delays, because Icarus refuses the kit's cell models with their specify paths, so a hold race between a copy and its voter would pass it.
      - hides a timing fault
@@ -243,3 +243,88 @@ The released circuit was read again with scratch copies of the CI run's decks, a
      - one strike cleared every copy
      - DONT_BUFFER_PORTS is set, the per-copy buffers are kept by the flow, and the flow script fails on any cell outside a copy with loads in more than one copy, traced through every cell outside the copies (clock-tree cells excepted).
      - flow bench; short tests on small netlists
+
+Review of the hardness change
+-----------------------------
+
+The drawn core, the strike benches, the register and the measures were read again after the hardness change, with scratch decks built from the CI run's extracted cells and routed netlist (W1 to W10), and the changed plan was then read against the specification with small runs of its own (X1 to X4). Each case below is mended in this change. The figures in "Covered by" come from the CI run that the README names (commit 698c2d4), with bias_core extracted, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Half of the drain on pb had no partner. MP4's third drain faced a dummy's source and its fourth faced MP13's 0.3 um drain, so 9.7 of MP4's 20 um, and of MN2's, were unguarded. 100% of a strike there moved pb 210 mV at tt, above the 167 mV of the worst node of the disabled copy, and the benches never struck there.
+     - the technique guarded half the sensitive drain, and the SNACC rows could not see it
+     - MP12a and MN7a are four 5 um fingers, one facing each finger of MP4 and MN2, 19.16 um in total in the schematic. Every drain on pb is faced over its whole length across 0.21 um.
+     - bias_core row unfaced_drain_length, 0 um; snacc_peak_ratio 0.80 to 0.83 and snacc_worst_ratio 1.002 to 1.004 with the plan taken from the drawing
+   * - W2
+     - The partner drains were twice as long as the drains they faced, so a strike on a partner's unfaced end landed on c or d alone and moved pb 191.5 mV at tt (c) and 175.8 mV (d), against 167 mV disabled.
+     - the fault of the review of the release (V1) returned by another route
+     - Each partner finger is as long as the drain that it faces. The strike plan strikes any unfaced length with the whole charge. Fed the measure of the old drawing (39.4 um unfaced), the plan strikes the four unfaced lengths, which move pb 211.4, 200.7, 191.3 and 175.9 mV on today's circuit at tt against 114.7 mV for the worst faced pair (scratch sign-off run of the snacc bench with the old drawing's plan, core extracted).
+     - test of the strike plan on the old drawing's measure (tests/cases); snacc and strike benches
+   * - W3
+     - The drain check asked only whether some drain on pb faced each partner drain. It never asked whether each drain on pb was faced, nor compared lengths, so the drawing of W1 and W2 passed it.
+     - a sign-off row that could not fail on its own fault
+     - The layout build measures both ways: for every drain piece on pb, c and d, the length of its facing side that no drain of the paired net faces within 0.21 um, printed for each net. A row holds their sum at 0 um, beside the spacing rows.
+     - row unfaced_drain_length; short tests on drawn cases (a faced pair, a drain on pb facing a dummy, a partner longer than its drain, each in both orders); planted fault partner_finger_dummy, caught at 5 um
+   * - W4
+     - rst_n, load and code_in were shared by the three copies on the routed netlist. rst_n low for 300 ps between clock edges set code 10 to 16 in every copy, load high for 1 ns with code_in at its complement set 10 to 21, and code_in[0] flipped across a load edge set 10 to 11.
+     - one pin transient left the part untrimmed (-23% to +30%) until the next load
+     - Each copy filters its own reset through ten sg13g2_dlygate4sd3_1 and an or2, kept through the flow, and loads only when two successive samples of code_in agree. The host holds load for two clocks and code_in at the current code between loads (datasheet, trim section).
+     - logic bench: pin glitches on the routed netlist with the flow's delays at the fast and slow corners, row logic_pin_glitches 0; reset pulses ignored up to 2.5 ns and taken from 2.75 ns at the fast corner; planted fault reset_filter_bypassed, caught with 352 changes
+   * - W5
+     - Copies of one bit abutted in the placement, and the three reset buffers sat in one row, so one strike shared by two neighbouring cells, which the project's own 70/30 share assumes, upset two copies: copies 2 and 0 of the local reset low for 300 ps set the code to 16.
+     - the voter's independent copies were not independent in the drawing
+     - Each copy is placed in a region of its own, 10 um from the others, through the stock flow's before-placement hook. The flow script reads the least distance between cells of different copies from the placed design.
+     - row flow_copy_spacing, 13.44 um (copy 0's and copy 1's voters); short tests of the distance, in both orders and with abutting cells
+   * - W6
+     - The flip figure read only the pins, and the code was reloaded before each flip, so a copy left wrong for good was never counted: with copy 0 never rewritten from its vote, lasting_flips stayed 0.
+     - a latent error could pass as no error
+     - lasting_flips also counts any copy that differs from the wanted code three clocks after a flip ends, and the flips are forced across falling edges too, where load and code_in are sampled.
+     - row logic_lasting_flips, 0 of 4,500 flips
+   * - W7
+     - The sharing check trusted instance-name prefixes and skipped cells without an output, so copy 0's load buffer driving every copy's multiplexer, or an antenna diode on rst_n, passed it.
+     - a check that could miss its own fault
+     - The check, now in a module of its own beside the flow script, judges every cell that is not a register by the copies whose registers its fan-out reaches, by connectivity, and fails on a diode on a net that reaches more than one copy.
+     - short tests with copy 0's load buffer driving every copy and with a diode on rst_n; flow bench on the routed register
+   * - W8
+     - The zero state's open-loop pull and barrier were printed, never judged, and only at 3.3 V. With MN6's gate on vss they read -0.037 nA and 0 V, and only the start-up figure failed.
+     - a stability claim with no row
+     - Pull and barrier at ag at the corner's own supply and at 3.6 V, the pull read halfway between the zero state and the barrier, held by project rows at 10 nA and 0.2 V.
+     - rows zero_state_pull (162 to 289 nA) and zero_state_barrier (0.44 to 0.66 V)
+   * - W9
+     - The ramp settle measure accepted a ramp that ended in a wrong state: zero until 8 us after the origin, then settled at 5.2 uA, read 17.2 us against 20.
+     - low: main and product catch a wrong value at full supply, not one that only a ramp makes
+     - Each ramp deck runs the main bench's power-up after its ramp, and the final mean is held within 1% of it.
+     - rows ramp_5us_final, ramp_5us_late_final and ramp_1ms_final, under 5e-7% in magnitude; the case above reads -48.0% in a short test
+   * - W10
+     - The documents described a circuit that was gone (MP14, four partners, 30 nA standing currents, a core of 13,390 um²), the datasheet's model table and trim paragraph came from an older circuit, and the crossings were not rerun after the redraw.
+     - documents untrue; corners not closed
+     - The README, the datasheet and this review describe the circuit that is built. The datasheet's model table and trim paragraph are generated by ``doc/characteristics.py`` from the CI run. The crossings were rerun on this circuit.
+     - ``make crossings`` (every row met at every crossing, doc/crossings.rst); the datasheet's generator; core area 15,784 um² from the sign-off run of bias_core
+   * - X1
+     - The stock flow's placement step removed the delay cells of a reset filter, and the logic bench ran without delays, so a 0.3 ns and a 1.5 ns reset pulse both reset with the filter or without it. The planned fault could not fail.
+     - high
+     - keep.tcl protects the filter cells, and the flow script fails if the routed netlist holds fewer filter cells than the RTL. The timing run writes an SDF at the fast and slow corners, and the glitch cases run in Icarus with -gspecify -ginterconnect -Tmax and $sdf_annotate.
+     - flow bench (33 filter cells routed); short tests that one reset pulse resets without the delays and not with them; planted fault reset_filter_bypassed
+   * - X2
+     - MP13 and MN16 drawn as fingers of their own inside a faced span left 0.54 um of the pb drain unfaced, and extending a partner's diffusion to reach them left a stub on c or d.
+     - medium
+     - A notched merge at the row's end: one drain strip over the full 5 um, its channel split into 4.16 um of the partner and 0.3 um of the standing-current device, whose long channel runs out past the row's end. The standing currents are unchanged.
+     - row unfaced_drain_length, 0 um; strike plan from the drawing
+   * - X3
+     - At fast_hot with the NMOS threshold 0.2 V lower, the zero state's barrier at ag was 0.126 V at 3.6 V with MN6 at 1u/2u, against 0.2 V, while a pull read at a fixed 0.1 V passed.
+     - medium
+     - MN6 at 8u/2u (about 0.28 uA at tt), and the pull read halfway to the barrier. The output at tt moves by about -0.36%, a sixth of a trim step. The rows go to the total-dose corners when they are built.
+     - scratch sign-off run of the zerostate bench at fast_hot with sg13g2_hv_nmos_vfbo 1.2226 and sg13g2_hv_pmos_vfbo 0.8134 on today's circuit: barrier 0.2522 V, pull 269 nA; open-loop sweeps of that corner kept as test cases
+   * - X4
+     - code_in[0] flipped for 1 ns across a load edge changed the code from 10 to 11 until the next load. Holding code_in at the current code helps only between loads.
+     - medium (rare)
+     - Each copy loads only when two successive samples of code_in agree, half a clock apart, with load held for two clocks. The glitch cases flip code_in across load edges.
+     - logic bench, row logic_pin_glitches; product bench with load held two clocks

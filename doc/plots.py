@@ -172,16 +172,19 @@ def plot_trim(folders, corners):
 
 
 def strike_file(run, circuit):
-    """The waveform of the 0.21 pC strike on the PMOS drains of pb (MP4 and MP11) on circuit."""
+    """The waveform of the 0.21 pC strike with 70% on the PMOS drains of pb (MP4 and MP11) on circuit."""
     found = []
-    for path in sorted((run / "strike").glob("job*/strikes.sp")):
+    gain = f"{strike.SHARE / strike.PULSE_SCALE:.9e}"
+    for path in sorted((run / "strike_core").glob("job*/strikes.sp")):
         text = read_text(path)
         if not text.split("\n", 1)[0].endswith(f" strikes of {STRIKE_CHARGE:g} pC on {circuit}"):
             continue
-        found += [path.parent / f"strike{index}.txt" for index in re.findall(r"(?m)^gstrike(\d+)_0 vdd xdut\.pb pulse", text)]
+        for index, part in re.findall(r"(?m)^gstrike(\d+)_(\d+) vdd xdut\.pb pulse", text):
+            if re.search(rf"(?m)^alter gstrike{index}_{part} gain = {re.escape(gain)}$", text):
+                found.append(path.parent / f"strike{index}.txt")
     if len(found) != 1:
-        raise PlotError(f"{run / 'strike'} holds {len(found)} strikes of {STRIKE_CHARGE:g} pC on the PMOS drains of pb "
-                        f"of {circuit}, not one")
+        raise PlotError(f"{run / 'strike_core'} holds {len(found)} strikes of {STRIKE_CHARGE:g} pC with "
+                        f"{strike.SHARE:.0%} on the PMOS drains of pb of {circuit}, not one")
     return found[0]
 
 

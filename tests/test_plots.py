@@ -110,3 +110,33 @@ def test_a_bad_input_writes_no_plot(tmp_path):
     trim_run(tmp_path, "tt", trim_log())
     assert plots.main([str(tmp_path), "--output", str(tmp_path), "--corners", "tt"]) == 1
     assert not list(tmp_path.glob("*.png"))
+
+
+# STRIKE WAVEFORM
+
+def strike_job(run, job, circuit, charge, gains):
+    # one job of the strike campaign: the partner's share first, then pb's, as the drawn plan writes them
+    place = run / "strike_core" / f"job{job:02d}"
+    place.mkdir(parents=True)
+    lines = [f"* strike: {len(gains)} strikes of {charge:g} pC on {circuit}", "* STRIKES"]
+    for index in range(len(gains)):
+        lines += [f"gstrike{index}_0 vdd xdut.xcore.xsnacc_c pulse 0 0", f"gstrike{index}_1 vdd xdut.pb pulse 0 0"]
+    for index, (partner, core) in enumerate(gains):
+        lines += [f"alter gstrike{index}_0 gain = {partner:.9e}", f"alter gstrike{index}_1 gain = {core:.9e}"]
+    (place / "strikes.sp").write_text("\n".join(lines) + "\n")
+    return place
+
+
+def test_strike_file_takes_the_order_with_70_percent_on_pb(tmp_path):
+    place = strike_job(tmp_path, 0, "welmir", 0.21, [(7e-4, 3e-4), (3e-4, 7e-4)])
+    strike_job(tmp_path, 1, "welmir", 0.41, [(3e-4, 7e-4)])
+    strike_job(tmp_path, 2, "bare", 0.21, [(7e-4, 3e-4)])
+    assert plots.strike_file(tmp_path, "welmir") == place / "strike1.txt"
+    with pytest.raises(plots.PlotError):
+        plots.strike_file(tmp_path, "bare")
+
+
+def test_strike_file_with_two_candidates_fails(tmp_path):
+    strike_job(tmp_path, 0, "welmir", 0.21, [(3e-4, 7e-4), (3e-4, 7e-4)])
+    with pytest.raises(plots.PlotError):
+        plots.strike_file(tmp_path, "welmir")

@@ -23,7 +23,7 @@ The datasheet, with pins, operating conditions, electrical characteristics over 
 
 MN2 follows node a onto x, the top of a 32-tap resistor string, and the selected tap drives MN1's gate, so the loop settles where the tap voltage equals MN1's gate-source voltage. MP4 is the diode at pb and MP3 returns the current to a, where a 1.35 pF cap_cmim sets the dominant pole. Every segment of the string is the same series blend of 45% rhigh and 55% rppd, so that the resistor's drift cancels the threshold's. The start-up injects into a while pb sits near vdd and leaves a weak pull-down of about 0.7 uA once the loop runs.
 
-The core has a zero state of its own. MN6 sinks about 40 nA from a, biased by the MN5 diode fed from a 2.2 MOhm rhigh, so it is biased from a few hundred millivolts of supply on. It out-pulls MP3's leakage (0.8 nA at fast_hot) by a wide margin, so the core without its start-up stays at zero current at every corner, and starting belongs to the start-up alone. It shifts the output by under 0.1% (scratch decks at the four corners on the schematic, recorded in the failure log).
+The core has a zero state of its own. MN6 (8u/2u) sinks about 0.28 uA from a at tt, biased by the MN5 diode fed from a 2.2 MOhm rhigh, so it is biased from a few hundred millivolts of supply on. It out-pulls the leakage of MN2 that MP3 returns to a, so the core without its start-up stays at zero current at every corner, and starting belongs to the start-up alone. Its width is set by the NMOS threshold 0.2 V lower at fast_hot, where that leakage is largest: 1u left a barrier of 0.126 V at ag there, and 8u gives 0.252 V (scratch sign-off run of the zero-state bench at that shifted corner, core extracted). The sink takes its current from MN1 and moves the output at the reset code by about -0.36% at tt, about a sixth of a trim step (main bench before and after the widening, core extracted).
 
 Six SNACC partners are held off and drawn beside the drains on pb that they guard: MP12a and MP13 beside MP4, MN7a and MN16 beside MN2, MP12b beside MP11 and MN7b beside MN8. Every drain on pb faces a partner drain over its whole length across 0.21 um of bare diffusion, and every partner drain faces a drain on pb over its whole length. MP12a and MN7a are four fingers, one for each finger of MP4 and MN2, and MP13 and MN16 share the drain strip of the last partner finger, split from it by a notch in the channel. The charge that a partner collects is mirrored 1:1 back onto pb in the opposite sense, by MN9 and MN8 for the PMOS drains and by MP10 and MP11 for the NMOS drains. Each mirror carries a standing current, so that it already conducts when a strike arrives and vanishes in the zero state. MP13 copies pb into c (about 38 nA), and MN16 copies MN1 from tap out of d (about 78 nA), so that MP11 returns what MN8 draws from pb at pb's high drain voltage.
 
@@ -52,7 +52,7 @@ The core (bootstrap, snacc and startup) is drawn in Magic by `layout/bias_core.t
 | trim4 | input, vddd levels, active low | code bit 4 is the complement of trim4 |
 | col0 .. col7 | output | column-bias sinks, 10 uA each, 0.5 to 2.8 V |
 
-All trim pins low is code 16, the reset code. In the product, trim_ctrl (`rtl/trim_ctrl.sv`) drives the pins: three copies of the code, each rewritten from its own voter at every clock, and a fourth voter on the pins. The production routine (`model/trim_routine.py`) picks the code from one measurement of the mean sink current at the reset code, 27 C and 3.3 V. The level shifters power up with their outputs low when vddd is absent, and trim4 is active low, so a part whose logic supply arrives late also sits at code 16. The current rises by about 2.34% for every code step.
+All trim pins low is code 16, the reset code. In the product, trim_ctrl (`rtl/trim_ctrl.sv`) drives the pins: three copies of the code, each rewritten from its own voter at every clock, and a fourth voter on the pins. Each copy filters its own reset through a chain of ten delay cells and a gate, so that a low pulse on rst_n shorter than about 2.5 ns at the flow's fast corner resets nothing, and loads only when two successive samples of code_in agree. The host holds load for two clocks and keeps code_in at the current code between loads. The placement keeps every cell of one copy at least 10 um from the cells of the others. The production routine (`model/trim_routine.py`) picks the code from one measurement of the mean sink current at the reset code, 27 C and 3.3 V. The level shifters power up with their outputs low when vddd is absent, and trim4 is active low, so a part whose logic supply arrives late also sits at code 16. The current rises by about 2.3% for every code step.
 
 ## Set-up
 
@@ -69,50 +69,54 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 ## Results
 
-The figures below are from `bash .ci/run` on a clean clone of main at commit 694ef93 (999 s), with bias_core extracted from its redrawn layout and every other block from its schematic. Every row of welmir.toml was met at every corner there, and bias_core.toml ended in SIGNOFF PASS. That run failed on one planted fault (the zero-state sink's gate on vss, whose start-up arm then fell back to a transient and printed no figure), which the next commit mends in the zero-state bench without touching the circuit. The CI run at that commit (d44d0b6, 1068 s, 458 short tests) ends in SIGNOFF PASS for both welmir and bias_core, with all six planted faults caught. Ranges are over tt, slow_cold, fast_hot and cold_high, and mismatch rows over their samples.
+The figures below are from `bash .ci/run` on a clean clone of main at commit 698c2d4 (595 s, 539 short tests), with bias_core extracted from its drawing and every other block from its schematic. Both configurations ended in SIGNOFF PASS there, every row of welmir.toml and bias_core.toml was met at every corner, and all eight planted faults were caught. Ranges are over tt, slow_cold, fast_hot and cold_high, and mismatch rows over their samples. Later commits change only documents, the datasheet's plot generator and its tests, and not the circuit, the benches or the rows.
 
 | Row | Specification | Figure |
 |---|---|---|
-| main_typical, error at the reset code (%) | ±3 at tt | -1.35 |
-| main_corners, error after production trim (%) | ±10 | -2.31 … +0.91 |
-| model, largest difference from the transistors (%) | < 2 | 0.063 … 0.094 |
-| untrimmed / untrimmed_mc, mean at the reset code (%) | reported | -23.5 … +29.9 / -25.3 … +30.9 |
-| trim_error / trim_error_mc (%) | ±2 | -1.03 … +0.91 / -1.04 … +1.11 |
-| trim_step / trim_step_mc (%) | < 2.5 | 2.27 … 2.33 / 2.31 … 2.38 |
-| drift, -40 to 85 C and 3.0 to 3.6 V (%) | < 8 | 1.25 … 2.09 |
-| sink_match, sigma of 30 samples (%) | < 1 | 0.32 … 0.33 |
+| main_typical, error at the reset code (%) | ±3 at tt | -1.71 |
+| main_corners, error after production trim (%) | ±10 | -2.48 … +0.55 |
+| model, largest difference from the transistors (%) | < 2 | 0.064 … 0.106 |
+| untrimmed / untrimmed_mc, mean at the reset code (%) | reported | -23.8 … +29.4 / -24.6 … +30.0 |
+| trim_error / trim_error_mc (%) | ±2 | -0.50 … +0.78 / -1.04 … +1.06 |
+| trim_step / trim_step_mc (%) | < 2.5 | 2.27 … 2.33 / 2.32 … 2.39 |
+| drift, -40 to 85 C and 3.0 to 3.6 V (%) | < 8 | 1.11 … 1.99 |
+| sink_match, sigma of 30 samples (%) | < 1 | 0.28 … 0.29 |
 | compliance, 0.5 to 2.8 V (%) | < 1 | 0.16 … 0.21 |
-| ramp_5us / ramp_1ms, settling, final mean above 5 uA (us) | < 20 | 7.3 … 12.9 / 0 |
+| ramp_5us / ramp_1ms, settling, final mean above 5 uA (us) | < 20 | 7.3 … 13.0 / 0 |
+| ramp final means against a settled power-up in the same deck (project, %) | ±1 | under 5e-7 in magnitude |
 | zero_state, no start-up (uA) | < 0.1 at tt | 1.8e-7 |
-| zero_state_corners, no start-up (uA) | < 0.1 (project) | 1.2e-8 … 3.3e-5 |
-| startup_dc, least from 3.0 to 3.6 V (uA) | > 5 | 7.58 … 12.95 |
-| loop_pm, worst of codes 0, 16, 31 (deg) | > 45 | 58.2 at slow_cold |
+| zero_state_corners, no start-up (uA) | < 0.1 (project) | 1.2e-8 … 3.1e-5 |
+| zero_state_pull / zero_state_barrier, open loop at ag, corner supply and 3.6 V (project) | ≥ 10 nA / ≥ 0.2 V | 162 … 289 nA / 0.44 … 0.66 V |
+| startup_dc, least from 3.0 to 3.6 V (uA) | > 5 | 7.53 … 12.92 |
+| loop_pm, worst of codes 0, 16, 31 (deg) | > 45 | 58.6 at slow_cold |
 | filter_tau (us) | < 3 | 1.32 … 2.19 |
-| strike_peak / strike_time, core, 0.21 pC | < 20%, < 10 ns | 0.96 … 1.47%, 0 ns |
-| strike_peak_041 / strike_time_041, core (stretch) | < 20%, < 10 ns | 1.76 … 2.65%, 0 ns |
-| strike_ladder_peak, strike_shifters_peak, 0.21 pC (project) | < 20% | 0.96 … 1.47%, 0.97 … 1.44%, 0 ns |
-| snacc_peak_ratio / snacc_time_ratio, worse order over worse order (project) | ≤ 0.85 / ≤ 0.35 | 0.79 … 0.82 / 0 … 0.17 |
-| snacc_peak_ratio_041 / snacc_time_ratio_041 (project, stretch) | ≤ 0.85 / ≤ 0.35 | 0.72 … 0.74 / **0.36 … 0.48** (missed) |
-| snacc_worst_ratio, core / ladder / shifters and mirror (project) | ≤ 1.02 | 1.001 … 1.003 / 1.001 … 1.003 / 1.004 … 1.005 |
-| iq, both supplies (uA) | < 80 at tt | 41.6 |
+| strike_peak / strike_time, core, 0.21 pC | < 20%, < 10 ns | 0.97 … 1.48%, 0 ns |
+| strike_peak_041 / strike_time_041, core (stretch) | < 20%, < 10 ns | 1.76 … 2.67%, 0 ns |
+| strike_ladder_peak, strike_shifters_peak, 0.21 pC (project) | < 20% | 0.97 … 1.48%, 0.98 … 1.45%, 0 ns |
+| snacc_peak_ratio / snacc_time_ratio, worse order over worse order (project) | ≤ 0.85 / ≤ 0.35 | 0.80 … 0.83 / 0 … 0.18 |
+| snacc_peak_ratio_041 / snacc_time_ratio_041 (project, stretch) | ≤ 0.85 / ≤ 0.35 | 0.73 … 0.75 / **0.36 … 0.48** (missed) |
+| snacc_worst_ratio, core / ladder / shifters and mirror (project) | ≤ 1.02 | 1.002 … 1.004 / 1.002 … 1.004 / 1.006 … 1.007 |
+| iq, both supplies (uA) | < 80 at tt | 41.4 |
 | noise, 1 Hz to 100 kHz (% rms, stretch) | < 0.05 | 0.017 |
 | trim_toggle (project) | 0 | 0 |
-| logic_bench, logic_reset, logic_lasting_flips | 0 | 0, 0, 0 |
+| logic_bench, logic_reset, logic_lasting_flips, logic_pin_glitches | 0 | 0, 0, 0 (4,500 flips), 0 |
+| flow_copy_spacing, least distance between cells of different copies (project, um) | ≥ 10 | 13.44 |
 | flow_violations, flow_derate (%) | 0, ≥ 5 | 0, 5 (measured) |
-| flow setup slow / fast, hold slow / fast (ns) | ≥ 0 | 14.90 / 15.54, 0.694 / 0.289 |
+| flow setup slow / fast, hold slow / fast (ns) | ≥ 0 | 5.21 / 5.68, 0.748 / 0.311 |
 
 Notes on the figures:
-- SNACC's standing currents are set by MP13 (a copy of pb into c) and MN16 (a copy of MN1 from tap, drawing from d). Both are partners, drawn beside MP4 and MN2, and the pull node of the release is gone. Every partner drain faces a drain on pb at 0.21 um, the least Activ space, measured on the GDS by the layout build.
-- Each guarded pair is struck with 70% on the core drain and 30% on its partner, and the other way round. Each SNACC ratio takes the worse order of the hardened circuit over the worse order of the same netlist with c held to vss and d to vdd. The 70/30 share is an assumption. The thesis gives no share for facing drains.
+- SNACC's standing currents are set by MP13 (a copy of pb into c) and MN16 (a copy of MN1 from tap, drawing from d). Both share the drain strip of the last finger of MP12a and MN7a, split from it by a notch in the channel. The layout build measures, for every drain piece on pb, c and d, the length of its facing side that no drain of the paired net faces within 0.21 um: 0 um on every net in this drawing (bias_core row unfaced_drain_length), with every facing space at 0.21 um, the least Activ space.
+- The snacc and strike benches take their plan from that measure, not from net names. Each faced pair is struck with 70% on the core drain and 30% on its partner, and the other way round, and an unfaced length would take the whole charge (this drawing has none). Each SNACC ratio takes the worse order of the hardened circuit over the worse order of the same netlist with c held to vss and d to vdd. The 70/30 share is an assumption. The thesis gives no share for facing drains.
 - The strike campaign runs in three parts (the core, the ladder, and the shifters with the mirror). The worst pb peak over every struck node is held against the disabled copy's in each part, and the worst node in both copies is x, which neither guards.
-- The zero state is judged by a continuation of seeded operating points from 0 to 3.6 V and back, with the open-loop pull and barrier at ag at 3.3 V printed beside it. A planted fault with MN6's gate on vss must fail it.
-- The trim register's copies are kept modules with their own load multiplexer, voter and buffers. The logic bench runs on the RTL and on the flow's routed netlist, and flips every net of the routed netlist across a clock edge (1,040 flips, 0 lasting).
-- bias_core.toml: DRC clean, LVS matched, core_loop_pm 64.3, 58.2 and 70.3 deg at tt, slow_cold and fast_hot, no unfaced partner drain, LU.b and wide-metal counts 0.
+- The zero state is judged by a continuation of seeded operating points from 0 to 3.6 V and back. The open-loop pull, read halfway between the zero state and the barrier, and the barrier's height at ag are taken at the corner's own supply and at 3.6 V and held by their own rows. A planted fault with MN6's gate on vss must fail the zero state.
+- The trim register's copies are kept modules, each with its own reset filter, load multiplexer, voter and buffers, placed in regions 10 um apart. The logic bench runs on the RTL and on the flow's routed netlist. It flips every net of the routed netlist across a rising and a falling clock edge (4,500 flips) and reads the pins and every copy three clocks later. It then drives pin glitches on the routed netlist with the flow's delays from an SDF at the fast and slow corners: rst_n low and load high for 0.3, 1 and 2 ns, a spurious clk pulse and code_in flipped across a load edge, at four codes. A low pulse on rst_n is ignored up to 2.5 ns and taken from 2.75 ns at the fast corner, and ignored up to 6.25 ns and taken from 6.5 ns at the slow corner.
+- The register samples load and code_in on the falling clock edge as well, so its slowest path is a half period long, and the setup slack is 5.2 ns at 50 MHz.
+- bias_core.toml: DRC clean, LVS matched, core_loop_pm 64.8, 58.6 and 70.9 deg at tt, slow_cold and fast_hot, unfaced drain length 0 um, LU.b and wide-metal counts 0, and a core of 15,784 um² (116.48 by 135.51 um).
 - The stretch row snacc_time_ratio_041 misses at every corner. At 0.41 pC both orders stay outside the band for about the same time hardened, so the mirror gain only moves the miss from one order to the other.
-- Planted faults: in welmir.toml a copy reloaded from the output voter (logic_bench), the load multiplexer outside the copies (logic_lasting_flips), the ladder's tap ratio as the current step (trim_step) and the zero-state sink off (zero_state); in bias_core.toml the compensation capacitor a decade small and the start-up ring dropped.
+- Planted faults: in welmir.toml a copy reloaded from the output voter (logic_bench, 2,638 failures), the load multiplexer outside the copies (logic_lasting_flips, 27), the reset filter bypassed (logic_pin_glitches, 352), the ladder's tap ratio as the current step (trim_step, 2.65%) and the zero-state sink off (zero_state, 9.95 uA); in bias_core.toml a partner finger drawn as a dummy (unfaced_drain_length, 5 um), the compensation capacitor a decade small (core_loop_pm, 19.8 deg) and the start-up ring dropped (latchup_lub, 6).
 
-The crossings in `doc/crossings.rst` and the datasheet's tables are from the release's circuit and were not rerun for this change. The design review with its cases is in `doc/design_review.rst`, and every design failure met on the way in `doc/failures.rst`.
+The crossings in `doc/crossings.rst` were rerun on this circuit at the same commit (`crossings/run.py --jobs 8`), and every row is met at every crossing. The datasheet's tables are generated by `doc/characteristics.py` from the CI run named above. The design review with its cases is in `doc/design_review.rst`, and every design failure met on the way in `doc/failures.rst`.
 
 ## Bench run times
 
-`.ci/run` prints the wall time of each bench, read from the times of the files in its run folders. In the CI run named above the longest runs were strike_ladder (256 s of its 15 minutes), strike_shifters (178 s), snacc (124 s), model (124 s) and logic (116 s, the flow included), and the whole CI run took 999 s on 8 cores.
+`.ci/run` prints the wall time of each bench, read from the times of the files in its run folders. In the CI run named above the longest runs were strike_ladder (139 s, 545 s over its four corners), strike_shifters (108 s), logic (90 s), flow (86 s) and model (68 s), and the whole CI run took 595 s on 8 cores.
