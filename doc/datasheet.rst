@@ -45,7 +45,7 @@ A five-level tree of sg13_hv switches connects the tap to MN1's gate and carries
 
 The code is held by trim_ctrl, a register on vddd in the kit's standard cells. It keeps three copies of the code. Each copy has its own voter and load multiplexer and is rewritten from its own vote at every clock, and a fourth voter drives the pins. Each voter is kept as a hierarchy of its own through synthesis, so that the three copy voters are never merged. One upset in a copy, or on a copy's voter across a clock edge, never reaches the pins and is gone after the next clock. A glitch on the output voter reaches the pins for its own duration only.
 
-The three copies share only their pins, and each copy guards itself against a transient on them. It filters its own reset through a chain of ten delay cells and a gate, kept through the flow, so that a short low pulse on rst_n resets nothing and a longer one resets every copy to code 16. It samples load and code_in at the falling clk and loads at the next rising clk only if load is high at both and code_in is the same, so that a transient shorter than half a clock can't make a load. The placement keeps every cell of one copy at least 10 um from the cells of the other copies (13.4 um in the CI run), so that one strike can't reach two copies.
+The three copies share only their pins, and each copy guards itself against a transient on them. It filters its own reset through a chain of ten delay cells and a gate, kept through the flow, so that a short low pulse on rst_n resets nothing and a longer one resets every copy to code 16. It samples load and code_in at the falling clk and loads at the next rising clk only if load is high at both and code_in is the same, so that a transient shorter than half a clock can't make a load. The placement keeps every cell of one copy at least 10 um from the cells of the other copies (13.4 um in the CI run), so that no two copies are neighbours, as a voter of independent copies assumes.
 
 .. list-table:: trim_ctrl ports
    :header-rows: 1
