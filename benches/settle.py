@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import read_wrdata, settle_time  # noqa: E402
+from measure import integral, read_wrdata, settle_time  # noqa: E402
 
 BAND_PCT = 1.0
 LEAST_FINAL = 5e-6  # A, mean sink current of a core that has started
@@ -42,7 +42,7 @@ def final_mean(time, sinks, window=FINAL_WINDOW):
     keep = time > start
     span = np.concatenate([[start], time[keep]])
     values = np.vstack([head, sinks[keep]]).mean(axis=1)
-    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(span)) / window)
+    return integral(span, values) / window
 
 
 def final_pct(time, sinks, settled_time, settled_sinks, window=FINAL_WINDOW, least_final=LEAST_FINAL):

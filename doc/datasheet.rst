@@ -30,9 +30,9 @@ MN2 follows node a onto x, the top of a 32-tap resistor string, and the selected
 
 A cascoded PMOS copy of pb drives an NMOS diode of the sink's own unit (nref) and a wide-swing cascode bias (ncas). Both pass through an rhigh and cap_cmim low-pass (1.51 us at tt, filter bench in the table below) to the gates of the eight cascoded sinks, which take their current from the column lines.
 
-The core has a zero state of its own. A saturating sink on a (MN6, about 0.28 uA at tt) holds it at zero current without its start-up. It is sized so that the open loop keeps a barrier of at least 0.2 V at ag with the NMOS threshold 0.2 V lower at fast_hot, where the leakage that MP3 returns to a is largest. The start-up branch injects into a while pb sits near vdd and turns itself off once the loop conducts.
+The core has a zero state of its own. A saturating sink on a (MN6, 0.31 uA at tt, operating point at 100 us of a scratch copy of the CI run's main deck at tt, core extracted) holds it at zero current without its start-up. It is sized so that the open loop keeps a barrier of at least 0.2 V at ag with the NMOS threshold 0.2 V lower at fast_hot, where the leakage that MP3 returns to a is largest. The start-up branch injects into a while pb sits near vdd and turns itself off once the loop conducts.
 
-SNACC guards every drain on pb. Each core device on pb (MP4, MN2) and each SNACC device on pb (MP11, MN8) has off partners of its own type drawn beside it in the same well: MP12a and MP13 beside MP4, MN7a and MN16 beside MN2, MP12b beside MP11 and MN7b beside MN8. Every drain on pb faces a partner drain over its whole length across 0.21 um, and every partner drain faces a drain on pb over its whole length. MP12a and MN7a are four fingers, one facing each finger of MP4 and MN2, and MP13 and MN16 share the drain strip of the last partner finger, split from it by a notch in the channel, so that their long channels run out past the row's end. The charge that a partner collects is mirrored 1:1 back onto pb in the opposite sense, by MN9 and MN8 for the PMOS drains and by MP10 and MP11 for the NMOS drains. Each mirror carries a standing current, so that it already conducts when a strike arrives: MP13 copies pb into c (about 38 nA), and MN16 copies MN1 from tap out of d (about 78 nA), so that MP11 returns what MN8 draws from pb.
+SNACC guards every drain on pb. Each core device on pb (MP4, MN2) and each SNACC device on pb (MP11, MN8) has off partners of its own type drawn beside it in the same well: MP12a and MP13 beside MP4, MN7a and MN16 beside MN2, MP12b beside MP11 and MN7b beside MN8. Every drain on pb faces a partner drain over its whole length across 0.21 um, and every partner drain faces a drain on pb over its whole length. MP12a and MN7a are four fingers, one facing each finger of MP4 and MN2, and MP13 and MN16 share the drain strip of the last partner finger, split from it by a notch in the channel, so that their long channels run out past the row's end. The charge that a partner collects is mirrored 1:1 back onto pb in the opposite sense, by MN9 and MN8 for the PMOS drains and by MP10 and MP11 for the NMOS drains. Each mirror carries a standing current, so that it already conducts when a strike arrives: MP13 copies pb into c (37.6 nA), and MN16 copies MN1 from tap out of d (75.5 nA, both from the operating point at 100 us of a scratch copy of the CI run's main deck at tt, core extracted), so that MP11 returns what MN8 draws from pb.
 
 Trim
 ----
@@ -185,7 +185,7 @@ The second gives the worst strike over every struck node of the circuit ahead of
 
 .. include:: tables/worst.rst
 
-Total dose is not characterised yet. The later total-dose corners shift the thresholds by 0.2 V, and the sinks' saturation margin of 46 to 71 mV at 0.48 V is thin against them.
+Total dose is not characterised yet. The later total-dose corners shift the thresholds by 0.2 V. The sinks' saturation margin at the low end of the column range may shrink there, and it has not been measured yet.
 
 Changes from the published circuit
 ----------------------------------
@@ -196,7 +196,7 @@ The published circuit is a bootstrap current source in 90 nm bulk CMOS at 26 uA,
 - The loop gets a compensating capacitor on a and its own break point (MN2's gate is the pin ag inside the core), so that its phase margin is shown at three codes on the extracted core.
 - The resistor is a blend of rhigh and rppd, so that its drift cancels the threshold's, and it carries a 5-bit tap trim that adds no switch resistance to the current path.
 - A filtered, cascoded bank of eight sinks replaces the single mirrored output. The filter takes what SNACC leaves of a strike, and a 4 pF capacitor keeps a strike on the nref diode small-signal.
-- The cancellation mirrors carry a standing current of 38 to 78 nA, set by partners of their own, because thick-oxide thresholds near 0.7 V leave an unbiased mirror off for the first nanosecond of a strike. Without it, a 0.21 pC strike on MP4's drain was cut only to 85% of the disabled copy's pb peak, and one on MN2's not at all.
+- The cancellation mirrors carry a standing current of 38 to 76 nA at tt, set by partners of their own, because thick-oxide thresholds near 0.7 V leave an unbiased mirror off for the first nanosecond of a strike. Without it, a 0.21 pC strike on MP4's drain was cut only to 85% of the disabled copy's pb peak, and one on MN2's not at all.
 - The core has a defined zero state (a saturating sink on a), so that start-up never depends on leakage.
 - Charge sharing is simulated by splitting each strike 70/30, in place of the bias-dependent, TCAD-calibrated model of the thesis.
 - The trim code is held in a voted register with three self-correcting copies.

@@ -321,7 +321,7 @@ The drawn core, the strike benches, the register and the measures were read agai
    * - X3
      - At fast_hot with the NMOS threshold 0.2 V lower, the zero state's barrier at ag was 0.126 V at 3.6 V with MN6 at 1u/2u, against 0.2 V, while a pull read at a fixed 0.1 V passed.
      - medium
-     - MN6 at 8u/2u (about 0.28 uA at tt), and the pull read halfway to the barrier. The output at tt moves by about -0.36%, a sixth of a trim step. The rows go to the total-dose corners when they are built.
+     - MN6 at 8u/2u (0.31 uA at tt, operating point at 100 us of a scratch copy of the CI run's main deck at tt, core extracted), and the pull read halfway to the barrier. The output at tt moves by about -0.36%, a sixth of a trim step. The rows go to the total-dose corners when they are built.
      - scratch sign-off run of the zerostate bench at fast_hot with sg13g2_hv_nmos_vfbo 1.2226 and sg13g2_hv_pmos_vfbo 0.8134 on today's circuit: barrier 0.2522 V, pull 269 nA; open-loop sweeps of that corner kept as test cases
    * - X4
      - code_in[0] flipped for 1 ns across a load edge changed the code from 10 to 11 until the next load. Holding code_in at the current code helps only between loads.

@@ -210,7 +210,7 @@ Zero-state barrier with the NMOS threshold lowered
 
 - With MN6 at 1u/2u the open-loop barrier at ag read 0.126 V at fast_hot with the NMOS threshold 0.2 V lower (sg13g2_hv_nmos_vfbo 1.2226, sg13g2_hv_pmos_vfbo 0.8134), against 0.2 V, while the pull read halfway to the barrier was 28.0 nA (signoff sim of zerostate at fast_hot with those parameters, core extracted).
 - Cause: a lower threshold raises MN2's leakage, which MP3 returns to a, and MN6 at about 40 nA barely out-pulled it.
-- Fix: MN6 at 8u/2u, about 0.28 uA at tt. The barrier at the same scratch corner is 0.252 V and the pull 269 nA. The output at tt moves from -1.35% to -1.71% (signoff sim of main, extracted), about a sixth of a trim step, and the 5 us ramp still settles in 8.76 us at tt and 12.95 us at cold_high.
+- Fix: MN6 at 8u/2u, 0.31 uA at tt (operating point at 100 us of a scratch copy of the CI run's main deck at tt, core extracted after the redraw). The barrier at the same scratch corner is 0.252 V and the pull 269 nA. The output at tt moves from -1.35% to -1.71% (signoff sim of main, extracted), about a sixth of a trim step, and the 5 us ramp still settles in 8.76 us at tt and 12.95 us at cold_high.
 - Rerun on the redrawn core at the same scratch corner: barrier 0.2522 V, pull 269 nA. The same run reads startup_dc 4.45 uA against its 5 uA there, because the reset code sits about 50% low at that corner until the part is re-trimmed. It is left to the total-dose corners, whose rows run after the re-trim.
 - At slow_cold with the NMOS threshold 0.2 V higher (sg13g2_hv_nmos_vfbo 0.7774, sg13g2_hv_pmos_vfbo 0.8134) the open-loop sweep at 3.0 V fell back to a transient, so the bench stopped. A fresh operating point with ag held at 0.364 V or 0.37 V converges, but from 0.365 to at least 0.366 V every stepping method fails, and the transient that follows leaves c at 0.30 V against 0.088 V and a loop current of 13 pA against 17 fA on either side. Most currents of this state are femtoamperes, under the 2.3 pA that the 1 TOhm shunt draws from pb. Seeding the sweep from the continuation's zero state, itl2 of 200 and 1000, abstol of 1e-14 and 1e-15, steps of 2.5 mV and 1 mV, and a falling sweep all met the same window. KLU converges at 0.3655 V but falls back at two other points of the same sweep (scratch decks from the bench's run folder). Read from the sweep that fell back, the barrier is 0.862 V there with a pull of 243 nA, and the sweep at 3.6 V, which converged at every point, reads 0.875 V and 311 nA. Not mended: the total-dose corners need an open loop that converges at every point before their zero-state rows can run.
 

@@ -28,12 +28,17 @@ def derate_pct(late, early):
     return round(min(shares), 3)
 
 
+def module_bodies(netlist):
+    """The body of each module of a Verilog netlist, by the module's name."""
+    return dict(re.findall(r"^module\s+([^\s(]+)\s*\(.*?\);(.*?)^endmodule", netlist, re.MULTILINE | re.DOTALL))
+
+
 def count_voters(netlist, top=DESIGN, voter="trim_voter"):
     """Voted bits and registers of the synthesised netlist, through its kept modules.
 
     A voter counts once for each output bit, and voters of one module that drive one net count once.
     """
-    modules = dict(re.findall(r"^module\s+([^\s(]+)\s*\(.*?\);(.*?)^endmodule", netlist, re.MULTILINE | re.DOTALL))
+    modules = module_bodies(netlist)
     if top not in modules:
         raise ValueError(f"no module {top} in the netlist")
     if voter not in modules:
@@ -332,7 +337,7 @@ def hierarchy(modules, top, depth=0):
 def filter_cells(synthesis, routed, top=DESIGN, filter_module="trim_reset_filter"):
     """Cells of every reset filter in the synthesised netlist, and how many of them, by name and
     cell, the routed netlist still holds."""
-    modules = dict(re.findall(r"^module\s+([^\s(]+)\s*\(.*?\);(.*?)^endmodule", synthesis, re.MULTILINE | re.DOTALL))
+    modules = module_bodies(synthesis)
     if top not in modules:
         raise ValueError(f"no module {top} in the synthesised netlist")
     if filter_module not in modules:

@@ -23,7 +23,7 @@ T {RS: rhigh of about 2.2 MOhm (W 0.5u, 17 legs of 40u) feeding the MN5 diode,
 about 1.2 uA at 3.3 V. A resistor, because hold must follow vdd at a few hundred
 millivolts of supply, where a MOS source is still off and the core would find
 its only equilibrium in conduction.} 1260 -390 0 0 0.2 0.2 {}
-T {MN5 diode and MN6 sink on a, 34:8, so MN6 draws about 0.28 uA at tt, in weak
+T {MN5 diode and MN6 sink on a, 34:8, so MN6 draws about 0.31 uA at tt, in weak
 inversion and saturated down to about 0.1 V on a. It out-pulls MP3's return of
 MN2's leakage while a is low. The width is set by the NMOS threshold 0.2 V lower
 at fast_hot, where the leakage is largest: 1u left a barrier of 0.126 V at ag,

@@ -21,13 +21,13 @@ The datasheet, with pins, operating conditions, electrical characteristics over 
 
 ## Operation
 
-MN2 follows node a onto x, the top of a 32-tap resistor string, and the selected tap drives MN1's gate, so the loop settles where the tap voltage equals MN1's gate-source voltage. MP4 is the diode at pb and MP3 returns the current to a, where a 1.35 pF cap_cmim sets the dominant pole. Every segment of the string is the same series blend of 45% rhigh and 55% rppd, so that the resistor's drift cancels the threshold's. The start-up injects into a while pb sits near vdd and leaves a weak pull-down of about 0.7 uA once the loop runs.
+MN2 follows node a onto x, the top of a 32-tap resistor string, and the selected tap drives MN1's gate, so the loop settles where the tap voltage equals MN1's gate-source voltage. MP4 is the diode at pb and MP3 returns the current to a, where a 1.35 pF cap_cmim sets the dominant pole. Every segment of the string is the same series blend of 45% rhigh and 55% rppd, so that the resistor's drift cancels the threshold's. The start-up injects into a while pb sits near vdd and leaves a weak pull-down of 0.50 uA once the loop runs (operating point at 100 us of a scratch copy of the CI run's main deck at tt, core extracted).
 
-The core has a zero state of its own. MN6 (8u/2u) sinks about 0.28 uA from a at tt, biased by the MN5 diode fed from a 2.2 MOhm rhigh, so it is biased from a few hundred millivolts of supply on. It out-pulls the leakage of MN2 that MP3 returns to a, so the core without its start-up stays at zero current at every corner, and starting belongs to the start-up alone. Its width is set by the NMOS threshold 0.2 V lower at fast_hot, where that leakage is largest: 1u left a barrier of 0.126 V at ag there, and 8u gives 0.252 V (scratch sign-off run of the zero-state bench at that shifted corner, core extracted). The sink takes its current from MN1 and moves the output at the reset code by about -0.36% at tt, about a sixth of a trim step (main bench before and after the widening, core extracted).
+The core has a zero state of its own. MN6 (8u/2u) sinks about 0.31 uA from a at tt (operating point at 100 us of a scratch copy of the CI run's main deck at tt, core extracted), biased by the MN5 diode fed from a 2.2 MOhm rhigh, so it is biased from a few hundred millivolts of supply on. It out-pulls the leakage of MN2 that MP3 returns to a, so the core without its start-up stays at zero current at every corner, and starting belongs to the start-up alone. Its width is set by the NMOS threshold 0.2 V lower at fast_hot, where that leakage is largest: 1u left a barrier of 0.126 V at ag there, and 8u gives 0.252 V (scratch sign-off run of the zero-state bench at that shifted corner, core extracted). The sink takes its current from MN1 and moves the output at the reset code by about -0.36% at tt, about a sixth of a trim step (main bench before and after the widening, core extracted).
 
-Six SNACC partners are held off and drawn beside the drains on pb that they guard: MP12a and MP13 beside MP4, MN7a and MN16 beside MN2, MP12b beside MP11 and MN7b beside MN8. Every drain on pb faces a partner drain over its whole length across 0.21 um of bare diffusion, and every partner drain faces a drain on pb over its whole length. MP12a and MN7a are four fingers, one for each finger of MP4 and MN2, and MP13 and MN16 share the drain strip of the last partner finger, split from it by a notch in the channel. The charge that a partner collects is mirrored 1:1 back onto pb in the opposite sense, by MN9 and MN8 for the PMOS drains and by MP10 and MP11 for the NMOS drains. Each mirror carries a standing current, so that it already conducts when a strike arrives and vanishes in the zero state. MP13 copies pb into c (about 38 nA), and MN16 copies MN1 from tap out of d (about 78 nA), so that MP11 returns what MN8 draws from pb at pb's high drain voltage.
+Six SNACC partners are held off and drawn beside the drains on pb that they guard: MP12a and MP13 beside MP4, MN7a and MN16 beside MN2, MP12b beside MP11 and MN7b beside MN8. Every drain on pb faces a partner drain over its whole length across 0.21 um of bare diffusion, and every partner drain faces a drain on pb over its whole length. MP12a and MN7a are four fingers, one for each finger of MP4 and MN2, and MP13 and MN16 share the drain strip of the last partner finger, split from it by a notch in the channel. The charge that a partner collects is mirrored 1:1 back onto pb in the opposite sense, by MN9 and MN8 for the PMOS drains and by MP10 and MP11 for the NMOS drains. Each mirror carries a standing current, so that it already conducts when a strike arrives and vanishes in the zero state. MP13 copies pb into c (37.6 nA), and MN16 copies MN1 from tap out of d (75.5 nA, both from the operating point at 100 us of a scratch copy of the CI run's main deck at tt, core extracted), so that MP11 returns what MN8 draws from pb at pb's high drain voltage.
 
-A cascoded copy of pb drives an NMOS diode of the sink's own unit (nref) and a cascode bias (ncas). Both pass through an rhigh and cap_cmim low-pass (about 1.5 us with the eight sink gates) to the bank.
+A cascoded copy of pb drives an NMOS diode of the sink's own unit (nref) and a cascode bias (ncas). Both pass through an rhigh and cap_cmim low-pass (1.51 us at tt with the eight sink gates, filter_tau in the CI run named under Results) to the bank.
 
 The core (bootstrap, snacc and startup) is drawn in Magic by `layout/bias_core.tcl` and simulated extracted in every row of the sign-off. The rest of the circuit is simulated from its schematics.
 
