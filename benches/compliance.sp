@@ -18,8 +18,9 @@ rtrim1 code_low trim1 1k
 rtrim2 code_low trim2 1k
 rtrim3 code_low trim3 1k
 rtrim4 code_low trim4 1k
+rtrim5 code_low trim5 1k
 
-xdut vdd vddd 0 trim0 trim1 trim2 trim3 trim4 col0 col1 col2 col3 col4 col5 col6 col7 welmir
+xdut vdd vddd 0 trim0 trim1 trim2 trim3 trim4 trim5 col0 col1 col2 col3 col4 col5 col6 col7 welmir
 xcols col0 col1 col2 col3 col4 col5 col6 col7 0 columns
 
 * The operating point can fall into the zero-current state, so pb is seeded.

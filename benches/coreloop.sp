@@ -22,11 +22,12 @@ rtrim1 code_low trim1 1k
 rtrim2 code_low trim2 1k
 rtrim3 code_low trim3 1k
 rtrim4 code_low trim4 1k
+rtrim5 code_low trim5 1k
 
 * CORE OPENED AT MN2'S GATE, WITH THE MIRROR AND ITS LOAD
 xcore vdd 0 pb a ag x tap bias_core
 vloop x xl 0
-xtrim vdd vddd 0 xl tap trim0 trim1 trim2 trim3 trim4 trim
+xtrim vdd vddd 0 xl tap trim0 trim1 trim2 trim3 trim4 trim5 trim
 xmirror vdd 0 pb nref ncas mirror
 xfilter 0 nref ncas ng nc filter
 xbank 0 ng nc col0 col1 col2 col3 col4 col5 col6 col7 bank

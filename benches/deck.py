@@ -9,7 +9,9 @@ import measure  # noqa: E402
 
 LEVELS = ["spice/bias_core.spice", "spice/trim.spice", "spice/bank.spice", "spice/welmir.spice"]
 COLUMNS = "benches/column.spice"
-CODES = 32
+CODES = 64
+PINS = 6
+INVERTED = 0b011100  # trim2, trim3 and trim4 are active low, so every pin low is the reset code
 SINKS = 8
 LEAST_CORE = 1e-6  # below this the loop sits in its zero state
 PB_SEED = 0.92  # source-gate voltage of MP4 at typical
@@ -68,12 +70,11 @@ def inner_net(nets, instance, net):
 
 
 def pin_levels(code, vddd):
-    """Voltages of trim0..trim4 for a code; trim4 is active low, so code 16 has every pin low."""
+    """Voltages of trim0..trim5 for a code."""
     if not 0 <= code < CODES:
         raise BenchError(f"code {code} is out of range")
-    bits = [(code >> bit) & 1 for bit in range(5)]
-    bits[4] = 1 - bits[4]
-    return [vddd * bit for bit in bits]
+    pins = code ^ INVERTED
+    return [vddd * ((pins >> bit) & 1) for bit in range(PINS)]
 
 
 def frame(title, where, code=measure.RESET_CODE, seeds=None, pins=None, supplies=None):
@@ -92,7 +93,7 @@ def frame(title, where, code=measure.RESET_CODE, seeds=None, pins=None, supplies
     sources = pins or [f"vtrim{pin} pin{pin} 0 dc {level:g}" for pin, level in enumerate(pin_levels(code, where["vddd"]))]
     for pin, source in enumerate(sources):
         lines += [source, f"rtrim{pin} pin{pin} trim{pin} 1k"]
-    lines += ["", "xdut vdd vddd 0 trim0 trim1 trim2 trim3 trim4 col0 col1 col2 col3 col4 col5 col6 col7 welmir",
+    lines += ["", "xdut vdd vddd 0 trim0 trim1 trim2 trim3 trim4 trim5 col0 col1 col2 col3 col4 col5 col6 col7 welmir",
               "xcols col0 col1 col2 col3 col4 col5 col6 col7 0 columns"]
     if seeds is None:
         seeds = {"xdut.pb": f"{where['vdd'] - PB_SEED:.4f}"}

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 TARGET = 10e-6  # amperes per sink
-RESET_CODE = 16
+RESET_CODE = 28
 LET_PER_PC_UM = 97.0  # MeV cm2/mg that deposits 1 pC per um of track
 RISE = 10e-12
 FALL = 200e-12

@@ -16,7 +16,7 @@ RTL = ROOT / "rtl" / "trim_ctrl.sv"
 ROUTINE = ROOT / "model"
 TEST_TEMP = 27
 TEST_VDD = 3.3
-PINS = 5
+PINS = deck.PINS
 PIN_TOLERANCE = 0.1  # of vddd
 TIMEOUT = 480  # seconds for the trimmed run; a d_cosim that can't start its simulator hangs ngspice
 
@@ -106,8 +106,8 @@ def host_sources(code, vddd):
 
 
 def logic_lines(vvp, vddd):
-    """Bridges and the co-simulated register. Its ports are one input vector (clk rst_n load code_in[4:0],
-    most significant bit first) and one output vector (trim[4:0]), in the order of the module."""
+    """Bridges and the co-simulated register. Its ports are one input vector (clk rst_n load code_in[5:0],
+    most significant bit first) and one output vector (trim[5:0]), in the order of the module."""
     return [
         "* One threshold at half vddd, so that no edge passes through an unknown, which Icarus would take",
         "* for a second clock edge",
@@ -160,7 +160,7 @@ def read_code(voltages, vddd):
     """The code that the trim pins' voltages show; BenchError where a pin sits between its levels."""
     if len(voltages) != PINS:
         raise BenchError(f"{len(voltages)} pin voltages for {PINS} pins")
-    code = 0
+    pins = 0
     for pin, volts in enumerate(voltages):
         if abs(volts) <= PIN_TOLERANCE * vddd:
             high = False
@@ -168,9 +168,9 @@ def read_code(voltages, vddd):
             high = True
         else:
             raise BenchError(f"trim{pin} sits at {volts:.3f} V, more than {PIN_TOLERANCE:.0%} of vddd from either level")
-        if high != (pin == PINS - 1):
-            code |= 1 << pin
-    return code
+        if high:
+            pins |= 1 << pin
+    return pins ^ deck.INVERTED
 
 
 def check_pins(voltages, code, vddd):

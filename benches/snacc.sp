@@ -32,12 +32,13 @@ rtrim1 code_low trim1 1k
 rtrim2 code_low trim2 1k
 rtrim3 code_low trim3 1k
 rtrim4 code_low trim4 1k
+rtrim5 code_low trim5 1k
 
 * HARDENED COPY
 * welmir's blocks stand in the deck itself, so that the core is an instance at the top and its
 * inner nets keep their names once it is extracted.
 xcore vdd 0 pb a a x tap bias_core
-xtrim vdd vddd 0 x tap trim0 trim1 trim2 trim3 trim4 trim
+xtrim vdd vddd 0 x tap trim0 trim1 trim2 trim3 trim4 trim5 trim
 xmirror vdd 0 pb nref ncas mirror
 xfilter 0 nref ncas ng nc filter
 xbank 0 ng nc col0 col1 col2 col3 col4 col5 col6 col7 bank
@@ -47,7 +48,7 @@ xcols col0 col1 col2 col3 col4 col5 col6 col7 0 columns
 * c is held at vss and d at vdd, so that both return mirrors stay off and the partners' charge
 * goes to the supplies.
 xcore_off vdd_off 0 pb_off a_off a_off x_off tap_off bias_core
-xtrim_off vdd_off vddd 0 x_off tap_off trim0 trim1 trim2 trim3 trim4 trim
+xtrim_off vdd_off vddd 0 x_off tap_off trim0 trim1 trim2 trim3 trim4 trim5 trim
 xmirror_off vdd_off 0 pb_off nref_off ncas_off mirror
 xfilter_off 0 nref_off ncas_off ng_off nc_off filter
 xbank_off 0 ng_off nc_off off0 off1 off2 off3 off4 off5 off6 off7 bank

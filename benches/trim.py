@@ -28,7 +28,7 @@ def schedule_sources(steps, vdd, vddd):
     """PWL sources for a schedule of (code, vdd) steps after a power-up at the reset code.
 
     The supply ramps from 0 V to vdd and then takes each step's own level; the trim pins take each
-    step's code. Returns the supply's value and the five pin source lines.
+    step's code. Returns the supply's value and the pin source lines.
     """
     supply = deck.ramp_points(vdd)
     pins = [[(0.0, level)] for level in pin_levels(measure.RESET_CODE, vddd)]

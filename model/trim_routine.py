@@ -2,8 +2,8 @@ import collections
 import math
 
 TARGET = 10e-6  # A, mean sink current
-RESET_CODE = 16
-CODES = 32
+RESET_CODE = 28
+CODES = 64
 # Current ratio of one code step, the model's step at the typical corner (model bench, model_step_pct).
 STEP = 1.0229
 

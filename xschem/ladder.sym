@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -110 80 -110 {}
-L 4 -80 110 80 110 {}
-L 4 -80 -110 -80 110 {}
-L 4 80 -110 80 110 {}
+L 4 -80 150 80 150 {}
+L 4 -80 -110 -80 150 {}
+L 4 80 -110 80 150 {}
 B 5 97.5 -92.5 102.5 -87.5 {name=x dir=inout}
 L 7 80 -90 100 -90 {}
 T {x} 75 -96 0 1 0.15 0.15 {}
@@ -50,5 +50,11 @@ T {g4} -75 64 0 0 0.15 0.15 {}
 B 5 -102.5 87.5 -97.5 92.5 {name=g4b dir=inout}
 L 7 -100 90 -80 90 {}
 T {g4b} -75 84 0 0 0.15 0.15 {}
+B 5 -102.5 107.5 -97.5 112.5 {name=g5 dir=inout}
+L 7 -100 110 -80 110 {}
+T {g5} -75 104 0 0 0.15 0.15 {}
+B 5 -102.5 127.5 -97.5 132.5 {name=g5b dir=inout}
+L 7 -100 130 -80 130 {}
+T {g5b} -75 124 0 0 0.15 0.15 {}
 T {@symname} -40 -140 0 0 0.25 0.25 {}
-T {@name} -40 115 0 0 0.2 0.2 {}
+T {@name} -40 155 0 0 0.2 0.2 {}
