@@ -35,7 +35,7 @@ RESET_FIGURES = ("samples", "unknowns", "setup_errors")
 FLIP_FIGURES = ("nets", "flips", "lasting_flips")
 GLITCH_FIGURES = ("cases", "pin_glitch_changes")
 RESET_WIDTHS = ("reset_ignored_ns", "reset_taken_ns", "reset_unsettled")
-GLITCH_CASES = 1 + 4 * (1 + 48 + 42)  # power-up, and at each code a load, 48 pin glitches and 42 loads
+GLITCH_CASES = 1 + 4 * (1 + 48 + 49)  # power-up, and at each code a load, 48 pin glitches and 49 loads
 COPIES = 3
 FLIP_CODES = 5  # codes of tb_trim_flips, each flip high and low across both clock edges
 

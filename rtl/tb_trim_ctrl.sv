@@ -6,12 +6,14 @@ module tb_trim_ctrl;
   localparam int CYCLES = 3000;
   localparam int SEED = 731;
   localparam int MAX_REPORTS = 20;
+  localparam int BITS = 6;
+  localparam logic [5:0] RESET_CODE = 6'd28;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic load = 1'b0;
-  logic [4:0] code_in = 5'd0;
-  logic [4:0] trim;
+  logic [5:0] code_in = 6'd0;
+  logic [5:0] trim;
 
   trim_ctrl dut (.clk, .rst_n, .load, .code_in, .trim);
 
@@ -20,26 +22,26 @@ module tb_trim_ctrl;
   // MODEL
   // code is the register seen at the pins. The expected copies follow an ideal vote, and
   // voter_flip marks a copy whose voter is held wrong across the coming edge.
-  logic [4:0] code;
-  logic [4:0] expected [3];
-  logic [4:0] voter_flip [3];
+  logic [5:0] code;
+  logic [5:0] expected [3];
+  logic [5:0] voter_flip [3];
 
-  function automatic logic [4:0] pins(input logic [4:0] value);
-    return {~value[4], value[3:0]};
+  function automatic logic [5:0] pins(input logic [5:0] value);
+    return value ^ RESET_CODE;
   endfunction
 
-  function automatic logic [4:0] majority(input logic [4:0] a, b, c);
+  function automatic logic [5:0] majority(input logic [5:0] a, b, c);
     return (a & b) | (b & c) | (a & c);
   endfunction
 
   // A load is taken at a rising edge when load and code_in also held at the falling edge before it.
   logic load_before = 1'b0;
-  logic [4:0] code_before = 5'd0;
+  logic [5:0] code_before = 6'd0;
 
   always @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       load_before <= 1'b0;
-      code_before <= 5'd0;
+      code_before <= 6'd0;
     end else begin
       load_before <= load;
       code_before <= code_in;
@@ -47,8 +49,8 @@ module tb_trim_ctrl;
 
   always @(posedge clk or negedge rst_n)
     if (!rst_n) begin
-      code <= 5'd16;
-      for (int k = 0; k < 3; k++) expected[k] <= pins(5'd16);
+      code <= RESET_CODE;
+      for (int k = 0; k < 3; k++) expected[k] <= pins(RESET_CODE);
     end else if (load && load_before && code_in == code_before) begin
       code <= code_before;
       for (int k = 0; k < 3; k++) expected[k] <= pins(code_before);
@@ -60,10 +62,10 @@ module tb_trim_ctrl;
   // BINDINGS
   // The copies and voters are reached through tasks, written from the routed netlist's names
   // for a netlist run.
-  logic [4:0] upset_value;
-  logic [4:0] glitch_mask;
+  logic [5:0] upset_value;
+  logic [5:0] glitch_mask;
   logic flip_level;
-  wire [4:0] forced_vote;
+  wire [5:0] forced_vote;
 
 `ifdef NETLIST
   `include "trim_nets_routed.svh"
@@ -75,19 +77,19 @@ module tb_trim_ctrl;
   int checks = 0;
   int failures = 0;
 
-  task automatic fail(input string what, input logic [4:0] seen, input logic [4:0] wanted);
+  task automatic fail(input string what, input logic [5:0] seen, input logic [5:0] wanted);
     failures++;
     if (failures <= MAX_REPORTS)
       $display("FAIL at %0t ns: %s is %b, expected %b", $time, what, seen, wanted);
   endtask
 
-  task automatic check_pins(input string when, input logic [4:0] glitch = 5'd0);
+  task automatic check_pins(input string when, input logic [5:0] glitch = 6'd0);
     checks++;
     if (trim !== (pins(code) ^ glitch)) fail({"trim ", when}, trim, pins(code) ^ glitch);
   endtask
 
   task automatic check_copies(input string when);
-    logic [4:0] stored [3];
+    logic [5:0] stored [3];
     stored[0] = seen0;
     stored[1] = seen1;
     stored[2] = seen2;
@@ -104,7 +106,7 @@ module tb_trim_ctrl;
   // Icarus evaluates a force's expression once, so the force names a net that follows the copies
   assign forced_vote = majority(seen0, seen1, seen2) ^ glitch_mask;
 
-  function automatic logic [4:0] copy_value(input int k);
+  function automatic logic [5:0] copy_value(input int k);
     case (k)
       0: return seen0;
       1: return seen1;
@@ -112,7 +114,7 @@ module tb_trim_ctrl;
     endcase
   endfunction
 
-  task automatic upset_copy(input int k, input logic [4:0] mask);
+  task automatic upset_copy(input int k, input logic [5:0] mask);
     upset_value = copy_value(k) ^ mask;
     force_copy(k);
 `ifndef NETLIST
@@ -122,8 +124,8 @@ module tb_trim_ctrl;
   endtask
 
   // COVERAGE
-  int copy_hits [3][5];
-  int voter_hits [4][5];
+  int copy_hits [3][BITS];
+  int voter_hits [4][BITS];
   int resets = 0;
   int loads = 0;
 
@@ -131,7 +133,7 @@ module tb_trim_ctrl;
   int seed = SEED;
   int pick, k, bit_index;
   int load_left = 0;
-  logic [4:0] mask;
+  logic [5:0] mask;
   logic quiet = 1'b0;
 
   function automatic int draw(input int range);
@@ -139,8 +141,8 @@ module tb_trim_ctrl;
   endfunction
 
   initial begin
-    for (int j = 0; j < 3; j++) voter_flip[j] = 5'd0;
-    glitch_mask = 5'd0;
+    for (int j = 0; j < 3; j++) voter_flip[j] = 6'd0;
+    glitch_mask = 6'd0;
 
     // reset with every register unknown
     #3 rst_n = 1'b0;
@@ -160,19 +162,19 @@ module tb_trim_ctrl;
         load_left--;
       end else if (draw(100) < 20) begin
         load = 1'b1;
-        code_in = draw(32);
+        code_in = draw(64);
         load_left = draw(100) < 85 ? 1 : 0;
         loads++;
       end else begin
         load = 1'b0;
-        code_in = draw(32);
+        code_in = draw(64);
       end
       pick = draw(100);
       if (quiet) pick = 99;
       quiet = 1'b0;
       k = draw(3);
-      bit_index = draw(5);
-      mask = 5'd1 << bit_index;
+      bit_index = draw(BITS);
+      mask = 6'd1 << bit_index;
 
       if (pick < 4) begin
         // asynchronous reset between edges
@@ -203,8 +205,8 @@ module tb_trim_ctrl;
         @(posedge clk);
         #1 check_pins("after the edge with a copy voter upset");
         #2 release_voter(k);
-        glitch_mask = 5'd0;
-        voter_flip[k] = 5'd0;
+        glitch_mask = 6'd0;
+        voter_flip[k] = 6'd0;
         #1 check_pins("after a copy voter upset");
         check_copies("after a copy voter upset");
         voter_hits[k][bit_index]++;
@@ -220,7 +222,7 @@ module tb_trim_ctrl;
         @(posedge clk);
         #1 check_pins("after the edge in an output voter glitch", mask);
         #2 release_voter(3);
-        glitch_mask = 5'd0;
+        glitch_mask = 6'd0;
         #1 check_pins("after an output voter glitch");
         check_copies("after an output voter glitch");
         voter_hits[3][bit_index]++;
@@ -233,7 +235,7 @@ module tb_trim_ctrl;
 
     // every bit of every copy and voter must have been hit
     for (int j = 0; j < 3; j++)
-      for (int b = 0; b < 5; b++) begin
+      for (int b = 0; b < BITS; b++) begin
         checks++;
         if (copy_hits[j][b] == 0) begin
           failures++;
@@ -241,7 +243,7 @@ module tb_trim_ctrl;
         end
       end
     for (int j = 0; j < 4; j++)
-      for (int b = 0; b < 5; b++) begin
+      for (int b = 0; b < BITS; b++) begin
         checks++;
         if (voter_hits[j][b] == 0) begin
           failures++;

@@ -5,41 +5,42 @@ module tb_trim_flips;
 
   localparam int MAX_REPORTS = 20;
   localparam int CODES = 5;
+  localparam logic [5:0] RESET_CODE = 6'd28;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic load = 1'b0;
-  logic [4:0] code_in = 5'd0;
-  logic [4:0] trim;
+  logic [5:0] code_in = 6'd0;
+  logic [5:0] trim;
 
   trim_ctrl dut (.clk, .rst_n, .load, .code_in, .trim);
 
   always #10 clk = ~clk;
 
-  logic [4:0] upset_value = 5'd0;
+  logic [5:0] upset_value = 6'd0;
   logic flip_level = 1'b0;
-  wire [4:0] forced_vote = 5'd0;
+  wire [5:0] forced_vote = 6'd0;
 
   `include "trim_nets_routed.svh"
 
-  function automatic logic [4:0] code_at(input int c);
+  function automatic logic [5:0] code_at(input int c);
     case (c)
-      0: return 5'd16;
-      1: return 5'd0;
-      2: return 5'd31;
-      3: return 5'd10;
-      default: return 5'd21;
+      0: return RESET_CODE;
+      1: return 6'd0;
+      2: return 6'd63;
+      3: return 6'd21;
+      default: return 6'd42;
     endcase
   endfunction
 
-  function automatic logic [4:0] pins(input logic [4:0] value);
-    return {~value[4], value[3:0]};
+  function automatic logic [5:0] pins(input logic [5:0] value);
+    return value ^ RESET_CODE;
   endfunction
 
   // CHECKS
   int flips = 0;
   int lasting_flips = 0;
-  logic [4:0] wanted;
+  logic [5:0] wanted;
   logic wrong;
 
   task automatic report(input string what, input int n, input logic level);

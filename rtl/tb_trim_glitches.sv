@@ -8,8 +8,10 @@ module tb_trim_glitches;
   localparam int PHASES = 4;
   localparam int WIDTHS = 3;
   localparam int LOAD_PLACES = 7;
-  localparam int MASKS = 6;
+  localparam int MASKS = 7;
   localparam int SWEEP_STEPS = 47;
+  localparam logic [5:0] RESET_CODE = 6'd28;
+  localparam logic [5:0] SWEEP_CODE = 6'd35;  // every pin high
 
   // CLOCK AND PINS
   // A spurious clock pulse is added to the host's clock, so that in the high phase it is a notch.
@@ -18,16 +20,16 @@ module tb_trim_glitches;
   wire clk = clk_host ^ clk_glitch;
   logic rst_n = 1'b0;
   logic load = 1'b0;
-  logic [4:0] code_in = 5'd16;
-  wire [4:0] trim;
+  logic [5:0] code_in = RESET_CODE;
+  wire [5:0] trim;
 
   trim_ctrl dut (.clk, .rst_n, .load, .code_in, .trim);
 
   always #10 clk_host = ~clk_host;  // rising edges at 10 ns and every 20 ns after
 
-  logic [4:0] upset_value = 5'd0;
+  logic [5:0] upset_value = 6'd0;
   logic flip_level = 1'b0;
-  wire [4:0] forced_vote = 5'd0;
+  wire [5:0] forced_vote = 6'd0;
 
   `include "trim_nets_routed.svh"
 
@@ -35,17 +37,17 @@ module tb_trim_glitches;
   initial $sdf_annotate(`SDF, dut);
 `endif
 
-  function automatic logic [4:0] code_at(input int c);
+  function automatic logic [5:0] code_at(input int c);
     case (c)
-      0: return 5'd10;
-      1: return 5'd21;
-      2: return 5'd0;
-      default: return 5'd31;
+      0: return 6'd21;
+      1: return 6'd42;
+      2: return 6'd0;
+      default: return 6'd63;
     endcase
   endfunction
 
-  function automatic logic [4:0] pins(input logic [4:0] value);
-    return {~value[4], value[3:0]};
+  function automatic logic [5:0] pins(input logic [5:0] value);
+    return value ^ RESET_CODE;
   endfunction
 
   function automatic real width_at(input int w);
@@ -67,8 +69,8 @@ module tb_trim_glitches;
     endcase
   endfunction
 
-  function automatic logic [4:0] mask_at(input int m);
-    return m < 5 ? 5'd1 << m : 5'b11111;
+  function automatic logic [5:0] mask_at(input int m);
+    return m < 6 ? 6'd1 << m : 6'b111111;
   endfunction
 
   // CHECKS
@@ -77,7 +79,7 @@ module tb_trim_glitches;
   real reset_ignored = 0.0;
   real reset_taken = 1000.0;
   int changes = 0;
-  logic [4:0] meant = 5'd16;
+  logic [5:0] meant = RESET_CODE;
 
   task automatic check(input string what);
     logic wrong;
@@ -99,7 +101,7 @@ module tb_trim_glitches;
   // HOST
   // The host changes its pins 4 ns after a rising edge, holds load for two clocks, and keeps
   // code_in at the current code between loads.
-  task automatic host_load(input logic [4:0] code);
+  task automatic host_load(input logic [5:0] code);
     @(posedge clk_host);
     #4 code_in = code;
     load = 1'b1;
@@ -157,9 +159,9 @@ module tb_trim_glitches;
       // the first load edge to the second load edge in steps of 5 ns.
       for (int place = 0; place < LOAD_PLACES; place++)
         for (int m = 0; m < MASKS; m++) begin
-          logic [4:0] code;
+          logic [5:0] code;
           string flipped;
-          code = meant ^ 5'((place + m) % 31 + 1);
+          code = meant ^ 6'((place + m) % 63 + 1);
           fork
             host_load(code);
             begin
@@ -169,8 +171,8 @@ module tb_trim_glitches;
             end
           join
           cases++;
-          flipped = "4:0";
-          if (m < 5) flipped = $sformatf("%0d", m);
+          flipped = "5:0";
+          if (m < 6) flipped = $sformatf("%0d", m);
           settle_and_check($sformatf("a load of %0d with code_in[%s] flipped for 1 ns at %0.1f ns after the first load edge",
                                      code, flipped, 5.0 * place - 10.0));
         end
@@ -184,13 +186,15 @@ module tb_trim_glitches;
       for (int step = 0; step < SWEEP_STEPS; step++) begin
         real width;
         width = 0.5 + 0.25 * step;
-        host_load(5'd10);
+        host_load(SWEEP_CODE);
         pin_glitch(0, 5.0, width);
         repeat (3) @(posedge clk_host);
         #15;
-        if (trim === pins(5'd16) && seen0 === pins(5'd16) && seen1 === pins(5'd16) && seen2 === pins(5'd16)) begin
+        if (trim === pins(RESET_CODE) && seen0 === pins(RESET_CODE) && seen1 === pins(RESET_CODE)
+            && seen2 === pins(RESET_CODE)) begin
           if (width < reset_taken) reset_taken = width;
-        end else if (trim === pins(5'd10) && seen0 === pins(5'd10) && seen1 === pins(5'd10) && seen2 === pins(5'd10)) begin
+        end else if (trim === pins(SWEEP_CODE) && seen0 === pins(SWEEP_CODE) && seen1 === pins(SWEEP_CODE)
+                     && seen2 === pins(SWEEP_CODE)) begin
           if (width > reset_ignored) reset_ignored = width;
         end else begin
           unsettled++;

@@ -6,16 +6,16 @@ module tb_trim_reset;
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic load = 1'b0;
-  logic [4:0] code_in = 5'bx;
-  logic [4:0] trim;
+  logic [5:0] code_in = 6'bx;
+  logic [5:0] trim;
 
   trim_ctrl dut (.clk, .rst_n, .load, .code_in, .trim);
 
   always #10 clk = ~clk;
 
-  logic [4:0] upset_value;
+  logic [5:0] upset_value;
   logic flip_level;
-  wire [4:0] forced_vote = 5'd0;
+  wire [5:0] forced_vote = 6'd0;
 
 `ifdef NETLIST
   `include "trim_nets_routed.svh"
@@ -28,7 +28,7 @@ module tb_trim_reset;
   int setup_errors = 0;
 
   task automatic sample();
-    for (int i = 0; i < 5; i++) begin
+    for (int i = 0; i < 6; i++) begin
       samples++;
       if (trim[i] !== 1'b0 && trim[i] !== 1'b1) begin
         unknowns++;
@@ -40,7 +40,7 @@ module tb_trim_reset;
   initial begin
     // the registers must start unknown, or the test proves nothing
     #5;
-    if (seen0 !== 5'bx || seen1 !== 5'bx || seen2 !== 5'bx || trim !== 5'bx) begin
+    if (seen0 !== 6'bx || seen1 !== 6'bx || seen2 !== 6'bx || trim !== 6'bx) begin
       setup_errors++;
       $display("ERROR: registers are known before reset (trim %b)", trim);
     end

@@ -2,7 +2,8 @@
 
 // Trim code register in three copies that vote and rewrite themselves at every clock.
 package trim_pkg;
-  localparam int WIDTH = 5;
+  localparam int WIDTH = 6;
+  localparam int RESET_CODE = 28;  // every pin low
 endpackage
 
 module trim_ctrl (
@@ -39,6 +40,7 @@ module trim_copy (
 );
 
   localparam int TOP = trim_pkg::WIDTH - 1;
+  localparam logic [TOP:0] PIN_INVERT = trim_pkg::RESET_CODE;  // pins inverted where the reset code has a one
 
   logic rst_local, load_local;
   logic load_sampled, take;
@@ -56,6 +58,7 @@ module trim_copy (
   (* keep *) sg13g2_buf_1 code_buffer2 (.A(code_in[2]), .X(code_local[2]));
   (* keep *) sg13g2_buf_1 code_buffer3 (.A(code_in[3]), .X(code_local[3]));
   (* keep *) sg13g2_buf_1 code_buffer4 (.A(code_in[4]), .X(code_local[4]));
+  (* keep *) sg13g2_buf_1 code_buffer5 (.A(code_in[5]), .X(code_local[5]));
 `else
   assign rst_local = rst_n;
   assign load_local = load;
@@ -80,12 +83,12 @@ module trim_copy (
   assign take = load_local && load_sampled && code_local == code_sampled;
 
   // REGISTER
-  // The copy holds the pin polarity with the top bit inverted, so reset clears every register
-  // and the reset code (16 at five bits) is the all-low state that the level shifters also take
-  // without vddd.
+  // The copy holds the pin polarity, the code with the reset code's ones inverted, so reset
+  // clears every register and gives the reset code, which is also the all-low state that the
+  // level shifters take without vddd.
   always_ff @(posedge clk or negedge rst_local)
     if (!rst_local) state <= '0;
-    else            state <= take ? {~code_sampled[TOP], code_sampled[TOP-1:0]} : vote;
+    else            state <= take ? code_sampled ^ PIN_INVERT : vote;
 
 endmodule
 

@@ -1,7 +1,7 @@
 // Copies and voters of the RTL, as the testbenches reach them.
-wire [4:0] seen0 = dut.stored0;
-wire [4:0] seen1 = dut.stored1;
-wire [4:0] seen2 = dut.stored2;
+wire [5:0] seen0 = dut.stored0;
+wire [5:0] seen1 = dut.stored1;
+wire [5:0] seen2 = dut.stored2;
 
 task automatic force_copy(input int k);
   case (k)
