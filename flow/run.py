@@ -23,8 +23,8 @@ CELL_MODELS = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "li
 PLATFORM = "ihp-sg13g2"
 DESIGN = "trim_ctrl"
 
-VOTED_BITS = 20  # three copy voters and the output voter, five bits each
-REGISTERS = 33  # in each copy five of the code, five samples of code_in and one of load
+VOTED_BITS = 24  # three copy voters and the output voter, six bits each
+REGISTERS = 39  # in each copy six of the code, six samples of code_in and one of load
 FLOW_TIMEOUT = 17 * 60
 
 STA_FIGURES = ("constraints_clean", "endpoints", "setup_ns", "hold_ns", "max_slew_violations",
