@@ -55,6 +55,13 @@ def test_voters_merged_count_short():
     assert checks.count_voters((CASES / "voters_merged.v").read_text()) == (10, 15)
 
 
+def test_counts_wanted_follow_the_register_width():
+    width = int(re.search(r"localparam int WIDTH = (\d+);", (FLOW.parent / "rtl" / "trim_ctrl.sv").read_text())[1])
+    assert width == 6
+    assert run.VOTED_BITS == 4 * width
+    assert run.REGISTERS == 3 * (2 * width + 1)
+
+
 def test_voters_flattened_fail():
     with pytest.raises(ValueError, match="flattened"):
         checks.count_voters((CASES / "voters_flattened.v").read_text())

@@ -111,6 +111,77 @@ def test_bindings_with_the_wrong_width_fail():
         bench.bindings(bench.flow_run.checks.Netlist(ROUTED.read_text()), 6)
 
 
+def six_bit_register():
+    """A routed register of six bits in three copies, one cell for each register and vote bit."""
+    lines = ["module trim_ctrl (clk, rst_n, load, code_in, trim);", " input clk;", " input rst_n;", " input load;",
+             " input [5:0] code_in;", " output [5:0] trim;"]
+    for k in range(3):
+        lines.append(f" wire \\copy{k}/rst_local ;")
+        lines += [f" wire \\{name} ;" for bit in range(6) for name in (f"stored{k}[{bit}]", f"copy{k}/vote[{bit}]")]
+    for k in range(3):
+        lines.append(f" sg13g2_or2_1 \\copy{k}/reset_filter/gate  (.A(rst_n), .B(rst_n), .X(\\copy{k}/rst_local ));")
+        for bit in range(6):
+            lines.append(f" sg13g2_dfrbpq_1 \\copy{k}/state[{bit}]$_DFF_PN0_  (.D(\\copy{k}/vote[{bit}] ), .CLK(clk), "
+                         f".RESET_B(\\copy{k}/rst_local ), .Q(\\stored{k}[{bit}] ));")
+            lines.append(f" sg13g2_a21o_1 \\copy{k}/voter/_{bit}_  (.A1(\\stored{k}[{bit}] ), .A2(code_in[{bit}]), "
+                         f".B1(load), .X(\\copy{k}/vote[{bit}] ));")
+    lines += [f" sg13g2_buf_1 \\pin_voter/_{bit}_  (.A(\\stored0[{bit}] ), .X(trim[{bit}]));" for bit in range(6)]
+    return bench.flow_run.checks.Netlist("\n".join(lines + ["endmodule"]))
+
+
+def test_bindings_of_six_bits():
+    netlist = six_bit_register()
+    text = bench.bindings(netlist, 6)
+    assert f"localparam int NETS = {len(netlist.nets) - (3 + 6)};" in text
+    assert "wire [5:0] seen1 = {dut.\\stored1[5] , dut.\\stored1[4] , " in text
+    assert "force dut.\\copy2/vote[5]  = forced_bit5;" in text
+    assert "force dut.\\stored0[5]  = upset_bit5;" in text
+    assert "flip_port = dut.trim; flip_port[5] = flip_level; force dut.trim = flip_port;" in text
+    assert "force dut.code_in" not in text
+    with pytest.raises(ValueError):
+        bench.bindings(netlist, 5)
+
+
+# PIN POLARITY OF THE RTL
+
+PINS_BENCH = """\
+`timescale 1ns/1ps
+module tb_pins;
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic load = 1'b0;
+  logic [5:0] code_in = 6'd0;
+  wire [5:0] trim;
+  trim_ctrl dut (.clk, .rst_n, .load, .code_in, .trim);
+  always #10 clk = ~clk;
+  initial begin
+    #15 $display("reset %b", trim);
+    rst_n = 1'b1;
+    for (int code = 0; code < 64; code++) begin
+      @(posedge clk) #4 code_in = code;
+      load = 1'b1;
+      repeat (2) @(posedge clk);
+      #4 load = 1'b0;
+      $display("code %0d %b", code, trim);
+    end
+    $finish;
+  end
+endmodule
+"""
+
+
+def test_pins_carry_the_code_with_the_reset_code_inverted(tmp_path):
+    (tmp_path / "tb.sv").write_text(PINS_BENCH)
+    image = tmp_path / "tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", image, "-s", "tb_pins", tmp_path / "tb.sv", bench.DESIGN],
+                   check=True, capture_output=True)
+    log = subprocess.run(["vvp", "-n", image], check=True, capture_output=True, text=True).stdout
+    assert re.search(r"^reset (\S+)$", log, re.MULTILINE)[1] == "000000"
+    pins = {int(code): value for code, value in re.findall(r"^code (\d+) (\S+)$", log, re.MULTILINE)}
+    assert (pins[28], pins[0], pins[63], pins[35]) == ("000000", "011100", "100011", "111111")
+    assert pins == {code: f"{code ^ 0b011100:06b}" for code in range(64)}
+
+
 # CELL MODELS
 
 MODEL = """\
