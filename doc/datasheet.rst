@@ -45,7 +45,7 @@ A five-level tree of sg13_hv switches connects the tap to MN1's gate and carries
 
 The code is held by trim_ctrl, a register on vddd in the kit's standard cells. It keeps three copies of the code. Each copy has its own voter and load multiplexer and is rewritten from its own vote at every clock, and a fourth voter drives the pins. Each voter is kept as a hierarchy of its own through synthesis, so that the three copy voters are never merged. One upset in a copy, or on a copy's voter across a clock edge, never reaches the pins and is gone after the next clock. A glitch on the output voter reaches the pins for its own duration only.
 
-The three copies share only their pins, and each copy guards itself against a transient on them. It filters its own reset through a chain of ten delay cells and a gate, kept through the flow, so that a short low pulse on rst_n resets nothing and a longer one resets every copy to code 16. It samples load and code_in at the falling clk and loads at the next rising clk only if load is high at both and code_in is the same, so that a transient shorter than half a clock can't make a load. The placement keeps every cell of one copy at least 10 um from the cells of the other copies (13.4 um in the CI run), so that no two copies are neighbours, as a voter of independent copies assumes.
+The three copies share only their pins, and each copy guards itself against a transient on them. It filters its own reset through a chain of ten delay cells and a gate, kept through the flow, so that a short low pulse on rst_n resets nothing and a longer one resets every copy to the reset code, 28. It samples load and code_in at the falling clk and loads at the next rising clk only if load is high at both and code_in is the same, so that a transient shorter than half a clock can't make a load. The placement keeps every cell of one copy at least 10 um from the cells of the other copies (13.4 um in the CI run), so that no two copies are neighbours, as a voter of independent copies assumes.
 
 .. list-table:: trim_ctrl ports
    :header-rows: 1
@@ -59,16 +59,16 @@ The three copies share only their pins, and each copy guards itself against a tr
      - up to 50 MHz. It must run while the part is in use, since the copies are rewritten at every edge
    * - rst_n
      - input, active low
-     - asynchronous reset of every copy to code 16, through a filter in each copy. A low pulse of up to 2.5 ns at the flow's fast corner (6.25 ns at its slow corner) is ignored, and one of 2.75 ns (6.5 ns) or longer resets (logic bench of the CI run, routed netlist with the flow's delays)
+     - asynchronous reset of every copy to code 28, through a filter in each copy. A low pulse of up to 2.5 ns at the flow's fast corner (6.25 ns at its slow corner) is ignored, and one of 2.75 ns (6.5 ns) or longer resets (logic bench of the CI run, routed netlist with the flow's delays)
    * - load
      - input
      - loads code_in at a rising clk when load was high and code_in the same at the falling clk before it
-   * - code_in[4:0]
+   * - code_in[5:0]
      - input
-     - trim code, 0 to 31
-   * - trim[4:0]
+     - trim code, 0 to 63
+   * - trim[5:0]
      - output
-     - trim[3:0] are code bits 0 to 3, trim[4] is the complement of bit 4. They drive the pins trim0 to trim4
+     - the code with bits 2, 3 and 4 inverted (code XOR 011100), so that the reset code 28 sets every pin low. They drive the pins trim0 to trim5
 
 The host keeps to four rules:
 
