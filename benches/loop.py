@@ -8,7 +8,10 @@ import measure  # noqa: E402
 import product  # noqa: E402
 from deck import BenchError  # noqa: E402
 
-FILTER_DROP = 1e-4  # V; the filter's resistors carry no DC current once the operating point is settled
+# The filter's resistors carry only the leakage of the sink gates once the operating point has
+# settled: up to 1.6 mV across the resistor at 85 C with the NMOS threshold 0.2 V lower. An unsettled
+# filter sits tens of millivolts off.
+FILTER_DROP = 5e-3  # V
 LEAST_CORE_UA = 1.0
 
 
@@ -57,6 +60,7 @@ def control(codes):
                   f"if core{code} < {LEAST_CORE_UA:g}", f'  echo "code {code}: core current below 1 uA, the loop sits in its zero state"',
                   "  quit 1", "end",
                   f"let drop{code} = max(abs(v(xcode{code}.nref) - v(xcode{code}.ng)), abs(v(xcode{code}.ncas) - v(xcode{code}.nc)))",
+                  f"let drop{code}_mv = drop{code}*1e3", f'echo "filter_drop_code{code}_mv = $&drop{code}_mv"',
                   f"if drop{code} > {FILTER_DROP:g}", f'  echo "code {code}: the filter carries a DC drop, the operating point is not settled"',
                   "  quit 1", "end"]
     lines.append("ac dec 40 1 1g")
@@ -95,7 +99,7 @@ def figures(log, codes):
     names = []
     for code in codes:
         names += [f"pm_code{code}_deg", f"dc_gain_code{code}_db", f"core_code{code}_ua", f"mp3_vsd_code{code}_v",
-                  f"x_over_tap_code{code}"]
+                  f"x_over_tap_code{code}", f"filter_drop_code{code}_mv"]
     try:
         return measure.printed_figures(log, names)
     except ValueError as error:

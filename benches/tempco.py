@@ -54,7 +54,7 @@ def main():
         return 1
     print(f"drift_pct = {figures[best][0]:.4f}")
     print(f"drift_code0_pct = {figures[0][0]:.4f}")
-    print(f"drift_code31_pct = {figures[deck.CODES - 1][0]:.4f}")
+    print(f"drift_code{deck.CODES - 1}_pct = {figures[deck.CODES - 1][0]:.4f}")
     print(f"best_code = {best}")
     for code in codes:
         for key in figures[code][1]:

@@ -36,9 +36,9 @@ def arm(where, title, supply, startup, ag="a", seeds=None):
     lines += ["", "* SUPPLIES", f"vsupply vdd_src 0 {supply}", "rsupply vdd_src vdd 1",
               f"elogic vddd_src 0 vdd_src 0 {ratio:.6g}", "rlogic vddd_src vddd 10",
               "", "* TRIM PINS AT THE RESET CODE", "vcode code_low 0 0"]
-    lines += [f"rtrim{pin} code_low trim{pin} 1k" for pin in range(5)]
+    lines += [f"rtrim{pin} code_low trim{pin} 1k" for pin in range(deck.PINS)]
     lines += ["", f"xcore vdd 0 pb a {ag} x tap bias_core", "vloop x xl 0",
-              "xtrim vdd vddd 0 xl tap trim0 trim1 trim2 trim3 trim4 trim",
+              "xtrim vdd vddd 0 xl tap trim0 trim1 trim2 trim3 trim4 trim5 trim",
               "xmirror vdd 0 pb nref ncas mirror", "xfilter 0 nref ncas ng nc filter",
               "xbank 0 ng nc c0 c1 c2 c3 c4 c5 c6 c7 bank", "xcols c0 c1 c2 c3 c4 c5 c6 c7 0 columns"]
     if not startup:

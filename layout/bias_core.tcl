@@ -52,7 +52,7 @@ set groups {
 }
 
 set ports {vdd vss pb a ag x tap}
-set cap {name CC top a bottom vss w 30 l 30 beside {snacc_p snacc_n}}
+set cap {name CC top a bottom vss w 60 l 30 beside {snacc_p snacc_n}}
 set resistor {name RS ends {vdd hold} w 0.5 l 40 bends 16}
 
 # RULES OF THIS DRAWING (um)
@@ -591,15 +591,17 @@ foreach group $rings {
         set cap_low [expr {min($cap_low, [dict get $group bottom])}]
     }
 }
-set half_plate [expr {[dict get $cap w] / 2.0 + 0.6}]
+set half_plate [expr {[dict get $cap l] / 2.0 + 0.6}]
+set half_wide [expr {[dict get $cap w] / 2.0 + 0.6}]
 if {$cap_high - $cap_low < 2 * $half_plate} {
     error "the groups [dict get $cap beside] are lower than the capacitor"
 }
-set cap_x [expr {$cap_right + $ring_margin + $outer_ring_gap + 1.5 + $half_plate}]
+set cap_x [expr {$cap_right + $ring_margin + $outer_ring_gap + 1.5 + $half_wide}]
 set cap_y [expr {($cap_high + $cap_low) / 2.0}]
 getcell cc_cell child 0 0 parent [um $cap_x] [um $cap_y]
-set half_top [expr {[dict get $cap w] / 2.0 - 0.2}]
-rect m6 [expr {$cap_x - $half_top}] [expr {$cap_y - $half_top}] [expr {$cap_x + $half_top}] [expr {$cap_y + $half_top}]
+set half_top [expr {[dict get $cap l] / 2.0 - 0.2}]
+set half_top_wide [expr {[dict get $cap w] / 2.0 - 0.2}]
+rect m6 [expr {$cap_x - $half_top_wide}] [expr {$cap_y - $half_top}] [expr {$cap_x + $half_top_wide}] [expr {$cap_y + $half_top}]
 
 set strap_y [expr {$cap_y + $half_plate / 2}]
 set x [dict get $trunk_x $cap_bottom]

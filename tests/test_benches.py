@@ -14,17 +14,17 @@ import trim  # noqa: E402
 # TRIM PINS
 
 def test_reset_code_has_every_pin_low():
-    assert trim.pin_levels(16, 1.2) == [0, 0, 0, 0, 0]
+    assert trim.pin_levels(28, 1.2) == [0] * 6
 
 
-@pytest.mark.parametrize("code, levels", [(0, [0, 0, 0, 0, 1.2]), (31, [1.2, 1.2, 1.2, 1.2, 0]),
-                                          (1, [1.2, 0, 0, 0, 1.2]), (17, [1.2, 0, 0, 0, 0]),
-                                          (8, [0, 0, 0, 1.2, 1.2])])
+@pytest.mark.parametrize("code, levels", [(0, [0, 0, 1.2, 1.2, 1.2, 0]), (63, [1.2, 1.2, 0, 0, 0, 1.2]),
+                                          (1, [1.2, 0, 1.2, 1.2, 1.2, 0]), (29, [1.2, 0, 0, 0, 0, 0]),
+                                          (32, [0, 0, 1.2, 1.2, 1.2, 1.2]), (16, [0, 0, 1.2, 1.2, 0, 0])])
 def test_pin_levels_known_answer(code, levels):
     assert trim.pin_levels(code, 1.2) == levels
 
 
-@pytest.mark.parametrize("code", [-1, 32])
+@pytest.mark.parametrize("code", [-1, 64])
 def test_pin_levels_reject_codes_out_of_range(code):
     with pytest.raises(trim.BenchError):
         trim.pin_levels(code, 1.2)

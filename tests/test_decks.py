@@ -117,8 +117,8 @@ def test_schedule_powers_up_at_the_reset_code_then_steps_the_supply():
     assert level_at(points, trim.step_start(0) - 1e-9) == pytest.approx(3.3)
     assert level_at(points, trim.step_start(0) + trim.HOLD / 2) == pytest.approx(3.0)
     assert level_at(points, trim.step_start(1) + trim.HOLD / 2) == pytest.approx(3.6)
-    assert [level_at(pwl_points(pin), trim.step_start(0) - 1e-9) for pin in pins] == [0, 0, 0, 0, 0]
-    assert [level_at(pwl_points(pin), trim.step_start(0) + 1e-6) for pin in pins] == [0, 0, 0, 0, 1.2]
+    assert [level_at(pwl_points(pin), trim.step_start(0) - 1e-9) for pin in pins] == [0] * 6
+    assert [level_at(pwl_points(pin), trim.step_start(0) + 1e-6) for pin in pins] == [0, 0, 1.2, 1.2, 1.2, 0]
 
 
 def test_the_run_refuses_a_transient_fallback(tmp_path, monkeypatch):

@@ -13,12 +13,12 @@ CASES = Path(__file__).parent / "cases"
 # TRIM FIGURES
 
 def geometric(low=0.95, ratio=1.023):
-    return [10e-6 * low * ratio ** (code - 16) for code in range(32)]
+    return [10e-6 * low * ratio ** (code - 28) for code in range(64)]
 
 
 def test_trim_known_answer():
     figures = measure.trim_figures(geometric())
-    assert figures["best_code"] == 18
+    assert figures["best_code"] == 30
     assert figures["untrimmed_pct"] == pytest.approx(-5.0, abs=1e-9)
     assert figures["err_pct"] == pytest.approx((0.95 * 1.023 ** 2 - 1) * 100, abs=1e-9)  # -0.58%
     assert figures["step_pct"] == pytest.approx(2.3, abs=1e-9)

@@ -67,7 +67,7 @@ def test_production_test_runs_at_27c_and_3v3_at_the_reset_code(monkeypatch, tmp_
 
     monkeypatch.setattr(product.trim, "run_schedule", schedule)
     assert product.reset_current(WHERE, tmp_path) == pytest.approx(9.9e-6)
-    assert (seen["where"]["vdd"], seen["where"]["vddd"], seen["steps"], seen["temp"]) == (3.3, 1.08, [(16, 3.3)], 27)
+    assert (seen["where"]["vdd"], seen["where"]["vddd"], seen["steps"], seen["temp"]) == (3.3, 1.08, [(28, 3.3)], 27)
     assert WHERE["vdd"] == 3.0
 
 
@@ -95,7 +95,7 @@ def test_reset_held_through_the_ramp_and_released_before_the_load():
 def test_code_inputs_take_the_code_before_load_and_hold_it(code):
     lines = product.host_sources(code, 1.08)
     (load_start, _), = high_spans(pwl_points(source(lines, "load")), 1.08)
-    for bit in range(5):
+    for bit in range(product.PINS):
         spans = high_spans(pwl_points(source(lines, f"code_in{bit}")), 1.08)
         if (code >> bit) & 1:
             (start, end), = spans
@@ -119,8 +119,8 @@ def test_average_window_starts_40_us_after_the_load():
 def test_register_vectors_follow_the_module_ports():
     lines = product.logic_lines("trim_ctrl.vvp", 1.08)
     register = next(line for line in lines if line.startswith("atrim "))
-    assert register == ("atrim [clk rst_n load code_in4 code_in3 code_in2 code_in1 code_in0] "
-                        "[trim_d4 trim_d3 trim_d2 trim_d1 trim_d0] trim_register")
+    assert register == ("atrim [clk rst_n load code_in5 code_in4 code_in3 code_in2 code_in1 code_in0] "
+                        "[trim_d5 trim_d4 trim_d3 trim_d2 trim_d1 trim_d0] trim_register")
     assert '.model trim_register d_cosim simulation="ivlng" sim_args=["trim_ctrl.vvp"]' in lines
 
 
@@ -129,7 +129,7 @@ def test_pins_driven_at_vddd_through_1k():
     lines = text.split("\n")
     model = next(line for line in lines if line.startswith(".model pin_out"))
     assert "out_low=0 out_high=1.08 " in model and "t_rise=2e-09 t_fall=2e-09" in model
-    for pin in range(5):
+    for pin in range(product.PINS):
         index = lines.index(f"apin{pin} [trim_d{pin}] [pin{pin}] pin_out")
         assert lines[index + 1] == f"rtrim{pin} pin{pin} trim{pin} 1k"
 
@@ -145,35 +145,36 @@ def test_supplies_ramp_together_from_zero_without_seeds():
 
 # TRIM PINS
 
-@pytest.mark.parametrize("code", [0, 15, 16, 21, 31])
+@pytest.mark.parametrize("code", [0, 15, 16, 21, 28, 31, 32, 63])
 def test_read_code_inverts_pin_levels(code):
     assert product.read_code(deck.pin_levels(code, 1.2), 1.2) == code
 
 
 def test_read_code_known_answer():
-    assert product.read_code([1.2, 0, 1.2, 0, 0], 1.2) == 21
-    assert product.read_code([0, 0, 0, 0, 1.2], 1.2) == 0
+    assert product.read_code([1.2, 0, 0, 1.2, 0, 0], 1.2) == 21
+    assert product.read_code([0, 0, 0, 0, 0, 0], 1.2) == 28
+    assert product.read_code([0, 0, 1.2, 1.2, 1.2, 0], 1.2) == 0
 
 
 @pytest.mark.parametrize("volts", [0.2, 0.6, 1.0])
 def test_pin_between_levels_fails(volts):
     with pytest.raises(deck.BenchError, match="trim2"):
-        product.read_code([1.2, 0, volts, 0, 0], 1.2)
+        product.read_code([1.2, 0, volts, 1.2, 0, 0], 1.2)
 
 
 def test_wrong_pins_fail_in_both_directions():
-    product.check_pins([1.2, 0, 1.2, 0, 0], 21, 1.2)
+    product.check_pins([1.2, 0, 0, 1.2, 0, 0], 21, 1.2)
     with pytest.raises(deck.BenchError):
-        product.check_pins([1.2, 0, 1.2, 0, 0], 20, 1.2)
+        product.check_pins([1.2, 0, 0, 1.2, 0, 0], 20, 1.2)
     with pytest.raises(deck.BenchError):
-        product.check_pins([0, 0, 1.2, 0, 0], 21, 1.2)
+        product.check_pins([0, 0, 0, 1.2, 0, 0], 21, 1.2)
     with pytest.raises(deck.BenchError):
-        product.check_pins([1.2, 0, 1.2, 0, 1.2], 21, 1.2)
+        product.check_pins([1.2, 0, 0, 1.2, 0, 1.2], 21, 1.2)
 
 
 # TRIMMED RUN LOG
 
-GOOD_PINS = "pins trimmed 1.08 0 1.08 0 0"
+GOOD_PINS = "pins trimmed 1.08 0 0 1.08 0 0"
 
 
 def trimmed_log(sinks, pins=GOOD_PINS):
@@ -189,9 +190,9 @@ def test_read_trimmed_known_answer():
     "",
     trimmed_log([10e-6] * 8, pins=""),
     trimmed_log([10e-6] * 7),
-    trimmed_log([10e-6] * 8).replace("1.08 0 1.08", "1.08 nan 1.08"),
+    trimmed_log([10e-6] * 8).replace("1.08 0 0 1.08", "1.08 nan 0 1.08"),
     trimmed_log([10e-6] * 8).replace("sinks trimmed 1e-05", "sinks trimmed x"),
-    trimmed_log([10e-6] * 8, pins="pins trimmed 1.08 0 0 0 0"),
+    trimmed_log([10e-6] * 8, pins="pins trimmed 1.08 0 1.08 1.08 0 0"),
     trimmed_log([0.5e-6] * 8),
 ])
 def test_missing_garbled_or_wrong_trimmed_run_fails(log):
@@ -221,13 +222,13 @@ needs_tools = pytest.mark.skipif(not (shutil.which("ngspice") and shutil.which("
 @needs_tools
 @pytest.mark.parametrize("code", [21, 10])
 def test_register_loads_the_code_onto_the_pins(tmp_path, code):
-    pins = measure.read_records(run_register(tmp_path, product.RTL, code), "pins", 5)["trimmed"]
+    pins = measure.read_records(run_register(tmp_path, product.RTL, code), "pins", product.PINS)["trimmed"]
     product.check_pins(pins, code, 1.2)
 
 
 @needs_tools
 def test_register_with_reversed_pins_fails(tmp_path):
-    pins = measure.read_records(run_register(tmp_path, CASES / "reversed_register.sv", 21), "pins", 5)["trimmed"]
+    pins = measure.read_records(run_register(tmp_path, CASES / "reversed_register.sv", 21), "pins", product.PINS)["trimmed"]
     with pytest.raises(deck.BenchError):
         product.check_pins(pins, 21, 1.2)
 
@@ -256,9 +257,9 @@ def test_ngspice_error_fails(tmp_path):
 def test_pick_rejects_codes_out_of_range(tmp_path):
     (tmp_path / "trim_routine.py").write_text(
         "import collections\nPick = collections.namedtuple('Pick', 'code clamped')\n"
-        "def pick_code(current):\n    return Pick(32 if current > 5e-6 else 31, '')\n")
+        "def pick_code(current):\n    return Pick(64 if current > 5e-6 else 63, '')\n")
     pick_code = product.production_routine(tmp_path)
-    assert product.pick(pick_code, 1e-6).code == 31
+    assert product.pick(pick_code, 1e-6).code == 63
     with pytest.raises(deck.BenchError):
         product.pick(pick_code, 10e-6)
 

@@ -14,8 +14,8 @@ TC about -940 ppm/K matched by the resistor blend. ng 4 as MN2, AD 1.7 um2 a fin
 T {MN2: follower onto x, same unit as MN1 so that a tracks Vgs1.
 Its drain sits on pb. ng 4 (was 2), so that MN7a's two drains and MN16's
 each face a drain of MN2. AD 1.7 um2 a finger.} 60 80 0 0 0.2 0.2 {}
-T {CC: loop compensation on a, 1.35 pF (30 x 30 um cap_cmim)
-sets the dominant pole, see the loop bench.} 620 -230 0 0 0.2 0.2 {}
+T {CC: loop compensation on a, 2.7 pF (60 x 30 um cap_cmim), sets the dominant pole.
+Twice the 1.35 pF that served 14 uA: the reset code draws 16 uA at -40 C with both thresholds 0.2 V higher.} 620 -230 0 0 0.2 0.2 {}
 T {Wire loads: each net's total wire capacitance in the extraction of the drawn core in the sign-off run of signoff/bias_core.toml (facing drains, four-finger core).
 The 103 fF of pb and 48 fF of a are split over the three leaves.} 0 200 0 0 0.2 0.2 {}
 T {ZERO-STATE SINK} 1200 -420 0 0 0.5 0.5 {}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 440 -30 0 0 {name=l13 lab=a}
 C {lab_pin.sym} 400 0 0 0 {name=l14 lab=tap}
 C {lab_pin.sym} 440 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 440 0 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 600 -130 0 0 {name=CC model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -130 0 0 {name=CC model=cap_cmim w=60e-6 l=30e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -160 0 0 {name=l17 lab=a}
 C {lab_pin.sym} 600 -100 0 0 {name=l18 lab=vss}
 C {capa.sym} 760 -130 0 0 {name=CWPB value=55f}

@@ -24,13 +24,13 @@ RHIGH_WIDTH = 6e-6  # rhigh mismatch 5%*um over sqrt(area)
 RPPD_WIDTH = 2e-6
 SWITCH_WIDTH = 0.5e-6
 SWITCH_LENGTH = 0.45e-6
-BYPASS_WIDTH = 2e-6
+BYPASS_WIDTH = 4e-6
 JUNCTION_Z1 = 0.34e-6  # kit default drain extension at ng=1
 
 TAPS = 64
 LEVELS = 6
 REFERENCE_TAP = 28  # the reset code's tap
-BYPASS_TAPS = (16, 32, 48)
+BYPASS_TAPS = tuple(range(4, 64, 4))
 PORTS = ["x", "tap", "vss"] + [f"g{bit}{suffix}" for bit in range(LEVELS) for suffix in ("", "b")]
 
 
@@ -215,8 +215,8 @@ def build(reference, ratio, rhigh_fraction, base_units):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--reference", type=float, default=72e3, help=f"resistance from tap {REFERENCE_TAP} to vss, ohm")
-    # MN1's Vgs rises with its current, so a resistance step of 2.02% gives a current step of about 2.3%.
-    parser.add_argument("--ratio", type=float, default=1.0202, help="resistance ratio between adjacent taps")
+    # MN1's Vgs rises with its current, so a resistance step of 1.9% gives a current step of 2.1 to 2.35%.
+    parser.add_argument("--ratio", type=float, default=1.019, help="resistance ratio between adjacent taps")
     parser.add_argument("--rhigh-fraction", type=float, default=0.45, help="share of every piece made in rhigh")
     parser.add_argument("--base-units", type=int, default=8, help="series units of the base resistor")
     parser.add_argument("--output", default=str(Path(__file__).with_name("ladder.sch")))

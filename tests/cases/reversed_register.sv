@@ -5,16 +5,18 @@ module trim_ctrl (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       load,
-  input  logic [4:0] code_in,
-  output logic [4:0] trim
+  input  logic [5:0] code_in,
+  output logic [5:0] trim
 );
 
-  logic [4:0] code;
+  logic [5:0] code;
+  logic [5:0] pins;
 
   always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n)    code <= 5'd16;
+    if (!rst_n)    code <= 6'd28;
     else if (load) code <= code_in;
 
-  assign trim = {code[0], code[1], code[2], code[3], ~code[4]};
+  assign pins = code ^ 6'b011100;
+  assign trim = {pins[0], pins[1], pins[2], pins[3], pins[4], pins[5]};
 
 endmodule
