@@ -6,6 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import deck  # noqa: E402
 import measure  # noqa: E402
 import product  # noqa: E402
+import trim  # noqa: E402
 from deck import BenchError  # noqa: E402
 
 # The filter's resistors carry only the leakage of the sink gates once the operating point has
@@ -13,6 +14,7 @@ from deck import BenchError  # noqa: E402
 # filter sits tens of millivolts off.
 FILTER_DROP = 5e-3  # V
 LEAST_CORE_UA = 1.0
+SEEDED = ["pb", "a", "x", "tap", "nref", "ncas", "ng", "nc"]  # nets of welmir, seeded in every copy
 
 
 # CIRCUIT WITH THE LOOP OPENED AT MN2'S GATE
@@ -35,6 +37,35 @@ def codes_run(trimmed):
     """Both end codes, the reset code and the corner's trimmed code, each once."""
     codes = [0, measure.RESET_CODE, deck.CODES - 1, trimmed]
     return list(dict.fromkeys(codes))
+
+
+# SEEDS
+# Newton from pb alone lost code 0 at 85 C with the NMOS threshold 0.2 V lower, so every copy is
+# seeded from a power-up transient that steps through the same codes.
+def seed_run(where, folder, codes):
+    """Node voltages of every code at the end of its hold, {code: {net: volts}}."""
+    supply, pins = trim.schedule_sources([(code, where["vdd"]) for code in codes], where["vdd"], where["vddd"])
+    text = deck.frame("loop: seeds from a power-up through the codes", where, seeds={}, pins=pins,
+                      supplies=(supply, "dc {vddd}"))
+    lines = [f"tran 50n {trim.step_start(len(codes)):.9g} 0 200n"]
+    for order, code in enumerate(codes):
+        end = trim.step_start(order) + trim.HOLD
+        lines += [f"meas tran seed_{net} find v(xdut.{net}) at={end:.9g}" for net in SEEDED]
+        lines.append(f'echo "seed {code} ' + " ".join(f"$&seed_{net}" for net in SEEDED) + '"')
+    text += ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+    try:
+        records = measure.read_records(deck.run(text, folder, "seeds"), "seed", len(SEEDED))
+    except ValueError as error:
+        raise BenchError(f"the seed run: {error}") from None
+    if set(records) != {str(code) for code in codes}:
+        raise BenchError(f"the seed run printed codes {sorted(records)}, not {codes}")
+    return {code: dict(zip(SEEDED, records[str(code)])) for code in codes}
+
+
+def seed_lines(code, seeds):
+    """The copy's nets at their values from the seed run; ag and xl sit on a and x at DC."""
+    values = dict(seeds, ag=seeds["a"], xl=seeds["x"])
+    return [".nodeset " + " ".join(f"v(xcode{code}.{net})={volts:.6g}" for net, volts in values.items())]
 
 
 def copy_lines(code, where):
@@ -82,7 +113,7 @@ def control(codes):
     return lines
 
 
-def loop_deck(where, codes):
+def loop_deck(where, codes, seeds):
     root = Path.cwd()
     lines = [f"loop: bootstrap loop gain by Tian's probe between a and ag, at codes {', '.join(map(str, codes))}",
              f'.include "{where["header"]}"', f'.include "{where["netlist"]}"']
@@ -90,7 +121,8 @@ def loop_deck(where, codes):
     lines += ["", OPENED]
     for code in codes:
         lines += copy_lines(code, where)
-    lines.append(".nodeset " + " ".join(f"v(xcode{code}.pb)={where['vdd'] - deck.PB_SEED:.4f}" for code in codes))
+    for code in codes:
+        lines += seed_lines(code, seeds[code])
     return "\n".join(lines) + "\n\n.control\n" + "\n".join(control(codes)) + "\n.endc\n.end\n"
 
 
@@ -113,7 +145,8 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         chosen = product.pick(product.production_routine(), product.reset_current(where, folder))
         codes = codes_run(chosen.code)
-        found = figures(deck.run(loop_deck(where, codes), folder, "loop"), codes)
+        seeds = seed_run(where, folder, codes)
+        found = figures(deck.run(loop_deck(where, codes, seeds), folder, "loop"), codes)
     except (BenchError, ValueError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

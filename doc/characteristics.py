@@ -25,7 +25,7 @@ ROWS = [
     ("untrimmed_mc", "Untrimmed error over mismatch", "20 samples a corner", TRANSISTORS),
     ("trim_error", "Trimmed error, mean of eight sinks", "best code, 27 C, 3.3 V", TRANSISTORS),
     ("trim_error_mc", "Trimmed error over mismatch", "20 samples a corner", TRANSISTORS),
-    ("trim_step", "Largest trim step", "all 32 codes, 27 C, 3.3 V", TRANSISTORS),
+    ("trim_step", "Largest trim step", "all 64 codes, 27 C, 3.3 V", TRANSISTORS),
     ("trim_step_mc", "Largest trim step over mismatch", "20 samples a corner", TRANSISTORS),
     ("drift", "Drift of the trimmed output", "-40 to 85 C, 3.0 to 3.6 V, from its 27 C and 3.3 V value", TRANSISTORS),
     ("sink_match", "Sink-to-sink mismatch, sigma", "30 samples a corner", TRANSISTORS),
@@ -47,7 +47,8 @@ ROWS = [
      "the corner's supply and 3.6 V", TRANSISTORS),
     ("zero_state_barrier", "Barrier of the zero state at ag", "loop opened at ag, least of the corner's supply and 3.6 V",
      TRANSISTORS),
-    ("loop_pm", "Loop phase margin", "worst of codes 0, 16 and 31", TRANSISTORS),
+    ("loop_pm", "Loop phase margin", "worst of codes 0, 28, 63 and the trimmed code", TRANSISTORS),
+    ("loop_dc_gain", "DC loop gain", "least of codes 0, 28, 63 and the trimmed code", TRANSISTORS),
     ("core_loop_pm", "Loop phase margin of the drawn core", "reset code, the mirror as its load", TRANSISTORS),
     ("filter_tau", "Filter time constant", "with the bank as its load", TRANSISTORS),
     ("strike_peak", "Sink peak after a strike", "0.21 pC split 70/30 both ways, worst core node", TRANSISTORS),
@@ -272,16 +273,17 @@ def codes_of(path):
 
 def trim_paragraph(spec, values):
     """The trim range at tt, the untrimmed spread of the corners and the production codes."""
-    currents = printed(bench_log(spec, "trim", "tt"), [f"mean_ua_code{code:02d}" for code in (0, 16, 31)])
-    low, reset, high = (currents[f"mean_ua_code{code:02d}"] for code in (0, 16, 31))
+    ends = (0, measure.RESET_CODE, 63)
+    currents = printed(bench_log(spec, "trim", "tt"), [f"mean_ua_code{code:02d}" for code in ends])
+    low, reset, high = (currents[f"mean_ua_code{code:02d}"] for code in ends)
     spread = [value for corner in values["untrimmed"].values() for value in corner]
     steps = [value for corner in values["trim_step"].values() for value in corner]
     codes = [codes_of(bench_log(spec, "product", corner)) for corner in CORNERS]
     corners = ", ".join(CORNERS[:-1]) + f" and {CORNERS[-1]}"
     picked = ", ".join(str(code) for code in codes[:-1]) + f" and {codes[-1]}"
     return [
-        f"At tt the trim bench reads {low:.2f} uA at code 0 and {high:.2f} uA at code 31 against {reset:.2f} uA "
-        f"at code 16, so the codes correct an untrimmed error from {(reset / high - 1) * 100:+.1f}% to "
+        f"At tt the trim bench reads {low:.2f} uA at code 0 and {high:.2f} uA at code 63 against {reset:.2f} uA "
+        f"at code {measure.RESET_CODE}, so the codes correct an untrimmed error from {(reset / high - 1) * 100:+.1f}% to "
         f"{(reset / low - 1) * 100:+.1f}%, while the corners' untrimmed error lies between {min(spread):+.1f}% and "
         f"{max(spread):+.1f}%. The largest step is {min(steps):.2f} to {max(steps):.2f}%. At {corners} the "
         f"production routine picks codes {picked}.",

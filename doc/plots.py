@@ -20,7 +20,7 @@ TYPICAL = "tt"
 SIZE = (8, 5)  # inches at 100 dpi
 DPI = 100
 SINKS = 8
-CODES = 32
+CODES = 64
 TARGET_UA = 10.0
 STRIKE_CHARGE = 0.21  # pC
 RAMPS = {"ramp5u": "5 µs", "ramp1m": "1 ms"}
@@ -226,14 +226,14 @@ def plot_strike(folders):
 
 def plot_loop(folders):
     run = corner_run(folders, "loop", TYPICAL)
-    frequency, columns = read_waveform(run / "loop.txt")
-    if columns.shape[1] != 6:
-        raise PlotError(f"{run / 'loop.txt'} holds {columns.shape[1]} columns, not gain and phase at three codes")
-    margins = figures(run / "run.log", r"pm_code\d+_deg")
+    frequency, columns = read_waveform(run / "loop" / "loop.txt")
+    margins = figures(run / "command.log", r"pm_code\d+_deg")
+    codes = [int(re.search(r"\d+", name).group()) for name in margins]
+    if not codes or columns.shape[1] != 2 * len(codes):
+        raise PlotError(f"{run / 'loop' / 'loop.txt'} holds {columns.shape[1]} columns, not gain and phase at "
+                        f"the {len(codes)} codes of {run / 'command.log'}")
     figure, (gain_axes, phase_axes) = plt.subplots(2, 1, figsize=SIZE, sharex=True)
-    for order, code in enumerate((0, 16, 31)):
-        if f"pm_code{code}_deg" not in margins:
-            raise PlotError(f"{run / 'run.log'} holds no pm_code{code}_deg")
+    for order, code in enumerate(codes):
         label = f"code {code}, margin {margins[f'pm_code{code}_deg']:.0f}°"
         gain_axes.semilogx(frequency, columns[:, 2 * order], label=label)
         phase_axes.semilogx(frequency, columns[:, 2 * order + 1], label=label)

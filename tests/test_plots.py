@@ -20,8 +20,8 @@ def trim_run(folder, corner, log, cells=EXTRACTED, suffix="_temp_27_vdd_3.3"):
     return run
 
 
-def trim_log(codes=range(32)):
-    return "err_pct = 0.1\n" + "".join(f"mean_ua_code{code:02d} = {7 * 1.023 ** code:.5f}\n" for code in codes)
+def trim_log(codes=range(64)):
+    return "err_pct = 0.1\n" + "".join(f"mean_ua_code{code:02d} = {5 * 1.022 ** code:.5f}\n" for code in codes)
 
 
 # RUN FOLDERS
@@ -96,7 +96,7 @@ def test_trim_plot_size(tmp_path):
 
 
 def test_trim_plot_missing_code_fails(tmp_path):
-    run = trim_run(tmp_path, "tt", trim_log(range(31)))
+    run = trim_run(tmp_path, "tt", trim_log(range(63)))
     with pytest.raises(plots.PlotError, match=str(run / "command.log")):
         plots.plot_trim([tmp_path], ["tt"])
 
