@@ -18,6 +18,9 @@ STEPPING = re.compile(r"Note: Starting .*stepping")
 START_FROM = 3.0  # V, least supply at which the start-up arm must run
 START_STEP = 0.01  # V
 OPEN_LOOP_STEP = 0.005  # V
+RAMP_RATE = 0.1  # V/s on ag, where the open loop is taken as a ramp
+RAMP_HOLD = 1.0  # s at 0 V before the ramp
+RAMP_MOST_STEP = 0.02  # s, 2 mV of ag
 ZERO_LOOP = 1e-7  # A, the zero_state row's bar on the loop current
 RIGID = ("vdd_src", "vdd", "vddd_src", "vddd", "code_low")  # driven by sources, never seeded
 TIMEOUT = 120  # s, one operating point
@@ -139,6 +142,10 @@ def most_current_ua(points):
 # positive where it pulls a down. The zero state is a stable crossing near 0 V, and the next
 # crossing, where the push turns upward, is the barrier that a strike or a leak must cross. The
 # sweep runs at the corner's own supply and at 3.6 V, where the leakage that MP3 returns is largest.
+# Where a point of the DC sweep falls back to a transient, the open loop is taken again as a slow
+# ramp of ag in one transient. At slow_cold with the NMOS threshold 0.2 V higher no stepping method
+# converged with ag between 0.365 and 0.366 V, and the ramp matched the sweep elsewhere to 1e-4.
+# At 0.1 V/s the 1.35 pF on a adds 0.14 pA to the pull.
 
 def crossings(voltage, pull):
     """Voltages where pull changes sign, with the sense of each change (+1 rising, -1 falling)."""
@@ -186,6 +193,7 @@ def open_loop_supplies(supply, top=TOP):
 
 
 def open_loop(where, folder, supply):
+    """hold() of the open loop at supply, and the method that swept it."""
     name = f"openloop{supply * 1000:.0f}mv"
     text = arm(where, f"zerostate: loop opened at ag at {supply:g} V, start-up held off",
                f"dc {supply:g}", startup=False, ag="ag")
@@ -193,11 +201,42 @@ def open_loop(where, folder, supply):
     text += (".control\nsave i(vforce) i(vloop)\n"
              f"dc vag 0 {supply:g} {OPEN_LOOP_STEP:g}\n"
              f"set wr_singlescale\nwrdata {name}.txt i(vforce) i(vloop)\n.endc\n.end\n")
-    deck.run(text, folder, name, TIMEOUT)
+    try:
+        deck.run(text, folder, name, TIMEOUT)
+    except deck.BenchError:
+        if deck.FALLBACK not in (folder / f"{name}.log").read_text():
+            raise
+        return hold(*open_loop_ramp(where, folder, supply)), "ramp"
     voltage, columns = measure.read_wrdata(folder / f"{name}.txt")
     if columns.shape[1] != 2:
         raise ValueError(f"{name}.txt holds {columns.shape[1]} columns, not the pull and the loop current")
-    return hold(voltage, columns[:, 0], columns[:, 1])
+    return hold(voltage, columns[:, 0], columns[:, 1]), "sweep"
+
+
+def open_loop_ramp(where, folder, supply, rate=RAMP_RATE, wait=RAMP_HOLD):
+    """ag, the pull and the loop current of the open loop taken as a ramp of ag from 0 V to supply."""
+    name = f"openramp{supply * 1000:.0f}mv"
+    end = wait + supply / rate
+    text = arm(where, f"zerostate: loop opened at ag at {supply:g} V and ramped, start-up held off",
+               f"dc {supply:g}", startup=False, ag="ag")
+    text += f"vag ag 0 pwl(0 0 {wait:g} 0 {end:g} {supply:g})\nvforce ag a 0\n"
+    text += (".control\nsave v(ag) i(vforce) i(vloop)\n"
+             f"tran {RAMP_MOST_STEP / 2:g} {end:g} 0 {RAMP_MOST_STEP:g}\n"
+             f"set wr_singlescale\nwrdata {name}.txt v(ag) i(vforce) i(vloop)\n.endc\n.end\n")
+    deck.run(text, folder, name, TIMEOUT)
+    time, columns = measure.read_wrdata(folder / f"{name}.txt")
+    return rising(time, columns, wait)
+
+
+def rising(time, columns, wait):
+    """The ramp's columns from wait on, one row for each value of ag, as (ag, pull, loop current)."""
+    if columns.shape[1] != 3:
+        raise ValueError(f"the open-loop ramp holds {columns.shape[1]} columns, not ag, the pull and the loop current")
+    ramp = columns[np.asarray(time) >= wait]
+    voltage, first = np.unique(ramp[:, 0], return_index=True)
+    if len(voltage) < 2:
+        raise ValueError("the open-loop ramp never rose")
+    return voltage, ramp[first, 1], ramp[first, 2]
 
 
 # START-UP ARM
@@ -245,7 +284,7 @@ def main():
         where = deck.corner()
         folder = where["folder"] / "zerostate"
         points = continuation(where, folder, supply_steps())
-        holds = {supply: open_loop(where, folder, supply) for supply in open_loop_supplies(where["vdd"])}
+        opened = {supply: open_loop(where, folder, supply) for supply in open_loop_supplies(where["vdd"])}
         started, method = startup_arm(where, folder)
     except (deck.BenchError, ValueError, OSError) as error:
         print(f"zerostate: {error}", file=sys.stderr)
@@ -255,10 +294,10 @@ def main():
     print(f"nostart_rising_ua = {most_current_ua(points[:top + 1]):.4g}")
     print(f"nostart_falling_ua = {most_current_ua(points[top:]):.4g}")
     print(f"nostart_points = {len(points)}")
-    print(f"ag_pull_na = {min(pull for pull, _, _ in holds.values()) * 1e9:.4g}")
-    print(f"ag_barrier_v = {min(height for _, _, height in holds.values()):.4g}")
-    for supply, (pull, stable, height) in holds.items():
-        print(f"open loop at {supply:g} V: zero state at {stable:.4g} V, barrier {height:.4g} V above it, "
+    print(f"ag_pull_na = {min(pull for (pull, _, _), _ in opened.values()) * 1e9:.4g}")
+    print(f"ag_barrier_v = {min(height for (_, _, height), _ in opened.values()):.4g}")
+    for supply, ((pull, stable, height), method) in opened.items():
+        print(f"open loop at {supply:g} V by {method}: zero state at {stable:.4g} V, barrier {height:.4g} V above it, "
               f"pull {pull * 1e9:.4g} nA halfway")
     print(f"start_ua = {started:.4g}")
     print(f"start-up arm by {method}")

@@ -148,8 +148,61 @@ def test_open_loop_reads_both_columns(monkeypatch, tmp_path):
 
     monkeypatch.setattr(deck, "run", run)
     monkeypatch.setattr(zerostate, "startup_gate", lambda where: "xcore.xstart.s")
-    held, stable, height = zerostate.open_loop(where(CASES / "zerostate_extracted.spice"), tmp_path, 3.3)
+    (held, stable, height), method = zerostate.open_loop(where(CASES / "zerostate_extracted.spice"), tmp_path, 3.3)
     assert height == pytest.approx(0.4, abs=1e-3) and held == pytest.approx(20e-9, rel=1e-2)
+    assert method == "sweep"
+
+
+def ramp_run(log):
+    # the DC sweep ends with log, and the ramp holds ag at 0 V for 1 s and then rises at 0.1 V/s
+    voltage, pull, loop = three_crossings()
+    names = []
+
+    def run(text, folder, name, timeout=None):
+        names.append(name)
+        if name.startswith("openloop"):
+            (folder / f"{name}.log").write_text(log)
+            raise deck.BenchError("failed")
+        assert "vag ag 0 pwl(0 0 1 0 34 3.3)" in text and "tran " in text
+        time = np.concatenate([[0, 0.5], 1 + voltage / 0.1])
+        rows = [f"{t:.6e} 0 {pull[0]:.6e} {loop[0]:.6e}" for t in time[:2]]
+        rows += [f"{t:.6e} {v:.6e} {p:.6e} {c:.6e}" for t, v, p, c in zip(time[2:], voltage, pull, loop)]
+        (folder / f"{name}.txt").write_text("\n".join(rows) + "\n")
+        return ""
+
+    return run, names
+
+
+def test_open_loop_ramps_where_the_sweep_falls_back(monkeypatch, tmp_path):
+    run, names = ramp_run(deck.FALLBACK + "\n")
+    monkeypatch.setattr(deck, "run", run)
+    monkeypatch.setattr(zerostate, "startup_gate", lambda where: "xcore.xstart.s")
+    (held, stable, height), method = zerostate.open_loop(where(CASES / "zerostate_extracted.spice"), tmp_path, 3.3)
+    assert names == ["openloop3300mv", "openramp3300mv"] and method == "ramp"
+    assert height == pytest.approx(0.4, abs=1e-3) and held == pytest.approx(20e-9, rel=1e-2)
+
+
+def test_open_loop_fails_on_other_errors(monkeypatch, tmp_path):
+    run, names = ramp_run("Error: something else\n")
+    monkeypatch.setattr(deck, "run", run)
+    monkeypatch.setattr(zerostate, "startup_gate", lambda where: "xcore.xstart.s")
+    with pytest.raises(deck.BenchError):
+        zerostate.open_loop(where(CASES / "zerostate_extracted.spice"), tmp_path, 3.3)
+    assert names == ["openloop3300mv"]
+
+
+def test_ramp_from_its_start():
+    # the hold at 0 V is dropped, and a repeated value of ag keeps its first row whatever the second holds
+    time = np.array([0, 0.5, 1.0, 1.5, 1.5, 2.0])
+    for repeat in ([0.05, 1e-9, 1e-12], [0.05, 2e-9, 1e-12]):
+        columns = np.array([[0, 1e-9, 1e-12], [0, 1e-9, 1e-12], [0, 1e-9, 1e-12], [0.05, 2e-9, 1e-12], repeat,
+                            [0.1, 3e-9, 1e-12]])
+        voltage, pull, loop = zerostate.rising(time, columns, 1.0)
+        assert list(voltage) == [0, 0.05, 0.1] and list(pull) == [1e-9, 2e-9, 3e-9]
+    with pytest.raises(ValueError):
+        zerostate.rising(time, columns[:, :2], 1.0)
+    with pytest.raises(ValueError):
+        zerostate.rising(time, np.zeros((6, 3)), 1.0)
 
 
 def test_main_prints_the_least_over_both_supplies(monkeypatch, tmp_path, capsys):
@@ -158,7 +211,7 @@ def test_main_prints_the_least_over_both_supplies(monkeypatch, tmp_path, capsys)
     monkeypatch.setattr(deck, "corner", lambda: dict(where(None), folder=tmp_path))
     monkeypatch.setattr(zerostate, "continuation",
                         lambda where, folder, targets, **options: [(supply, 1e-13) for supply in targets])
-    monkeypatch.setattr(zerostate, "open_loop", lambda where, folder, supply: holds[supply])
+    monkeypatch.setattr(zerostate, "open_loop", lambda where, folder, supply: (holds[supply], "sweep"))
     monkeypatch.setattr(zerostate, "startup_arm", lambda where, folder: (9.9, "sweep"))
     assert zerostate.main() == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
