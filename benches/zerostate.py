@@ -145,7 +145,7 @@ def most_current_ua(points):
 # Where a point of the DC sweep falls back to a transient, the open loop is taken again as a slow
 # ramp of ag in one transient. At slow_cold with the NMOS threshold 0.2 V higher no stepping method
 # converged with ag between 0.365 and 0.366 V, and the ramp matched the sweep elsewhere to 1e-4.
-# At 0.1 V/s the 1.35 pF on a adds 0.14 pA to the pull.
+# At 0.1 V/s the 2.7 pF on a adds 0.27 pA to the pull.
 
 def crossings(voltage, pull):
     """Voltages where pull changes sign, with the sense of each change (+1 rising, -1 falling)."""
