@@ -26,8 +26,8 @@ xcore vdd vss pb a a x tap bias_core
 
 * STRIKES
 * 0.41 pC, double exponential with a 10 ps rise and a 200 ps fall, as PWL corners whose trapezoidal
-* integral is the charge. The current leaves from and enters to, so an n+ drain strike runs from the
-* node to vss and a p+ drain strike from its well into the node.
+* integral is the charge. The current flows out of from and into to, so an n+ drain strike runs from
+* its node to vss and a p+ drain strike from its well into its node.
 .subckt strike from to onset=0
 istrike from to pwl({onset} 0m {onset+1p} 0.191961m {onset+1.331p} 0.251188m
 + {onset+1.772p} 0.326876m {onset+2.358p} 0.422291m {onset+3.139p} 0.540402m

@@ -41,7 +41,7 @@ A higher code selects a lower tap, so the current rises with the code. Code 16 i
 
 .. include:: tables/trim.rst
 
-A five-level tree of sg13_hv switches connects the tap to MN1's gate and carries no DC current, so its on-resistance moves neither the drift nor the line sensitivity. Five level shifters take the 1.2 V code to the 3.3 V switch gates. Without vddd they power up in the state of code 16, and trim4 is active low, so a part whose logic supply arrives late also sits at code 16.
+A five-level tree of sg13_hv switches connects the tap to MN1's gate and carries no DC current, so its on-resistance moves neither the drift nor the line sensitivity. Five level shifters take the 1.2 V code to the 3.3 V switch gates. Each is a cross-coupled latch of two sg13_hv NMOS pull-downs (20u/0.45u) and two 10 um long PMOS loads and draws no static current. The pull-downs are sized to overpower the loads at 3.6 V with the NMOS threshold 0.2 V higher at ss, -40 C and vddd 1.08 V, where they are left with no overdrive. Nothing reloads a shifter's latch, and the same margin returns a latch that a strike has flipped to the state of its input. Without vddd the shifters power up in the state of code 16, and trim4 is active low, so a part whose logic supply arrives late also sits at code 16.
 
 The code is held by trim_ctrl, a register on vddd in the kit's standard cells. It keeps three copies of the code. Each copy has its own voter and load multiplexer and is rewritten from its own vote at every clock, and a fourth voter drives the pins. Each voter is kept as a hierarchy of its own through synthesis, so that the three copy voters are never merged. One upset in a copy, or on a copy's voter across a clock edge, never reaches the pins and is gone after the next clock. A glitch on the output voter reaches the pins for its own duration only.
 
