@@ -2,6 +2,8 @@
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import deck  # noqa: E402
 import measure  # noqa: E402
@@ -18,8 +20,8 @@ SEEDED = ["pb", "a", "x", "tap", "nref", "ncas", "ng", "nc"]  # nets of welmir, 
 
 
 # CIRCUIT WITH THE LOOP OPENED AT MN2'S GATE
-# Each code gets its own copy with its own supplies, so that one operating point serves every code
-# and no code is reached by a fresh operating point from another.
+# Each code runs in a deck of its own, from seeds that a power-up at that code reached, so that no
+# code is reached by an operating point from another.
 OPENED = """.subckt opened vdd vddd vss trim0 trim1 trim2 trim3 trim4 trim5 col0 col1 col2 col3 col4 col5 col6 col7
 xcore vdd vss pb a ag x tap bias_core
 vloop x xl 0
@@ -40,8 +42,9 @@ def codes_run(trimmed):
 
 
 # SEEDS
-# Newton from pb alone lost code 0 at 85 C with the NMOS threshold 0.2 V lower, so every copy is
-# seeded from a power-up transient that steps through the same codes.
+# Newton from pb alone lost code 0 at 85 C with the NMOS threshold 0.2 V lower, and four codes in
+# one deck lost the fourth even from full seeds, so every code is seeded from a power-up transient
+# that steps through the same codes.
 def seed_run(where, folder, codes):
     """Node voltages of every code at the end of its hold, {code: {net: volts}}."""
     supply, pins = trim.schedule_sources([(code, where["vdd"]) for code in codes], where["vdd"], where["vddd"])
@@ -103,7 +106,8 @@ def control(codes):
         lines += [f"let ti{code} = -i(v.xcode{code}.vprobe)/(1 + i(v.xcode{code}.vprobe))",
                   f"let gain{code} = (ac1.tv{code}*ti{code} - 1)/(ac1.tv{code} + ti{code} + 2)",
                   f"let db{code} = db(gain{code})", f"let ph{code} = cph(gain{code})*180/pi"]
-    lines += ["set wr_singlescale", "set wr_vecnames", "wrdata loop.txt " + " ".join(f"db{code} ph{code}" for code in codes)]
+    lines += ["set wr_singlescale", "set wr_vecnames",
+              f"wrdata {response_name(codes)} " + " ".join(f"db{code} ph{code}" for code in codes)]
     for code in codes:
         lines += [f"meas ac dc_gain{code} find db{code} at=1", f"meas ac unity{code} when db{code}=0 fall=1",
                   f"meas ac phase{code} find ph{code} at=unity{code}", f"let pm{code} = 180 + phase{code}",
@@ -113,9 +117,13 @@ def control(codes):
     return lines
 
 
+def response_name(codes):
+    return "loop" + "_".join(str(code) for code in codes) + ".txt"
+
+
 def loop_deck(where, codes, seeds):
     root = Path.cwd()
-    lines = [f"loop: bootstrap loop gain by Tian's probe between a and ag, at codes {', '.join(map(str, codes))}",
+    lines = [f"loop: bootstrap loop gain by Tian's probe between a and ag, at code {', '.join(map(str, codes))}",
              f'.include "{where["header"]}"', f'.include "{where["netlist"]}"']
     lines += [f'.include "{level}"' for level in deck.levels(where) + [root / deck.COLUMNS]]
     lines += ["", OPENED]
@@ -138,6 +146,19 @@ def figures(log, codes):
         raise BenchError(f"the loop run: {error}") from None
 
 
+def join_responses(folder, codes):
+    """The codes' loop responses side by side in loop.txt, on their common frequencies."""
+    frequency, columns = None, []
+    for code in codes:
+        found, values = measure.read_wrdata(folder / response_name([code]))
+        if frequency is not None and (len(found) != len(frequency) or not np.allclose(found, frequency)):
+            raise BenchError(f"the loop response at code {code} is on other frequencies")
+        frequency = found
+        columns.append(values)
+    header = "frequency " + " ".join(f"db{code} ph{code}" for code in codes)
+    np.savetxt(folder / "loop.txt", np.column_stack([frequency] + columns), header=header, comments="")
+
+
 def main():
     try:
         where = deck.corner()
@@ -146,7 +167,10 @@ def main():
         chosen = product.pick(product.production_routine(), product.reset_current(where, folder))
         codes = codes_run(chosen.code)
         seeds = seed_run(where, folder, codes)
-        found = figures(deck.run(loop_deck(where, codes, seeds), folder, "loop"), codes)
+        found = {}
+        for code in codes:
+            found |= figures(deck.run(loop_deck(where, [code], seeds), folder, f"loop{code}"), [code])
+        join_responses(folder, codes)
     except (BenchError, ValueError, OSError) as error:
         print(f"loop: {error}", file=sys.stderr)
         return 1

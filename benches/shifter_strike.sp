@@ -10,18 +10,18 @@ rlogic logic vddd 10
 vground vss 0 0
 
 * TRIM INPUTS
-* Shifter 0 drives the most switch gates of the tree, so its outputs are the slowest to restore.
-* Its input is low for the first three strikes and high for the last three.
-vtrim0 s0 0 pwl(0 0 19u 0 19.002u {vddd})
+* Every input is low for the first three strikes and high for the last three, so each latch is
+* struck in both of its states.
+vtrim s0 0 pwl(0 0 19u 0 19.002u {vddd})
 rtrim0 s0 trim0 1k
-vcode code_low 0 0
-rtrim1 code_low trim1 1k
-rtrim2 code_low trim2 1k
-rtrim3 code_low trim3 1k
-rtrim4 code_low trim4 1k
+rtrim1 s0 trim1 1k
+rtrim2 s0 trim2 1k
+rtrim3 s0 trim3 1k
+rtrim4 s0 trim4 1k
+rtrim5 s0 trim5 1k
 
 * DEVICE UNDER TEST
-xtrim vdd vddd vss x tap trim0 trim1 trim2 trim3 trim4 trim
+xtrim vdd vddd vss x tap trim0 trim1 trim2 trim3 trim4 trim5 trim
 xcore vdd vss pb a a x tap bias_core
 
 * STRIKES
@@ -40,23 +40,57 @@ istrike from to pwl({onset} 0m {onset+1p} 0.191961m {onset+1.331p} 0.251188m
 + {onset+2258p} 2.66604e-05m {onset+3005p} 6.34972e-07m {onset+4000p} 0m)
 .ends strike
 
-* Each strike hits the junction that pulls its node away from its state: out (g0), outb (g0b) and
-* the input inverter's output inb, first with the input low, then with it high.
+* Each strike hits the junction that pulls its node away from its state: out, outb and the input
+* inverter's output inb, first with the input low, then with it high. The six shifters are struck
+* together, each on the same node of its own, and each is judged on its own outputs. Shifters 2, 3
+* and 4 drive their complement pairs crossed, so their out is g2b, g3b and g4b.
 xstrike1 vdd xtrim.g0 strike onset=10u
 xstrike2 xtrim.g0b vss strike onset=13u
 xstrike3 xtrim.xshift0.inb vss strike onset=16u
 xstrike4 xtrim.g0 vss strike onset=22u
 xstrike5 vdd xtrim.g0b strike onset=25u
 xstrike6 vddd xtrim.xshift0.inb strike onset=28u
+xstrike7 vdd xtrim.g1 strike onset=10u
+xstrike8 xtrim.g1b vss strike onset=13u
+xstrike9 xtrim.xshift1.inb vss strike onset=16u
+xstrike10 xtrim.g1 vss strike onset=22u
+xstrike11 vdd xtrim.g1b strike onset=25u
+xstrike12 vddd xtrim.xshift1.inb strike onset=28u
+xstrike13 vdd xtrim.g2b strike onset=10u
+xstrike14 xtrim.g2 vss strike onset=13u
+xstrike15 xtrim.xshift2.inb vss strike onset=16u
+xstrike16 xtrim.g2b vss strike onset=22u
+xstrike17 vdd xtrim.g2 strike onset=25u
+xstrike18 vddd xtrim.xshift2.inb strike onset=28u
+xstrike19 vdd xtrim.g3b strike onset=10u
+xstrike20 xtrim.g3 vss strike onset=13u
+xstrike21 xtrim.xshift3.inb vss strike onset=16u
+xstrike22 xtrim.g3b vss strike onset=22u
+xstrike23 vdd xtrim.g3 strike onset=25u
+xstrike24 vddd xtrim.xshift3.inb strike onset=28u
+xstrike25 vdd xtrim.g4b strike onset=10u
+xstrike26 xtrim.g4 vss strike onset=13u
+xstrike27 xtrim.xshift4.inb vss strike onset=16u
+xstrike28 xtrim.g4b vss strike onset=22u
+xstrike29 vdd xtrim.g4 strike onset=25u
+xstrike30 vddd xtrim.xshift4.inb strike onset=28u
+xstrike31 vdd xtrim.g5 strike onset=10u
+xstrike32 xtrim.g5b vss strike onset=13u
+xstrike33 xtrim.xshift5.inb vss strike onset=16u
+xstrike34 xtrim.g5 vss strike onset=22u
+xstrike35 vdd xtrim.g5b strike onset=25u
+xstrike36 vddd xtrim.xshift5.inb strike onset=28u
 
 .control
-save vdd xtrim.g0 xtrim.g0b
+save vdd xtrim.g0 xtrim.g1 xtrim.g2b xtrim.g3b xtrim.g4b xtrim.g5 xtrim.g0b xtrim.g1b xtrim.g2 xtrim.g3 xtrim.g4 xtrim.g5b
+set outs = ( xtrim.g0 xtrim.g1 xtrim.g2b xtrim.g3b xtrim.g4b xtrim.g5 )
+set outbs = ( xtrim.g0b xtrim.g1b xtrim.g2 xtrim.g3 xtrim.g4 xtrim.g5b )
 tran 1n 31u
 meas tran rail find v(vdd) at=9u
 
 * LATCH AFTER EACH STRIKE
-* stuck counts strikes after which out or outb is still off its level 2 us later. upsets counts the
-* strikes that moved either output past mid-rail, and recovery is the latest time that either is
+* stuck counts latches whose out or outb is still off its level 2 us after a strike. upsets counts the
+* latches that a strike moved past mid-rail, and recovery is the latest time that either is
 * off its level by more than 10% of the rail within 2.9 us of a strike.
 compose onsets values 10u 13u 16u 22u 25u 28u
 compose inputs values 0 0 0 1 1 1
@@ -69,24 +103,28 @@ while strike < 6
   let check = onset + 2u
   let want = inputs[strike] * rail
   let wantb = rail - want
-  meas tran level find v(xtrim.g0) at=$&check
-  meas tran levelb find v(xtrim.g0b) at=$&check
-  if abs(level - want) > 0.1 * rail
-    let stuck = stuck + 1
-  else
-    if abs(levelb - wantb) > 0.1 * rail
-      let stuck = stuck + 1
-    end
-  end
   let window = (time ge onset) * (time le onset + 2.9u)
-  let away = (abs(v(xtrim.g0) - want) gt 0.1 * rail) + (abs(v(xtrim.g0b) - wantb) gt 0.1 * rail)
-  let crossed = (abs(v(xtrim.g0) - want) gt 0.5 * rail) + (abs(v(xtrim.g0b) - wantb) gt 0.5 * rail)
-  if vecmax(window * crossed) > 0
-    let upsets = upsets + 1
-  end
-  let last = vecmax(window * (away gt 0) * time)
-  if last - onset > recovery
-    let recovery = last - onset
+  let shifter = 1
+  while shifter <= 6
+    meas tran level find v($outs[$&shifter]) at=$&check
+    meas tran levelb find v($outbs[$&shifter]) at=$&check
+    if abs(level - want) > 0.1 * rail
+      let stuck = stuck + 1
+    else
+      if abs(levelb - wantb) > 0.1 * rail
+        let stuck = stuck + 1
+      end
+    end
+    let away = (abs(v($outs[$&shifter]) - want) gt 0.1 * rail) + (abs(v($outbs[$&shifter]) - wantb) gt 0.1 * rail)
+    let crossed = (abs(v($outs[$&shifter]) - want) gt 0.5 * rail) + (abs(v($outbs[$&shifter]) - wantb) gt 0.5 * rail)
+    if vecmax(window * crossed) > 0
+      let upsets = upsets + 1
+    end
+    let last = vecmax(window * (away gt 0) * time)
+    if last - onset > recovery
+      let recovery = last - onset
+    end
+    let shifter = shifter + 1
   end
   let strike = strike + 1
 end

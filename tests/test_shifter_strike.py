@@ -52,20 +52,32 @@ def test_pulse_is_the_strike_bench_shape():
 
 # PLAN
 
-def test_every_node_is_struck_in_both_input_states():
-    edge = 19e-6  # the input of shifter 0 rises here
-    nodes = {"xtrim.g0", "xtrim.g0b", "xtrim.xshift0.inb"}
+OUTS = ["g0", "g1", "g2b", "g3b", "g4b", "g5"]  # shifters 2, 3 and 4 drive their pairs crossed
+OUTBS = ["g0b", "g1b", "g2", "g3", "g4", "g5b"]
+EDGE = 19e-6  # every input rises here
+
+
+def high_before_edge():
+    """Each struck node and whether it sits high while the inputs are low."""
+    found = {}
+    for shifter in range(6):
+        found |= {f"xtrim.{OUTS[shifter]}": False, f"xtrim.{OUTBS[shifter]}": True, f"xtrim.xshift{shifter}.inb": True}
+    return found
+
+
+def test_every_node_of_every_shifter_is_struck_in_both_input_states():
+    nodes = set(high_before_edge())
     for low in (True, False):
-        struck = {node for source, sink, onset in strikes() if (onset < edge) == low
+        struck = {node for source, sink, onset in strikes() if (onset < EDGE) == low
                   for node in (source, sink) if node in nodes}
         assert struck == nodes
 
 
 def test_strikes_pull_each_node_away_from_its_state():
-    high_before_edge = {"xtrim.g0": False, "xtrim.g0b": True, "xtrim.xshift0.inb": True}
+    states = high_before_edge()
     for source, sink, onset in strikes():
-        node = source if source in high_before_edge else sink
-        high = high_before_edge[node] == (onset < 19e-6)
+        node = source if source in states else sink
+        high = states[node] == (onset < EDGE)
         if high:
             assert (source, sink) == (node, "vss")
         else:
@@ -73,9 +85,21 @@ def test_strikes_pull_each_node_away_from_its_state():
 
 
 def test_strikes_leave_room_for_the_recovery_window():
-    onsets = sorted(onset for _, _, onset in strikes())
+    onsets = sorted({onset for _, _, onset in strikes()})
     listed = [number(word) for word in re.search(r"^compose onsets values (.*)$", deck_text(), re.MULTILINE)[1].split()]
     end = number(re.search(r"^tran 1n (\S+)$", deck_text(), re.MULTILINE)[1])
     assert listed == onsets
     assert all(later - earlier >= 2.9e-6 for earlier, later in zip(onsets, onsets[1:] + [end]))
-    assert all(not onset < 19e-6 < onset + 2.9e-6 for onset in onsets)
+    assert all(not onset < EDGE < onset + 2.9e-6 for onset in onsets)
+
+
+def shifter_of(node):
+    name = node.split(".")[1]
+    return int(name[len("xshift"):]) if name.startswith("xshift") else (OUTS + OUTBS).index(name) % 6
+
+
+def test_each_onset_strikes_one_node_of_every_shifter():
+    states = high_before_edge()
+    for onset in {onset for _, _, onset in strikes()}:
+        struck = [node for source, sink, at in strikes() if at == onset for node in (source, sink) if node in states]
+        assert sorted(shifter_of(node) for node in struck) == list(range(6))
