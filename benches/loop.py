@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import re
 import sys
 from pathlib import Path
 
@@ -8,15 +9,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import deck  # noqa: E402
 import measure  # noqa: E402
 import product  # noqa: E402
-import trim  # noqa: E402
 from deck import BenchError  # noqa: E402
 
-# The filter's resistors carry only the leakage of the sink gates once the operating point has
-# settled: up to 1.6 mV across the resistor at 85 C with the NMOS threshold 0.2 V lower. An unsettled
-# filter sits tens of millivolts off.
-FILTER_DROP = 5e-3  # V
+FILTER_DROP = 1e-4  # V; the filter's resistors carry no DC current once the operating point is settled
 LEAST_CORE_UA = 1.0
-SEEDED = ["pb", "a", "x", "tap", "nref", "ncas", "ng", "nc"]  # nets of welmir, seeded in every copy
 
 
 # CIRCUIT WITH THE LOOP OPENED AT MN2'S GATE
@@ -42,33 +38,36 @@ def codes_run(trimmed):
 
 
 # SEEDS
-# Newton from pb alone lost code 0 at 85 C with the NMOS threshold 0.2 V lower, and four codes in
-# one deck lost the fourth even from full seeds, so every code is seeded from a power-up transient
-# that steps through the same codes.
-def seed_run(where, folder, codes):
-    """Node voltages of every code at the end of its hold, {code: {net: volts}}."""
-    supply, pins = trim.schedule_sources([(code, where["vdd"]) for code in codes], where["vdd"], where["vddd"])
-    text = deck.frame("loop: seeds from a power-up through the codes", where, seeds={}, pins=pins,
-                      supplies=(supply, "dc {vddd}"))
-    lines = [f"tran 50n {trim.step_start(len(codes)):.9g} 0 200n"]
-    for order, code in enumerate(codes):
-        end = trim.step_start(order) + trim.HOLD
-        lines += [f"meas tran seed_{net} find v(xdut.{net}) at={end:.9g}" for net in SEEDED]
-        lines.append(f'echo "seed {code} ' + " ".join(f"$&seed_{net}" for net in SEEDED) + '"')
-    text += ".control\n" + "\n".join(lines) + "\n.endc\n.end\n"
+# Newton from pb alone lost code 0 at 85 C with the NMOS threshold 0.2 V lower, and from eight seeded
+# nets it still lost code 28 there, so each code starts from every node of a power-up at that code.
+SEED_TIME = 60e-6  # s, power-up at the code, settled well inside ramp_5us
+
+
+def seed_run(where, folder, code):
+    """Every node of welmir at the end of a power-up at code, {net below welmir: volts}."""
+    supplies = (deck.pwl(deck.ramp_points(where["vdd"])), deck.pwl(deck.ramp_points(where["vddd"])))
+    text = deck.frame(f"loop: seeds from a power-up at code {code}", where, code=code, seeds={}, supplies=supplies)
+    name = f"seeds{code}"
+    text += f".control\ntran 50n {SEED_TIME:.9g} 0 200n\nwrnodev {name}.ic\n.endc\n.end\n"
+    deck.run(text, folder, name)
     try:
-        records = measure.read_records(deck.run(text, folder, "seeds"), "seed", len(SEEDED))
-    except ValueError as error:
-        raise BenchError(f"the seed run: {error}") from None
-    if set(records) != {str(code) for code in codes}:
-        raise BenchError(f"the seed run printed codes {sorted(records)}, not {codes}")
-    return {code: dict(zip(SEEDED, records[str(code)])) for code in codes}
+        lines = (folder / f"{name}.ic").read_text().split("\n")
+    except OSError as error:
+        raise BenchError(f"the seed run at code {code} wrote no node voltages: {error.strerror}") from None
+    seeds = {}
+    for line in lines:
+        found = re.fullmatch(r"\.ic v\(xdut\.([^)#\s]+)\) = (\S+)", line.strip())
+        if found:
+            seeds[found[1]] = float(found[2])
+    if not {"pb", "a", "x", "tap"} <= set(seeds):
+        raise BenchError(f"the seed run at code {code} holds no voltage of pb, a, x or tap")
+    return seeds
 
 
 def seed_lines(code, seeds):
     """The copy's nets at their values from the seed run; ag and xl sit on a and x at DC."""
     values = dict(seeds, ag=seeds["a"], xl=seeds["x"])
-    return [".nodeset " + " ".join(f"v(xcode{code}.{net})={volts:.6g}" for net, volts in values.items())]
+    return [f".nodeset v(xcode{code}.{net})={volts:.6g}" for net, volts in values.items()]
 
 
 def copy_lines(code, where):
@@ -130,7 +129,7 @@ def loop_deck(where, codes, seeds):
     for code in codes:
         lines += copy_lines(code, where)
     for code in codes:
-        lines += seed_lines(code, seeds[code])
+        lines += seed_lines(code, seeds)
     return "\n".join(lines) + "\n\n.control\n" + "\n".join(control(codes)) + "\n.endc\n.end\n"
 
 
@@ -166,9 +165,9 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
         chosen = product.pick(product.production_routine(), product.reset_current(where, folder))
         codes = codes_run(chosen.code)
-        seeds = seed_run(where, folder, codes)
         found = {}
         for code in codes:
+            seeds = seed_run(where, folder, code)
             found |= figures(deck.run(loop_deck(where, [code], seeds), folder, f"loop{code}"), [code])
         join_responses(folder, codes)
     except (BenchError, ValueError, OSError) as error:
