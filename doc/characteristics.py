@@ -290,10 +290,74 @@ def trim_paragraph(spec, values):
     ]
 
 
+# TOTAL DOSE
+# Rows of the total-dose configuration at both of its corners, beside the same corner without the dose
+DOSE_CORNERS = [("tid_fast_hot", "fast_hot"), ("tid_slow_cold", "slow_cold")]
+DOSE_ROWS = [
+    ("dose_nmos_shift_fast", "NMOS threshold shift (V)", "20u/2u at 1 V, against the corner without it"),
+    ("dose_nmos_shift_slow", "NMOS threshold shift (V)", "20u/2u at 1 V, against the corner without it"),
+    ("dose_pmos_shift", "PMOS threshold magnitude shift (V)", "20u/4u at 1 V, against the corner without it"),
+    ("untrimmed", "Untrimmed error (%)", "reset code, 27 C, 3.3 V"),
+    ("trim_error", "Re-trimmed error (%)", "best code, 27 C, 3.3 V"),
+    ("trim_error_mc", "Re-trimmed error over mismatch (%)", "20 samples"),
+    ("trim_step", "Largest trim step (%)", "all 64 codes, 27 C, 3.3 V"),
+    ("trim_step_mc", "Largest trim step over mismatch (%)", "20 samples"),
+    ("drift", "Drift after the re-trim (%)", "-40 to 85 C, 3.0 to 3.6 V"),
+    ("main_corners", "Error after the production routine (%)", "corner's own temperature and supply"),
+    ("model", "Model against transistors (%)", "trimmed current, -40 to 85 C"),
+    ("zero_state", "Core current without start-up (uA)", "vdd 0 to 3.6 V and back"),
+    ("zero_state_pull", "Pull of the zero state (nA)", "open loop, least of own supply and 3.6 V"),
+    ("zero_state_barrier", "Barrier of the zero state (V)", "open loop, least of own supply and 3.6 V"),
+    ("startup_dc", "Core current with start-up (uA)", "reset code, least from 3.0 to 3.6 V"),
+    ("ramp_5us", "Settling after a 5 us ramp (us)", "reset code"),
+    ("ramp_1ms", "Settling after a 1 ms ramp (us)", "reset code"),
+    ("loop_pm", "Loop phase margin (deg)", "codes 0, 28, 63 and the trimmed code"),
+    ("loop_dc_gain", "DC loop gain (dB)", "codes 0, 28, 63 and the trimmed code"),
+    ("compliance", "Output change over the column voltage (%)", "0.5 to 2.8 V"),
+    ("trim_toggle", "Wrong level-shifter outputs", "both ramps without vddd, every bit both ways, vdd 3.6 V"),
+    ("shifter_strike_stuck", "Struck shifter latches left flipped", "0.41 pC on every latch node, 3.0 and 3.6 V"),
+    ("iq", "Quiescent current (uA)", "both supplies"),
+]
+
+
+def dose_cell(row, found, corner):
+    if corner not in found:
+        return "not run"
+    cell = number(worst(row, found[corner])) if len(found[corner]) == 1 else \
+        f"{number(min(found[corner]))} to {number(max(found[corner]))}"
+    return cell + ("" if verdict(row, found[corner]) in ("met", "") else " (missed)")
+
+
+def dose_table(values, rows, locked):
+    """Every row of the total-dose configuration at both corners, and the untrimmed error beside the
+    same corner without the dose."""
+    lines = [".. list-table::", "   :header-rows: 1", "   :widths: 30 30 12 14 14", "",
+             "   * - Parameter", "     - Conditions", "     - Limit"]
+    lines += [f"     - {corner}" for corner, _ in DOSE_CORNERS]
+    for name, parameter, conditions in DOSE_ROWS:
+        if name not in rows:
+            raise SystemExit(f"characteristics: no limit of {name} in the total-dose configuration")
+        found = values.get(name, {})
+        lines += [f"   * - {parameter}", f"     - {conditions}", f"     - {limit_text(rows[name])}"]
+        lines += [f"     - {dose_cell(rows[name], found, corner)}" for corner, _ in DOSE_CORNERS]
+    lines += ["   * - Dose shift of the untrimmed error (points of %)", "     - reset code, 27 C, 3.3 V, "
+              "less the same corner without the dose", "     - reported"]
+    for corner, bare in DOSE_CORNERS:
+        dosed, undosed = values.get("untrimmed", {}).get(corner), locked.get("untrimmed", {}).get(bare)
+        lines.append(f"     - {number(dosed[0] - undosed[0])}" if dosed and undosed else "     - not run")
+    return lines
+
+
+def dose_codes(spec):
+    """The codes that the production routine picks at the total-dose corners."""
+    picked = [f"{codes_of(bench_log(spec, 'product', corner))} at {corner}" for corner, _ in DOSE_CORNERS]
+    return [f"The production routine picks code {picked[0]} and code {picked[1]}."]
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--runs", type=Path, default=ROOT / "build" / "signoff",
-                        help="folder of the sign-off runs, holding welmir/ and bias_core/")
+                        help="folder of the sign-off runs, holding welmir/, bias_core/ and dose/")
     parser.add_argument("--run-name", required=True, help="the run that made the values, named in the output")
     parser.add_argument("--output", type=Path, default=ROOT / "doc" / "tables", help="folder of the tables")
     options = parser.parse_args(arguments)
@@ -304,6 +368,10 @@ def main(arguments=None):
     spec = options.runs / "welmir" / "spec"
     tables = {"electrical.rst": table(values, rows), "drains.rst": drain_table(spec), "worst.rst": worst_table(spec),
               "model.rst": model_table(spec), "trim.rst": trim_paragraph(spec, values)}
+    dose_values = read_values([options.runs / "dose" / "spec" / "values.csv"])
+    dose_rows = limits([ROOT / "signoff" / "dose.toml"])
+    dose_spec = options.runs / "dose" / "spec"
+    tables["dose.rst"] = dose_table(dose_values, dose_rows, values) + [""] + dose_codes(dose_spec)
     options.output.mkdir(parents=True, exist_ok=True)
     for name, lines in tables.items():
         (options.output / name).write_text("\n".join(header + lines) + "\n")

@@ -328,3 +328,33 @@ The drawn core, the strike benches, the register and the measures were read agai
      - medium (rare)
      - Each copy loads only when two successive samples of code_in agree, half a clock apart, with load held for two clocks. The glitch cases flip code_in across load edges.
      - logic bench, row logic_pin_glitches; product bench with load held two clocks
+
+Total dose
+----------
+
+The release's review found total dose uncovered (V10), and the review of the plan after the release found two faults in the planned fix (Q1, Q4). Each is built in the total-dose change. The figures in "Covered by" come from the CI run that the README names, with bias_core extracted, in ``signoff/dose.toml`` for the total-dose corners and ``signoff/welmir.toml`` for the locked ones, unless another run is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 15 25 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V10
+     - A 0.2 V lower NMOS threshold moved the current at the reset code by -33% at tt. With the thresholds shifted at the extremes the trim bench read -50.8% untrimmed at tid_fast_hot and +67.9% at tid_slow_cold, beyond the five-bit range, and the toggle bench found 30 wrong shifter outputs at tid_slow_cold with vdd at 3.6 V.
+     - the product's own later requirement
+     - Two total-dose corners in a configuration of their own. A six-bit code over a 64-tap string (ratio 1.019) with the reset code at 28, centred at tt, leaving codes to spare at both total-dose corners. Level shifters with 20u/0.45u pull-downs and 10 um loads. The threshold deck holds each shift within 10 mV of its intended sign and size.
+     - dose rows at tid_fast_hot and tid_slow_cold (shifts, untrimmed, trim_error, trim_step, drift, main_corners, model, zero state, ramps, loop, compliance, trim_toggle, iq); the misses at the reset code at tid_fast_hot and at code 63 at tid_slow_cold are on the pending list
+   * - Q1
+     - A longer string raises x at every code (x/tap = R_total/R_tap), leaving MP3 in triode at slow_cold's reset code and at tid_slow_cold, where the loop's phase margin still reads well.
+     - high
+     - Switches from x to every fourth tap, each closed at every code at or above its tap, keep x within 1.12 times the tap at every code, with steps at the bypass boundaries 0.05% larger than the rest. Taps 16, 32 and 48 alone left x at 1.45 times the tap and steps of up to 2.92% at the boundaries. The compensation on a was doubled to 2.7 pF, since with MP3 saturated the loop at tid_slow_cold's reset code (16 uA) kept 39.8 deg on 1.35 pF. The loop bench prints the DC loop gain at both end codes, the reset code and the trimmed code, and a row holds it at 20 dB.
+     - loop bench, rows loop_pm and loop_dc_gain in both configurations; 5.7 dB at code 63 at tid_slow_cold stays on the pending list with its three attempts
+   * - Q4
+     - At tid_slow_cold the shifters' 2u/0.45u pull-downs had no overdrive left, so no shifter left its power-up state, and a strike that flipped a latch left it flipped until power was cycled.
+     - high
+     - Pull-downs of 20u/0.45u and loads of 10 um, all sg13_hv. A thin-oxide pull-down under an hv cascode on vddd failed the same way until the cascode was 20u wide. The shifters flip at tid_slow_cold down to vddd 0.95 V.
+     - toggle bench, row trim_toggle at vdd 3.6 V in both configurations; shifter_strike deck (0.41 pC on out, outb and the input inverter of every shifter, in both input states), row shifter_strike_stuck at slow_cold and tid_slow_cold at 3.0 and 3.6 V

@@ -236,3 +236,33 @@ Documents after the hardness change
 - The datasheet's strike plot looked for the strike waveforms in the campaign's old folder, and for the strike whose first source lands on pb. Once the plan came from the drawing, the campaign wrote into strike_core with the partner's share first, and ``make plots`` stopped with no strike found. It now takes the one 0.21 pC strike with 70% on the p+ drains of pb, by its gain, with short tests that it picks that order and fails on none or two.
 - The datasheet's model records in ``doc/records`` were from the circuit before MN6 was widened. ``make model-records`` was rerun, and the datasheet's trimmed error over temperature and supply now quotes them.
 
+
+Six-bit trim at the total-dose corners
+--------------------------------------
+
+The figures below come from ``signoff sim`` of the named bench at the named corner, of ``signoff/welmir.toml`` or ``signoff/dose.toml``, on the schematic with bias_core extracted.
+
+- Bypass at taps 16, 32 and 48 only (2u/0.45u switches, string ratio 1.0202). The trim bench read steps of 2.47 to 2.69% at every code that closes a bypass (15 to 16, 31 to 32, 47 to 48) at tt, slow_cold, fast_hot and tid_fast_hot, and 2.92% from code 47 to 48 at tid_slow_cold, against 2.5%, while the other steps were 2.21 to 2.46%. Cause: closing a bypass drops x by up to a third of the tap voltage, a follows x down, and the extra source-drain voltage on MP3 and the smaller one on MN1 raise the current by 0.2% (0.65% at tid_slow_cold, where MP3 is near the edge of saturation at 30 uA). Fix: a bypass at every fourth tap, so x sits at most three segments above the tap (x/tap at most 1.12 with the switches) and the steps at the boundaries are 0.05% larger than the rest (2.21 to 2.51% at the total-dose corners).
+- With the steps smooth, the largest step was 2.51% at the top codes of tid_fast_hot, where Vgs1 is small and the current step grows. Fix: resistance ratio 1.019 for 1.0202. The largest step is 2.36% there and 2.30% at the locked corners, and the range still reaches 10 uA at both total-dose corners with three to five codes to spare (code 60 picked at tid_fast_hot, code 6 at tid_slow_cold, product bench).
+- With the bypass at 16, 32 and 48 the loop at tid_slow_cold's reset code (16.2 uA, 3.0 V, -40 C) read 14.9 dB of DC gain, with MP3 at 0.255 V, and its phase margin read a reassuring 62.5 deg. With a bypass at every fourth tap MP3 has 0.60 V and the gain is 42.8 dB, but the phase margin fell to 39.8 deg against 45, because the gain is back and the current is 60% above the 10 uA for which the compensation was sized. Fix: the compensation on a doubled to 2.7 pF (a 60 by 30 um cap_cmim in the drawn core, since the SNACC groups beside it leave no room for a larger square). The margin is 57.4 deg there, and core_loop_pm still holds in the sign-off run of bias_core.
+- The planted fault cc_decade_small no longer applied once the compensation was redrawn, and the bias_core run failed on it. It was regenerated for a decade below the new value (0.27 pF).
+- The loop bench's single operating point for three codes fell back to a transient at tid_fast_hot, and with pb alone seeded it failed at code 0 (2.3 uA). Seeding eight nets of each copy from a power-up transient still lost code 28, and a filter drop of 0.6 to 1.6 mV that the failed operating points showed was first taken for leakage; once the operating point converged the drop was 2 uV. Fix: each code runs in a deck of its own, seeded with every node of a 60 us power-up at that code (ngspice's wrnodev), and the drop check stays at 0.1 mV.
+- The 1 ms ramp stopped at tid_slow_cold ('timestep too small' near 1.2 V of vdd). The step is held to 0.2 us, as in the toggle bench.
+- The zero-state open loop at 3.0 V fell back to a transient at tid_slow_cold, as the scratch run of the hardness change had found. The open loop is taken again as a slow ramp of ag (0.1 V/s) wherever the DC sweep falls back, and reads a barrier of 0.854 V and a pull of 243 nA there.
+- The threshold deck's second operating point, after the factors are put back to 1.0 and the circuit reset, lost the vectors of the first. The first thresholds are kept as variables.
+
+DC loop gain at code 63 at tid_slow_cold (loop_dc_gain, pending)
+-----------------------------------------------------------------
+
+- Attempt 1, bypass at taps 16, 32 and 48: code 63 draws 29.8 uA at 3.0 V and -40 C with both thresholds 0.2 V higher, x sits at 1.45 times the tap, MP3 has 31 mV, and the DC loop gain is -25.9 dB (loop bench at tid_slow_cold).
+- Attempt 2, a 4u/0.45u bypass at every fourth tap: x at 1.12 times the tap, MP3 at 0.26 V, 2.1 dB at 35.1 uA.
+- Attempt 3, with the ratio at 1.019 and the compensation at 2.7 pF: 5.7 dB at 33.8 uA, MP3 at 0.29 V.
+- Cause: the code range has to span -51% (tid_fast_hot) to +66% (tid_slow_cold) untrimmed, so the top code at tid_slow_cold draws 3.4 times the nominal current. There MN1's gate sits at 1.07 V and MN2 needs about 1.5 V more, so a reaches 2.7 V on a 3.0 V supply even with x on the tap, and MP3 cannot stay saturated. The code that the routine picks there (6) has 43.8 dB and the reset code 42.8 dB. Reaching 20 dB at code 63 needs a wider MN2 or a lower-Vdsat MP3 and MP4 in the drawn core. It stays in the pending list with its best figure.
+
+Start-up and ramps at tid_fast_hot at the reset code (startup_dc, ramp_5us, ramp_1ms, pending)
+------------------------------------------------------------------------------------------------
+
+- Attempt 1, as built: the reset code gives 4.48 uA of core current at 85 C and 3.6 V with the NMOS threshold 0.2 V lower (zerostate bench, startup_dc), and both ramps settle at a final mean of 4.46 uA, which the settle check takes for a core that has not started (its floor is 5 uA). The core does start: without the start-up the zero state holds (2.8e-3 uA) and the barrier is 0.240 V, and after the reload the product bench reads -3.35% at code 60.
+- Attempt 2, the reset code moved up within main_typical: the step at tt is about 2.2%, and tt reads -1.51% at code 28, so code 30 is the highest code with tt inside ±3%. At tid_fast_hot it gives about 4.46 x 1.023^2 = 4.67 uA (main and trim benches), still under 5 uA.
+- Attempt 3, the reset code's current made less dose-sensitive: the current at the reset code is Vgs1/R_tap by construction, and a 0.2 V lower threshold takes 55% of it at 85 C. No placement of the taps changes that ratio, and a source less sensitive to the threshold is another architecture.
+- Not mended: at every power-up at that corner the part runs at about 4.5 uA until the host reloads its code. The rows stay in the pending list with their best figures, and the datasheet says so.

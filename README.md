@@ -1,6 +1,6 @@
 # Welmir
 
-Welmir is a radiation-hardened bias-current generator for the pixel columns of a space-grade image sensor, in IHP SG13G2 on a 3.0 to 3.6 V supply. It makes one 10 uA reference, trims it with a 5-bit code, and hands it to eight cascoded column-bias sinks. The reference is a threshold-referenced bootstrap source whose bias line pb is hardened by Sensitive Node Active Charge Cancellation (SNACC), after R. W. Blaine, *The Design of Single-Event Hardened Bias Circuits* (chapters III to V). Every device is an sg13_hv MOS, an rhigh or rppd resistor or a cap_cmim capacitor. The trim code is held by trim_ctrl, a voted register in the kit's 1.2 V standard cells.
+Welmir is a radiation-hardened bias-current generator for the pixel columns of a space-grade image sensor, in IHP SG13G2 on a 3.0 to 3.6 V supply. It makes one 10 uA reference, trims it with a 6-bit code that re-centres it after total dose too, and hands it to eight cascoded column-bias sinks. The reference is a threshold-referenced bootstrap source whose bias line pb is hardened by Sensitive Node Active Charge Cancellation (SNACC), after R. W. Blaine, *The Design of Single-Event Hardened Bias Circuits* (chapters III to V). Every device is an sg13_hv MOS, an rhigh or rppd resistor or a cap_cmim capacitor. The trim code is held by trim_ctrl, a voted register in the kit's 1.2 V standard cells.
 
 The datasheet, with pins, operating conditions, electrical characteristics over the corners, radiation results and plots, is `doc/datasheet.rst`.
 
@@ -12,16 +12,17 @@ The datasheet, with pins, operating conditions, electrical characteristics over 
    │ MP3 MP4 CC   MP10 MP11 MP12a/b   │     │        │─────▶│        │───▶│          │
    └───────┬───────────┬──────────────┘     └────────┘      └────────┘    └──────────┘
            │ x         │ tap
-   ┌───────┴───────────┴─┐  g0..g4, g0b..g4b  ┌──────────────────┐
-   │ ladder: 32 taps,    │◀───────────────────│ level_shifter x5 │◀── trim0..trim4 (vddd, 1.2 V)
-   │ 5-level switch tree │     (0 to vdd)     └──────────────────┘
+   ┌───────┴───────────┴─┐  g0..g5, g0b..g5b  ┌──────────────────┐
+   │ ladder: 64 taps,    │◀───────────────────│ level_shifter x6 │◀── trim0..trim5 (vddd, 1.2 V)
+   │ 6-level switch tree │     (0 to vdd)     └──────────────────┘
+   │ bypass x to 4k taps │
    └─────────────────────┘
  vss ──────────────────────────────────────────────────────────────────────────────
 ```
 
 ## Operation
 
-MN2 follows node a onto x, the top of a 32-tap resistor string, and the selected tap drives MN1's gate, so the loop settles where the tap voltage equals MN1's gate-source voltage. MP4 is the diode at pb and MP3 returns the current to a, where a 1.35 pF cap_cmim sets the dominant pole. Every segment of the string is the same series blend of 45% rhigh and 55% rppd, so that the resistor's drift cancels the threshold's. The start-up injects into a while pb sits near vdd and leaves a weak pull-down of 0.50 uA once the loop runs (operating point at 100 us of a scratch copy of the CI run's main deck at tt, core extracted).
+MN2 follows node a onto x, the top of a 64-tap resistor string, and the selected tap drives MN1's gate, so the loop settles where the tap voltage equals MN1's gate-source voltage. Switches from x to every fourth tap close at every code at or above their tap and bypass the unused top of the string, so that x stays within about 1.12 times the tap voltage and MP3 keeps its headroom at the high codes. They sit above the tap, so their resistance moves x and not the current. MP4 is the diode at pb and MP3 returns the current to a, where a 2.7 pF cap_cmim sets the dominant pole. Every segment of the string is the same series blend of 45% rhigh and 55% rppd, so that the resistor's drift cancels the threshold's. The start-up injects into a while pb sits near vdd and leaves a weak pull-down of 0.50 uA once the loop runs (operating point at 100 us of a scratch copy of the CI run's main deck at tt, core extracted).
 
 The core has a zero state of its own. MN6 (8u/2u) sinks about 0.31 uA from a at tt (operating point at 100 us of a scratch copy of the CI run's main deck at tt, core extracted), biased by the MN5 diode fed from a 2.2 MOhm rhigh, so it is biased from a few hundred millivolts of supply on. It out-pulls the leakage of MN2 that MP3 returns to a, so the core without its start-up stays at zero current at every corner, and starting belongs to the start-up alone. Its width is set by the NMOS threshold 0.2 V lower at fast_hot, where that leakage is largest: 1u left a barrier of 0.126 V at ag there, and 8u gives 0.252 V (scratch sign-off run of the zero-state bench at that shifted corner, core extracted). The sink takes its current from MN1 and moves the output at the reset code by about -0.36% at tt, about a sixth of a trim step (main bench before and after the widening, core extracted).
 
@@ -35,7 +36,7 @@ The core (bootstrap, snacc and startup) is drawn in Magic by `layout/bias_core.t
 
 - The 90 nm bulk CMOS bootstrap at 26 uA becomes sg13_hv devices at 10 uA on 3.3 V, because the column bias runs from the analog supply.
 - The loop gets a compensating capacitor on a and its own break point (MN2's gate is the pin ag), so that its phase margin can be shown on the schematic and later on the extracted core.
-- The resistor is a blend of rhigh and rppd, to cancel the threshold's drift, and carries a 5-bit tap trim that adds no switch resistance to the current path.
+- The resistor is a blend of rhigh and rppd, to cancel the threshold's drift, and carries a 6-bit tap trim that adds no switch resistance to the current path and re-centres the part at the total-dose corners, where the thresholds have moved by 0.2 V.
 - A filtered, cascoded bank of eight sinks replaces the single mirrored output. The filter removes what SNACC leaves of a strike, and a 4 pF capacitor keeps a strike on the nref diode small-signal.
 - Charge sharing is simulated by splitting each strike 70/30 in a stated share, in place of the bias-dependent TCAD-calibrated model.
 - The cancellation mirrors carry a small standing current, because thick-oxide thresholds near 0.7 V leave an unbiased mirror off for the first nanosecond of a strike. Without it the first cut cut the pb peak of an MP4 strike only to 85% of the disabled copy's, and that of an MN2 strike not at all.
@@ -48,11 +49,11 @@ The core (bootstrap, snacc and startup) is drawn in Magic by `layout/bias_core.t
 | vdd | supply | 3.0 to 3.6 V |
 | vddd | supply | 1.08 to 1.32 V, the trim logic's supply |
 | vss | supply | ground |
-| trim0 .. trim3 | input, vddd levels | code bits 0 to 3 |
-| trim4 | input, vddd levels, active low | code bit 4 is the complement of trim4 |
+| trim0, trim1, trim5 | input, vddd levels | code bits 0, 1 and 5 |
+| trim2 .. trim4 | input, vddd levels, active low | code bits 2 to 4 are the complements of trim2 to trim4 |
 | col0 .. col7 | output | column-bias sinks, 10 uA each, 0.5 to 2.8 V |
 
-All trim pins low is code 16, the reset code. In the product, trim_ctrl (`rtl/trim_ctrl.sv`) drives the pins: three copies of the code, each rewritten from its own voter at every clock, and a fourth voter on the pins. Each copy filters its own reset through a chain of ten delay cells and a gate, so that a low pulse on rst_n shorter than about 2.5 ns at the flow's fast corner resets nothing, and loads only when two successive samples of code_in agree. The host holds load for two clocks and keeps code_in at the current code between loads. The placement keeps every cell of one copy at least 10 um from the cells of the others. The production routine (`model/trim_routine.py`) picks the code from one measurement of the mean sink current at the reset code, 27 C and 3.3 V. The level shifters power up with their outputs low when vddd is absent, and trim4 is active low, so a part whose logic supply arrives late also sits at code 16. The current rises by about 2.3% for every code step.
+All trim pins low is code 28, the reset code. In the product, trim_ctrl (`rtl/trim_ctrl.sv`) drives the pins: three copies of the code, each rewritten from its own voter at every clock, and a fourth voter on the pins. Each copy filters its own reset through a chain of ten delay cells and a gate, so that a low pulse on rst_n shorter than about 2.5 ns at the flow's fast corner resets nothing, and loads only when two successive samples of code_in agree. The host holds load for two clocks and keeps code_in at the current code between loads. The placement keeps every cell of one copy at least 10 um from the cells of the others. The production routine (`model/trim_routine.py`) picks the code from one measurement of the mean sink current at the reset code, 27 C and 3.3 V, and the same routine re-trims the part in orbit from one measurement at any temperature in range. The level shifters power up with their outputs low when vddd is absent, and trim2 to trim4 are active low, so a part whose logic supply arrives late also sits at code 28. The current rises by 2.1 to 2.4% for every code step.
 
 ## Set-up
 
