@@ -134,11 +134,12 @@ set faststate = "$&count"
 
 * POWER-UP, 1 MS RAMP
 * results of the first run are kept in a variable because its plot is left behind
-* The step is held to 0.2 us, because with the real core at -40 C the default step stalled
-* ('timestep too small') near 0.8 V of the ramp.
+* The step is held to 50 ns. With the real core at -40 C the default step stalled ('timestep too
+* small') near 0.8 V of the ramp, and with both thresholds 0.2 V higher 0.2 us and 0.1 us stalled
+* near 1.3 V and 3.0 V.
 alterparam ramp=1m
 reset
-tran 1u 1.003m 0 0.2u
+tran 1u 1.003m 0 50n
 meas tran rail find v(vdd) at=1.002m
 let slowfail = 0
 let bit = 1

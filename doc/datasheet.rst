@@ -1,7 +1,7 @@
 Welmir datasheet
 ================
 
-Welmir is a radiation-hardened bias-current generator for the pixel columns of a space-grade image sensor, in IHP SG13G2 on a 3.0 to 3.6 V supply. It makes one 10 uA reference, trims it with a 5-bit code held in a voted register, and hands it to eight cascoded column-bias sinks. The reference is a threshold-referenced bootstrap source whose bias line is hardened by Sensitive Node Active Charge Cancellation (SNACC), after R. W. Blaine, *The Design of Single-Event Hardened Bias Circuits* (chapters III to V).
+Welmir is a radiation-hardened bias-current generator for the pixel columns of a space-grade image sensor, in IHP SG13G2 on a 3.0 to 3.6 V supply. It makes one 10 uA reference, trims it with a 6-bit code held in a voted register, and hands it to eight cascoded column-bias sinks. The reference is a threshold-referenced bootstrap source whose bias line is hardened by Sensitive Node Active Charge Cancellation (SNACC), after R. W. Blaine, *The Design of Single-Event Hardened Bias Circuits* (chapters III to V).
 
 Every analog device is an sg13_hv MOS, an rhigh or rppd resistor or a cap_cmim capacitor of the kit. The trim register uses the kit's 1.2 V standard cells.
 
@@ -17,16 +17,17 @@ Block diagram
      │ MP3 MP4 CC   MP10 MP11 MP12a/b   │     │        │─────▶│        │───▶│          │
      └───────┬───────────┬──────────────┘     └────────┘      └────────┘    └──────────┘
              │ x         │ tap
-     ┌───────┴───────────┴─┐ g0..g4, g0b..g4b ┌──────────────────┐ trim0..4 ┌───────────┐
-     │ ladder: 32 taps,    │◀─────────────────│ level_shifter x5 │◀─────────│ trim_ctrl │◀── clk rst_n
-     │ 5-level switch tree │    (0 to vdd)    └──────────────────┘ (vddd)   │ (voted)   │    load code_in
-     └─────────────────────┘                                                └───────────┘
+     ┌───────┴───────────┴─┐ g0..g5, g0b..g5b ┌──────────────────┐ trim0..5 ┌───────────┐
+     │ ladder: 64 taps,    │◀─────────────────│ level_shifter x6 │◀─────────│ trim_ctrl │◀── clk rst_n
+     │ 6-level switch tree,│    (0 to vdd)    └──────────────────┘ (vddd)   │ (voted)   │    load code_in
+     │ x bypassed to taps  │                                                └───────────┘
+     └─────────────────────┘
    vss ─────────────────────────────────────────────────────────────────────────────── vddd
 
 Operation
 ---------
 
-MN2 follows node a onto x, the top of a 32-tap resistor string, and the selected tap drives MN1's gate. The loop settles where the current times the resistance below the tap equals MN1's gate-source voltage, I = Vgs1(I, T)/R_tap(code, T). MP4 is the diode at pb, MP3 returns the current to a, and a 1.35 pF cap_cmim on a sets the loop's dominant pole. Every segment of the string is the same series blend of 45% rhigh and 55% rppd, so that the resistor's drift cancels that of MN1's gate voltage at every code.
+MN2 follows node a onto x, the top of a 64-tap resistor string, and the selected tap drives MN1's gate. The loop settles where the current times the resistance below the tap equals MN1's gate-source voltage, I = Vgs1(I, T)/R_tap(code, T). MP4 is the diode at pb, MP3 returns the current to a, and a 2.7 pF cap_cmim on a sets the loop's dominant pole. Every segment of the string is the same series blend of 45% rhigh and 55% rppd, so that the resistor's drift cancels that of MN1's gate voltage at every code.
 
 A cascoded PMOS copy of pb drives an NMOS diode of the sink's own unit (nref) and a wide-swing cascode bias (ncas). Both pass through an rhigh and cap_cmim low-pass (1.51 us at tt, filter bench in the table below) to the gates of the eight cascoded sinks, which take their current from the column lines.
 
@@ -37,11 +38,11 @@ SNACC guards every drain on pb. Each core device on pb (MP4, MN2) and each SNACC
 Trim
 ----
 
-A higher code selects a lower tap, so the current rises with the code. Code 16 is the reset code and is centred at the typical corner. From the trim and product benches of the CI run that the README names, core extracted:
+A higher code selects a lower tap, so the current rises with the code. The string's taps are in a ratio of 1.019, which gives a current step of 2.1 to 2.4%. Code 28 is the reset code. It is centred at the typical corner and placed so that the code range re-centres both total-dose corners with codes to spare (see Total dose). From the trim and product benches of the CI run that the README names, core extracted:
 
 .. include:: tables/trim.rst
 
-A five-level tree of sg13_hv switches connects the tap to MN1's gate and carries no DC current, so its on-resistance moves neither the drift nor the line sensitivity. Five level shifters take the 1.2 V code to the 3.3 V switch gates. Each is a cross-coupled latch of two sg13_hv NMOS pull-downs (20u/0.45u) and two 10 um long PMOS loads and draws no static current. The pull-downs are sized to overpower the loads at 3.6 V with the NMOS threshold 0.2 V higher at ss, -40 C and vddd 1.08 V, where they are left with no overdrive. Nothing reloads a shifter's latch, and the same margin returns a latch that a strike has flipped to the state of its input. Without vddd the shifters power up in the state of code 16, and trim4 is active low, so a part whose logic supply arrives late also sits at code 16.
+A six-level tree of sg13_hv switches connects the tap to MN1's gate and carries no DC current, so its on-resistance moves neither the drift nor the line sensitivity. x would sit at R_total/R_tap times the tap voltage, almost twice it at the reset code, and leave MP3 no headroom at the high codes and at -40 C. Switches from x to every fourth tap (4u/0.45u) therefore close at every code at or above their tap and bypass the unused top of the string. They carry the loop current but sit above the selected tap, so their resistance moves x and not the current, and x stays within 1.12 times the tap voltage. Six level shifters take the 1.2 V code to the 3.3 V switch gates. Each is a cross-coupled latch of two sg13_hv NMOS pull-downs (20u/0.45u) and two 10 um long PMOS loads and draws no static current. The pull-downs are sized to overpower the loads at 3.6 V with the NMOS threshold 0.2 V higher at ss, -40 C and vddd 1.08 V, where they are left with no overdrive. Nothing reloads a shifter's latch, and the same margin returns a latch that a strike has flipped to the state of its input. Without vddd the shifters power up in the state of a low input, and shifters 2 to 4 drive their switch pairs crossed (trim2 to trim4 are active low), so a part whose logic supply arrives late also sits at code 28.
 
 The code is held by trim_ctrl, a register on vddd in the kit's standard cells. It keeps three copies of the code. Each copy has its own voter and load multiplexer and is rewritten from its own vote at every clock, and a fourth voter drives the pins. Each voter is kept as a hierarchy of its own through synthesis, so that the three copy voters are never merged. One upset in a copy, or on a copy's voter across a clock edge, never reaches the pins and is gone after the next clock. A glitch on the output voter reaches the pins for its own duration only.
 
@@ -84,9 +85,9 @@ Production trim
 
 The code is chosen from one measurement. The part is powered at the reset code at 27 C and 3.3 V, the mean of the eight sink currents is measured, and the production routine (``model/trim_routine.py``) picks
 
-   code = 16 + round(ln(10 uA / I_measured) / ln(1.0229)),
+   code = 28 + round(ln(10 uA / I_measured) / ln(STEP)),
 
-where 1.0229 is the model's current ratio of one code step at the typical corner. A current beyond either end of the range is clamped to code 0 or 31, and the routine says so. The codes that it picks at the four sign-off corners are given above. The product bench loads each through trim_ctrl, holding load for two clocks as the host does, and reads the sinks at the corner's own temperature and supply (row main_corners).
+where STEP is the model's mean current ratio of one code step at the typical corner (``model/trim_routine.py``). A current beyond either end of the range is clamped to code 0 or 63, and the routine says so. The codes that it picks at the four sign-off corners are given above. The product bench loads each through trim_ctrl, holding load for two clocks as the host does, and reads the sinks at the corner's own temperature and supply (row main_corners).
 
 Pins
 ----
@@ -107,12 +108,12 @@ Pins
    * - vss
      - ground
      -
-   * - trim0 .. trim3
+   * - trim0, trim1, trim5
      - input, vddd levels
-     - code bits 0 to 3, from trim_ctrl
-   * - trim4
+     - code bits 0, 1 and 5, from trim_ctrl
+   * - trim2 .. trim4
      - input, vddd levels, active low
-     - complement of code bit 4
+     - complements of code bits 2 to 4
    * - col0 .. col7
      - output
      - column-bias sinks of 10 uA, each into its own column line
@@ -185,7 +186,33 @@ The second gives the worst strike over every struck node of the circuit ahead of
 
 .. include:: tables/worst.rst
 
-Total dose is not characterised yet. The later total-dose corners shift the thresholds by 0.2 V. The sinks' saturation margin at the low end of the column range may shrink there, and it has not been measured yet.
+Total dose is covered in its own section below.
+
+Total dose
+----------
+
+A threshold-referenced source moves with its threshold. The current is I = Vgs1/R_tap, and Vgs1 is about 0.45 to 0.7 V, so a 0.2 V shift of the NMOS threshold moves the untrimmed current by a third to a half. We cover total dose with two project corners, each a locked extreme with the thick-oxide thresholds shifted by 0.2 V through the kit's flat-band factors (sg13g2_hv_nmos_vfbo and sg13g2_hv_pmos_vfbo, set after the kit's library call):
+
+- tid_fast_hot is fast_hot (ff, 85 C, 3.6 V, high R and C) with the NMOS threshold 0.2 V lower and |Vtp| 0.2 V higher, as charge trapped in the oxide shifts both. It gives the lowest current.
+- tid_slow_cold is slow_cold (ss, -40 C, 3.0 V, low R and C) with both thresholds 0.2 V higher, as interface traps come to dominate the NMOS shift. It gives the highest current and the hardest flip of the level shifters.
+
+These two are the ends of the current's spread, so every other combination of process, dose sign and temperature lies between them for the trim range. They are held by ``signoff/dose.toml``, whose rows are the counterparts of the locked rows with the same limits, and whose threshold deck holds each shift within 10 mV of its intended sign and size. From the CI run that the README names, core extracted:
+
+.. include:: tables/dose.rst
+
+The dose shift in the last row is the untrimmed error at the total-dose corner less that of the same corner without the dose, both at 27 C and 3.3 V. The re-trimmed part is held as tightly as a new one. What the dose costs is at power-up: the register resets to code 28 at every power-up, and at tid_fast_hot code 28 runs at about 4.5 uA until the host reloads its code. The start-up and ramp rows there read that current against the 5 uA floor by which their benches recognise a started core, and they are on the pending list. The core does start there, and holds its zero state without the start-up. At tid_slow_cold the top codes draw over three times the nominal current, more than MP3 can carry on 3.0 V at -40 C, and the loop's DC gain at code 63 is on the pending list too. The codes that the part uses there hold.
+
+The six-bit code was sized for these corners. The reset code is 28 so that tid_fast_hot (which needs about 31 codes above it) and tid_slow_cold (about 24 below it) both keep codes to spare at their end, and the taps' ratio of 1.019 keeps the step under 2.4% at the top codes of tid_fast_hot, where the step grows because Vgs1 is small. The level shifters' pull-downs are 20u/0.45u, all sg13_hv, so that they still overpower their loads at tid_slow_cold with vdd at 3.6 V.
+
+In orbit the part is re-trimmed by the production routine unchanged, from one measurement of the mean sink current at the reset code, at any temperature in range (the drift over temperature is inside a few percent, against the tens of percent that the dose moves). The host makes that measurement through the column readout:
+
+- It resets the register or loads code 28, and waits 100 us for the filter to settle.
+- It deselects every pixel row, so that each column line carries its sink's current alone, and reads each of the eight columns through the readout's own calibrated column load.
+- It passes the mean of the eight to the routine, loads the code that the routine returns, and keeps that code for every later power-up, since the register resets to code 28.
+
+The measurement must be good to about 0.5%, a quarter of a step. The host re-trims once a month, which is far more often than a 0.2 V shift accrues, and whenever its dark frames show the mean column current more than 1% off.
+
+Not covered: the real relation between dose and threshold shift in this kit's thick oxide, which the specification fixes at 0.2 V in each direction, and field-oxide leakage, which a threshold shift does not model and which would add a leakage path beside the string, the switches and the sinks.
 
 Changes from the published circuit
 ----------------------------------
@@ -193,8 +220,8 @@ Changes from the published circuit
 The published circuit is a bootstrap current source in 90 nm bulk CMOS at 26 uA, hardened by SNACC on its bias line (*The Design of Single-Event Hardened Bias Circuits*, chapter V).
 
 - It becomes sg13_hv devices at 10 uA on 3.3 V, because the column bias runs from the analog supply.
-- The loop gets a compensating capacitor on a and its own break point (MN2's gate is the pin ag inside the core), so that its phase margin is shown at three codes on the extracted core.
-- The resistor is a blend of rhigh and rppd, so that its drift cancels the threshold's, and it carries a 5-bit tap trim that adds no switch resistance to the current path.
+- The loop gets a compensating capacitor on a and its own break point (MN2's gate is the pin ag inside the core), so that its phase margin and DC gain are shown at both end codes, the reset code and the trimmed code on the extracted core.
+- The resistor is a blend of rhigh and rppd, so that its drift cancels the threshold's, and it carries a 6-bit tap trim that adds no switch resistance to the current path and spans the total-dose corners.
 - A filtered, cascoded bank of eight sinks replaces the single mirrored output. The filter takes what SNACC leaves of a strike, and a 4 pF capacitor keeps a strike on the nref diode small-signal.
 - The cancellation mirrors carry a standing current of 38 to 76 nA at tt, set by partners of their own, because thick-oxide thresholds near 0.7 V leave an unbiased mirror off for the first nanosecond of a strike. Without it, a 0.21 pC strike on MP4's drain was cut only to 85% of the disabled copy's pb peak, and one on MN2's not at all.
 - The core has a defined zero state (a saturating sink on a), so that start-up never depends on leakage.
@@ -220,7 +247,7 @@ Each plot is made by ``doc/plots.py`` (``make plots``) from the run folders of t
 
 .. figure:: plot_loop.png
 
-   Loop gain and phase at codes 0, 16 and 31 at tt (loop bench).
+   Loop gain and phase at codes 0, 28 and 63 and the trimmed code at tt (loop bench).
 
 .. figure:: plot_ramp5u.png
 
@@ -241,4 +268,6 @@ What the specification asks and the design does not yet meet is listed here and 
 
 - The 0.41 pC SNACC time ratio (a stretch row of the project) reads 0.36 to 0.48 against its 0.35 over both orders of the split.
 - The distribution (mirror, filter and bank) is not drawn yet and is simulated from its schematics.
-- Total dose and power-down are not covered yet.
+- At tid_fast_hot the reset code runs at about 4.5 uA, under the 5 uA floor of the start-up and ramp rows, until the host reloads its code (startup_dc, ramp_5us, ramp_1ms and their final means in the total-dose configuration).
+- At tid_slow_cold the DC loop gain at code 63, a code that the part never uses there, is 5.7 dB against 20 dB (loop_dc_gain in the total-dose configuration).
+- Power-down is not built yet.

@@ -247,9 +247,23 @@ The figures below come from ``signoff sim`` of the named bench at the named corn
 - With the bypass at 16, 32 and 48 the loop at tid_slow_cold's reset code (16.2 uA, 3.0 V, -40 C) read 14.9 dB of DC gain, with MP3 at 0.255 V, and its phase margin read a reassuring 62.5 deg. With a bypass at every fourth tap MP3 has 0.60 V and the gain is 42.8 dB, but the phase margin fell to 39.8 deg against 45, because the gain is back and the current is 60% above the 10 uA for which the compensation was sized. Fix: the compensation on a doubled to 2.7 pF (a 60 by 30 um cap_cmim in the drawn core, since the SNACC groups beside it leave no room for a larger square). The margin is 57.4 deg there, and core_loop_pm still holds in the sign-off run of bias_core.
 - The planted fault cc_decade_small no longer applied once the compensation was redrawn, and the bias_core run failed on it. It was regenerated for a decade below the new value (0.27 pF).
 - The loop bench's single operating point for three codes fell back to a transient at tid_fast_hot, and with pb alone seeded it failed at code 0 (2.3 uA). Seeding eight nets of each copy from a power-up transient still lost code 28, and a filter drop of 0.6 to 1.6 mV that the failed operating points showed was first taken for leakage; once the operating point converged the drop was 2 uV. Fix: each code runs in a deck of its own, seeded with every node of a 60 us power-up at that code (ngspice's wrnodev), and the drop check stays at 0.1 mV.
-- The 1 ms ramp stopped at tid_slow_cold ('timestep too small' near 1.2 V of vdd). The step is held to 0.2 us, as in the toggle bench.
+- The 1 ms ramp stopped at tid_slow_cold ('timestep too small' near 1.2 V of vdd), and so did the toggle bench's 1 ms ramp with its step held to 0.2 us (near 1.3 V) and 0.1 us (near 3.0 V). A reltol of 1e-3, a gear order of 2 and a gmin of 1e-11 stalled at the same point (scratch copies of the toggle deck at tid_slow_cold). With the step held to 50 ns both run to the end, and both benches now hold it.
 - The zero-state open loop at 3.0 V fell back to a transient at tid_slow_cold, as the scratch run of the hardness change had found. The open loop is taken again as a slow ramp of ag (0.1 V/s) wherever the DC sweep falls back, and reads a barrier of 0.854 V and a pull of 243 nA there.
 - The threshold deck's second operating point, after the factors are put back to 1.0 and the circuit reset, lost the vectors of the first. The first thresholds are kept as variables.
+
+Level shifters at tid_slow_cold
+-------------------------------
+
+- With 2u/0.45u pull-downs the toggle bench found 30 wrong shifter outputs at tid_slow_cold with vdd at 3.6 V (signoff sim of toggle on the five-bit circuit): at ss, -40 C and vddd 1.08 V with the NMOS threshold 0.2 V higher the pull-downs have no overdrive left and cannot overpower the 5 um loads. Fix: 20u/0.45u pull-downs in two fingers sharing one drain, and 10 um loads. The toggle bench reads 0 at tt, slow_cold, fast_hot, cold_high and both total-dose corners at 3.6 V and at each corner's own supply, and at tid_slow_cold the shifters still flip with vddd lowered to 0.95 V (not at 0.92 V). With 20u pull-downs and 5 um loads they reached only 1.0 V (scratch decks).
+- A thin-oxide pull-down (sg13_lv_nmos 2u/0.13u) under an sg13_hv cascode with its gate on vddd failed the same way at tid_slow_cold and 3.6 V (out at 7.5 mV in place of high): the cascode has the same lack of overdrive as the old pull-down, and it flipped only once the cascode was 20u wide (scratch deck). The shifter stays all sg13_hv.
+- The shifter strike deck at 3.0 V alone reads 0 latches left flipped on the five-bit circuit at tid_slow_cold, and 3 at 3.6 V, so the row runs at both supplies.
+- The deck's first strike source, an exponential source with 1 ns steps, delivered 31% more charge than 0.41 pC (0.536 V on 1 pF), and this ngspice rejects td on a PWL current source. The strike is a PWL source with its corners offset by the strike time, which the solver hits exactly (0.4098 V on 1 pF).
+- The first deck struck shifter 0 alone, which drives the most tree switches. The six shifters drive different loads once the bypass switches hang on g2 to g5 and not on their complements, so g5b is the lightest node. Every node of every shifter is now struck, and no latch stays flipped at slow_cold and tid_slow_cold at 3.0 and 3.6 V.
+
+Six-bit register and product bench
+----------------------------------
+
+- The product bench's co-simulated register failed its short tests once trim_ctrl had six bits ("mismatched XSPICE/co-simulator input counts: 8/9"), because the bench still bridged five code pins and inverted only the top pin. It takes its pin count and inversion mask from the bench's deck module now.
 
 DC loop gain at code 63 at tid_slow_cold (loop_dc_gain, pending)
 -----------------------------------------------------------------
