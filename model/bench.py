@@ -31,10 +31,10 @@ def reference_corner(where):
 
 
 def code_sweep(where, folder):
-    steps = [(code, REFERENCE[1]) for code in range(deck.CODES)]
-    records = trim.run_schedule(reference_corner(where), folder, "codes", steps, list(range(deck.CODES)),
+    steps = [(code, REFERENCE[1]) for code in range(wm.CODES)]
+    records = trim.run_schedule(reference_corner(where), folder, "codes", steps, list(range(wm.CODES)),
                                 "model: mean sink current at every code at 27 C and 3.3 V", temp=REFERENCE[0])
-    return deck.means(records, range(deck.CODES))
+    return deck.means(records, range(wm.CODES))
 
 
 def temperature_run(where, folder, code, temp):
@@ -62,17 +62,37 @@ def noise_run(where, folder, code):
     return total / current * 100
 
 
+def dose_run(where, folder):
+    """Mean sink current at the reset code at 27 C and 3.3 V with the corner's dose, then without it.
+
+    Both power-ups are in one deck, as the trim bench steps its codes, with the factors put back to
+    the kit's value between them.
+    """
+    corner = reference_corner(where)
+    supply, pins = trim.schedule_sources([(wm.RESET_CODE, REFERENCE[1])], corner["vdd"], corner["vddd"])
+    text = deck.frame("model: every sink at the reset code at 27 C and 3.3 V with the corner's dose and without it",
+                      corner, seeds={}, pins=pins, supplies=(supply, "dc {vddd}"))
+    steps = [f"option temp = {REFERENCE[0]:g}"] + trim.control_steps(["dose"]) + blocks.restore_factors()
+    steps += [f"option temp = {REFERENCE[0]:g}"] + trim.control_steps(["bare"])
+    log = deck.run(text + ".control\n" + "\n".join(steps) + "\n.endc\n.end\n", folder, "dose")
+    dose, bare = deck.means(measure.read_records(log, "step", deck.SINKS), ["dose", "bare"])
+    return dose, bare
+
+
+def threshold_run(where, folder):
+    return blocks.read_shifts(deck.run(blocks.threshold_deck(where), folder, "thresholds"))
+
+
 # BLOCKS
 
-def core_runs(where, folder, temps, column_sweep):
-    deck.run(blocks.core_deck(where, temps, column_sweep), folder, f"core_{temps[0]:g}".replace("-", "m"))
-    found = blocks.read_core(folder, temps)
+def core_runs(where, folder, temps, top, column_sweep):
+    deck.run(blocks.core_deck(where, temps, top, column_sweep), folder, f"core_{top}_{temps[0]:g}".replace("-", "m"))
+    found = blocks.read_core(folder, temps, top)
     return found, blocks.read_column(folder) if column_sweep else None
 
 
-def ladder_run(where, folder):
-    deck.run(blocks.ladder_deck(where), folder, "ladder")
-    return blocks.read_ladder(folder)
+def ladder_run(where, folder, codes):
+    deck.run(blocks.ladder_deck(where, codes), folder, f"ladder{codes[0]}")
 
 
 def noise_runs(where, folder):
@@ -94,7 +114,8 @@ def usable(table, supply):
     return table[keep]
 
 
-def fit_core(core):
+def fit_core(core, top):
+    """The core fit of the string with its top at code top."""
     temps = sorted({temp for temp, _ in core})
     rows = {(temp, supply): usable(core[(temp, supply)], supply) for temp, supply in core}
 
@@ -122,8 +143,8 @@ def fit_core(core):
         ratio.append(wm.fit_ratio(np.concatenate([table[:, 0] for _, table in tables]),
                                   np.concatenate([[temp] * len(table) for temp, table in tables]),
                                   np.concatenate([table[:, 4] / table[:, 0] for _, table in tables])))
-    return {"gate": gate, "line": line, "range": [float(currents.min()), float(currents.max())],
-            "gate_residual_mv": worst * 1e3}, ratio
+    return {"top": top, "gate": gate, "line": line, "range": [float(currents.min()), float(currents.max())],
+            "ratio": ratio, "gate_residual_mv": worst * 1e3}
 
 
 def fit_column(column):
@@ -136,15 +157,15 @@ def fit_column(column):
 
 
 def fit_ladder(ladder):
-    at27, temps, taps, rhigh, rppd = ladder
-    high = wm.fit_drift(temps, rhigh)
-    low = wm.fit_drift(temps, rppd)
-    relative = taps / at27[None, :]
+    temps = ladder["temps"]
+    high = wm.fit_drift(temps, ladder["rhigh"])
+    low = wm.fit_drift(temps, ladder["rppd"])
+    relative = ladder["sweep"] / ladder["taps"][None, :]
     share = wm.fit_share(temps, relative, high, low)
     blend = wm.blend_drift(share, high, low, temps)
     residual = float(np.max(np.abs(relative / blend[:, None] - 1)) * 100)
-    return {"resistance": [float(value) for value in at27], "share": share, "rhigh": high, "rppd": low,
-            "fit_residual_pct": residual}
+    return {"resistance": [float(value) for value in ladder["taps"]], "share": share, "rhigh": high, "rppd": low,
+            "x_resistance": [float(value) for value in ladder["x"]], "fit_residual_pct": residual}
 
 
 def fit_noise(core_spectra, chain):
@@ -164,8 +185,6 @@ def fit_noise(core_spectra, chain):
     return dict(grids, temps=blocks.NOISE_TEMPERATURES, codes=blocks.NOISE_CODES)
 
 
-# MAIN
-
 # FIGURES
 
 def worst_error_pct(rows):
@@ -180,16 +199,29 @@ def worst_error_pct(rows):
     return max(errors) * 100
 
 
+# MAIN
+
 def main():
     try:
+        if (deck.CODES, measure.RESET_CODE) != (wm.CODES, wm.RESET_CODE):
+            raise deck.BenchError(f"the benches take {deck.CODES} codes with reset code {measure.RESET_CODE}, "
+                                  f"the model {wm.CODES} with {wm.RESET_CODE}")
         where = deck.corner()
         folder = where["folder"] / "model"
+        factors = blocks.dose_factors(where["header"])
+        halves = (blocks.TEMPERATURES[:4], blocks.TEMPERATURES[4:])
         with concurrent.futures.ThreadPoolExecutor(PROCESSES) as pool:
             codes = pool.submit(code_sweep, where, folder)
-            cold = pool.submit(core_runs, where, folder, blocks.TEMPERATURES[:4], False)
-            warm = pool.submit(core_runs, where, folder, blocks.TEMPERATURES[4:], True)
-            ladder = pool.submit(ladder_run, where, folder)
+            for run in [pool.submit(ladder_run, where, folder, group) for group in blocks.ladder_groups()]:
+                run.result()
+            ladder_data = blocks.read_ladder(folder)
+            tops = blocks.string_tops(ladder_data["x"])
+            strings = {top: [pool.submit(core_runs, where, folder, half, top, top == 0 and half is halves[1])
+                             for half in halves] for top in tops}
             noise = pool.submit(noise_runs, where, folder)
+            if factors:
+                shifts = pool.submit(threshold_run, where, folder)
+                dose = pool.submit(dose_run, where, folder)
             currents = codes.result()
             best = measure.trim_figures(currents)["best_code"]
             runs = [pool.submit(temperature_run, where, folder, best, temp) for temp in tempco.TEMPERATURES]
@@ -198,18 +230,18 @@ def main():
             for run in runs:
                 points |= run.result()
             transistor_noise = whole_noise.result()
-            core = cold.result()[0] | warm.result()[0]
-            column = warm.result()[1]
-            ladder_data = ladder.result()
+            cores = {top: cold.result()[0] | warm.result()[0] for top, (cold, warm) in strings.items()}
+            column = strings[0][1].result()[1]
             core_spectra, chain = noise.result()
+            shift_n, shift_p = shifts.result() if factors else (0.0, 0.0)
+            dosed, bare = dose.result() if factors else (1.0, 1.0)
 
-        core_parameters, ratio = fit_core(core)
         parameters = {
             "corner": {name: os.environ.get(f"SIGNOFF_{name.upper()}", "") for name in
-                       ("corner", "process", "res", "cap")},
+                       ("corner", "process", "res", "cap")} | {"factors": factors},
             "ladder": fit_ladder(ladder_data),
-            "core": core_parameters,
-            "chain": {"supplies": blocks.SUPPLIES, "ratio": ratio, "column": fit_column(column)},
+            "core": {"strings": [fit_core(cores[top], top) for top in tops]},
+            "chain": {"supplies": blocks.SUPPLIES, "column": fit_column(column)},
             "noise": fit_noise(core_spectra, chain),
         }
         (where["folder"] / PARAMETERS).write_text(json.dumps(parameters, indent=1) + "\n")
@@ -223,6 +255,9 @@ def main():
                                           "the currents that its gate fit saw")
                 measured = points[tempco.point_key(best, temp, supply)]
                 rows.append((temp, supply, model.current(best, temp, supply), measured))
+        if not model.in_range(wm.RESET_CODE, *REFERENCE, shift_n=-shift_n):
+            raise deck.BenchError("without the corner's threshold shifts the model's core current at the reset code "
+                                  "lies outside the currents that its gate fit saw")
         reference_model = model.current(best, *REFERENCE)
         reference_measured = points[tempco.point_key(best, *REFERENCE)]
         figures = {
@@ -234,8 +269,12 @@ def main():
             "model_noise_pct": model.noise_pct(best, REFERENCE[0]),
             "transistor_noise_pct": transistor_noise,
             "model_step_pct": (model.step() - 1) * 100,
-            "transistor_step_pct": ((currents[-1] / currents[0]) ** (1 / (deck.CODES - 1)) - 1) * 100,
+            "transistor_step_pct": ((currents[-1] / currents[0]) ** (1 / (wm.CODES - 1)) - 1) * 100,
             "model_rhigh_share": parameters["ladder"]["share"],
+            "nmos_shift_v": shift_n,
+            "pmos_shift_v": shift_p,
+            "model_dose_shift_pct": model.dose_shift_pct(shift_n, shift_p),
+            "transistor_dose_shift_pct": (dosed / bare - 1) * 100,
         }
     except (deck.BenchError, ValueError, OSError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)
@@ -243,6 +282,7 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
     print(f"best_code = {best}")
+    print("strings on x from codes " + " ".join(map(str, tops)))
     for temp, supply, predicted, measured in rows:
         print(f"point {temp:g} {supply:g} model {predicted * 1e6:.5f} uA transistors {measured * 1e6:.5f} uA")
     return 0

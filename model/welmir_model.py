@@ -10,8 +10,8 @@ REFERENCE_TEMP = 27.0
 REFERENCE_SUPPLY = 3.3
 REFERENCE_CURRENT = 10e-6
 COLUMN = 1.5  # V, column line at which the sinks are read
-CODES = 32
-RESET_CODE = 16
+CODES = 64
+RESET_CODE = 28
 BAND = (1.0, 100e3)  # Hz, output noise band
 
 
@@ -48,6 +48,8 @@ def checked(values, name, length=None, positive=False):
 # the mirror MP3/MP4 and the pull-down on a as well. EKV's interpolation carries it from weak to
 # strong inversion. The threshold and the log of the specific current are quadratic in temperature
 # and the slope factor is linear.
+# A shift of the NMOS threshold moves Vgs1 by the same amount at every current. A shift of the PMOS
+# threshold moves MP3 and MP4 alike, and the mirror's copy of pb with them, so it enters no term.
 
 def ekv_gate_voltage(current, threshold, slope, specific, temp):
     """Vgs = Vth + 2 n Ut ln(exp(sqrt(I/Is)) - 1)."""
@@ -65,12 +67,13 @@ def ekv_terms(coefficients, temp):
     return threshold, slope, specific
 
 
-def gate_voltage(coefficients, line, current, temp, supply):
-    """Vgs1 at the supply: the fit at 3.3 V plus the supply's shift of the core, linear in the supply."""
+def gate_voltage(coefficients, line, current, temp, supply, shift_n=0.0):
+    """Vgs1 at the supply: the fit at 3.3 V plus the supply's shift of the core, linear in the supply,
+    plus the NMOS threshold shift from the threshold of the fit."""
     threshold, slope, specific = ekv_terms(coefficients, temp)
-    shift = (supply - REFERENCE_SUPPLY) * (line[0] + line[1] * reduced(temp)
+    moved = (supply - REFERENCE_SUPPLY) * (line[0] + line[1] * reduced(temp)
                                            + line[2] * np.log(np.asarray(current) / REFERENCE_CURRENT))
-    return ekv_gate_voltage(current, threshold, slope, specific, temp) + shift
+    return ekv_gate_voltage(current, threshold + shift_n, slope, specific, temp) + moved
 
 
 # LADDER
@@ -313,13 +316,23 @@ def quadratic_through(points, values, where):
 
 
 # MODEL
+# x sees a shorter string once a bypass above the selected tap closes, which moves a and with it
+# MN1's drain and MP3's headroom. The core is therefore fitted once for every string that x can
+# see, and a code takes the string whose top is the highest at or below it.
 
 SECTIONS = {
     "ladder": ("resistance", "share", "rhigh", "rppd"),
-    "core": ("gate", "line", "range"),
-    "chain": ("supplies", "ratio", "column"),
+    "core": ("strings",),
+    "chain": ("supplies", "column"),
     "noise": ("temps", "codes", "core", "chain", "transfer"),
 }
+STRING_KEYS = ("top", "gate", "line", "range", "ratio")
+
+
+def checked_shift(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ValueError(f"the {name} threshold shift {value!r} is not a finite number of volts")
+    return float(value)
 
 
 class Model:
@@ -334,21 +347,16 @@ class Model:
             for key in keys:
                 if key not in parameters[section]:
                     raise ValueError(f"section {section} has no {key}")
-        ladder, core, chain = parameters["ladder"], parameters["core"], parameters["chain"]
+        ladder, chain = parameters["ladder"], parameters["chain"]
         self.resistance = checked(ladder["resistance"], "ladder resistance", CODES, positive=True)
         if np.any(np.diff(self.resistance) >= 0):
             raise ValueError("the tap resistance must fall with the code")
         self.share = float(checked(ladder["share"], "rhigh share", 1)[0])
         self.rhigh = checked(ladder["rhigh"], "rhigh drift")
         self.rppd = checked(ladder["rppd"], "rppd drift")
-        self.gate = checked(core["gate"], "gate coefficients", 8)
-        self.line = checked(core["line"], "line coefficients", 3)
-        self.range = checked(core["range"], "fitted current range", 2, positive=True)
         self.supplies = checked(chain["supplies"], "chain supplies", 3)
-        self.ratio = checked(chain["ratio"], "ratio coefficients")
-        if self.ratio.shape != (3, 5):
-            raise ValueError("the ratio needs five coefficients at each of three supplies")
         self.column = float(checked(chain["column"], "column conductance", 1)[0])
+        self.strings = self._strings(parameters["core"]["strings"])
         self.noise = parameters["noise"]
         self.noise_temps = checked(self.noise["temps"], "noise temperatures", 3)
         self.noise_codes = checked(self.noise["codes"], "noise codes", 3)
@@ -359,6 +367,29 @@ class Model:
             checked(self.noise["transfer"].get(key), f"noise transfer {key}")
         self.parameters = parameters
 
+    @staticmethod
+    def _strings(strings):
+        if not isinstance(strings, list) or not strings:
+            raise ValueError("the core has no strings")
+        found = []
+        for string in strings:
+            if not isinstance(string, dict) or any(key not in string for key in STRING_KEYS):
+                raise ValueError(f"a core string lacks one of {', '.join(STRING_KEYS)}")
+            top = string["top"]
+            if isinstance(top, bool) or not isinstance(top, int) or not 0 <= top < CODES:
+                raise ValueError(f"the string top {top!r} is not a code")
+            ratio = checked(string["ratio"], f"ratio coefficients of string {top}")
+            if ratio.shape != (3, 5):
+                raise ValueError("the ratio needs five coefficients at each of three supplies")
+            found.append({"top": top, "gate": checked(string["gate"], f"gate coefficients of string {top}", 8),
+                          "line": checked(string["line"], f"line coefficients of string {top}", 3),
+                          "range": checked(string["range"], f"fitted current range of string {top}", 2, positive=True),
+                          "ratio": ratio})
+        tops = [string["top"] for string in found]
+        if tops[0] != 0 or any(later <= earlier for earlier, later in zip(tops, tops[1:])):
+            raise ValueError(f"the string tops {tops} must start at code 0 and rise")
+        return found
+
     @classmethod
     def load(cls, path):
         try:
@@ -368,34 +399,57 @@ class Model:
 
     # CURRENT
 
+    def string(self, code):
+        """The core fit of the string that x sees at a code."""
+        if not 0 <= code < CODES:
+            raise ValueError(f"code {code} is out of range")
+        return [string for string in self.strings if string["top"] <= code][-1]
+
     def tap_resistance(self, code, temp):
         if not 0 <= code < CODES:
             raise ValueError(f"code {code} is out of range")
         return float(self.resistance[code] * blend_drift(self.share, self.rhigh, self.rppd, temp))
 
-    def core_current(self, code, temp, supply=REFERENCE_SUPPLY):
-        """The reference current I = Vgs1(I, T)/R_tap(code, T)."""
-        def gate(current):
-            return gate_voltage(self.gate, self.line, current, temp, supply)
-        return solve_loop(gate, self.tap_resistance(code, temp), high=4 * self.range[1])
+    def core_current(self, code, temp, supply=REFERENCE_SUPPLY, shift_n=0.0):
+        """The reference current I = Vgs1(I, T)/R_tap(code, T), with MN1's threshold moved by shift_n."""
+        string = self.string(code)
+        shift_n = checked_shift(shift_n, "NMOS")
 
-    def chain_ratio(self, current, temp, supply):
-        values = [ratio(coefficients, current, temp) for coefficients in self.ratio]
+        def gate(current):
+            return gate_voltage(string["gate"], string["line"], current, temp, supply, shift_n)
+        return solve_loop(gate, self.tap_resistance(code, temp), high=4 * string["range"][1])
+
+    def chain_ratio(self, code, current, temp, supply):
+        values = [ratio(coefficients, current, temp) for coefficients in self.string(code)["ratio"]]
         return quadratic_through(self.supplies, values, supply)
 
-    def current(self, code, temp, supply=REFERENCE_SUPPLY, column=COLUMN):
-        """Mean sink current: the reference through the mirror, filter and sink, with the column's conductance."""
-        core = self.core_current(code, temp, supply)
-        return core * self.chain_ratio(core, temp, supply) * (1 + self.column * (column - COLUMN))
+    def current(self, code, temp, supply=REFERENCE_SUPPLY, column=COLUMN, shift_n=0.0, shift_p=0.0):
+        """Mean sink current: the reference through the mirror, filter and sink, with the column's conductance.
 
-    def in_range(self, code, temp, supply=REFERENCE_SUPPLY):
-        """Whether the core current lies inside the currents that the gate fit saw."""
-        core = self.core_current(code, temp, supply)
-        return bool(self.range[0] <= core <= self.range[1])
+        shift_n and shift_p (V) move the NMOS threshold and the PMOS threshold's magnitude from those of
+        the corner that the parameters were fitted at. Only shift_n enters, through Vgs1.
+        """
+        checked_shift(shift_p, "PMOS")
+        core = self.core_current(code, temp, supply, shift_n)
+        return core * self.chain_ratio(code, core, temp, supply) * (1 + self.column * (column - COLUMN))
+
+    def in_range(self, code, temp, supply=REFERENCE_SUPPLY, shift_n=0.0):
+        """Whether the core current lies inside the currents that the gate fit of its string saw."""
+        low, high = self.string(code)["range"]
+        return bool(low <= self.core_current(code, temp, supply, shift_n) <= high)
 
     def step(self, temp=REFERENCE_TEMP, supply=REFERENCE_SUPPLY):
-        """Mean current ratio of one code step, (I31/I0)^(1/31)."""
+        """Mean current ratio of one code step over the whole range, (I63/I0)^(1/63)."""
         return (self.current(CODES - 1, temp, supply) / self.current(0, temp, supply)) ** (1 / (CODES - 1))
+
+    def dose_shift_pct(self, shift_n, shift_p, code=RESET_CODE, temp=REFERENCE_TEMP, supply=REFERENCE_SUPPLY):
+        """Change of the current from the corner without its threshold shifts to the corner with them, in percent.
+
+        The parameters are fitted with the shifts in place, so the corner without them is reached by
+        the opposite shifts.
+        """
+        bare = self.current(code, temp, supply, shift_n=-shift_n, shift_p=-shift_p)
+        return (self.current(code, temp, supply) / bare - 1) * 100
 
     # NOISE
 

@@ -11,7 +11,9 @@ import pytest
 MODEL = Path(__file__).resolve().parents[1] / "model"
 sys.path.insert(0, str(MODEL))
 import blocks  # noqa: E402
+import trim_routine  # noqa: E402
 import welmir_model as wm  # noqa: E402
+from blocks import deck, measure  # noqa: E402
 
 SPEC = importlib.util.spec_from_file_location("model_bench", MODEL / "bench.py")
 bench = importlib.util.module_from_spec(SPEC)
@@ -216,14 +218,22 @@ def test_ratio_and_line_fits_refuse_garbled_input():
 
 # WHOLE MODEL
 
+TOPS = [0, 16, 32, 48]
+
+
+def string(top, threshold=0.6):
+    return {"top": top, "gate": [threshold, 0, 0, 1.5, 0, math.log(3e-6), 0, 0], "line": [0, 0, 0],
+            "range": [4e-6, 18e-6], "ratio": [[1.0, 0, 0, 0, 0]] * 3}
+
+
 def parameters(share=0.45):
     grid = [[1.0, 1.0, 1.0]] * 3
     return {
-        "ladder": {"resistance": [72e3 * 1.0202 ** (16 - code) for code in range(32)], "share": share,
+        "ladder": {"resistance": [72e3 * 1.0202 ** (28 - code) for code in range(64)], "share": share,
                    "rhigh": [-0.23], "rppd": [0.017]},
-        "core": {"gate": [0.6, 0, 0, 1.5, 0, math.log(3e-6), 0, 0], "line": [0, 0, 0], "range": [4e-6, 18e-6]},
-        "chain": {"supplies": [3.0, 3.3, 3.6], "ratio": [[1.0, 0, 0, 0, 0]] * 3, "column": 0.0},
-        "noise": {"temps": [-40, 27, 85], "codes": [0, 16, 31],
+        "core": {"strings": [string(top) for top in TOPS]},
+        "chain": {"supplies": [3.0, 3.3, 3.6], "column": 0.0},
+        "noise": {"temps": [-40, 27, 85], "codes": [0, 28, 63],
                   "core": {"white": [[1e-15] * 3] * 3, "flicker": [[1e-11] * 3] * 3, "exponent": grid},
                   "chain": {"white": [[1e-24] * 3] * 3, "flicker": [[1e-19] * 3] * 3, "exponent": grid},
                   "transfer": {"gain": [[5e-5] * 3] * 3, "corner": [[1e5] * 3] * 3}},
@@ -232,40 +242,117 @@ def parameters(share=0.45):
 
 def test_model_current_solves_the_loop_at_every_code():
     model = wm.Model(parameters())
-    currents = [model.current(code, 27.0) for code in range(32)]
+    currents = [model.current(code, 27.0) for code in range(64)]
     assert all(later > earlier for earlier, later in zip(currents, currents[1:]))
-    for code in (0, 16, 31):
+    for code in (0, 28, 63):
         resistance = model.tap_resistance(code, 27.0)
+        gate = model.string(code)["gate"]
         assert currents[code] * resistance == pytest.approx(
-            float(wm.gate_voltage(model.gate, model.line, currents[code], 27.0, 3.3)), abs=1e-9)
+            float(wm.gate_voltage(gate, [0, 0, 0], currents[code], 27.0, 3.3)), abs=1e-9)
 
 
 def test_model_step_is_the_mean_code_ratio():
     model = wm.Model(parameters())
-    assert model.step() == pytest.approx((model.current(31, 27.0) / model.current(0, 27.0)) ** (1 / 31), rel=1e-12)
+    assert model.step() == pytest.approx((model.current(63, 27.0) / model.current(0, 27.0)) ** (1 / 63), rel=1e-12)
     assert 1.015 < model.step() < 1.03
 
 
 def test_model_noise_adds_core_and_chain_power():
     model = wm.Model(parameters())
-    current = model.current(16, 27.0)
+    current = model.current(28, 27.0)
     core = wm.filtered_band_power(1e-15, 1e-11, 1.0, 5e-5, 1e5)
     chain = wm.band_power(1e-24, 1e-19, 1.0)
-    assert model.noise_pct(16, 27.0) == pytest.approx(math.sqrt(core + chain) / current * 100, rel=1e-9)
+    assert model.noise_pct(28, 27.0) == pytest.approx(math.sqrt(core + chain) / current * 100, rel=1e-9)
 
 
 def test_more_rhigh_makes_the_current_rise_with_temperature():
     low = wm.Model(parameters(0.3))
     high = wm.Model(parameters(0.6))
-    assert high.current(16, 85.0) / high.current(16, 27.0) > low.current(16, 85.0) / low.current(16, 27.0)
+    assert high.current(28, 85.0) / high.current(28, 27.0) > low.current(28, 85.0) / low.current(28, 27.0)
 
+
+# STRINGS ON X
+
+@pytest.mark.parametrize("code, top", [(0, 0), (15, 0), (16, 16), (28, 16), (31, 16), (32, 32), (47, 32),
+                                       (48, 48), (63, 48)])
+def test_a_code_takes_the_highest_string_top_at_or_below_it(code, top):
+    assert wm.Model(parameters()).string(code)["top"] == top
+
+
+def test_a_string_moves_only_its_own_codes():
+    found = parameters()
+    found["core"]["strings"][1] = string(16, threshold=0.61)
+    plain, moved = wm.Model(parameters()), wm.Model(found)
+    for code in (15, 32, 63):
+        assert moved.current(code, 27.0) == pytest.approx(plain.current(code, 27.0), rel=1e-12)
+    for code in (16, 28, 31):
+        assert moved.current(code, 27.0) > plain.current(code, 27.0) * 1.005
+
+
+def test_one_string_serves_every_code():
+    found = parameters()
+    found["core"]["strings"] = [string(0)]
+    model = wm.Model(found)
+    assert model.current(63, 27.0) == pytest.approx(wm.Model(parameters()).current(63, 27.0), rel=1e-12)
+
+
+# THRESHOLD SHIFTS
+
+def test_nmos_shift_moves_the_gate_voltage_one_for_one():
+    coefficients = [0.6, -0.1, 0.01, 1.4, 0.1, math.log(3e-6), -0.4, 0.1]
+    for current, temp in ((3e-6, -40.0), (10e-6, 27.0), (20e-6, 85.0)):
+        base = wm.gate_voltage(coefficients, [1e-3, 0, 0], current, temp, 3.6)
+        moved = wm.gate_voltage(coefficients, [1e-3, 0, 0], current, temp, 3.6, shift_n=-0.2)
+        assert moved - base == pytest.approx(-0.2, abs=1e-12)
+
+
+def test_nmos_shift_solves_the_loop_with_the_moved_threshold():
+    model = wm.Model(parameters())
+    current = model.core_current(28, 27.0, shift_n=0.05)
+    assert current * model.tap_resistance(28, 27.0) == pytest.approx(
+        float(wm.ekv_gate_voltage(current, 0.65, 1.5, 3e-6, 27.0)), abs=1e-9)
+    assert model.current(28, 27.0, shift_n=-0.05) < model.current(28, 27.0) < model.current(28, 27.0, shift_n=0.05)
+
+
+def test_pmos_shift_enters_no_term():
+    model = wm.Model(parameters())
+    assert model.current(28, 27.0, shift_p=0.2) == model.current(28, 27.0)
+
+
+def test_dose_shift_is_taken_from_the_corner_without_its_shifts():
+    model = wm.Model(parameters())
+    bare = model.current(28, 27.0, 3.3, shift_n=0.2, shift_p=-0.2)
+    expected = (model.current(28, 27.0, 3.3) / bare - 1) * 100
+    assert model.dose_shift_pct(-0.2, 0.2) == pytest.approx(expected, rel=1e-12)
+    assert model.dose_shift_pct(-0.2, 0.2) < -20
+    assert model.dose_shift_pct(0.2, 0.2) > 20
+    assert model.dose_shift_pct(0.0, 0.0) == 0.0
+
+
+@pytest.mark.parametrize("shift", [math.nan, math.inf, "0.2", None, True])
+def test_model_refuses_a_shift_that_is_not_a_voltage(shift):
+    model = wm.Model(parameters())
+    with pytest.raises(ValueError):
+        model.current(28, 27.0, shift_n=shift)
+    with pytest.raises(ValueError):
+        model.current(28, 27.0, shift_p=shift)
+
+
+def test_range_check_sees_the_shifted_current():
+    model = wm.Model(parameters())
+    assert model.in_range(28, 27.0)
+    assert not model.in_range(28, 27.0, shift_n=-0.45)
+    assert not model.in_range(28, 27.0, shift_n=0.6)
+
+
+# GARBLED PARAMETERS
 
 def garbled(path, value):
     found = parameters()
     keys = path.split(".")
     target = found
     for key in keys[:-1]:
-        target = target[key]
+        target = target[int(key)] if isinstance(target, list) else target[key]
     if value is KeyError:
         del target[keys[-1]]
     else:
@@ -275,13 +362,19 @@ def garbled(path, value):
 
 @pytest.mark.parametrize("path, value", [
     ("ladder", KeyError),
-    ("core.gate", KeyError),
-    ("core.gate", [0.6, 0, 0]),
-    ("ladder.resistance", [72e3 * 1.0202 ** (code - 16) for code in range(32)]),
-    ("ladder.resistance", [72e3] * 31),
+    ("core.strings", KeyError),
+    ("core.strings", []),
+    ("core.strings.0.gate", KeyError),
+    ("core.strings.0.gate", [0.6, 0, 0]),
+    ("core.strings.1.top", 0),
+    ("core.strings.0.top", 16),
+    ("core.strings.3.top", 64),
+    ("core.strings.2.top", "32"),
+    ("core.strings.2.ratio", [[1.0, 0, 0, 0, 0]] * 2),
+    ("core.strings.1.range", [0, 18e-6]),
+    ("ladder.resistance", [72e3 * 1.0202 ** (code - 28) for code in range(64)]),
+    ("ladder.resistance", [72e3 * 1.0202 ** (16 - code) for code in range(32)]),
     ("ladder.share", math.nan),
-    ("chain.ratio", [[1.0, 0, 0, 0, 0]] * 2),
-    ("core.range", [0, 18e-6]),
     ("noise.core.white", KeyError),
     ("chain.column", "steep"),
 ])
@@ -300,22 +393,102 @@ def test_model_refuses_a_file_that_is_not_json(tmp_path):
 def test_model_loads_its_own_json(tmp_path):
     path = tmp_path / "model.json"
     path.write_text(json.dumps(parameters()))
-    assert wm.Model.load(path).current(16, 27.0) == pytest.approx(wm.Model(parameters()).current(16, 27.0))
+    assert wm.Model.load(path).current(28, 27.0) == pytest.approx(wm.Model(parameters()).current(28, 27.0))
 
 
 def test_parameters_are_not_changed_by_the_model():
     found = parameters()
     before = copy.deepcopy(found)
-    wm.Model(found).current(3, 85.0, 3.6)
+    wm.Model(found).current(3, 85.0, 3.6, shift_n=0.1)
     assert found == before
+
+
+def test_the_model_and_the_benches_take_the_same_codes():
+    assert (wm.CODES, wm.RESET_CODE) == (deck.CODES, measure.RESET_CODE)
+    assert (trim_routine.CODES, trim_routine.RESET_CODE) == (wm.CODES, wm.RESET_CODE)
+    assert deck.pin_levels(wm.RESET_CODE, 1.2) == [0.0] * deck.PINS
 
 
 # BLOCK RUNS
 
 def test_gate_levels_select_the_tap_of_the_code():
-    assert blocks.gate_levels(0, "high") == ["0", "high"] * 5
-    assert blocks.gate_levels(5, "high") == ["high", "0", "0", "high", "high", "0", "0", "high", "0", "high"]
-    assert blocks.gate_levels(31, "high") == ["high", "0"] * 5
+    assert blocks.gate_levels(0, "high") == ["0", "high"] * 6
+    assert blocks.gate_levels(5, "high") == ["high", "0", "0", "high", "high", "0"] + ["0", "high"] * 3
+    assert blocks.gate_levels(48, "high") == ["0", "high"] * 4 + ["high", "0"] * 2
+    assert blocks.gate_levels(63, "high") == ["high", "0"] * 6
+    with pytest.raises(deck.BenchError):
+        blocks.gate_levels(64, "high")
+
+
+def test_string_tops_are_where_a_bypass_closes():
+    resistance = [126e3] * 16 + [92.5e3] * 16 + [67.3e3] * 16 + [49.8e3] * 16
+    assert blocks.string_tops(resistance) == [0, 16, 32, 48]
+    assert blocks.string_tops([126e3 * (1 + 1e-9 * code) for code in range(64)]) == [0]
+
+
+@pytest.mark.parametrize("resistance", [[126e3] * 63, [126e3] * 32 + [140e3] * 32, [126e3] * 63 + [math.nan],
+                                        [126e3] * 63 + [0.0]])
+def test_string_tops_refuse_a_string_that_no_bypass_explains(resistance):
+    with pytest.raises(deck.BenchError):
+        blocks.string_tops(resistance)
+
+
+def test_ladder_runs_cover_every_code_once():
+    groups = blocks.ladder_groups()
+    assert [code for group in groups for code in group] == list(range(64))
+    assert max(len(group) for group in groups) == blocks.LADDER_GROUP
+
+
+def test_core_deck_hangs_the_string_of_its_top_on_x(tmp_path):
+    where = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    text = blocks.core_deck(where, [27], 32)
+    assert blocks.ladder_line("xstring", "top", "tap_free", 32, "high") in text.split("\n")
+    assert "core_32_27_3.3.txt" in text
+
+
+# TOTAL DOSE
+
+def header(tmp_path, lines):
+    path = tmp_path / "header.spice"
+    path.write_text("* tid_fast_hot\n.lib cornerMOShv.lib mos_ff\n.temp 85\n.param vdd=3.6\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def test_dose_factors_of_a_total_dose_corner(tmp_path):
+    path = header(tmp_path, [".param vddd=1.32", ".param sg13g2_hv_nmos_vfbo=1.2226", ".param sg13g2_hv_pmos_vfbo=0.8134"])
+    assert blocks.dose_factors(path) == {"nmos": 1.2226, "pmos": 0.8134}
+
+
+def test_dose_factors_of_a_corner_without_dose(tmp_path):
+    assert blocks.dose_factors(header(tmp_path, [".param vddd=1.2"])) == {}
+
+
+@pytest.mark.parametrize("line", [".param sg13g2_lv_nmos_vfbo=1.2", ".param sg13g2_hv_nmos_vfbo={1.2226}",
+                                  ".param sg13g2_hv_pmos_vfbo=garbled"])
+def test_dose_factors_refuse_what_the_model_does_not_take(tmp_path, line):
+    with pytest.raises(deck.BenchError):
+        blocks.dose_factors(header(tmp_path, [line]))
+
+
+def test_threshold_deck_sets_the_temperature_again_after_reset(tmp_path):
+    where = {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
+    lines = blocks.threshold_deck(where).split("\n")
+    reset = lines.index("reset")
+    assert lines[reset - 2:reset] == ["alterparam sg13g2_hv_nmos_vfbo = 1", "alterparam sg13g2_hv_pmos_vfbo = 1"]
+    assert lines[reset + 1] == "option temp = 27"
+    assert lines.count("option temp = 27") == 2
+
+
+def test_threshold_shifts_of_a_known_log():
+    log = "vtn_dose_v = 0.3423\nvtn_bare_v = 0.5423\nvtp_dose_v = 0.8390\nvtp_bare_v = 0.6390\n"
+    assert blocks.read_shifts(log) == pytest.approx((-0.2, 0.2), abs=1e-12)
+
+
+@pytest.mark.parametrize("log", ["", "vtn_dose_v = 0.3423\nvtn_bare_v = 0.5423\nvtp_dose_v = 0.8390\n",
+                                 "vtn_dose_v = 0.3423\nvtn_bare_v = nan\nvtp_dose_v = 0.8390\nvtp_bare_v = 0.6390\n"])
+def test_threshold_shifts_of_a_garbled_log_fail(log):
+    with pytest.raises(deck.BenchError):
+        blocks.read_shifts(log)
 
 
 def test_ladder_geometry_reads_widths_and_lengths():
