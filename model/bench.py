@@ -18,7 +18,7 @@ PROCESSES = 3
 REFERENCE = (wm.REFERENCE_TEMP, wm.REFERENCE_SUPPLY)
 PARAMETERS = "model.json"
 LEAST_CURRENT = 3e-6  # A: the gate fit starts here
-MOST_CURRENT = 25e-6
+MOST_CURRENT = 40e-6  # A: the top code at slow_cold carries about 29 uA
 LEAST_HEADROOM = 0.5  # V across MP3, below which the point is left out of the fits
 
 
@@ -75,8 +75,7 @@ def dose_run(where, folder):
     steps = [f"option temp = {REFERENCE[0]:g}"] + trim.control_steps(["dose"]) + blocks.restore_factors()
     steps += [f"option temp = {REFERENCE[0]:g}"] + trim.control_steps(["bare"])
     log = deck.run(text + ".control\n" + "\n".join(steps) + "\n.endc\n.end\n", folder, "dose")
-    dose, bare = deck.means(measure.read_records(log, "step", deck.SINKS), ["dose", "bare"])
-    return dose, bare
+    return deck.means(measure.read_records(log, "step", deck.SINKS), ["dose", "bare"])
 
 
 def threshold_run(where, folder):
@@ -233,8 +232,11 @@ def main():
             cores = {top: cold.result()[0] | warm.result()[0] for top, (cold, warm) in strings.items()}
             column = strings[0][1].result()[1]
             core_spectra, chain = noise.result()
-            shift_n, shift_p = shifts.result() if factors else (0.0, 0.0)
-            dosed, bare = dose.result() if factors else (1.0, 1.0)
+            shift_n, shift_p, transistor_shift = 0.0, 0.0, 0.0
+            if factors:
+                shift_n, shift_p = shifts.result()
+                dosed, bare = dose.result()
+                transistor_shift = (dosed / bare - 1) * 100
 
         parameters = {
             "corner": {name: os.environ.get(f"SIGNOFF_{name.upper()}", "") for name in
@@ -258,6 +260,9 @@ def main():
         if not model.in_range(wm.RESET_CODE, *REFERENCE, shift_n=-shift_n):
             raise deck.BenchError("without the corner's threshold shifts the model's core current at the reset code "
                                   "lies outside the currents that its gate fit saw")
+        # The step figures span only the codes inside the fits. At tid_slow_cold the core carries over
+        # 25 uA from code 46 on, where MP3 has under 0.5 V of headroom and the fits take no points.
+        first, last = model.fitted_span()
         reference_model = model.current(best, *REFERENCE)
         reference_measured = points[tempco.point_key(best, *REFERENCE)]
         figures = {
@@ -268,13 +273,15 @@ def main():
             "transistor_untrimmed_pct": (currents[wm.RESET_CODE] / measure.TARGET - 1) * 100,
             "model_noise_pct": model.noise_pct(best, REFERENCE[0]),
             "transistor_noise_pct": transistor_noise,
-            "model_step_pct": (model.step() - 1) * 100,
-            "transistor_step_pct": ((currents[-1] / currents[0]) ** (1 / (wm.CODES - 1)) - 1) * 100,
+            "model_step_pct": (model.step(first=first, last=last) - 1) * 100,
+            "transistor_step_pct": ((currents[last] / currents[first]) ** (1 / (last - first)) - 1) * 100,
+            "step_first_code": first,
+            "step_last_code": last,
             "model_rhigh_share": parameters["ladder"]["share"],
             "nmos_shift_v": shift_n,
             "pmos_shift_v": shift_p,
             "model_dose_shift_pct": model.dose_shift_pct(shift_n, shift_p),
-            "transistor_dose_shift_pct": (dosed / bare - 1) * 100,
+            "transistor_dose_shift_pct": transistor_shift,
         }
     except (deck.BenchError, ValueError, OSError, KeyError) as error:
         print(f"model: {error}", file=sys.stderr)

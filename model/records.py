@@ -84,9 +84,10 @@ def summary_row(model, corner):
               for temp in TEMPERATURES for supply in SUPPLIES]
     untrimmed = (model.current(wm.RESET_CODE, wm.REFERENCE_TEMP) / wm.REFERENCE_CURRENT - 1) * 100
     trimmed = (reference / wm.REFERENCE_CURRENT - 1) * 100
+    first, last = model.fitted_span()
     return (f"{corner},{code},{untrimmed:.3f},{trimmed:.3f},{min(errors):.3f},"
-            f"{max(errors):.3f},{max(drifts):.3f},{(model.step() - 1) * 100:.3f},"
-            f"{model.noise_pct(code, wm.REFERENCE_TEMP):.4f}")
+            f"{max(errors):.3f},{max(drifts):.3f},{(model.step(first=first, last=last) - 1) * 100:.3f},"
+            f"{first}-{last},{model.noise_pct(code, wm.REFERENCE_TEMP):.4f}")
 
 
 def main(arguments=None):
@@ -98,8 +99,9 @@ def main(arguments=None):
         summary = ["# model/records.py from the parameters of `" + "`, `".join(map(command, CORNERS)) +
                    "` (model figures, not transistors)",
                    "# error from 10 uA at the best code over -40 to 85 C (5 C steps and 27 C) at 3.0, 3.3 and 3.6 V",
+                   "# mean step over the codes whose core current at 27 C and 3.3 V lies inside the fits",
                    "corner,best_code,untrimmed_pct,trimmed_pct,least_error_pct,greatest_error_pct,drift_pct,"
-                   "step_pct,noise_pct"]
+                   "step_pct,step_codes,noise_pct"]
         for corner in CORNERS:
             model = parameters(corner, options.reuse)
             (OUTPUT / f"model_currents_{corner}.csv").write_text("\n".join(currents(model, corner)) + "\n")

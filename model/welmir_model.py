@@ -438,9 +438,23 @@ class Model:
         low, high = self.string(code)["range"]
         return bool(low <= self.core_current(code, temp, supply, shift_n) <= high)
 
-    def step(self, temp=REFERENCE_TEMP, supply=REFERENCE_SUPPLY):
-        """Mean current ratio of one code step over the whole range, (I63/I0)^(1/63)."""
-        return (self.current(CODES - 1, temp, supply) / self.current(0, temp, supply)) ** (1 / (CODES - 1))
+    def step(self, temp=REFERENCE_TEMP, supply=REFERENCE_SUPPLY, first=0, last=CODES - 1):
+        """Mean current ratio of one code step from first to last, (I63/I0)^(1/63) over the whole range."""
+        if not 0 <= first < last < CODES:
+            raise ValueError(f"codes {first} to {last} hold no step")
+        return (self.current(last, temp, supply) / self.current(first, temp, supply)) ** (1 / (last - first))
+
+    def fitted_span(self, temp=REFERENCE_TEMP, supply=REFERENCE_SUPPLY):
+        """First and last code of the run of codes around the reset code whose core currents lie inside the fits."""
+        inside = [self.in_range(code, temp, supply) for code in range(CODES)]
+        if not inside[RESET_CODE]:
+            raise ValueError(f"the core current at the reset code, {temp:g} C and {supply:g} V, lies outside the fit")
+        first = last = RESET_CODE
+        while first > 0 and inside[first - 1]:
+            first -= 1
+        while last < CODES - 1 and inside[last + 1]:
+            last += 1
+        return first, last
 
     def dose_shift_pct(self, shift_n, shift_p, code=RESET_CODE, temp=REFERENCE_TEMP, supply=REFERENCE_SUPPLY):
         """Change of the current from the corner without its threshold shifts to the corner with them, in percent.

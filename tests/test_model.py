@@ -257,6 +257,33 @@ def test_model_step_is_the_mean_code_ratio():
     assert 1.015 < model.step() < 1.03
 
 
+def test_model_step_over_a_span_of_codes():
+    model = wm.Model(parameters())
+    assert model.step(first=10, last=40) == pytest.approx(
+        (model.current(40, 27.0) / model.current(10, 27.0)) ** (1 / 30), rel=1e-12)
+    with pytest.raises(ValueError):
+        model.step(first=40, last=40)
+    with pytest.raises(ValueError):
+        model.step(first=0, last=64)
+
+
+def test_fitted_span_is_the_run_of_codes_inside_the_fits():
+    model = wm.Model(parameters())
+    first, last = model.fitted_span()
+    inside = [code for code in range(64) if model.in_range(code, 27.0)]
+    assert (first, last) == (inside[0], inside[-1])
+    assert inside == list(range(first, last + 1))
+    assert first <= 28 <= last < 63
+
+
+def test_fitted_span_needs_the_reset_code_inside_the_fits():
+    found = parameters()
+    for section in found["core"]["strings"]:
+        section["range"] = [4e-6, 6e-6]
+    with pytest.raises(ValueError):
+        wm.Model(found).fitted_span()
+
+
 def test_model_noise_adds_core_and_chain_power():
     model = wm.Model(parameters())
     current = model.current(28, 27.0)
