@@ -84,9 +84,9 @@ Production trim
 
 The code is chosen from one measurement. The part is powered at the reset code at 27 C and 3.3 V, the mean of the eight sink currents is measured, and the production routine (``model/trim_routine.py``) picks
 
-   code = 16 + round(ln(10 uA / I_measured) / ln(1.0229)),
+   code = 28 + round(ln(10 uA / I_measured) / ln(1.0231)),
 
-where 1.0229 is the model's current ratio of one code step at the typical corner. A current beyond either end of the range is clamped to code 0 or 31, and the routine says so. The codes that it picks at the four sign-off corners are given above. The product bench loads each through trim_ctrl, holding load for two clocks as the host does, and reads the sinks at the corner's own temperature and supply (row main_corners).
+where 1.0231 is the model's mean current ratio of one code step at the typical corner (model_step_pct 2.3117 from ``signoff sim signoff/welmir.toml model --corner tt`` on the 64-tap ladder, core extracted). A current beyond either end of the range is clamped to code 0 or 63, and the routine says so. The codes that it picks at the four sign-off corners are given above. The product bench loads each through trim_ctrl, holding load for two clocks as the host does, and reads the sinks at the corner's own temperature and supply (row main_corners).
 
 Pins
 ----
@@ -167,6 +167,10 @@ Every figure below comes from ``signoff run -j 8`` on the two configurations, in
 The model (``model/welmir_model.py``) solves I = Vgs1(I, T)/R_tap(code, T) with parameters fitted to block simulations at each corner: MN1's gate voltage in place against current, temperature and supply, the ladder's resistance against temperature at every code, the mirror and sink ratios with the column's output conductance, and the noise of the core and of one sink's chain. Its bench runs those blocks, then the whole circuit trimmed at 27 C and 3.3 V from -40 to 85 C at 3.0, 3.3 and 3.6 V, and prints the model's own figures beside the transistors' (model bench of the same run, core extracted):
 
 .. include:: tables/model.rst
+
+x sees a shorter string once a bypass above the selected tap closes, at codes 16, 32 and 48. This lowers a, and with it MN1's drain voltage and MP3's headroom, so the current gains about 0.2% more than a normal step there (2.47%, 2.51% and 2.53% into codes 16, 32 and 48 against 2.26% to 2.36% elsewhere, code sweep of ``signoff sim signoff/welmir.toml model --corner tt``, core extracted). The bench reads from the ladder run where the string on x changes, and MN1's gate voltage and the chain ratio are fitted once for each of the four strings. A code takes the fit of its own string.
+
+The model takes the threshold shifts from the corner that it was fitted at as parameters, shift_n for the NMOS threshold and shift_p for the magnitude of the PMOS threshold. shift_n moves Vgs1 by the same amount at every current, so a lower NMOS threshold lowers the current. shift_p enters no term, because it moves MP3 and MP4 alike, and the mirror's copy of pb with them, so it cancels in both ratios to first order. What remains of it lowers the current at the reset code, 27 C and 3.3 V, by 0.105% at tid_fast_hot and 0.088% at tid_slow_cold (a scratch copy of the model bench's dose deck at each total-dose corner with the NMOS factor put back alone, core extracted). At a total-dose corner the bench reads the flat-band factors that the corner sets, measures both shifts on lone devices of MN1's and MP4's sizes at 27 C with those factors and with the kit's 1.0, and prints the change of the current at the reset code, 27 C and 3.3 V, from the corner without its shifts to the corner with them. model_dose_shift_pct is the model's prediction from the fits of the shifted corner, and transistor_dose_shift_pct comes from two power-ups of the whole circuit in one run, the second with both factors put back to 1.0. At a corner without a shift both are printed as 0. The bench's mean step (model_step_pct, with transistor_step_pct beside it) is taken over the codes around the reset code whose core current at 27 C and 3.3 V lies inside the fitted currents, from step_first_code to step_last_code. In the model bench's runs at tt, slow_cold and fast_hot on the six-bit circuit these are all 64 codes. At tid_fast_hot the core carries under 3 uA below code 8, and at tid_slow_cold MP3 keeps under 0.5 V of headroom from code 46 on, where the fits take no points.
 
 The model's records of the current at every code, at every 5 C from -40 to 85 C and at 3.0, 3.3 and 3.6 V, and its noise spectrum, are in ``doc/records`` (``make model-records``, from the model benches of ``signoff sim`` at each locked corner on the same circuit). At the trimmed code over that range the model gives an error from 10 uA of -0.65% to +0.69% at tt (code 17), -0.55% to +1.01% at slow_cold (code 5) and -1.32% to +0.16% at fast_hot (code 28) (model figures, records made at commit 698c2d4). The trimmed part therefore holds well inside ±8% of 10 uA.
 

@@ -261,7 +261,8 @@ def main():
             raise deck.BenchError("without the corner's threshold shifts the model's core current at the reset code "
                                   "lies outside the currents that its gate fit saw")
         # The step figures span only the codes inside the fits. At tid_slow_cold the core carries over
-        # 25 uA from code 46 on, where MP3 has under 0.5 V of headroom and the fits take no points.
+        # 25 uA from code 46 on, where MP3 has under 0.5 V of headroom and the fits take no points, and
+        # at tid_fast_hot it carries under 3 uA below code 8.
         first, last = model.fitted_span()
         reference_model = model.current(best, *REFERENCE)
         reference_measured = points[tempco.point_key(best, *REFERENCE)]

@@ -4,7 +4,7 @@ import math
 TARGET = 10e-6  # A, mean sink current
 RESET_CODE = 28
 CODES = 64
-# Current ratio of one code step, the model's mean step at tt: model_step_pct 2.3122 from
+# Current ratio of one code step, the model's mean step at tt: model_step_pct 2.3117 from
 # `signoff sim signoff/welmir.toml model --corner tt` on the 64-tap ladder, core extracted.
 STEP = 1.0231
 
