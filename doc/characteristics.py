@@ -234,7 +234,7 @@ MODEL_ROWS = [
     ("Largest difference in the trimmed current (%)", "err_pct", None),
     ("Drift (%)", "model_drift_pct", "transistor_drift_pct"),
     ("Untrimmed error (%)", "model_untrimmed_pct", "transistor_untrimmed_pct"),
-    ("Mean trim step over all codes (%)", "model_step_pct", "transistor_step_pct"),
+    ("Mean trim step over the codes inside the fits (%)", "model_step_pct", "transistor_step_pct"),
     ("Noise, 1 Hz to 100 kHz (% rms)", "model_noise_pct", "transistor_noise_pct"),
 ]
 
