@@ -110,7 +110,7 @@ model-records: netlist layout
 PLOT_RUNS ?= build/signoff/welmir/spec
 .PHONY: plots
 plots: doc/bias_core_layout.png
-	$(PYTHON) doc/plots.py --output doc $(PLOT_RUNS)
+	$(PYTHON) doc/plots.py --output doc --dose build/signoff/dose/spec $(PLOT_RUNS)
 
 # Not run in CI: every result, misses too, goes into doc/crossings.rst
 .PHONY: crossings

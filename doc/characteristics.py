@@ -349,9 +349,16 @@ def dose_table(values, rows, locked):
 
 
 def dose_codes(spec):
-    """The codes that the production routine picks at the total-dose corners."""
+    """The codes that the production routine picks at the total-dose corners, and the dose shift at the
+    reset code that the model predicts beside the transistors'."""
     picked = [f"{codes_of(bench_log(spec, 'product', corner))} at {corner}" for corner, _ in DOSE_CORNERS]
-    return [f"The production routine picks code {picked[0]} and code {picked[1]}."]
+    names = ["model_dose_shift_pct", "transistor_dose_shift_pct"]
+    shifts = [(corner, printed(bench_log(spec, "model", corner), names)) for corner, _ in DOSE_CORNERS]
+    said = " and ".join(f"{number(found[names[0]])}% against {number(found[names[1]])}% at {corner}"
+                        for corner, found in shifts)
+    return [f"The production routine picks code {picked[0]} and code {picked[1]}. From the block runs at each "
+            f"total-dose corner the model predicts a dose shift of the current at the reset code, 27 C and 3.3 V, "
+            f"of {said} (transistors, the same circuit powered up with the kit's flat-band factors)."]
 
 
 def main(arguments=None):

@@ -169,9 +169,9 @@ The model (``model/welmir_model.py``) solves I = Vgs1(I, T)/R_tap(code, T) with 
 
 .. include:: tables/model.rst
 
-x sees a shorter string once a bypass above the selected tap closes, at codes 16, 32 and 48. This lowers a, and with it MN1's drain voltage and MP3's headroom, so the current gains about 0.2% more than a normal step there (2.47%, 2.51% and 2.53% into codes 16, 32 and 48 against 2.26% to 2.36% elsewhere, code sweep of ``signoff sim signoff/welmir.toml model --corner tt``, core extracted). The bench reads from the ladder run where the string on x changes, and MN1's gate voltage and the chain ratio are fitted once for each of the four strings. A code takes the fit of its own string.
+x sees a shorter string once a bypass above the selected tap closes, at every fourth code. This lowers a, and with it MN1's drain voltage and MP3's headroom, so the current gains a little more than a normal step there (about 0.05%, trim bench). The bench reads from the ladder run where the string on x changes, and MN1's gate voltage and the chain ratio are fitted once for each of the sixteen strings. A code takes the fit of its own string.
 
-The model takes the threshold shifts from the corner that it was fitted at as parameters, shift_n for the NMOS threshold and shift_p for the magnitude of the PMOS threshold. shift_n moves Vgs1 by the same amount at every current, so a lower NMOS threshold lowers the current. shift_p enters no term, because it moves MP3 and MP4 alike, and the mirror's copy of pb with them, so it cancels in both ratios to first order. What remains of it lowers the current at the reset code, 27 C and 3.3 V, by 0.105% at tid_fast_hot and 0.088% at tid_slow_cold (a scratch copy of the model bench's dose deck at each total-dose corner with the NMOS factor put back alone, core extracted). At a total-dose corner the bench reads the flat-band factors that the corner sets, measures both shifts on lone devices of MN1's and MP4's sizes at 27 C with those factors and with the kit's 1.0, and prints the change of the current at the reset code, 27 C and 3.3 V, from the corner without its shifts to the corner with them. model_dose_shift_pct is the model's prediction from the fits of the shifted corner, and transistor_dose_shift_pct comes from two power-ups of the whole circuit in one run, the second with both factors put back to 1.0. At a corner without a shift both are printed as 0. The bench's mean step (model_step_pct, with transistor_step_pct beside it) is taken over the codes around the reset code whose core current at 27 C and 3.3 V lies inside the fitted currents, from step_first_code to step_last_code. In the model bench's runs at tt, slow_cold and fast_hot on the six-bit circuit these are all 64 codes. At tid_fast_hot the core carries under 3 uA below code 8, and at tid_slow_cold MP3 keeps under 0.5 V of headroom from code 46 on, where the fits take no points.
+The model takes the threshold shifts from the corner that it was fitted at as parameters, shift_n for the NMOS threshold and shift_p for the magnitude of the PMOS threshold. shift_n moves Vgs1 by the same amount at every current, so a lower NMOS threshold lowers the current. shift_p enters no term, because it moves MP3 and MP4 alike, and the mirror's copy of pb with them, so it cancels in both ratios to first order. What remains of it lowers the current at the reset code, 27 C and 3.3 V, by 0.105% at tid_fast_hot and 0.088% at tid_slow_cold (a scratch copy of the model bench's dose deck at each total-dose corner with the NMOS factor put back alone, core extracted). At a total-dose corner the bench reads the flat-band factors that the corner sets, measures both shifts on lone devices of MN1's and MP4's sizes at 27 C with those factors and with the kit's 1.0, and prints the change of the current at the reset code, 27 C and 3.3 V, from the corner without its shifts to the corner with them. model_dose_shift_pct is the model's prediction from the fits of the shifted corner, and transistor_dose_shift_pct comes from two power-ups of the whole circuit in one run, the second with both factors put back to 1.0. At a corner without a shift both are printed as 0. The bench's mean step (model_step_pct, with transistor_step_pct beside it) is taken over the codes around the reset code whose core current at 27 C and 3.3 V lies inside the fitted currents, from step_first_code to step_last_code. The span at each corner is in the model bench's log of the CI run.
 
 The model's records of the current at every code, at every 5 C from -40 to 85 C and at 3.0, 3.3 and 3.6 V, and its noise spectrum, are in ``doc/records`` (``make model-records``, from the model benches of ``signoff sim`` at each locked corner on the same circuit). At the trimmed code over that range the model gives an error from 10 uA of -0.65% to +0.69% at tt (code 17), -0.55% to +1.01% at slow_cold (code 5) and -1.32% to +0.16% at fast_hot (code 28) (model figures, records made at commit 698c2d4). The trimmed part therefore holds well inside ±8% of 10 uA.
 
@@ -244,6 +244,10 @@ Each plot is made by ``doc/plots.py`` (``make plots``) from the run folders of t
 .. figure:: plot_trim.png
 
    Mean sink current against trim code at each corner, 27 C and 3.3 V (trim bench).
+
+.. figure:: plot_trim_dose.png
+
+   Mean sink current against trim code at each total-dose corner (dashed) beside the same corner without the dose, 27 C and 3.3 V (trim bench of both configurations).
 
 .. figure:: plot_strike.png
 

@@ -151,24 +151,52 @@ def plot_tempco(folders, corners):
     return figure, "plot_tempco.png", caption("tempco", runs)
 
 
-def plot_trim(folders, corners):
-    runs = {corner: corner_run(folders, "trim", corner) for corner in corners}
+def code_currents(run):
+    found = figures(run / "command.log", r"mean_ua_code\d\d")
+    codes = [f"mean_ua_code{code:02d}" for code in range(CODES)]
+    if sorted(found) != codes:
+        raise PlotError(f"{run / 'command.log'} holds {len(found)} of the {CODES} codes' currents")
+    return [found[code] for code in codes]
+
+
+def trim_axes(title):
     figure, axes = plt.subplots(figsize=SIZE)
-    for corner, run in runs.items():
-        found = figures(run / "command.log", r"mean_ua_code\d\d")
-        codes = [f"mean_ua_code{code:02d}" for code in range(CODES)]
-        if sorted(found) != codes:
-            raise PlotError(f"{run / 'command.log'} holds {len(found)} of the {CODES} codes' currents")
-        axes.plot(range(CODES), [found[code] for code in codes], ".-", color=COLOURS[corner], label=corner)
     axes.axhspan(TARGET_UA * 0.98, TARGET_UA * 1.02, color="0.85", label="10 µA ± 2%")
     axes.set_xlabel("Trim code")
     axes.set_ylabel("Mean sink current at 27 °C, 3.3 V (µA)")
-    axes.set_title("Current against trim code")
+    axes.set_title(title)
     axes.set_xticks(range(0, CODES, 4))
     axes.grid(True, alpha=0.3)
+    return figure, axes
+
+
+def plot_trim(folders, corners):
+    runs = {corner: corner_run(folders, "trim", corner) for corner in corners}
+    figure, axes = trim_axes("Current against trim code")
+    for corner, run in runs.items():
+        axes.plot(range(CODES), code_currents(run), ".-", color=COLOURS[corner], label=corner)
     axes.legend()
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     return figure, "plot_trim.png", caption("trim", runs)
+
+
+# Each total-dose corner beside the locked corner that it shifts, in the same colour
+DOSE = {"tid_fast_hot": "fast_hot", "tid_slow_cold": "slow_cold"}
+
+
+def plot_dose_trim(folders, dose_folders):
+    runs = {}
+    for dosed, bare in DOSE.items():
+        runs[bare] = corner_run(folders, "trim", bare)
+        runs[dosed] = corner_run(dose_folders, "trim", dosed)
+    figure, axes = trim_axes("Current against trim code with the thresholds shifted by 0.2 V")
+    for dosed, bare in DOSE.items():
+        axes.plot(range(CODES), code_currents(runs[bare]), ".-", color=COLOURS[bare], label=bare)
+        axes.plot(range(CODES), code_currents(runs[dosed]), ".--", color=COLOURS[bare], label=dosed)
+    axes.axvline(measure.RESET_CODE, color="0.5", linewidth=0.8, label="reset code")
+    axes.legend()
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    return figure, "plot_trim_dose.png", caption("trim", runs)
 
 
 def strike_file(run, circuit):
@@ -281,6 +309,8 @@ def main(arguments=None):
     parser = argparse.ArgumentParser(description="Datasheet plots from the benches' runs.")
     parser.add_argument("folders", nargs="*", type=Path, default=[ROOT / "build/signoff/welmir/spec"],
                         help="folders holding BENCH/CORNER runs, searched in order for each bench")
+    parser.add_argument("--dose", type=Path, action="append",
+                        help="folders holding the total-dose configuration's runs (default build/signoff/dose/spec)")
     parser.add_argument("--output", type=Path, default=ROOT / "doc")
     parser.add_argument("--corners", default=",".join(CORNERS))
     options = parser.parse_args(arguments)
@@ -293,7 +323,8 @@ def main(arguments=None):
         drawn = [plot_tempco(options.folders, corners), plot_trim(options.folders, corners),
                  plot_strike(options.folders), plot_loop(options.folders),
                  plot_ramp(options.folders, corners, "ramp5u", (-8, 60)),
-                 plot_ramp(options.folders, corners, "ramp1m", (-1000, 60))]
+                 plot_ramp(options.folders, corners, "ramp1m", (-1000, 60)),
+                 plot_dose_trim(options.folders, options.dose or [ROOT / "build/signoff/dose/spec"])]
     except PlotError as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -140,3 +140,20 @@ def test_strike_file_with_two_candidates_fails(tmp_path):
     strike_job(tmp_path, 0, "welmir", 0.21, [(3e-4, 7e-4), (3e-4, 7e-4)])
     with pytest.raises(plots.PlotError):
         plots.strike_file(tmp_path, "welmir")
+
+
+def test_dose_trim_plot_pairs_each_dose_corner_with_its_locked_corner(tmp_path):
+    locked, dosed = tmp_path / "welmir", tmp_path / "dose"
+    for corner in ("fast_hot", "slow_cold"):
+        trim_run(locked, corner, trim_log())
+    for corner in ("tid_fast_hot", "tid_slow_cold"):
+        trim_run(dosed, corner, trim_log())
+    figure, name, text = plots.plot_dose_trim([locked], [dosed])
+    assert name == "plot_trim_dose.png" and "tid_fast_hot" in text and "fast_hot" in text
+
+
+def test_dose_trim_plot_without_its_runs_fails(tmp_path):
+    trim_run(tmp_path, "fast_hot", trim_log())
+    trim_run(tmp_path, "slow_cold", trim_log())
+    with pytest.raises(plots.PlotError):
+        plots.plot_dose_trim([tmp_path], [tmp_path])
