@@ -35,9 +35,9 @@ vfull_logic full_logic 0 {vddd}
 
 .control
 save v(full) v(full_logic) v(origin) i(v.xcols.vm0) i(v.xcols.vm1) i(v.xcols.vm2) i(v.xcols.vm3) i(v.xcols.vm4) i(v.xcols.vm5) i(v.xcols.vm6) i(v.xcols.vm7)
-* The step is held to 50 ns, because at -40 C with both thresholds 0.2 V higher the default step
-* stalled ('timestep too small') near 1.2 V of the ramp, as the toggle bench's did at 0.2 us.
-tran 100n 1110u 0 50n
+* The step is held to 0.2 us, because at -40 C with both thresholds 0.2 V higher the default step
+* stalled ('timestep too small') near 1.2 V of the ramp.
+tran 100n 1110u 0 200n
 let origin = v(origin)[0]
 echo "$&origin" > origin.txt
 set wr_singlescale

@@ -247,7 +247,7 @@ The figures below come from ``signoff sim`` of the named bench at the named corn
 - With the bypass at 16, 32 and 48 the loop at tid_slow_cold's reset code (16.2 uA, 3.0 V, -40 C) read 14.9 dB of DC gain, with MP3 at 0.255 V, and its phase margin read a reassuring 62.5 deg. With a bypass at every fourth tap MP3 has 0.60 V and the gain is 42.8 dB, but the phase margin fell to 39.8 deg against 45, because the gain is back and the current is 60% above the 10 uA for which the compensation was sized. Fix: the compensation on a doubled to 2.7 pF (a 60 by 30 um cap_cmim in the drawn core, since the SNACC groups beside it leave no room for a larger square). The margin is 57.4 deg there, and core_loop_pm still holds in the sign-off run of bias_core.
 - The planted fault cc_decade_small no longer applied once the compensation was redrawn, and the bias_core run failed on it. It was regenerated for a decade below the new value (0.27 pF).
 - The loop bench's single operating point for three codes fell back to a transient at tid_fast_hot, and with pb alone seeded it failed at code 0 (2.3 uA). Seeding eight nets of each copy from a power-up transient still lost code 28, and a filter drop of 0.6 to 1.6 mV that the failed operating points showed was first taken for leakage; once the operating point converged the drop was 2 uV. Fix: each code runs in a deck of its own, seeded with every node of a 60 us power-up at that code (ngspice's wrnodev), and the drop check stays at 0.1 mV.
-- The 1 ms ramp stopped at tid_slow_cold ('timestep too small' near 1.2 V of vdd), and so did the toggle bench's 1 ms ramp with its step held to 0.2 us (near 1.3 V) and 0.1 us (near 3.0 V). A reltol of 1e-3, a gear order of 2 and a gmin of 1e-11 stalled at the same point (scratch copies of the toggle deck at tid_slow_cold). With the step held to 50 ns both run to the end, and both benches now hold it.
+- The 1 ms ramp stopped at tid_slow_cold ('timestep too small' near 1.2 V of vdd), and so did the toggle bench's 1 ms ramp with its step held to 0.2 us (near 1.3 V) and 0.1 us (near 3.0 V). A reltol of 1e-3, a gear order of 2 and a gmin of 1e-11 stalled at the same point (scratch copies of the toggle deck at tid_slow_cold). With the step held to 0.2 us the 1 ms ramp bench runs to the end, and the toggle bench needs 50 ns. Both benches now hold those steps.
 - The zero-state open loop at 3.0 V fell back to a transient at tid_slow_cold, as the scratch run of the hardness change had found. The open loop is taken again as a slow ramp of ag (0.1 V/s) wherever the DC sweep falls back, and reads a barrier of 0.854 V and a pull of 243 nA there.
 - The threshold deck's second operating point, after the factors are put back to 1.0 and the circuit reset, lost the vectors of the first. The first thresholds are kept as variables.
 

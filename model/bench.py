@@ -214,7 +214,7 @@ def main():
             for run in [pool.submit(ladder_run, where, folder, group) for group in blocks.ladder_groups()]:
                 run.result()
             ladder_data = blocks.read_ladder(folder)
-            tops = blocks.string_tops(ladder_data["x"])
+            tops = blocks.fitted_tops(blocks.string_tops(ladder_data["x"]))
             strings = {top: [pool.submit(core_runs, where, folder, half, top, top == 0 and half is halves[1])
                              for half in halves] for top in tops}
             noise = pool.submit(noise_runs, where, folder)

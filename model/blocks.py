@@ -238,6 +238,20 @@ def string_tops(x_resistance, tolerance=1e-3):
     return [0] + [int(code) + 1 for code in np.flatnonzero(moved)]
 
 
+# A bypass closes at every fourth code, and a core fit for each of the sixteen strings took the
+# model bench past its ten minutes in CI. The core is fitted on every fourth string, and the codes
+# between take the fit below them, where x sits up to 1.25 times higher than the string that they see.
+STRINGS_FITTED = 4
+
+
+def fitted_tops(tops, count=STRINGS_FITTED):
+    """count of the string tops, evenly spaced from code 0, for the core fits."""
+    if not tops or tops[0] != 0:
+        raise deck.BenchError(f"the string tops {tops} do not start at code 0")
+    stride = max(1, -(-len(tops) // count))
+    return tops[::stride]
+
+
 def read_point(path):
     """The values of the one row that wrdata writes after an operating point, less its scale."""
     rows = [line.split() for line in Path(path).read_text().split("\n") if line.strip()]

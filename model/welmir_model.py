@@ -318,8 +318,8 @@ def quadratic_through(points, values, where):
 
 # MODEL
 # x sees a shorter string once a bypass above the selected tap closes, which moves a and with it
-# MN1's drain and MP3's headroom. The core is therefore fitted once for every string that x can
-# see, and a code takes the string whose top is the highest at or below it.
+# MN1's drain and MP3's headroom. The core is therefore fitted on the strings that x can see, and a
+# code takes the fitted string whose top is the highest at or below it.
 
 SECTIONS = {
     "ladder": ("resistance", "share", "rhigh", "rppd"),

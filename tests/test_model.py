@@ -583,3 +583,11 @@ def test_worst_error_in_both_orders():
 def test_worst_error_refuses_garbled_points(rows):
     with pytest.raises(ValueError):
         bench.worst_error_pct(rows)
+
+
+def test_fitted_tops_take_every_fourth_string_of_sixteen():
+    assert blocks.fitted_tops(list(range(0, 64, 4))) == [0, 16, 32, 48]
+    assert blocks.fitted_tops([0, 16, 32, 48]) == [0, 16, 32, 48]
+    assert blocks.fitted_tops([0]) == [0]
+    with pytest.raises(deck.BenchError):
+        blocks.fitted_tops([4, 8])
