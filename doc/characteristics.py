@@ -322,7 +322,7 @@ DOSE_ROWS = [
 
 def dose_cell(row, found, corner):
     if corner not in found:
-        return "not run"
+        return "no value"
     cell = number(worst(row, found[corner])) if len(found[corner]) == 1 else \
         f"{number(min(found[corner]))} to {number(max(found[corner]))}"
     return cell + ("" if verdict(row, found[corner]) in ("met", "") else " (missed)")
