@@ -101,6 +101,34 @@ def frame(title, where, code=measure.RESET_CODE, seeds=None, pins=None, supplies
     return "\n".join(lines) + "\n"
 
 
+# SEEDS
+# An operating point of the whole circuit can miss the working point or fall back to a transient at
+# the total-dose corners. A power-up transient reaches it, and ngspice's wrnodev writes every node
+# of its end, which then seeds the operating point as .nodeset.
+SEED_TIME = 60e-6  # s, power-up at the code, settled well inside ramp_5us
+
+
+def power_up_seeds(where, folder, code=measure.RESET_CODE):
+    """Every node of welmir at the end of a power-up at code, {net below xdut: volts}."""
+    supplies = (pwl(ramp_points(where["vdd"])), pwl(ramp_points(where["vddd"])))
+    text = frame(f"seeds from a power-up at code {code}", where, code=code, seeds={}, supplies=supplies)
+    name = f"seeds{code}"
+    text += f".control\ntran 50n {SEED_TIME:.9g} 0 200n\nwrnodev {name}.ic\n.endc\n.end\n"
+    run(text, folder, name)
+    try:
+        lines = (folder / f"{name}.ic").read_text().split("\n")
+    except OSError as error:
+        raise BenchError(f"the seed run at code {code} wrote no node voltages: {error.strerror}") from None
+    seeds = {}
+    for line in lines:
+        found = re.fullmatch(r"\.ic v\(xdut\.([^)#\s]+)\) = (\S+)", line.strip())
+        if found:
+            seeds[found[1]] = float(found[2])
+    if not {"pb", "a", "x", "tap"} <= set(seeds):
+        raise BenchError(f"the seed run at code {code} holds no voltage of pb, a, x or tap")
+    return seeds
+
+
 def run(text, folder, name, timeout=None, failures=None):
     """Run one deck in folder; the log, or BenchError on any ngspice error.
 

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import re
 import sys
 from pathlib import Path
 
@@ -39,29 +38,8 @@ def codes_run(trimmed):
 
 # SEEDS
 # Newton from pb alone lost code 0 at 85 C with the NMOS threshold 0.2 V lower, and from eight seeded
-# nets it still lost code 28 there, so each code starts from every node of a power-up at that code.
-SEED_TIME = 60e-6  # s, power-up at the code, settled well inside ramp_5us
-
-
-def seed_run(where, folder, code):
-    """Every node of welmir at the end of a power-up at code, {net below welmir: volts}."""
-    supplies = (deck.pwl(deck.ramp_points(where["vdd"])), deck.pwl(deck.ramp_points(where["vddd"])))
-    text = deck.frame(f"loop: seeds from a power-up at code {code}", where, code=code, seeds={}, supplies=supplies)
-    name = f"seeds{code}"
-    text += f".control\ntran 50n {SEED_TIME:.9g} 0 200n\nwrnodev {name}.ic\n.endc\n.end\n"
-    deck.run(text, folder, name)
-    try:
-        lines = (folder / f"{name}.ic").read_text().split("\n")
-    except OSError as error:
-        raise BenchError(f"the seed run at code {code} wrote no node voltages: {error.strerror}") from None
-    seeds = {}
-    for line in lines:
-        found = re.fullmatch(r"\.ic v\(xdut\.([^)#\s]+)\) = (\S+)", line.strip())
-        if found:
-            seeds[found[1]] = float(found[2])
-    if not {"pb", "a", "x", "tap"} <= set(seeds):
-        raise BenchError(f"the seed run at code {code} holds no voltage of pb, a, x or tap")
-    return seeds
+# nets it still lost code 28 there, so each code starts from every node of a power-up at that code
+# (deck.power_up_seeds).
 
 
 def seed_lines(code, seeds):
@@ -167,7 +145,7 @@ def main():
         codes = codes_run(chosen.code)
         found = {}
         for code in codes:
-            seeds = seed_run(where, folder, code)
+            seeds = deck.power_up_seeds(where, folder, code)
             found |= figures(deck.run(loop_deck(where, [code], seeds), folder, f"loop{code}"), [code])
         join_responses(folder, codes)
     except (BenchError, ValueError, OSError) as error:

@@ -10,11 +10,12 @@ from deck import CODES, SINKS, BenchError, corner, frame, means, pin_levels, run
 # SWEEP
 # The part powers up at the reset code and then steps through its codes in one transient, as a host
 # would load them, because a fresh operating point at each code converged to different currents
-# under different tolerances at some codes. Each step is held for HOLD, about nine filter time
-# constants at the slowest corner, and read over its last AVERAGE.
+# under different tolerances at some codes. Each step is held for HOLD, five and a half filter time
+# constants at the slowest corner (2.2 us at cold_high), which leaves 0.01% of a 2.3% step, and read
+# over its last AVERAGE.
 
 START = 30e-6  # power-up at the reset code, settled well inside ramp_5us
-HOLD = 20e-6
+HOLD = 12e-6
 AVERAGE = 2e-6
 EDGE = 2e-9
 

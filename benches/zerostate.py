@@ -96,7 +96,8 @@ def newton_failed(log):
 def continuation(where, folder, targets, startup=False, name="step"):
     """Loop current at every supply of targets, each step seeded from the one before, as (supply, amperes).
 
-    A step whose Newton iteration fails from the seeds is halved, down to LEAST_STEP. A branch that
+    A step whose Newton iteration fails from the seeds, or whose run fails outright, is halved, down to
+    LEAST_STEP. A branch that
     ends (a fold) fails at every step size, and there the stepped solution is taken, so that a core
     with no zero state is seen to leave it.
     """
@@ -111,8 +112,17 @@ def continuation(where, folder, targets, startup=False, name="step"):
             if runs > MOST_RUNS:
                 raise deck.BenchError(f"the continuation needed more than {MOST_RUNS} operating points")
             trial = round(supply + step, 9)
-            log = deck.run(step_deck(where, runs, trial, seeds, startup), folder, f"{name}{runs:03d}", TIMEOUT)
-            if newton_failed(log) and abs(step) > LEAST_STEP * 1.001:
+            halving = abs(step) > LEAST_STEP * 1.001
+            try:
+                log = deck.run(step_deck(where, runs, trial, seeds, startup), folder, f"{name}{runs:03d}", TIMEOUT)
+            except deck.BenchError:
+                # Every stepping method and the transient fallback can fail from seeds a whole step
+                # away (the start-up arm at 2.5 V at tid_slow_cold); a shorter step is tried first.
+                if not halving:
+                    raise
+                step /= 2
+                continue
+            if newton_failed(log) and halving:
                 step /= 2
                 continue
             seeds, current = solution(log)

@@ -105,7 +105,7 @@ def test_each_code_window_lies_inside_its_own_hold():
     assert len(windows) == deck.CODES
     for order, (start, end) in enumerate(windows):
         hold = trim.step_start(order)
-        assert hold + trim.EDGE < start < end <= hold + trim.HOLD
+        assert hold + trim.EDGE < start < end <= hold + trim.HOLD + 1e-15  # the deck prints nine digits
         levels = [level_at(pwl_points(pin), (start + end) / 2) for pin in pins]
         assert levels == pytest.approx(deck.pin_levels(codes[order], 1.2))
 
