@@ -93,11 +93,11 @@ def newton_failed(log):
     return STEPPING.search(log) is not None
 
 
-def continuation(where, folder, targets, startup=False, name="step"):
+def continuation(where, folder, targets, startup=False, name="step", reseed=None):
     """Loop current at every supply of targets, each step seeded from the one before, as (supply, amperes).
 
     A step whose Newton iteration fails from the seeds, or whose run fails outright, is halved, down to
-    LEAST_STEP. A branch that
+    LEAST_STEP, where a run that fails outright is taken again from reseed(supply). A branch that
     ends (a fold) fails at every step size, and there the stepped solution is taken, so that a core
     with no zero state is seen to leave it.
     """
@@ -117,11 +117,17 @@ def continuation(where, folder, targets, startup=False, name="step"):
                 log = deck.run(step_deck(where, runs, trial, seeds, startup), folder, f"{name}{runs:03d}", TIMEOUT)
             except deck.BenchError:
                 # Every stepping method and the transient fallback can fail from seeds a whole step
-                # away (the start-up arm at 2.5 V at tid_slow_cold); a shorter step is tried first.
-                if not halving:
+                # away (the start-up arm at 2.5 V at tid_slow_cold), so a shorter step is tried first.
+                # Where the least step fails too the branch has folded (2.404 V there), and with
+                # reseed the step starts again from the seeds that it gives at that supply.
+                if halving:
+                    step /= 2
+                    continue
+                if reseed is None:
                     raise
-                step /= 2
-                continue
+                runs += 1
+                log = deck.run(step_deck(where, runs, trial, reseed(trial), startup), folder,
+                               f"{name}{runs:03d}", TIMEOUT)
             if newton_failed(log) and halving:
                 step /= 2
                 continue
@@ -272,6 +278,13 @@ def least_started_ua(points, start=START_FROM):
     return min(window) * 1e6
 
 
+def power_up_seeds(where, folder, supply):
+    """The arm's nodes from a power-up of the whole circuit to supply at the reset code: the start-up
+    arm is the circuit as it powers up, and the power-up reaches the branch that a fold cut off."""
+    seeds = deck.power_up_seeds(dict(where, vdd=supply, vddd=where["vddd"] * supply / where["vdd"]), folder)
+    return {net: volts for net, volts in dict(seeds, xl=seeds["x"]).items() if net not in RIGID}
+
+
 def startup_arm(where, folder):
     """Least loop current with the start-up from START_FROM to TOP (uA), and the method that found it."""
     text = arm(where, "zerostate: supply swept with the start-up", "dc 0", startup=True)
@@ -283,7 +296,8 @@ def startup_arm(where, folder):
     except deck.BenchError:
         if deck.FALLBACK not in (folder / "startup.log").read_text():
             raise
-        points = continuation(where, folder, startup_steps(), startup=True, name="start")
+        points = continuation(where, folder, startup_steps(), startup=True, name="start",
+                              reseed=lambda supply: power_up_seeds(where, folder, supply))
         return least_started_ua(points), "continuation"
     supply, columns = measure.read_wrdata(folder / "startup.txt")
     return least_started_ua(zip(supply, columns[:, 0])), "sweep"

@@ -250,6 +250,11 @@ The figures below come from ``signoff sim`` of the named bench at the named corn
 - The 1 ms ramp stopped at tid_slow_cold ('timestep too small' near 1.2 V of vdd), and so did the toggle bench's 1 ms ramp with its step held to 0.2 us (near 1.3 V) and 0.1 us (near 3.0 V). A reltol of 1e-3, a gear order of 2 and a gmin of 1e-11 stalled at the same point (scratch copies of the toggle deck at tid_slow_cold). With the step held to 0.2 us the 1 ms ramp bench runs to the end, and the toggle bench needs 50 ns. Both benches now hold those steps.
 - The zero-state open loop at 3.0 V fell back to a transient at tid_slow_cold, as the scratch run of the hardness change had found. The open loop is taken again as a slow ramp of ag (0.1 V/s) wherever the DC sweep falls back, and reads a barrier of 0.854 V and a pull of 243 nA there.
 - The threshold deck's second operating point, after the factors are put back to 1.0 and the circuit reset, lost the vectors of the first. The first thresholds are kept as variables.
+- In the first CI run of the total-dose configuration the model bench ran past its ten minutes at both total-dose corners, fitting the core once for each of the sixteen strings that x can see (a bypass closes at every fourth code). The core is now fitted on every fourth string (codes 0, 16, 32 and 48), and a code between takes the fit below it. The model row holds at 0.11% at tt on the fitted strings (signoff sim of model at tt).
+- The rows that miss at the total-dose corners first named their attempts inline as out_of_reach records, which the sign-off reads as files and failed on. The attempts are kept in this document and the rows stand on the pending list.
+- In the second CI run the zero-state start-up arm stopped at tid_slow_cold: from 2.4 V the continuation doubled its step to 2.5 V, where Newton, every stepping method and the transient fallback all failed, and the run's error ended the bench. The continuation now halves a step whose run fails outright as it does one whose Newton iteration fails. With that the arm still stopped at 2.405 V, where the branch folds: every step down to the least one failed, and a fresh operating point there and at 2.45 V converged only by the transient fallback (scratch copies of the bench's step decks). Where the least step fails, the start-up arm now starts again from every node of a power-up of the whole circuit to that supply, and reads 16.34 uA at tid_slow_cold (signoff sim of zerostate there).
+- In the same run the compliance sweep's operating point fell back to a transient at tid_fast_hot with pb alone seeded, and its filter check stopped it, where the same deck had converged before the level shifters were resized. The sweep now starts from every node of a power-up at the reset code, as the loop bench does, and the compliance bench is a command of its own.
+- The trim bench held each code for 20 us, nine filter time constants, and with 64 codes it and the benches that share its schedule took the CI run past its time. Each code is held 12 us, five and a half time constants at cold_high, which leaves 0.01% of a step.
 
 Level shifters at tid_slow_cold
 -------------------------------

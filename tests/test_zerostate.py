@@ -284,7 +284,21 @@ def test_continuation_halves_a_step_whose_run_fails(monkeypatch):
     assert [round(supply, 6) for supply, _ in points] == [0, 0.1, 0.15, 0.2, 0.3]
 
 
-def test_continuation_fails_when_the_least_step_fails(monkeypatch):
+def test_continuation_reseeds_where_the_least_step_fails(monkeypatch):
+    def run(text, folder, name, timeout=None):
+        supply = float(text.split("vsupply vdd_src 0 dc ")[1].split()[0])
+        if supply > 0.15 and ".nodeset v(pb)=9" not in text and supply != pytest.approx(0.2):
+            raise deck.BenchError("Error: Transient op failed, timestep too small")
+        return f"pb = {supply}\nvloop#branch = 1e-13\n"
+
+    monkeypatch.setattr(deck, "run", run)
+    monkeypatch.setattr(zerostate, "startup_gate", lambda where: "xcore.xstart.s")
+    points = zerostate.continuation(where(CASES / "zerostate_extracted.spice"), Path("."), [0, 0.1, 0.2],
+                                    reseed=lambda supply: {"pb": 9.0})
+    assert points[-1][0] == pytest.approx(0.2)
+
+
+def test_continuation_fails_at_a_fold_without_reseed(monkeypatch):
     def run(text, folder, name, timeout=None):
         supply = float(text.split("vsupply vdd_src 0 dc ")[1].split()[0])
         if supply > 0.15:
