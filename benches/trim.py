@@ -43,7 +43,7 @@ def schedule_sources(steps, vdd, vddd):
 
 def control_steps(keys):
     """Transient over every step, then the mean of each sink over the end of each hold, echoed as 'step KEY i0 .. i7'."""
-    lines = [f"tran 50n {step_start(len(keys)):.9g} 0 200n"]
+    lines = [f"tran 50n {step_start(len(keys)):.9g} 0 1u"]
     for order, key in enumerate(keys):
         end = step_start(order) + HOLD
         lines += [f"meas tran sink{k} avg i(v.xcols.vm{k}) from={end - AVERAGE:.9g} to={end:.9g}" for k in range(SINKS)]
