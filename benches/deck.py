@@ -108,12 +108,14 @@ def frame(title, where, code=measure.RESET_CODE, seeds=None, pins=None, supplies
 SEED_TIME = 60e-6  # s, power-up at the code, settled well inside ramp_5us
 
 
-def power_up_seeds(where, folder, code=measure.RESET_CODE):
-    """Every node of welmir at the end of a power-up at code, {net below xdut: volts}."""
+def power_up_seeds(where, folder, code=measure.RESET_CODE, temp=None):
+    """Every node of welmir at the end of a power-up at code, {net below xdut: volts}, at the corner's
+    temperature or at temp."""
     supplies = (pwl(ramp_points(where["vdd"])), pwl(ramp_points(where["vddd"])))
     text = frame(f"seeds from a power-up at code {code}", where, code=code, seeds={}, supplies=supplies)
     name = f"seeds{code}"
-    text += f".control\ntran 50n {SEED_TIME:.9g} 0 200n\nwrnodev {name}.ic\n.endc\n.end\n"
+    setting = f"option temp = {temp:g}\n" if temp is not None else ""
+    text += f".control\n{setting}tran 50n {SEED_TIME:.9g} 0 200n\nwrnodev {name}.ic\n.endc\n.end\n"
     run(text, folder, name)
     try:
         lines = (folder / f"{name}.ic").read_text().split("\n")

@@ -47,7 +47,11 @@ def temperature_run(where, folder, code, temp):
 
 def noise_run(where, folder, code):
     """rms noise of sink 0 from 1 Hz to 100 kHz by .noise on the whole circuit, in percent of its current."""
+    # From pb alone the operating point fell back to a transient at cold_high, so every node is seeded
+    # from a power-up at the same code, temperature and supply.
+    seeds = deck.power_up_seeds(reference_corner(where), folder, code, temp=REFERENCE[0])
     text = deck.frame("model: output noise of sink 0 at the best code", reference_corner(where), code=code,
+                      seeds={f"xdut.{net}": f"{volts:.6g}" for net, volts in seeds.items()},
                       supplies=(f"dc {REFERENCE[1]:g} ac 1", "dc {vddd}"))
     text += ".option sparse\nhsense sensed 0 v.xcols.vm0 1\n"
     steps = [f"option temp = {REFERENCE[0]:g}", "op", "wrdata whole_sink.txt i(v.xcols.vm0)",
