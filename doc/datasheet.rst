@@ -161,7 +161,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below comes from ``signoff run -j 8`` on the two configurations, in the CI run (``bash .ci/run``) that the README names, on a clean clone. bias_core is simulated extracted from its drawing (Magic's capacitance extraction) in every row, and the other analog blocks from their schematics with the kit's junction areas and estimated wire loads. Min and max span the corners that the row runs at, which the conditions name: the three locked corners (tt at 27 C and 3.3 V, slow_cold with slow MOS, low R and C at -40 C and 3.0 V, fast_hot with fast MOS, high R and C at 85 C and 3.6 V), and, for most rows, cold_high (slow MOS, high R and C, -40 C, 3.0 V). Rows over mismatch include every sample. The limit column gives the specification's limit, or the project's own for the rows that it adds. The table is generated from the run's values by ``doc/characteristics.py``.
+Every figure below comes from ``signoff run -j 8`` on the two configurations, in the CI run (``bash .ci/run``) that the README names, on a clean clone. bias_core is simulated extracted from its drawing (Magic's capacitance extraction) in every row, and the other analog blocks from their schematics with the kit's junction areas and estimated wire loads. Min and max span the corners that the row runs at, which the conditions name: the three locked corners (tt at 27 C and 3.3 V, slow_cold with slow MOS, low R and C at -40 C and 3.0 V, fast_hot with fast MOS, high R and C at 85 C and 3.6 V), and, for most rows, cold_high (slow MOS, high R and C, -40 C, 3.0 V). Rows over mismatch include every sample. The limit column gives the specification's limit, or the project's own for the rows that it adds. The table is generated from the run's values by ``doc/characteristics.py``. This table and the model table below are still those of the five-bit circuit (CI run at commit 698c2d4), because the six-bit circuit's CI run at commit 9b8e8f5 failed at cold_high. The trim paragraph, the strike tables and the total-dose table come from that later run.
 
 .. include:: tables/electrical.rst
 
