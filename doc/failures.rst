@@ -292,4 +292,4 @@ CI time and the cold corner on the six-bit circuit (open)
 - The CI run at commit 9b8e8f5 (bash .ci/run on a clean clone) ended in SIGNOFF PASS for bias_core and SIGNOFF OPEN for the total-dose configuration (only the rows on the pending list open), but welmir.toml failed at cold_high, and the run took 3,116 s against 30 minutes. The planted faults of both locked configurations were all caught. The spec stage of welmir.toml alone took 2,146 s and that of the total-dose configuration 637 s.
 - Cause of the time: the 64-tap string (128 kit resistors with internal nodes), its 126 tree switches and 56 bypass switches about double the netlist of every whole-circuit bench, and the trim sweep has twice the codes. The trim bench's runs summed to 4,372 s in welmir.toml and 1,913 s in the total-dose configuration, the zero-state bench to 1,238 s and 530 s, the model bench to 1,533 s and 499 s, and the toggle bench with its 50 ns step to 796 s and 285 s, with eight benches and the model's own three processes sharing eight cores.
 - At cold_high the zero-state bench ran past its ten minutes under that load, and the model bench's noise run fell back to a transient with pb alone seeded. The noise run is now seeded from a power-up at its own code, temperature and supply, and the model row reads 0.097% at cold_high (signoff sim of model at cold_high). The zero-state bench is allowed 15 minutes.
-- Taken so far against the time: the trim sweep holds each code 12 us and takes steps of up to 1 us (figures within 0.005% of the 0.2 us run at tt), and the total-dose configuration takes 10 mismatch samples. Not enough: the next step is to make the whole-circuit benches cheaper to simulate, for example a ladder model of the string for the benches that do not judge the ladder itself, and to run the configurations side by side.
+- The CI run at 51cb0d8 with these mended ended in SIGNOFF PASS for welmir and bias_core and SIGNOFF OPEN for the total-dose configuration, in 2,981 s. Taken so far against the time: the trim sweep holds each code 12 us and takes steps of up to 1 us (figures within 0.005% of the 0.2 us run at tt), and the total-dose configuration takes 10 mismatch samples. Not enough: the next step is to make the whole-circuit benches cheaper to simulate, for example a ladder model of the string for the benches that do not judge the ladder itself, and to run the configurations side by side.
