@@ -235,7 +235,7 @@ The published circuit is a bootstrap current source in 90 nm bulk CMOS at 26 uA,
 Plots
 -----
 
-Each plot is made by ``doc/plots.py`` (``make plots``) from the run folders of the same sign-off run, with bias_core extracted. Each names its bench and corners in its footnote.
+Each plot is made by ``doc/plots.py`` (``make plots``) from the run folders of the CI run at commit 51cb0d8 (six-bit circuit, bias_core extracted). Each names its bench and corners in its footnote.
 
 .. figure:: plot_tempco.png
 
