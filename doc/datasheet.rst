@@ -42,7 +42,7 @@ A higher code selects a lower tap, so the current rises with the code. The strin
 
 .. include:: tables/trim.rst
 
-A six-level tree of sg13_hv switches connects the tap to MN1's gate and carries no DC current, so its on-resistance moves neither the drift nor the line sensitivity. x would sit at R_total/R_tap times the tap voltage, almost twice it at the reset code, and leave MP3 no headroom at the high codes and at -40 C. Switches from x to every fourth tap (4u/0.45u) therefore close at every code at or above their tap and bypass the unused top of the string. They carry the loop current but sit above the selected tap, so their resistance moves x and not the current, and x stays within 1.12 times the tap voltage. Six level shifters take the 1.2 V code to the 3.3 V switch gates. Each is a cross-coupled latch of two sg13_hv NMOS pull-downs (20u/0.45u) and two 10 um long PMOS loads and draws no static current. The pull-downs are sized to overpower the loads at 3.6 V with the NMOS threshold 0.2 V higher at ss, -40 C and vddd 1.08 V, where they are left with no overdrive. Nothing reloads a shifter's latch, and the same margin returns a latch that a strike has flipped to the state of its input. Without vddd the shifters power up in the state of a low input, and shifters 2 to 4 drive their switch pairs crossed (trim2 to trim4 are active low), so a part whose logic supply arrives late also sits at code 28.
+A six-level tree of sg13_hv switches connects the tap to MN1's gate and carries no DC current, so its on-resistance moves neither the drift nor the line sensitivity. x would sit at R_total/R_tap times the tap voltage, almost twice it at the reset code, and leave MP3 no headroom at the high codes and at -40 C. Switches from x to every fourth tap (4u/0.45u) therefore close at every code at or above their tap and bypass the unused top of the string. They carry the loop current but sit above the selected tap, so their resistance moves x and not the current, and x stays within 1.12 times the tap voltage (loop bench at code 63 at tid_slow_cold, CI run at 9b8e8f5, core extracted). Six level shifters take the 1.2 V code to the 3.3 V switch gates. Each is a cross-coupled latch of two sg13_hv NMOS pull-downs (20u/0.45u) and two 10 um long PMOS loads and draws no static current. The pull-downs are sized to overpower the loads at 3.6 V with the NMOS threshold 0.2 V higher at ss, -40 C and vddd 1.08 V, where they are left with no overdrive. Nothing reloads a shifter's latch, and the same margin returns a latch that a strike has flipped to the state of its input. Without vddd the shifters power up in the state of a low input, and shifters 2 to 4 drive their switch pairs crossed (trim2 to trim4 are active low), so a part whose logic supply arrives late also sits at code 28.
 
 The code is held by trim_ctrl, a register on vddd in the kit's standard cells. It keeps three copies of the code. Each copy has its own voter and load multiplexer and is rewritten from its own vote at every clock, and a fourth voter drives the pins. Each voter is kept as a hierarchy of its own through synthesis, so that the three copy voters are never merged. One upset in a copy, or on a copy's voter across a clock edge, never reaches the pins and is gone after the next clock. A glitch on the output voter reaches the pins for its own duration only.
 
@@ -274,7 +274,7 @@ Open items
 
 What the specification asks and the design does not yet meet is listed here and in the sign-off's pending list.
 
-- The 0.41 pC SNACC time ratio (a stretch row of the project) reads 0.36 to 0.48 against its 0.35 over both orders of the split.
+- The 0.41 pC SNACC time ratio (a stretch row of the project) reads 0.38 to 0.46 against its 0.35 at tt, fast_hot and cold_high over both orders of the split, and 0.33 at slow_cold (CI run at 51cb0d8, core extracted).
 - The distribution (mirror, filter and bank) is not drawn yet and is simulated from its schematics.
 - At tid_fast_hot the reset code runs at about 4.5 uA, under the 5 uA floor of the start-up and ramp rows, until the host reloads its code (startup_dc, ramp_5us, ramp_1ms and their final means in the total-dose configuration).
 - At tid_slow_cold the DC loop gain at code 63, a code that the part never uses there, is 5.7 dB against 20 dB (loop_dc_gain in the total-dose configuration).

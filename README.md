@@ -22,7 +22,7 @@ The datasheet, with pins, operating conditions, electrical characteristics over 
 
 ## Operation
 
-MN2 follows node a onto x, the top of a 64-tap resistor string, and the selected tap drives MN1's gate, so the loop settles where the tap voltage equals MN1's gate-source voltage. Switches from x to every fourth tap close at every code at or above their tap and bypass the unused top of the string, so that x stays within about 1.12 times the tap voltage and MP3 keeps its headroom at the high codes. They sit above the tap, so their resistance moves x and not the current. MP4 is the diode at pb and MP3 returns the current to a, where a 2.7 pF cap_cmim sets the dominant pole. Every segment of the string is the same series blend of 45% rhigh and 55% rppd, so that the resistor's drift cancels the threshold's. The start-up injects into a while pb sits near vdd and leaves a weak pull-down of 0.50 uA once the loop runs (operating point at 100 us of a scratch copy of the CI run's main deck at tt, core extracted).
+MN2 follows node a onto x, the top of a 64-tap resistor string, and the selected tap drives MN1's gate, so the loop settles where the tap voltage equals MN1's gate-source voltage. Switches from x to every fourth tap close at every code at or above their tap and bypass the unused top of the string, so that x stays within about 1.12 times the tap voltage (loop bench at code 63 at tid_slow_cold, CI run at 9b8e8f5, core extracted) and MP3 keeps its headroom at the high codes. They sit above the tap, so their resistance moves x and not the current. MP4 is the diode at pb and MP3 returns the current to a, where a 2.7 pF cap_cmim sets the dominant pole. Every segment of the string is the same series blend of 45% rhigh and 55% rppd, so that the resistor's drift cancels the threshold's. The start-up injects into a while pb sits near vdd and leaves a weak pull-down of 0.50 uA once the loop runs (operating point at 100 us of a scratch copy of the CI run's main deck at tt, core extracted).
 
 The core has a zero state of its own. MN6 (8u/2u) sinks about 0.31 uA from a at tt (operating point at 100 us of a scratch copy of the CI run's main deck at tt, core extracted), biased by the MN5 diode fed from a 2.2 MOhm rhigh, so it is biased from a few hundred millivolts of supply on. It out-pulls the leakage of MN2 that MP3 returns to a, so the core without its start-up stays at zero current at every corner, and starting belongs to the start-up alone. Its width is set by the NMOS threshold 0.2 V lower at fast_hot, where that leakage is largest: 1u left a barrier of 0.126 V at ag there, and 8u gives 0.252 V (scratch sign-off run of the zero-state bench at that shifted corner, core extracted). The sink takes its current from MN1 and moves the output at the reset code by about -0.36% at tt, about a sixth of a trim step (main bench before and after the widening, core extracted).
 
