@@ -204,17 +204,17 @@ These two are the ends of the current's spread, so every other combination of pr
 
 .. include:: tables/dose.rst
 
-The dose shift in the last row is the untrimmed error at the total-dose corner less that of the same corner without the dose, both at 27 C and 3.3 V. The re-trimmed part is held as tightly as a new one. What the dose costs is at power-up: the register resets to code 28 at every power-up, and at tid_fast_hot code 28 runs at about 4.5 uA until the host reloads its code. The start-up and ramp rows there read that current against the 5 uA floor by which their benches recognise a started core, and they are on the pending list. The core does start there, and holds its zero state without the start-up. At tid_slow_cold the top codes draw over three times the nominal current, more than MP3 can carry on 3.0 V at -40 C, and the loop's DC gain at code 63 is on the pending list too. The codes that the part uses there hold.
+The dose shift in the last row is the untrimmed error at the total-dose corner less that of the same corner without the dose, both at 27 C and 3.3 V. At tid_slow_cold the production routine picks code 4, the code nearest 10 uA. At tid_fast_hot it picks code 61, two codes above the code nearest 10 uA (59, at -0.87%), because its step of 1.0218 is the typical corner's mean step and the steps there are larger (2.30% on average from code 28 to 61), so the re-trimmed part reads 10.38 uA, 3.8% high, at 27 C and 3.3 V (trim and product benches of the CI run at commit 90183ed, core extracted). What the dose costs is at power-up: the register resets to code 28 at every power-up, and at tid_fast_hot code 28 runs at about 4.5 uA until the host reloads its code. The start-up and ramp rows there read that current against the 5 uA floor by which their benches recognise a started core, and they are on the pending list. The core does start there, and holds its zero state without the start-up. At tid_slow_cold the top codes draw over three times the nominal current, more than MP3 can carry on 3.0 V at -40 C, and the loop's DC gain at code 63 is on the pending list too. The codes that the part uses there hold.
 
 The six-bit code was sized for these corners. The reset code is 28 so that tid_fast_hot (which needs about 31 codes above it) and tid_slow_cold (about 24 below it) both keep codes to spare at their end, and the taps' ratio of 1.019 keeps the step under 2.4% at the top codes of tid_fast_hot, where the step grows because Vgs1 is small. The level shifters' pull-downs are 20u/0.45u, all sg13_hv, so that they still overpower their loads at tid_slow_cold with vdd at 3.6 V.
 
-In orbit the part is re-trimmed by the production routine unchanged, from one measurement of the mean sink current at the reset code, at any temperature in range (the drift over temperature is inside a few percent, against the tens of percent that the dose moves). The host makes that measurement through the column readout:
+In orbit the part is re-trimmed by the production routine unchanged, from one measurement of the mean sink current at the reset code, at any temperature in range. The routine takes that measurement as the current at 27 C and 3.3 V, so a measurement away from 27 C adds the reset code's drift to the code's error. At tid_fast_hot the reset code reads 4.90 uA at 27 C and 3.3 V (trim bench) and 4.46 uA at 85 C and 3.6 V (final mean of the 5 us ramp bench), 8.9% less or about four steps, so from a measurement at 85 C the routine clamps the code to 63, which reads 8.6% high at 27 C and 3.3 V. Where the re-trimmed part is read away from 27 C, the drift of its own code adds as well: up to 4.99% at tid_fast_hot at the code nearest 10 uA (tempco bench, against 5.12% in the table's earlier run). These figures are from the CI run at commit 90183ed, core extracted. The host makes the measurement through the column readout:
 
 - It resets the register or loads code 28, and waits 100 us for the filter to settle.
 - It deselects every pixel row, so that each column line carries its sink's current alone, and reads each of the eight columns through the readout's own calibrated column load.
 - It passes the mean of the eight to the routine, loads the code that the routine returns, and keeps that code for every later power-up, since the register resets to code 28.
 
-The measurement must be good to about 0.5%, a quarter of a step. The host re-trims once a month, which is far more often than a 0.2 V shift accrues, and whenever its dark frames show the mean column current more than 1% off.
+The measurement must be good to about 0.5%, a quarter of a step, and its error adds to the routine's own error above. The host re-trims once a month, which is far more often than a 0.2 V shift accrues, and whenever its dark frames show the mean column current more than 1% off.
 
 Not covered: the real relation between dose and threshold shift in this kit's thick oxide, which the specification fixes at 0.2 V in each direction, and field-oxide leakage, which a threshold shift does not model and which would add a leakage path beside the string, the switches and the sinks.
 

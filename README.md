@@ -53,7 +53,7 @@ The core (bootstrap, snacc and startup) is drawn in Magic by `layout/bias_core.t
 | trim2 .. trim4 | input, vddd levels, active low | code bits 2 to 4 are the complements of trim2 to trim4 |
 | col0 .. col7 | output | column-bias sinks, 10 uA each, 0.5 to 2.8 V |
 
-All trim pins low is code 28, the reset code. In the product, trim_ctrl (`rtl/trim_ctrl.sv`) drives the pins: three copies of the code, each rewritten from its own voter at every clock, and a fourth voter on the pins. Each copy filters its own reset through a chain of ten delay cells and a gate, so that a low pulse on rst_n shorter than about 2.5 ns at the flow's fast corner resets nothing, and loads only when two successive samples of code_in agree. The host holds load for two clocks and keeps code_in at the current code between loads. The placement keeps every cell of one copy at least 10 um from the cells of the others. The production routine (`model/trim_routine.py`) picks the code from one measurement of the mean sink current at the reset code, 27 C and 3.3 V, and the same routine re-trims the part in orbit from one measurement at any temperature in range. The level shifters power up with their outputs low when vddd is absent, and trim2 to trim4 are active low, so a part whose logic supply arrives late also sits at code 28. The current rises by 2.1 to 2.4% for every code step.
+All trim pins low is code 28, the reset code. In the product, trim_ctrl (`rtl/trim_ctrl.sv`) drives the pins: three copies of the code, each rewritten from its own voter at every clock, and a fourth voter on the pins. Each copy filters its own reset through a chain of ten delay cells and a gate, so that a low pulse on rst_n shorter than about 2.5 ns at the flow's fast corner resets nothing, and loads only when two successive samples of code_in agree. The host holds load for two clocks and keeps code_in at the current code between loads. The placement keeps every cell of one copy at least 10 um from the cells of the others. The production routine (`model/trim_routine.py`) picks the code from one measurement of the mean sink current at the reset code, 27 C and 3.3 V, and the same routine re-trims the part in orbit from one such measurement at any temperature in range. At tid_fast_hot it lands two codes above the code nearest 10 uA, because its step is the typical corner's, and since it takes the measurement as the current at 27 C and 3.3 V, a measurement away from 27 C adds the reset code's drift to the code's error (the datasheet's Total dose section). The level shifters power up with their outputs low when vddd is absent, and trim2 to trim4 are active low, so a part whose logic supply arrives late also sits at code 28. The current rises by 2.1 to 2.4% for every code step.
 
 ## Set-up
 
@@ -83,7 +83,7 @@ The figures below are from `bash .ci/run` on a clean clone of main at commit 698
 | trim_error / trim_error_mc (%) | ±2 | -0.50 … +0.78 / -1.04 … +1.06 |
 | trim_step / trim_step_mc (%) | < 2.5 | 2.27 … 2.33 / 2.32 … 2.39 |
 | drift, -40 to 85 C and 3.0 to 3.6 V (%) | < 8 | 1.11 … 1.99 |
-| sink_match, sigma of 30 samples (%) | < 1 | 0.28 … 0.29 |
+| sink_match, sigma of col0 against the mean of the other seven, 30 samples a corner, an estimate uncertain by about ±13% (%) | < 1 | 0.28 … 0.29 |
 | compliance, 0.5 to 2.8 V (%) | < 1 | 0.16 … 0.21 |
 | ramp_5us / ramp_1ms, settling, final mean above 5 uA (us) | < 20 | 7.3 … 13.0 / 0 |
 | ramp final means against a settled power-up in the same deck (project, %) | ±1 | under 5e-7 in magnitude |
