@@ -70,7 +70,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 ## Results
 
-The six-bit circuit with its total-dose configuration (`signoff/dose.toml`) passes every check but CI's time. Its CI run at commit 51cb0d8 on a clean clone ended in SIGNOFF PASS for bias_core and welmir (every planted fault caught) and SIGNOFF OPEN for the total-dose configuration, where only the rows on the pending list are open (the start-up and ramp rows at the reset code at tid_fast_hot, and the DC loop gain at code 63 at tid_slow_cold), but it took 2,981 s against CI's 30 minutes. An earlier run at 9b8e8f5 had failed at cold_high (a zero-state time-out and the model's noise run), mended since. The total-dose figures of the run at 9b8e8f5 are in the datasheet's Total dose section. The figures below are from the five-bit circuit before that change.
+The six-bit circuit with its total-dose configuration (`signoff/dose.toml`) passes every check but CI's time. Its CI run at commit 51cb0d8 on a clean clone ended in SIGNOFF PASS for bias_core and welmir (every planted fault caught) and SIGNOFF OPEN for the total-dose configuration, where only the rows on the pending list are open (the start-up and ramp rows at the reset code at tid_fast_hot, and the DC loop gain at code 63 at tid_slow_cold), but it took 2,981 s against CI's 30 minutes. An earlier run at 9b8e8f5 had failed at cold_high (a zero-state time-out and the model's noise run), mended since. Two later runs at 90183ed and 3148912, which change no circuit, bench or row from 51cb0d8, failed in welmir.toml on time-outs (strike_ladder at every corner and the zero-state bench at cold_high ran past their 15 minutes), so those two benches are now allowed 30 minutes, and the model bench, whose longest run took 499 s of its ten minutes, 15. The total-dose figures of the run at 9b8e8f5 are in the datasheet's Total dose section. The figures below are from the five-bit circuit before that change.
 
 The figures below are from `bash .ci/run` on a clean clone of main at commit 698c2d4 (595 s, 539 short tests), with bias_core extracted from its drawing and every other block from its schematic. Both configurations ended in SIGNOFF PASS there, every row of welmir.toml and bias_core.toml was met at every corner, and all eight planted faults were caught. Ranges are over tt, slow_cold, fast_hot and cold_high, and mismatch rows over their samples. Later commits change only documents, the datasheet's plot generator and its tests, and not the circuit, the benches or the rows.
 
