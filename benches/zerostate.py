@@ -309,7 +309,7 @@ def main():
         folder = where["folder"] / "zerostate"
         points = continuation(where, folder, supply_steps())
         opened = {supply: open_loop(where, folder, supply) for supply in open_loop_supplies(where["vdd"])}
-        started, method = startup_arm(where, folder)
+        started, start_method = startup_arm(where, folder)
     except (deck.BenchError, ValueError, OSError) as error:
         print(f"zerostate: {error}", file=sys.stderr)
         return 1
@@ -324,7 +324,7 @@ def main():
         print(f"open loop at {supply:g} V by {method}: zero state at {stable:.4g} V, barrier {height:.4g} V above it, "
               f"pull {pull * 1e9:.4g} nA halfway")
     print(f"start_ua = {started:.4g}")
-    print(f"start-up arm by {method}")
+    print(f"start-up arm by {start_method}")
     for number, (supply, current) in enumerate(points):
         print(f"point {number} {'rising' if number <= top else 'falling'} at {supply:g} V: {current * 1e6:.4g} uA")
     return 0

@@ -219,6 +219,15 @@ def test_main_prints_the_least_over_both_supplies(monkeypatch, tmp_path, capsys)
     assert float(figures["ag_barrier_v"]) == pytest.approx(0.21)
 
 
+def test_main_names_the_start_up_arm_method_apart_from_the_open_loop(monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(deck, "corner", lambda: dict(where(None), folder=tmp_path))
+    monkeypatch.setattr(zerostate, "continuation",
+                        lambda where, folder, targets, **options: [(supply, 1e-13) for supply in targets])
+    monkeypatch.setattr(zerostate, "open_loop", lambda where, folder, supply: ((30e-9, 0.0, 0.5), "sweep"))
+    monkeypatch.setattr(zerostate, "startup_arm", lambda where, folder: (9.9, "continuation"))
+    assert zerostate.main() == 0
+    assert "start-up arm by continuation" in capsys.readouterr().out.splitlines()
+
 def test_open_loop_fails_on_one_column(monkeypatch, tmp_path):
     def run(text, folder, name, timeout=None):
         (folder / f"{name}.txt").write_text("0 1e-9\n0.005 2e-9\n0.01 3e-9\n")
