@@ -293,7 +293,7 @@ CI time and the cold corner on the six-bit circuit (open)
 - Cause of the time: the 64-tap string (128 kit resistors with internal nodes), its 126 tree switches and 56 bypass switches about double the netlist of every whole-circuit bench, and the trim sweep has twice the codes. The trim bench's runs summed to 4,372 s in welmir.toml and 1,913 s in the total-dose configuration, the zero-state bench to 1,238 s and 530 s, the model bench to 1,533 s and 499 s, and the toggle bench with its 50 ns step to 796 s and 285 s, with eight benches and the model's own three processes sharing eight cores.
 - At cold_high the zero-state bench ran past its ten minutes under that load, and the model bench's noise run fell back to a transient with pb alone seeded. The noise run is now seeded from a power-up at its own code, temperature and supply, and the model row reads 0.097% at cold_high (signoff sim of model at cold_high). The zero-state bench is allowed 15 minutes.
 - The CI run at 51cb0d8 with these mended ended in SIGNOFF PASS for welmir and bias_core and SIGNOFF OPEN for the total-dose configuration, in 2,981 s. Taken so far against the time: the trim sweep holds each code 12 us and takes steps of up to 1 us (figures within 0.005% of the 0.2 us run at tt), and the total-dose configuration takes 10 mismatch samples. Not enough: the next step is to make the whole-circuit benches cheaper to simulate, for example a ladder model of the string for the benches that do not judge the ladder itself, and to run the configurations side by side.
-- The CI runs at 90183ed and 3148912, which change no circuit, bench or row from 51cb0d8, failed in welmir.toml on time-outs, in 3,873 s and 4,188 s. strike_ladder ran past its 15 minutes at every corner, with half of its twelve jobs unfinished, since each job took about five and a half minutes while every bench shared the cores, and the zero-state bench at cold_high ran past its 15 minutes about four fifths through its continuation. The model bench's longest run was 499 s against its ten minutes. strike_ladder and the zero-state bench are now allowed 30 minutes and the model bench 15. The benches themselves are unchanged.
+- The CI runs at 90183ed and 3148912, which change no circuit, bench or row from 51cb0d8, failed in welmir.toml on time-outs, in 3,873 s and 4,188 s. strike_ladder ran past its 15 minutes at every corner, with half of its twelve jobs unfinished, since each job took about five and a half minutes while every bench shared the cores, and the zero-state bench at cold_high ran past its 15 minutes about four fifths through its continuation. The model bench's longest run was 499 s against its ten minutes. strike_ladder and the zero-state bench are now allowed 30 minutes and the model bench 15. The benches themselves are unchanged. The CI run at 2b5dbb9 passed in 3,992 s, with strike_ladder's longest run at 956 s and the zero-state bench's at 982 s.
 
 Start-up method in the zero-state log
 -------------------------------------

@@ -53,7 +53,7 @@ The core (bootstrap, snacc and startup) is drawn in Magic by `layout/bias_core.t
 | trim2 .. trim4 | input, vddd levels, active low | code bits 2 to 4 are the complements of trim2 to trim4 |
 | col0 .. col7 | output | column-bias sinks, 10 uA each, 0.5 to 2.8 V |
 
-All trim pins low is code 28, the reset code. In the product, trim_ctrl (`rtl/trim_ctrl.sv`) drives the pins: three copies of the code, each rewritten from its own voter at every clock, and a fourth voter on the pins. Each copy filters its own reset through a chain of ten delay cells and a gate, so that a low pulse on rst_n shorter than about 2.5 ns at the flow's fast corner resets nothing, and loads only when two successive samples of code_in agree. The host holds load for two clocks and keeps code_in at the current code between loads. The placement keeps every cell of one copy at least 10 um from the cells of the others. The production routine (`model/trim_routine.py`) picks the code from one measurement of the mean sink current at the reset code, 27 C and 3.3 V, and the same routine re-trims the part in orbit from one such measurement at any temperature in range. At tid_fast_hot it lands two codes above the code nearest 10 uA, because its step is the typical corner's, and since it takes the measurement as the current at 27 C and 3.3 V, a measurement away from 27 C adds the reset code's drift to the code's error (the datasheet's Total dose section). The level shifters power up with their outputs low when vddd is absent, and trim2 to trim4 are active low, so a part whose logic supply arrives late also sits at code 28. The current rises by 2.1 to 2.4% for every code step.
+All trim pins low is code 28, the reset code. In the product, trim_ctrl (`rtl/trim_ctrl.sv`) drives the pins: three copies of the code, each rewritten from its own voter at every clock, and a fourth voter on the pins. Each copy filters its own reset through a chain of ten delay cells and a gate, so that a low pulse on rst_n shorter than about 2.5 ns at the flow's fast corner resets nothing, and loads only when two successive samples of code_in agree. The host holds load for two clocks and keeps code_in at the current code between loads. The placement keeps every cell of one copy at least 10 um from the cells of the others. The production routine (`model/trim_routine.py`) picks the code from one measurement of the mean sink current at the reset code, 27 C and 3.3 V, and the same routine re-trims the part in orbit from one such measurement at any temperature in range. At tid_fast_hot it lands two codes above the code nearest 10 uA, because its step is the typical corner's, and since it takes the measurement as the current at 27 C and 3.3 V, a measurement away from 27 C adds the reset code's drift to the code's error (the datasheet's Total dose section). The level shifters power up with their outputs low when vddd is absent, and trim2 to trim4 are active low, so a part whose logic supply arrives late also sits at code 28. At 27 C and 3.3 V the current rises by 2.12 to 2.25% for every code step at tt, and by 1.90 to 2.35% over the locked and total-dose corners (trim bench of the CI run at 2b5dbb9, core extracted).
 
 ## Set-up
 
@@ -70,7 +70,7 @@ The project needs `signoff`, the sign-off command installed on this machine, tog
 
 ## Results
 
-The six-bit circuit with its total-dose configuration (`signoff/dose.toml`) passes every check but CI's time. Its CI run at commit 51cb0d8 on a clean clone ended in SIGNOFF PASS for bias_core and welmir (every planted fault caught) and SIGNOFF OPEN for the total-dose configuration, where only the rows on the pending list are open (the start-up and ramp rows at the reset code at tid_fast_hot, and the DC loop gain at code 63 at tid_slow_cold), but it took 2,981 s against CI's 30 minutes. An earlier run at 9b8e8f5 had failed at cold_high (a zero-state time-out and the model's noise run), mended since. Two later runs at 90183ed and 3148912, which change no circuit, bench or row from 51cb0d8, failed in welmir.toml on time-outs (strike_ladder at every corner and the zero-state bench at cold_high ran past their 15 minutes), so those two benches are now allowed 30 minutes, and the model bench, whose longest run took 499 s of its ten minutes, 15. The total-dose figures of the run at 9b8e8f5 are in the datasheet's Total dose section. The figures below are from the five-bit circuit before that change.
+The six-bit circuit with its total-dose configuration (`signoff/dose.toml`) passes every check but CI's time. Its CI run at commit 51cb0d8 on a clean clone ended in SIGNOFF PASS for bias_core and welmir (every planted fault caught) and SIGNOFF OPEN for the total-dose configuration, where only the rows on the pending list are open (the start-up and ramp rows at the reset code at tid_fast_hot, and the DC loop gain at code 63 at tid_slow_cold), but it took 2,981 s against CI's 30 minutes. An earlier run at 9b8e8f5 had failed at cold_high (a zero-state time-out and the model's noise run), mended since. Two later runs at 90183ed and 3148912, which change no circuit, bench or row from 51cb0d8, failed in welmir.toml on time-outs (strike_ladder at every corner and the zero-state bench at cold_high ran past their 15 minutes), so those two benches are now allowed 30 minutes and the model bench 15. The CI run at 2b5dbb9 with these time-outs ended in SIGNOFF PASS for bias_core and welmir (every planted fault caught) and SIGNOFF OPEN for the total-dose configuration on the same pending rows, in 3,992 s. The total-dose figures of the run at 9b8e8f5 are in the datasheet's Total dose section. The figures below are from the five-bit circuit before that change.
 
 The figures below are from `bash .ci/run` on a clean clone of main at commit 698c2d4 (595 s, 539 short tests), with bias_core extracted from its drawing and every other block from its schematic. Both configurations ended in SIGNOFF PASS there, every row of welmir.toml and bias_core.toml was met at every corner, and all eight planted faults were caught. Ranges are over tt, slow_cold, fast_hot and cold_high, and mismatch rows over their samples. Later commits change only documents, the datasheet's plot generator and its tests, and not the circuit, the benches or the rows.
 
